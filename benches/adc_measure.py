@@ -146,6 +146,24 @@ def cm_drop_mv(table, vdd, lead=0.2e-9):
     return worst
 
 
+def supply_dip_mv(table, vdd, before=1e-9):
+    """Largest fall of the analog VDD below its nominal level within the last nanosecond before each sampling
+    edge (SAMPLE falling) and each decision (CMPCLK rising)."""
+    time = column(table, "time")
+    supply = column(table, "vdda")
+    edges = np.concatenate([crossings(time, column(table, "sample"), vdd / 2, False),
+                            crossings(time, column(table, "cmpclk"), vdd / 2, True)])
+    edges = edges[edges - before >= time[0]]
+    if not len(edges):
+        raise MeasureError("no sampling edge or decision to look before")
+    worst = 0.0
+    for edge in edges:
+        inside = (time > edge - before) & (time < edge)
+        window = np.concatenate([supply[inside], np.interp([edge - before, edge], time, supply)])
+        worst = max(worst, vdd - window.min())
+    return worst * 1e3
+
+
 def wake(table, vdd):
     """First code after each EN rise: its delay and its distance from the code settled before EN fell."""
     time = column(table, "time")
@@ -192,6 +210,7 @@ def main(argv=None):
             _, inputs = sampled_inputs(table, vdd, done)
             figures = staircase(inputs, found, 2 * vref / CODES)
             figures["levels"] = len(found)
+            figures["vdd_dip_mv"] = supply_dip_mv(table, vdd)
         elif args.figure == "sine":
             _, found = codes(table, vdd)
             figures = {"sndr_db": sndr_db(found, args.cycles), "samples": len(found)}

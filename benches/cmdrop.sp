@@ -1,6 +1,7 @@
 Jorsa whole converter: comparator common mode over conversions near both ends and mid-scale
 
 .include converter.inc
+.include ../rtl/jorsa_logic_cosim.sp
 .include waves.inc
 
 * codes 970, 50 and 515, each set while the previous conversion holds

@@ -1,5 +1,5 @@
 * Whole-converter fixture: supplies, clock, source impedance and output pins. The deck gives
-* EN, the input sources and the run length.
+* EN, the input sources, the run length and the view of the logic.
 
 .include ../ip/jorsa_adc.sp
 .param vdd=1.2 vref=1.2
@@ -12,6 +12,9 @@ lvdd vdd_wire VDD 1n
 vvref vref_source 0 {vref}
 rvref vref_source vref_wire 1
 lvref vref_wire VREF 1n
+vdvdd dvdd_source 0 {vdd}
+rdvdd dvdd_source dvdd_wire 1
+ldvdd dvdd_wire DVDD 1n
 
 * ngspice's default trapezoidal steps. Gear steps with a looser charge tolerance ran faster
 * but stopped on "timestep too small" in the middle of a comparator decision (staircase at
@@ -25,7 +28,8 @@ vclk CLK 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
 rinp sinp INP 200
 rinn sinn INN 200
 
-xadc INP INN CLK EN DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VREF 0 jorsa_adc
+xadc INP INN CLK EN DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VREF 0 DVDD 0
++ jorsa_adc
 
 * output pins
 cdout9 DOUT9 0 50f
@@ -41,7 +45,7 @@ cdout0 DOUT0 0 50f
 cdone DONE 0 50f
 
 .save v(DONE) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
-+ v(xadc.SAMPLE) v(xadc.CMPCLK) v(xadc.TOPP) v(xadc.TOPN) v(sinp) v(sinn) v(EN)
++ v(xadc.SAMPLE) v(xadc.CMPCLK) v(xadc.TOPP) v(xadc.TOPN) v(sinp) v(sinn) v(EN) v(VDD)
 
 * The top plates float while EN is low (both sampling switches open), so the operating point
 * has no DC path to them. A .nodeset there left the sine deck's operating point failing (gmin

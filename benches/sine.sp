@@ -1,6 +1,7 @@
 Jorsa whole converter: 32 samples of a -1 dBFS sine over 3 cycles, near fs/10
 
 .include converter.inc
+.include ../rtl/jorsa_logic_cosim.sp
 .include waves.inc
 
 * 3 cycles in 32 conversions of 200 ns: 468.75 kHz

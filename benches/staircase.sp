@@ -1,6 +1,7 @@
 Jorsa whole converter: 32-level DC staircase from code 50 to code 970
 
 .include converter.inc
+.include ../rtl/jorsa_logic_cosim.sp
 .include staircase_input.inc
 .include waves.inc
 

@@ -1,6 +1,7 @@
 Jorsa whole converter: EN dropped in mid-conversion and raised again, input near either end
 
 .include converter.inc
+.include ../rtl/jorsa_logic_cosim.sp
 .include waves.inc
 
 * code 970 until the first wake has been sampled, then code 50

@@ -20,7 +20,8 @@ let topp = v(xadc.TOPP)
 let topn = v(xadc.TOPN)
 let vin = v(sinp) - v(sinn)
 let en = v(EN)
+let vdda = v(VDD)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt done dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 sample cmpclk topp topn vin en
+wrdata waves.txt done dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 sample cmpclk topp topn vin en vdda
 .endc

@@ -1,8 +1,12 @@
-* Jorsa top level: front end, CDAC, drivers, comparator, reference decoupling and the SAR logic
+* Jorsa top level: front end, CDAC, drivers, comparator, supply decoupling and the SAR logic
 
-* The logic runs in ngspice through d_cosim (Verilator, built into build/cosim by make).
-* Every logic output reaches the analog blocks through a kit cell on transistors, and the
-* comparator output is loaded by one, so no bridge drives or loads an analog block.
+* The logic is the subcircuit jorsa_logic, which a bench takes from one of two views: the
+* d_cosim model (rtl/jorsa_logic_cosim.sp) or the mapped kit cells (build/logic/jorsa_logic.sp,
+* written by make setup). Every logic output reaches the analog blocks through a kit cell on
+* transistors, and the comparator output is loaded by one.
+*
+* The logic and every kit cell that it drives sit on DVDD and DVSS, so their clock-edge current
+* does not bounce the VDD of the comparator, bootstraps and level shifters.
 *
 * Wire loads are estimates: planned route length times 0.1 fF/um (Metal2 to Metal4 over
 * substrate, with neighbours), rounded up. Top plates run about 150 um from the array to the
@@ -10,47 +14,51 @@
 * of strap for each unit; logic nets run about 50 um.
 
 .subckt jorsa_adc INP INN CLK EN DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VREF VSS
++ DVDD DVSS
 
 * logic
-aclk [CLK EN CMPBUF] [clk_d en_d cmp_d] jorsa_in_bridge
-alogic [en_d cmp_d clk_d] [done_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
-+ sample_d cmpclk_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+ dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d] jorsa_logic
-aout [done_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
-+ sample_d cmpclk_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+ dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d]
-+ [DONE DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
-+ sample_l cmpclk_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l
-+ dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l] jorsa_out_bridge
-.model jorsa_logic d_cosim simulation="$ROOT/build/cosim/jorsa_cosim.so" delay=10p
-.model jorsa_in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model jorsa_out_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+xlogic CLK EN CMPBUF sample_l cmpclk_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l
++ dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l
++ dout9_l dout8_l dout7_l dout6_l dout5_l dout4_l dout3_l dout2_l dout1_l dout0_l done_l DVDD DVSS jorsa_logic
 
 * logic output cells (kit cells take their output first)
-xbsample SAMPLE sample_l VDD VSS sg13g2_buf_4
-xbcmpclk CMPCLK cmpclk_l VDD VSS sg13g2_buf_2
-xbdp8 DP8 dp8_l VDD VSS sg13g2_buf_1
-xbdp7 DP7 dp7_l VDD VSS sg13g2_buf_1
-xbdp6 DP6 dp6_l VDD VSS sg13g2_buf_1
-xbdp5 DP5 dp5_l VDD VSS sg13g2_buf_1
-xbdp4 DP4 dp4_l VDD VSS sg13g2_buf_1
-xbdp3 DP3 dp3_l VDD VSS sg13g2_buf_1
-xbdp2 DP2 dp2_l VDD VSS sg13g2_buf_1
-xbdp1 DP1 dp1_l VDD VSS sg13g2_buf_1
-xbdp0 DP0 dp0_l VDD VSS sg13g2_buf_1
-xbdn8 DN8 dn8_l VDD VSS sg13g2_buf_1
-xbdn7 DN7 dn7_l VDD VSS sg13g2_buf_1
-xbdn6 DN6 dn6_l VDD VSS sg13g2_buf_1
-xbdn5 DN5 dn5_l VDD VSS sg13g2_buf_1
-xbdn4 DN4 dn4_l VDD VSS sg13g2_buf_1
-xbdn3 DN3 dn3_l VDD VSS sg13g2_buf_1
-xbdn2 DN2 dn2_l VDD VSS sg13g2_buf_1
-xbdn1 DN1 dn1_l VDD VSS sg13g2_buf_1
-xbdn0 DN0 dn0_l VDD VSS sg13g2_buf_1
+xbsample SAMPLE sample_l DVDD DVSS sg13g2_buf_4
+xbcmpclk CMPCLK cmpclk_l DVDD DVSS sg13g2_buf_2
+xbdp8 DP8 dp8_l DVDD DVSS sg13g2_buf_1
+xbdp7 DP7 dp7_l DVDD DVSS sg13g2_buf_1
+xbdp6 DP6 dp6_l DVDD DVSS sg13g2_buf_1
+xbdp5 DP5 dp5_l DVDD DVSS sg13g2_buf_1
+xbdp4 DP4 dp4_l DVDD DVSS sg13g2_buf_1
+xbdp3 DP3 dp3_l DVDD DVSS sg13g2_buf_1
+xbdp2 DP2 dp2_l DVDD DVSS sg13g2_buf_1
+xbdp1 DP1 dp1_l DVDD DVSS sg13g2_buf_1
+xbdp0 DP0 dp0_l DVDD DVSS sg13g2_buf_1
+xbdn8 DN8 dn8_l DVDD DVSS sg13g2_buf_1
+xbdn7 DN7 dn7_l DVDD DVSS sg13g2_buf_1
+xbdn6 DN6 dn6_l DVDD DVSS sg13g2_buf_1
+xbdn5 DN5 dn5_l DVDD DVSS sg13g2_buf_1
+xbdn4 DN4 dn4_l DVDD DVSS sg13g2_buf_1
+xbdn3 DN3 dn3_l DVDD DVSS sg13g2_buf_1
+xbdn2 DN2 dn2_l DVDD DVSS sg13g2_buf_1
+xbdn1 DN1 dn1_l DVDD DVSS sg13g2_buf_1
+xbdn0 DN0 dn0_l DVDD DVSS sg13g2_buf_1
+
+* output pins
+xbdout9 DOUT9 dout9_l DVDD DVSS sg13g2_buf_2
+xbdout8 DOUT8 dout8_l DVDD DVSS sg13g2_buf_2
+xbdout7 DOUT7 dout7_l DVDD DVSS sg13g2_buf_2
+xbdout6 DOUT6 dout6_l DVDD DVSS sg13g2_buf_2
+xbdout5 DOUT5 dout5_l DVDD DVSS sg13g2_buf_2
+xbdout4 DOUT4 dout4_l DVDD DVSS sg13g2_buf_2
+xbdout3 DOUT3 dout3_l DVDD DVSS sg13g2_buf_2
+xbdout2 DOUT2 dout2_l DVDD DVSS sg13g2_buf_2
+xbdout1 DOUT1 dout1_l DVDD DVSS sg13g2_buf_2
+xbdout0 DOUT0 dout0_l DVDD DVSS sg13g2_buf_2
+xbdone DONE done_l DVDD DVSS sg13g2_buf_2
 
 * comparator output cells
-xbcmp CMPBUF CMPOUT VDD VSS sg13g2_buf_1
-xbcmpb CMPBUFB CMPOUTB VDD VSS sg13g2_buf_1
+xbcmp CMPBUF CMPOUT DVDD DVSS sg13g2_buf_1
+xbcmpb CMPBUFB CMPOUTB DVDD DVSS sg13g2_buf_1
 
 * sampling switches
 xbsp INP TOPP SAMPLE VDD VSS jorsa_bootstrap
@@ -83,6 +91,15 @@ xcref1 VREF VSS cap_cmim w=45u l=45u
 xcref2 VREF VSS cap_cmim w=45u l=45u
 xcref3 VREF VSS cap_cmim w=45u l=45u
 xcref4 VREF VSS cap_cmim w=45u l=45u
+
+* analog supply decoupling
+* The comparator, the bootstraps' charging devices, sample_bar and the level shifters' inputs
+* draw a few hundred fC at each clock edge. About 23 pF (half the reference's) keeps each
+* step under 20 mV; thick oxide only, as on VREF.
+xdvdd1 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdvdd2 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xcvdd1 VDD VSS cap_cmim w=45u l=45u
+xcvdd2 VDD VSS cap_cmim w=45u l=45u
 
 * wire loads, estimated
 cwtopp TOPP VSS 15f

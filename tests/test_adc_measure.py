@@ -167,6 +167,28 @@ def test_wake_error_is_a_distance_in_both_directions(tmp_path):
         assert measure.wake(table, VDD)["first_code_error_lsb"] == 10
 
 
+def test_supply_dip_only_counts_the_nanosecond_before_each_edge(tmp_path):
+    zero = 50e-9
+    sample_fall = zero + 4 * CYCLE
+    decision = zero + 6 * CYCLE + CYCLE / 2
+    for inside, outside in ((0.030, 0.012), (0.012, 0.030)):
+        # one dip just before a decision, one just after the sampling edge, which is not counted
+        times = [sample_fall + 0.2e-9, sample_fall + 0.6e-9, decision - 0.5e-9, decision - 0.3e-9]
+        extra = {"vdda": (times, [VDD - outside, VDD, VDD - inside, VDD], VDD)}
+        table = measure.read_table(conversions_record([300], [0], extra=extra).write(tmp_path / "waves.txt"))
+        assert measure.supply_dip_mv(table, VDD) == pytest.approx(inside * 1e3, abs=0.1)
+
+
+def test_supply_dip_before_the_sampling_edge_and_not_the_track_edge(tmp_path):
+    zero = 50e-9
+    for before_fall, before_rise in ((0.025, 0.040), (0.040, 0.025)):
+        sample_fall = zero + 4 * CYCLE
+        times = [zero - 0.6e-9, zero - 0.4e-9, sample_fall - 0.6e-9, sample_fall - 0.4e-9]
+        extra = {"vdda": (times, [VDD - before_rise, VDD, VDD - before_fall, VDD], VDD)}
+        table = measure.read_table(conversions_record([300], [0], extra=extra).write(tmp_path / "waves.txt"))
+        assert measure.supply_dip_mv(table, VDD) == pytest.approx(before_fall * 1e3, abs=0.1)
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.read_table(tmp_path / "absent.txt")
@@ -181,6 +203,8 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     path = conversions_record([10], [0]).write(tmp_path / "waves.txt")
     with pytest.raises(measure.MeasureError, match="lack topp"):
         measure.cm_drop_mv(measure.read_table(path), VDD)
+    with pytest.raises(measure.MeasureError, match="lack vdda"):
+        measure.supply_dip_mv(measure.read_table(path), VDD)
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
