@@ -10,7 +10,7 @@ export PDK ?= ihp-sg13g2
 COSIM := build/cosim/jorsa_cosim.so
 RTL := rtl/jorsa_sar.sv rtl/jorsa_cosim.v
 
-.PHONY: all setup cosim sim test logic-test pytest ci clean
+.PHONY: all setup cosim sim corners mc crossings test logic-test pytest ci clean
 
 all: setup
 
@@ -40,6 +40,20 @@ benches/staircase_input.inc: benches/gen_staircase.py
 # whole converter at one corner: staircase and sine, codes printed
 sim: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) staircase sine --corner $(CORNER)
+
+# long records, written into doc/corners.md
+JOBS ?= $(shell nproc)
+SEEDS ?= 20
+RECORD := PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/record.py
+
+corners: setup
+	$(RECORD) corners --jobs $(JOBS)
+
+mc: setup
+	$(RECORD) mc --jobs $(JOBS) --seeds $(SEEDS)
+
+crossings: setup
+	$(RECORD) crossings --jobs $(JOBS)
 
 test: pytest logic-test
 

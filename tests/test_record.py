@@ -1,0 +1,68 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import record  # noqa: E402
+
+PRINTED = """record: signoff sim signoff/jorsa.toml staircase powerdown --corner tt,ff_hot -j 2
+staircase tt: code_error_lsb=0.48, gain_error_pct=-0.905, offset_lsb=1.2, levels=32
+staircase ff_hot: ngspice: Error: timestep too small; see build/x/run.log
+powerdown ff_hot vdd=1.08: vdd_current_ua=0.2, supply_current_ua=0.9
+row staircase, met on the schematic: 0.48 LSB (at most 1.5) at tt
+Not a sign-off. Schematic of jorsa_cdac; runs in build/x/spec
+"""
+
+
+def test_summary_keeps_figures_points_and_failures():
+    runs = record.parse_summary(PRINTED, ["staircase", "powerdown"])
+    assert runs[("staircase", "tt")]["gain_error_pct"] == "-0.905"
+    assert runs[("powerdown", "ff_hot vdd=1.08")]["supply_current_ua"] == "0.9"
+    assert runs[("staircase", "ff_hot")].startswith("ngspice: Error: timestep too small")
+    assert ("row", "staircase, met on the schematic") not in runs
+    assert record.parse_rows(PRINTED) == [("staircase", "met on the schematic", "0.48 LSB (at most 1.5) at tt")]
+
+
+def test_table_marks_failed_and_missing_runs():
+    runs = record.parse_summary(PRINTED, ["staircase", "powerdown"])
+    text = record.table(runs, ["staircase"], ["tt", "ff_hot", "ss_cold"], {"staircase": ["code_error_lsb", "offset_lsb"]})
+    assert "| staircase | code_error_lsb | 0.48 | failed | not printed |" in text
+    assert "- staircase at ff_hot failed: ngspice: Error" in text
+    assert "- staircase at ss_cold printed no result" in text
+
+
+def test_summary_refuses_a_run_that_printed_nothing():
+    with pytest.raises(record.RecordError):
+        record.parse_summary("SIGNOFF ERROR: there is no bench stair\n", ["staircase"])
+
+
+def test_figures_of_a_log_and_a_missing_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("codes: 50 80\ncode_error_lsb = 0.41\noffset_lsb = -2.5e+00\ngarbled = x1\n")
+    assert record.figures_of(log) == {"code_error_lsb": 0.41, "offset_lsb": -2.5}
+    with pytest.raises(record.RecordError, match="missing"):
+        record.figures_of(tmp_path / "absent.log")
+
+
+def test_seeds_table_lists_a_failed_seed_and_the_range_of_the_others(tmp_path):
+    for seed, error in ((1, 0.4), (3, 0.9)):
+        folder = tmp_path / f"tt_sample_{seed}"
+        folder.mkdir()
+        (folder / "post.log").write_text(f"code_error_lsb = {error}\noffset_lsb = {seed}\n")
+    (tmp_path / "tt_sample_2").mkdir()
+    (tmp_path / "tt_sample_2" / "post.log").write_text("offset_lsb = 2\n")
+    text, values = record.seeds_table(tmp_path, 3, ["code_error_lsb", "offset_lsb"])
+    assert "| 2 | failed: no code_error_lsb" in text
+    assert values == {"code_error_lsb": [0.4, 0.9], "offset_lsb": [1, 3]}
+
+
+def test_sections_are_replaced_in_place(tmp_path):
+    document = tmp_path / "corners.md"
+    record.write_section("Corners", "first", document)
+    record.write_section("Crossings", "second", document)
+    record.write_section("Corners", "third", document)
+    text = document.read_text()
+    assert text.startswith("# Corners, mismatch and crossings")
+    assert "first" not in text
+    assert text.index("## Crossings") < text.index("## Corners\n\nthird")
