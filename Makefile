@@ -54,3 +54,22 @@ ci: setup test
 
 clean:
 	rm -rf build
+
+# drawn CDAC: the array, its own kit-rule measurements, and sign-off with extraction
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
+CDAC_GDS := build/layout/jorsa_cdac.gds
+
+.PHONY: layout pex cdac-plot
+
+layout: $(CDAC_GDS)
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(CDAC_GDS)
+
+$(CDAC_GDS): layout/jorsa_cdac.py
+	$(KLAYOUT_PYTHON) layout/jorsa_cdac.py $@
+
+pex: layout $(VENV)/done
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/cdac.toml
+
+# picture for the documents, committed
+cdac-plot: $(CDAC_GDS)
+	$(KLAYOUT_PYTHON) layout/plot_cdac.py $(CDAC_GDS) doc/plots/cdac_layout.png

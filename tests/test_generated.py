@@ -32,3 +32,10 @@ def test_cdac_holds_512_units_a_side_each_its_own_instance():
         weights[words[2]] = weights.get(words[2], 0) + 1
     assert weights["P128A"] == weights["P128B"] == weights["N128A"] == weights["N128B"] == 128
     assert weights["P1"] == weights["N1"] == 1 and weights["VREF"] == 2
+
+
+def test_cdac_ports_end_with_the_shield_supply():
+    text = (ROOT / "ip/jorsa_cdac.sp").read_text()
+    ports = text.split(".subckt jorsa_cdac ")[1].splitlines()[0].split()
+    assert ports[:2] == ["TOPP", "TOPN"] and ports[-2:] == ["VREF", "VSS"] and len(ports) == 28
+    assert not any(line.startswith("xc") and "VSS" in line.split() for line in text.splitlines())
