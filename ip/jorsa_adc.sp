@@ -8,10 +8,10 @@
 * The logic and every kit cell that it drives sit on DVDD and DVSS, so their clock-edge current
 * does not bounce the VDD of the comparator, bootstraps and level shifters.
 *
-* Wire loads are estimates: planned route length times 0.1 fF/um (Metal2 to Metal4 over
-* substrate, with neighbours), rounded up. Top plates run about 150 um from the array to the
-* switch and comparator; bottom-plate nets run about 40 um from driver to array plus 2.5 um
-* of strap for each unit; logic nets run about 50 um.
+* Wire loads outside the CDAC are estimates: planned route length times 0.1 fF/um (Metal2 to
+* Metal4 over substrate, with neighbours), rounded up. Top plates run about 150 um from the
+* array to the switch and comparator, bottom-plate nets about 40 um from driver to array, and
+* logic nets about 50 um. Wiring inside the array comes from its extraction.
 
 .subckt jorsa_adc INP INN CLK EN DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VREF VSS
 + DVDD DVSS
@@ -69,7 +69,7 @@ xcmp TOPP TOPN CMPCLK CMPOUT CMPOUTB VDD VSS jorsa_comparator
 
 * CDAC
 xcdac TOPP TOPN BP128A BP128B BP64A BP64B BP32A BP32B BP32 BP16 BP8 BP4 BP2 BP1
-+ BN128A BN128B BN64A BN64B BN32A BN32B BN32 BN16 BN8 BN4 BN2 BN1 VREF jorsa_cdac
++ BN128A BN128B BN64A BN64B BN32A BN32B BN32 BN16 BN8 BN4 BN2 BN1 VREF VSS jorsa_cdac
 
 * drivers
 * On each side a split group's a half follows its own side's decision and the b half the
@@ -104,27 +104,27 @@ xcvdd2 VDD VSS cap_cmim w=45u l=45u
 * wire loads, estimated
 cwtopp TOPP VSS 15f
 cwtopn TOPN VSS 15f
-cwbp128a BP128A VSS 36f
-cwbp128b BP128B VSS 36f
-cwbp64a BP64A VSS 20f
-cwbp64b BP64B VSS 20f
-cwbp32a BP32A VSS 12f
-cwbp32b BP32B VSS 12f
-cwbp32 BP32 VSS 12f
-cwbp16 BP16 VSS 8f
-cwbp8 BP8 VSS 6f
+cwbp128a BP128A VSS 5f
+cwbp128b BP128B VSS 5f
+cwbp64a BP64A VSS 5f
+cwbp64b BP64B VSS 5f
+cwbp32a BP32A VSS 5f
+cwbp32b BP32B VSS 5f
+cwbp32 BP32 VSS 5f
+cwbp16 BP16 VSS 5f
+cwbp8 BP8 VSS 5f
 cwbp4 BP4 VSS 5f
 cwbp2 BP2 VSS 5f
 cwbp1 BP1 VSS 5f
-cwbn128a BN128A VSS 36f
-cwbn128b BN128B VSS 36f
-cwbn64a BN64A VSS 20f
-cwbn64b BN64B VSS 20f
-cwbn32a BN32A VSS 12f
-cwbn32b BN32B VSS 12f
-cwbn32 BN32 VSS 12f
-cwbn16 BN16 VSS 8f
-cwbn8 BN8 VSS 6f
+cwbn128a BN128A VSS 5f
+cwbn128b BN128B VSS 5f
+cwbn64a BN64A VSS 5f
+cwbn64b BN64B VSS 5f
+cwbn32a BN32A VSS 5f
+cwbn32b BN32B VSS 5f
+cwbn32 BN32 VSS 5f
+cwbn16 BN16 VSS 5f
+cwbn8 BN8 VSS 5f
 cwbn4 BN4 VSS 5f
 cwbn2 BN2 VSS 5f
 cwbn1 BN1 VSS 5f
