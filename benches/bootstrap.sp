@@ -47,31 +47,65 @@ set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbot
 set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate )
 set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate )
 set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom )
+set bulks = ( vss vdd vss vdd vss vdd vss xdut.boost_top vss vss vss xdut.boost_top vss vdd vss vss )
+
+* waived: gate to bulk of xswitch while its channel is on
+* The inverted channel, not the bulk, then faces the gate, and the oxide
+* sees only the gate-source and gate-drain voltages counted below. The
+* channel counts as on while the gate is 0.4 V above the lower of IN and OUT.
+let channel_low = (v(in) + v(out) - abs(v(in) - v(out))) / 2
+let channel_on = (v(xdut.gate) - channel_low) gt 0.4
+let switch_gate_bulk = abs(v(xdut.gate) - v(vss))
+let switch_gate_bulk_v = vecmax(switch_gate_bulk * channel_on)
+let switch_gate_bulk_off = vecmax(switch_gate_bulk * (1 - channel_on))
+
 let max_gate_v = 0
 let max_terminal_v = 0
+let checked = 0
 let n = 1
 while n <= 16
+  unlet drain gate source bulk vgs vgd vds vgb vdb vsb oxide worst
   let drain = v($drains[$&n])
   let gate = v($gates[$&n])
   let source = v($sources[$&n])
-  let gate_source = vecmax(abs(gate - source))
-  let gate_drain = vecmax(abs(gate - drain))
-  let drain_source = vecmax(abs(drain - source))
-  let oxide = (gate_source + gate_drain + abs(gate_source - gate_drain)) / 2
-  let worst = (oxide + drain_source + abs(oxide - drain_source)) / 2
-  echo stress $devices[$&n] vgs $&gate_source vgd $&gate_drain vds $&drain_source
+  let bulk = v($bulks[$&n])
+  let vgs = vecmax(abs(gate - source))
+  let vgd = vecmax(abs(gate - drain))
+  let vds = vecmax(abs(drain - source))
+  let vgb = vecmax(abs(gate - bulk))
+  let vdb = vecmax(abs(drain - bulk))
+  let vsb = vecmax(abs(source - bulk))
+  if n = 7
+    * xswitch, its waived part left out
+    let vgb = switch_gate_bulk_off
+  end
+  echo stress $devices[$&n] vgs $&vgs vgd $&vgd vds $&vds vgb $&vgb vdb $&vdb vsb $&vsb
+  let pairs = vector(6)
+  let pairs[0] = vgs
+  let pairs[1] = vgd
+  let pairs[2] = vds
+  let pairs[3] = vgb
+  let pairs[4] = vdb
+  let pairs[5] = vsb
+  let oxide = (vgs + vgd + abs(vgs - vgd)) / 2
+  let worst = vecmax(pairs)
   if oxide > max_gate_v
     let max_gate_v = oxide
   end
   if worst > max_terminal_v
     let max_terminal_v = worst
   end
+  let checked = checked + 1 + 0 * (vgs + vgd + vds + vgb + vdb + vsb)
   let n = n + 1
+end
+if checked < 16
+  echo Error: stress taken on only $&checked of 16 devices
 end
 let relief_vds_v = vecmax(abs(v(xdut.gate) - v(xdut.relief)))
 print relief_vds_v
 print max_gate_v
 print max_terminal_v
+print switch_gate_bulk_v
 
 linearize v(out) v(in) v(in_source) v(xdut.gate)
 let step = 50p
@@ -84,19 +118,25 @@ let step = 50p
 let difference = v(out) - v(in)
 let ron = vector(13)
 let pedestal = vector(13)
+let levels = 0
 let k = 0
 while k < 13
+  unlet level_ron level_pedestal
   let start = 950n + 200n * k
   let before = floor((start + 28n) / step + 0.5)
   let during = floor((start + 41n) / step + 0.5)
   let held = floor((start + 70n) / step + 0.5)
-  let ron[k] = (difference[during] - difference[before]) / 100u
-  let pedestal[k] = 1000 * (v(out)[held] - v(in_source)[held])
+  let level_ron = (difference[during] - difference[before]) / 100u
+  let level_pedestal = 1000 * (v(out)[held] - v(in_source)[held])
+  let ron[k] = level_ron
+  let pedestal[k] = level_pedestal
   let level = 0.1 * k
-  let level_ron = ron[k]
-  let level_pedestal = pedestal[k]
   echo input $&level V: Ron $&level_ron ohm, pedestal $&level_pedestal mV
+  let levels = levels + 1 + 0 * (level_ron + level_pedestal)
   let k = k + 1
+end
+if levels < 13
+  echo Error: Ron and pedestal taken at only $&levels of 13 levels
 end
 let ron_ohm = vecmax(ron)
 print ron_ohm
