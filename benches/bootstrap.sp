@@ -47,7 +47,7 @@ set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbot
 set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate )
 set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate )
 set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom )
-set bulks = ( vss vdd vss vdd vss vdd vss xdut.boost_top vss vss vss xdut.boost_top vss vdd vss vss )
+set bulks = ( vss vdd vss vdd vss vdd vss xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss )
 
 * waived: gate to bulk of xswitch while its channel is on
 * The inverted channel, not the bulk, then faces the gate, and the oxide

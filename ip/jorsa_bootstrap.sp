@@ -26,7 +26,7 @@ xlate2n bottom_on sample_late VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 xlate2p bottom_on sample_late VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sampling switch
-* 30 um: 51 ohm worst case at ss_cold, against 60 ohm. Minimum length,
+* 30 um: 54 ohm worst case at ss_cold, against 60 ohm. Minimum length,
 * because longer lv devices leak more (lower VT). OUT takes the five inner
 * drain strips: 5.7 um2, about 5 fF of junction on the top plate.
 xswitch OUT gate IN VSS sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
@@ -48,12 +48,17 @@ xcharge boost_top gate VDD boost_top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=
 xbottom boost_bottom bottom_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * hold: gate pull-down with stress relief
-* Gate at VDD, so xdischarge never sees the boosted gate. Four times
-* xdischarge and 0.25 um long (lower VT) to keep relief high while the gate
-* falls. Its drain still sees up to 1.72 V for about 100 ps at the hold edge.
-xrelief gate VDD relief VSS sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* 2 um: gate reaches 0.1 V 0.2 to 0.4 ns after SAMPLE falls
-xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Gate at VDD, so xdischarge never sees the boosted gate. Eight times
+* xdischarge and 0.25 um long (lower VT), so relief stays within 1.6 V of
+* the gate while the boot capacitor holds the gate up at the hold edge.
+* Its p-well is isolated and tied to relief, which takes away the body
+* effect and keeps the boosted gate off a junction to the substrate.
+xrelief gate VDD relief relief sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 8 x 6 um: xrelief and its well tap, inside the n-type ring at VDD
+xreliefwell relief VDD VSS isolbox w=8u l=6u
+* 1 um: gate reaches 0.1 V 0.3 to 0.8 ns after SAMPLE falls. A wider
+* device pulls relief down faster than xrelief can follow.
+xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * track: capacitor across gate and input
 * Only 2 um. The gate still settles in 1 to 2 ns, and a wider device drags
