@@ -49,16 +49,12 @@ set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdu
 set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom )
 set bulks = ( vss vdd vss vdd vss vdd vss xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss )
 
-* waived: gate to bulk of xswitch while its channel is on
-* The inverted channel, not the bulk, then faces the gate, and the oxide
-* sees only the gate-source and gate-drain voltages counted below. The
-* channel counts as on while the gate is 0.4 V above the lower of IN and OUT.
-let channel_low = (v(in) + v(out) - abs(v(in) - v(out))) / 2
-let channel_on = (v(xdut.gate) - channel_low) gt 0.4
-let switch_gate_bulk = abs(v(xdut.gate) - v(vss))
-let switch_gate_bulk_v = vecmax(switch_gate_bulk * channel_on)
-let switch_gate_bulk_off = vecmax(switch_gate_bulk * (1 - channel_on))
-
+* waived: gate to bulk of the NMOS on the boosted gate while their channels are on
+* xswitch, xinput and xfollow take the boosted gate over a bulk at VSS. While a
+* channel is inverted it, not the bulk, faces the gate, and the oxide sees only the
+* gate-source and gate-drain voltages counted below. A channel counts as on while
+* the gate is 0.4 V above the lower of its drain and source.
+let waived_gate_bulk_v = 0
 let max_gate_v = 0
 let max_terminal_v = 0
 let checked = 0
@@ -75,9 +71,18 @@ while n <= 16
   let vgb = vecmax(abs(gate - bulk))
   let vdb = vecmax(abs(drain - bulk))
   let vsb = vecmax(abs(source - bulk))
-  if n = 7
-    * xswitch, its waived part left out
-    let vgb = switch_gate_bulk_off
+  if $gates[$&n] eq xdut.gate
+    if $bulks[$&n] eq vss
+      unlet channel_low channel_on boosted
+      let channel_low = (drain + source - abs(drain - source)) / 2
+      let channel_on = (gate - channel_low) gt 0.4
+      let boosted = abs(gate - bulk)
+      let vgb = vecmax(boosted * (1 - channel_on))
+      let waived = vecmax(boosted * channel_on)
+      if waived > waived_gate_bulk_v
+        let waived_gate_bulk_v = waived
+      end
+    end
   end
   echo stress $devices[$&n] vgs $&vgs vgd $&vgd vds $&vds vgb $&vgb vdb $&vdb vsb $&vsb
   let pairs = vector(6)
@@ -105,7 +110,7 @@ let relief_vds_v = vecmax(abs(v(xdut.gate) - v(xdut.relief)))
 print relief_vds_v
 print max_gate_v
 print max_terminal_v
-print switch_gate_bulk_v
+print waived_gate_bulk_v
 
 linearize v(out) v(in) v(in_source) v(xdut.gate)
 let step = 50p
