@@ -26,6 +26,26 @@ The first power-down runs at ff_hot drew 66 uA at VDD 1.08 V and 160 uA at 1.32 
 
 To shorten the whole-converter runs the decks first used gear integration with a charge tolerance of 1 pC. The staircase at ss_cold then stopped at 2.144 us with "Timestep too small ... cause unrecorded", about 0.5 ns after the comparator clock rose, and the same deck stopped at 0.607 us once the comparator-output bridge had been given a hysteresis band. The waveforms written up to the 0.607 us stop show the comparator's latch nodes in mid-regeneration (0.41 V and 0.66 V) and nothing else moving. Raising the Newton iteration limit to 100 changed nothing; a shunt to ground on every node changed nothing; a charge tolerance of 0.3 pC passed the staircase but stopped the sine at tt at 3.819 us, in the same phase of the comparator clock. ngspice's default trapezoidal integration ran the short reproducer through, and ran the staircase at ss_cold to the same figures as the 0.3 pC run (0.407 LSB). The decks now use trapezoidal steps, with which the staircase at tt, ss_cold and ff_hot and the sine at tt ran through. The cause inside the simulator (the kit's MOS models report no failing device) was not found.
 
-## Stress-relief device above 1.65 V
+## Stress-relief device above the kit's 1.6 V
 
-The bootstrap bench prints the drain-source voltage of the stress-relief device, which the plan's review expected near 1.6 V. It peaks at 1.70 V at tt, 1.72 V at ss_cold and 1.68 V at ff_hot for about 100 ps at the hold edge, when xdischarge pulls the relief node down faster than the boosted gate falls. A thick-oxide relief device (sg13_hv_nmos, 16/0.45 um) took 2.04 V, within its rating, at the same Ron, but widened the pedestal spread over the input range from 5.3 to 6.5 mV at tt. Not fixed yet: the row bootstrap_relief_stress stays on the pending list.
+The bootstrap bench prints the drain-source voltage of the stress-relief device. It peaked at 1.70 V at tt, 1.72 V at ss_cold and 1.68 V at ff_hot for about 100 ps at the hold edge, against the 1.6 V that the kit's sg13_lv cards allow on every terminal pair (all figures here from `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot`, schematic). A thick-oxide relief device (sg13_hv_nmos, 16/0.45 um), tried first, took 2.04 V within its rating at the same Ron but widened the pedestal spread over the input range from 5.3 to 6.5 mV at tt, so it was not kept. Three further attempts followed.
+
+1. A shorter delay to bottom_on on the hold edge only (the first stage's pull-down widened, so bottom_on rose 140 ps after SAMPLE fell at tt instead of 410 ps). The peak barely moved (1.699 V at tt), because it comes 70 ps after sample_bar rises, long before bottom_on. The pedestal spread grew (6.05 to 6.77 mV at ff_hot), so the change was reverted. The peak is set by xdischarge pulling the relief node down while the boot capacitor, through xconnect, still holds the gate up.
+2. xrelief moved into an isolated p-well tied to its source (the kit's isolbox, with the n-type ring at VDD). This takes away its body effect and its drain junction to the substrate. The peak fell to 1.597, 1.643 and 1.541 V, still above 1.6 V at ss_cold.
+3. As 2, with xdischarge halved to 1 um, so the relief node falls no faster than xrelief can follow. The peak is now 1.538, 1.598 and 1.483 V, within 1.6 V at every corner, with 2 mV of margin at ss_cold. Ron rose from 51.4 to 53.6 ohm at ss_cold (limit 60) and the pedestal spread from 5.3 to 7.2 mV at tt, 8.8 mV at ff_hot. This attempt is kept. The layout of an lv NMOS in an isolated well is not drawn or checked yet.
+
+## Boosted gate against the bulk of xinput and xfollow
+
+Once the bootstrap bench checked all six terminal pairs of every device, its largest terminal voltage was 2.20 to 2.37 V, set not only by the sampling switch (whose gate-to-bulk case was already waived) but also by xinput and xfollow, which take the same boosted gate over a bulk at VSS. Their channels are inverted whenever the gate is boosted, exactly as the switch's is, so the bench now waives gate to bulk for every NMOS on the boosted gate while its channel is on, and prints the waived figure apart (2.29 V at tt, 2.37 V at ff_hot). Every other terminal pair stays within 1.6 V: 1.55 V at tt, 1.60 V at ss_cold, 1.53 V at ff_hot.
+
+## CDAC array: mirrored side and shield plane
+
+The first drawing placed side N with `DCplxTrans(1, 0, True, ...)`, which mirrors about the x axis, so side N landed at negative y and the merged Metal4 shield under both sides became one plane wider than 30 um without slits (Slt.c.M4). Side N is now rotated by 180 degrees with the mirror, which mirrors it about the y axis. The shield, first written as one polygon with about a thousand holes, also gave a GDS record longer than 0x8000 bytes, so it is now written as rectangles. The via stacks of the substrate tie ring first sat outside the shield plane and gave 94 M4.c1 (Metal4 endcap over Via3) errors; the plane now covers the tie ring.
+
+## Top-plate parasitic of the drawn array
+
+A full Metal4 shield under the top plates gave 88 fF per side from the top plate to VSS in the extraction (`signoff sim signoff/cdac.toml weights --corner tt`, extracted). The shield is only needed where a top plate crosses a bottom-plate line, in the gaps between columns, so it was opened under the gaps between rows, which brought the figure to 70 fF. Stretching each unit's Metal5 bottom plate to 0.255 um from its neighbours, so that the top plate's fringe field ends on its own bottom plate, brought it to 42 fF. A TopMetal1 sheet in three bands was tried and gave 59 fF, so it was not kept.
+
+## Wide-metal spacing script found no pairs
+
+The first version of layout/kit_rules.py reported no pair of wide lines at all. A shielded `separation_check` of a layer against its own wide part hides the coincident edges, so the check now runs unshielded, and its tests include a drawn pair that must fail.
