@@ -54,3 +54,15 @@ ci: setup test
 
 clean:
 	rm -rf build
+
+# mapped logic as a SPICE subcircuit on the kit's cells
+LOGIC_NETLIST := build/logic/jorsa_logic.sp
+KIT_CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: logic-netlist
+setup: logic-netlist
+logic-netlist: $(LOGIC_NETLIST)
+
+$(LOGIC_NETLIST): rtl/jorsa_sar.sv flow/synth_logic.sh flow/write_spice.py $(VENV)/done
+	flow/synth_logic.sh rtl/jorsa_sar.sv build/logic
+	$(PYTHON) flow/write_spice.py build/logic/jorsa_logic.json $(KIT_CELL_SPICE) $@

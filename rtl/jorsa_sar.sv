@@ -22,6 +22,8 @@ module jorsa_sar (
   logic       ready;
   logic [3:0] cycle;
   logic       evaluate;
+  logic [8:0] decided;
+  logic [8:0] decision;
 
   // A plain AND instead of a latch-based gate keeps the free-running CLK from
   // switching anything while EN is low.
@@ -57,26 +59,37 @@ module jorsa_sar (
 
   // Successive approximation
   // cmp is captured on the edge that ends the evaluate phase, so the comparator
-  // output must stay valid for the hold time after CLK rises. Code bits 9 to 1
-  // are kept in down_p until the result is loaded.
+  // output must stay valid for the hold time after CLK rises. Each decision is
+  // held in exactly one flop, and both sides' controls are decoded from it, so
+  // a comparator that has not resolved at the capture edge still moves exactly
+  // one side. The decision flops are left out of the reset, because decided
+  // masks them and an EN fall then moves only the mask.
   always_ff @(posedge clk_gated or negedge ready)
     if (!ready) begin
-      down_p <= '0;
-      down_n <= '0;
-      dout   <= '0;
+      decided <= '0;
+      dout    <= '0;
     end else begin
       for (int k = 1; k <= 9; k++)
-        if (cycle == 4'(13 - k)) begin
-          down_p[k-1] <= cmp;
-          down_n[k-1] <= ~cmp;
-        end
+        if (cycle == 4'(13 - k)) decided[k-1] <= 1'b1;
 
-      if (cycle == 4'd13) dout <= {down_p, cmp};
-
-      if (cycle == 4'd14) begin
-        down_p <= '0;
-        down_n <= '0;
-      end
+      if (cycle == 4'd13) dout <= {decision, cmp};
+      if (cycle == 4'd14) decided <= '0;
     end
+
+  always_ff @(posedge clk_gated)
+    if (cycle == 4'd15) decision <= '0;
+    else
+      for (int k = 1; k <= 9; k++)
+        if (cycle == 4'(13 - k)) decision[k-1] <= cmp;
+
+  // Side decode
+  // An AND whose inputs move in opposite directions at one edge can leave a runt
+  // on a bottom-plate control. So the mask falls alone at the return edge, and
+  // the bits are cleared a cycle later behind it. At the capture edge the bit
+  // leaves 0, so down_p's inputs only rise. down_n's move apart on a decision of
+  // 1, and the mapping must put the mask on a NOR2B's inverted input, one gate
+  // behind the bit (flow/write_spice.py fails otherwise).
+  assign down_p = decided & decision;
+  assign down_n = decided & ~decision;
 
 endmodule

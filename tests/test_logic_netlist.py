@@ -1,0 +1,187 @@
+"""Tests of flow/write_spice.py on a small hand-written design."""
+
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("write_spice", ROOT / "flow" / "write_spice.py")
+write_spice = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(write_spice)
+
+KIT = """\
+* cut-down cell SPICE in the kit's style
+.subckt sg13g2_and2_1 X A B VDD VSS
+XN0 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt sg13g2_nor2b_1 Y A B_N VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D
++ RESET_B VDD VSS
+.ends
+.SUBCKT sg13g2_buf_1 X A VDD VSS
+.ENDS
+"""
+
+# Port bits 2 to 35 in pin order, then the internal nets
+PORTS = {"clk": [2], "en": [3], "cmp": [4], "sample": [5], "cmpclk": [6],
+         "down_p": list(range(7, 16)), "down_n": list(range(16, 25)),
+         "dout": list(range(25, 35)), "done": [35]}
+DECIDED = list(range(40, 49))
+DECISION = list(range(50, 59))
+
+
+def cell(kind, **pins):
+    outputs = {"X", "Y", "Q"}
+    return {"hide_name": 1, "type": kind,
+            "port_directions": {p: "output" if p in outputs else "input" for p in pins},
+            "connections": {p: [b] for p, b in pins.items()}}
+
+
+def design():
+    cells = {}
+    for k in range(9):
+        cells[f"decided{k}"] = cell("sg13g2_dfrbpq_1", Q=DECIDED[k], CLK=2, D=60, RESET_B=3)
+        cells[f"decision{k}"] = cell("sg13g2_dfrbpq_1", Q=DECISION[k], CLK=2, D=4, RESET_B=3)
+        cells[f"p{k}"] = cell("sg13g2_and2_1", X=PORTS["down_p"][k], A=DECISION[k], B=DECIDED[k])
+        cells[f"n{k}"] = cell("sg13g2_nor2b_1", Y=PORTS["down_n"][k], A=DECISION[k], B_N=DECIDED[k])
+    for bit in [5, 6, *PORTS["dout"], 35]:
+        cells[f"b{bit}"] = cell("sg13g2_buf_1", X=bit, A=61)
+
+    ports = {name: {"direction": "input" if name in ("clk", "en", "cmp") else "output",
+                    "bits": list(bits)} for name, bits in PORTS.items()}
+    netnames = {name: {"hide_name": 0, "bits": list(bits)} for name, bits in PORTS.items()}
+    netnames["decided"] = {"hide_name": 0, "bits": DECIDED}
+    netnames["decision"] = {"hide_name": 0, "bits": DECISION}
+    netnames["$auto$hidden"] = {"hide_name": 1, "bits": [60]}
+    return {"modules": {"jorsa_sar": {"ports": ports, "cells": cells, "netnames": netnames}}}
+
+
+def run(tmp_path, data, kit=KIT):
+    source = tmp_path / "mapped.json"
+    source.write_text(data if isinstance(data, str) else json.dumps(data))
+    (tmp_path / "kit.spice").write_text(kit)
+    output = tmp_path / "out.sp"
+    code = write_spice.main([str(source), str(tmp_path / "kit.spice"), str(output)])
+    return code, output
+
+
+def test_pin_order_and_cells(tmp_path):
+    code, output = run(tmp_path, design())
+    assert code == 0
+    lines = output.read_text().splitlines()
+
+    header = " ".join(line.lstrip("+") for line in lines if line.startswith((".subckt", "+")))
+    assert header.split()[2:] == write_spice.PINS
+    assert header.split()[2:7] == ["CLK", "EN", "CMP", "SAMPLE", "CMPCLK"]
+    assert header.split()[-3:] == ["DONE", "DVDD", "DVSS"]
+
+    instances = [line.split() for line in lines if line.startswith("x")]
+    assert len(instances) == 9 * 4 + 13
+    assert instances[0] == ["x1", "decided_0", "CLK", "n60", "EN", "DVDD", "DVSS", "sg13g2_dfrbpq_1"]
+    assert ["x3", "DP0", "decision_0", "decided_0", "DVDD", "DVSS", "sg13g2_and2_1"] in instances
+    assert ["x4", "DN0", "decision_0", "decided_0", "DVDD", "DVSS", "sg13g2_nor2b_1"] in instances
+    assert ["x36", "DN8", "decision_8", "decided_8", "DVDD", "DVSS", "sg13g2_nor2b_1"] in instances
+    assert any(i[1] == "DOUT9" and i[-1] == "sg13g2_buf_1" for i in instances)
+    assert lines[-1] == ".ends jorsa_logic"
+
+
+def test_kit_pin_order_is_used(tmp_path):
+    kit = KIT.replace("Y A B_N VDD VSS", "Y B_N A VSS VDD")
+    code, output = run(tmp_path, design(), kit)
+    assert code == 0
+    assert "x4 DN0 decided_0 decision_0 DVSS DVDD sg13g2_nor2b_1" in output.read_text()
+
+
+def test_unknown_cell_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["b5"]["type"] = "sg13g2_buf_3"
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_pin_missing_from_kit_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["b5"]["connections"]["Z"] = [61]
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_unconnected_cell_pin_fails(tmp_path):
+    data = design()
+    del data["modules"]["jorsa_sar"]["cells"]["decided0"]["connections"]["RESET_B"]
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_constant_on_cell_pin_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["decision0"]["connections"]["RESET_B"] = ["1"]
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_port_without_pin_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["ports"]["busy"] = {"direction": "output", "bits": [62]}
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_missing_port_fails(tmp_path):
+    data = design()
+    del data["modules"]["jorsa_sar"]["ports"]["done"]
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_wide_vector_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["ports"]["dout"]["bits"].append(63)
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_shared_port_net_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["ports"]["done"]["bits"] = [5]
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_swapped_down_n_inputs_fail(tmp_path):
+    data = design()
+    connections = data["modules"]["jorsa_sar"]["cells"]["n4"]["connections"]
+    connections["A"], connections["B_N"] = connections["B_N"], connections["A"]
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_down_p_not_from_flops_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["decided2"]["type"] = "sg13g2_buf_1"
+    data["modules"]["jorsa_sar"]["cells"]["decided2"]["connections"] = {"X": [DECIDED[2]], "A": [61]}
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_down_p_from_other_bit_fails(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["p1"]["connections"]["A"] = [DECISION[2]]
+    assert run(tmp_path, data)[0] == 1
+
+
+def test_net_names_do_not_collide_with_pins(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["netnames"]["dvdd"] = {"hide_name": 0, "bits": [61]}
+    code, output = run(tmp_path, data)
+    assert code == 0
+    assert "x37 SAMPLE n61 DVDD DVSS sg13g2_buf_1" in output.read_text()
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"modules": {}}'])
+def test_garbled_json_fails(tmp_path, text):
+    assert run(tmp_path, text)[0] == 1
+
+
+def test_empty_kit_fails(tmp_path):
+    assert run(tmp_path, design(), "* nothing\n")[0] == 1
+
+
+def test_missing_files_fail(tmp_path):
+    assert write_spice.main([str(tmp_path / "none.json"), str(tmp_path / "none.spice"),
+                             str(tmp_path / "out.sp")]) == 1
+    assert not (tmp_path / "out.sp").exists()
+
