@@ -5,7 +5,7 @@ CONFIG := signoff/jorsa.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 COSIM := build/cosim/jorsa_cosim.so
 RTL := rtl/jorsa_sar.sv rtl/jorsa_cosim.v
@@ -87,3 +87,15 @@ pex: layout $(VENV)/done
 # picture for the documents, committed
 cdac-plot: $(CDAC_GDS)
 	$(KLAYOUT_PYTHON) layout/plot_cdac.py $(CDAC_GDS) doc/plots/cdac_layout.png
+
+# mapped logic as a SPICE subcircuit on the kit's cells
+LOGIC_NETLIST := build/logic/jorsa_logic.sp
+KIT_CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: logic-netlist
+setup: logic-netlist
+logic-netlist: $(LOGIC_NETLIST)
+
+$(LOGIC_NETLIST): rtl/jorsa_sar.sv flow/synth_logic.sh flow/write_spice.py $(VENV)/done
+	flow/synth_logic.sh rtl/jorsa_sar.sv build/logic
+	$(PYTHON) flow/write_spice.py build/logic/jorsa_logic.json $(KIT_CELL_SPICE) $@
