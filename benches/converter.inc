@@ -19,7 +19,9 @@ ldvdd dvdd_wire DVDD 1n
 * ngspice's default trapezoidal steps. Gear steps with a looser charge tolerance ran faster
 * but stopped on "timestep too small" in the middle of a comparator decision (staircase at
 * ss_cold, sine at tt); trapezoidal steps ran both through. See the design failures.
-.options method=trap
+.options method=trap klu
+* KLU in place of the default sparse solver: with the mapped logic on transistors the
+* powerdown deck at ss_cold spent 35 times longer factoring than at tt and timed out.
 
 * 80 MHz clock, rising edges at multiples of 12.5 ns
 vclk CLK 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
