@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, from the specification and the plan alone: concrete cases were worked through it on paper, with no simulation, and gave the faults below. A second reading of the plan added case S1. Each case is kept here with its fix and the test or run that covers it. Results name the run that made them; "not run yet" means the test does not exist yet.
+The plan was reviewed before any design work, from the specification and the plan alone: concrete cases were worked through it on paper, with no simulation, and gave the faults below. A second reading of the plan added case S1, and a review of the first landing (the netlists, benches and waveforms of the first whole converter) added cases R7 to R13. Each case is kept here with its fix and the test or run that covers it. Results name the run that made them; "not run yet" means the test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +24,19 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - Thick-oxide sg13_hv MOS with cap_cmim above it, no thin-oxide decoupling on VREF or VDD, no decap cells in the logic.
      - ``powerdown`` bench, VDD and VREF currents printed apart.
-     - VREF current with EN low 0.0027 uA at tt, 0.0001 uA at ss_cold, 0.175 uA at ff_hot, at either VDD (``signoff sim signoff/jorsa.toml powerdown``, schematic).
+     - VREF current with EN low 0.0027 uA at tt, 0.0001 uA at ss_cold, 0.175 uA at ff_hot, at either VDD (``make corners``, powerdown bench, CDAC extracted).
    * - R3
      - Drivers on VREF with inputs from VDD logic. At ff, 85 C and VDD 1.08 V each PMOS held off sees 0.12 V of forward gate drive, 1.4 to 2.8 uA in all.
      - high
      - A VDD-to-VREF level shifter ahead of each driver.
      - ``powerdown`` row at VDD 1.08 V and 1.32 V at every corner.
-     - Everything but the logic draws 0.0073 / 0.0135 uA at tt, 0.0005 / 0.0015 uA at ss_cold and 0.365 / 0.427 uA at ff_hot, VDD 1.08 / 1.32 V (``signoff sim signoff/jorsa.toml powerdown``, schematic). The logic's cells are not in it yet: pending.
+     - VDD and VREF together draw 0.0055 / 0.0104 uA at tt, 0.0005 / 0.0013 uA at ss_cold and 0.244 / 0.277 uA at ff_hot, supplies at 1.08 / 1.32 V (``make corners``, powerdown bench, CDAC extracted).
    * - R4
      - The clock runs in power-down. A latch clock gate and a synchroniser on the free-running clock draw about 4 uA at ff_hot.
      - high
      - Plain AND of CLK and EN at the pin, the two-flop synchroniser behind it with EN as asynchronous clear, every other register held in reset until it releases.
      - Icarus wake test (EN raised at 16 CLK phases, some within 50 ps of an edge); ``powerdown`` bench with the mapped logic on transistors.
-     - Icarus wake test: 0 of 5052 checks failed (``make logic-test``). The powerdown bench with the mapped logic on transistors is not run yet: pending.
+     - Icarus wake test: 0 failures (``make logic-test``). Powerdown bench with the mapped logic on transistors and CLK running: the macro draws 1.46 uA at 1.08 V and 1.78 uA at 1.32 V at ff_hot (1.22 and 1.50 uA of it from DVDD), 0.031 / 0.054 uA at tt and 0.003 / 0.006 uA at ss_cold (``make corners``, CDAC extracted). The logic leaks three times the 0.4 uA that the plan gave it (about 20 nA a flip-flop at 85 C), so the macro keeps only 0.22 uA of margin.
    * - R5
      - The model's gain would take only the extracted CDAC's parasitics, missing about 80 fF of comparator gate and switch junction, so model and transistor codes differ by about 11 LSB near code 990.
      - high
@@ -48,10 +48,52 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - Sines at -1 dBFS, staircase levels within 0.9 of full scale, Cp at most 100 fF, gain error reported untrimmed.
      - ``sine`` and ``staircase`` benches; the staircase measurement fails on a level that reads 0 or 1023.
-     - Staircase codes 46 to 974 at tt, none 0 or 1023 at any corner; gain error -0.905 % at tt, -0.843 % at ss_cold, -0.912 % at ff_hot (``signoff sim signoff/jorsa.toml staircase --corner C``, schematic). The -1 dBFS sine read codes 51 to 972 at tt.
+     - No staircase level reads 0 or 1023 at any corner; gain error -1.90 % at tt, -1.80 % at ss_cold, -1.95 % at ff_hot with the CDAC extracted (``make corners``). The extracted array adds 42 fF a side of top-plate parasitic.
    * - S1
      - A controller lowers EN after the last DONE and then reads DOUT. Every register is held in reset while EN is low, so DOUT already reads 0, a valid code for negative full scale.
      - medium
      - The port table states that DOUT clears when EN falls and must be captured while DONE is high. DOUT keeps its reset, because a register left out of reset would power up unknown.
      - Icarus wake test: DOUT and DONE are checked to clear at once when EN falls.
      - Icarus wake test: DOUT and DONE clear on every EN fall, 0 failures (``make logic-test``, row en_fall_clears_outputs).
+   * - R7
+     - The logic's clock-edge charge (about 1.5 pC an edge by the power budget) is drawn from the VDD of the comparator, the bootstraps' charging devices, sample_bar and the level shifters, and VDD had no on-chip decoupling. In d_cosim the logic draws nothing, so no bench could see the dip.
+     - high
+     - The logic and every kit cell that it drives sit on their own DVDD and DVSS pins, fed by the bench through their own 1 ohm and 1 nH. The analog VDD gets 23 pF of thick-oxide MOS and cap_cmim. supply_current_ua sums VDD, DVDD and VREF.
+     - ``staircase`` bench prints vdd_dip_mv, the analog VDD's largest fall in the last nanosecond before each sampling edge and decision; ``powerdown`` bench sums the three supplies.
+     - Largest VDD dip 0.65 mV at tt, 0.44 mV at ss_cold, 0.99 mV at ff_hot, against 20 mV planned (``make corners``, staircase bench, CDAC extracted). Power-down current as in R4.
+   * - R8
+     - The whole-converter decks run at ngspice's default reltol of 1e-3, which converges a 0.6 V floating top plate only to about 0.6 mV, half an LSB a side.
+     - high
+     - Compare reltol 1e-4 with the default on the tt staircase and sine, and take the tighter setting if any figure moves by more than 0.1 LSB or 0.5 dB.
+     - ``signoff sim signoff/jorsa.toml staircase --corner tt`` and ``... sine --corner tt``, once as committed and once with ``reltol=1e-4`` added to the fixture's options (schematic CDAC, before the bootstrap changes of R13).
+     - Both settings gave the same codes: staircase error 0.478 LSB, gain error -0.898 %, offset 0.014 LSB, sine SNDR 62.29 dB. The tighter setting took 1274 s a run against 690 s, so the default stays.
+   * - R9
+     - The project's stress rows held sg13_lv devices to 1.65 V, but the kit's model cards give 1.6 V on every terminal pair, gate to bulk among them, and the switch sees about 2.4 V gate to bulk in track.
+     - medium
+     - Rows at 1.6 V for the gate stress, the relief device and every terminal pair of every device. Gate to bulk of the three NMOS on the boosted gate (xswitch, xinput, xfollow) is waived while their channels are on, because the inverted channel, not the bulk, then faces the gate and the oxide sees only the gate-source and gate-drain voltages, which the rows hold.
+     - ``bootstrap`` bench at every corner, rows bootstrap_gate_stress, bootstrap_relief_stress and bootstrap_terminal_stress; the waived figure is printed as waived_gate_bulk_v.
+     - Largest gate voltage 1.30 / 1.30 / 1.43 V, largest terminal pair 1.55 / 1.60 / 1.53 V at tt / ss_cold / ff_hot; waived gate to bulk 2.29 / 2.20 / 2.37 V (``signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot``, schematic).
+   * - R10
+     - The sampling switch droops 2.19 mV in 134 ns of hold at ff_hot, about one LSB a side, and the sine had run at tt only.
+     - medium
+     - Run the sine at all three corners, and mend the switch if ff_hot falls below 56 dB or the droop sets the worst spur.
+     - ``make corners``: sine at tt, ss_cold and ff_hot.
+     - SNDR 60.24 dB at tt, 61.94 dB at ss_cold, 59.64 dB at ff_hot (CDAC extracted). At ff_hot the largest spurs sit in bins 7 and 11 at -64 dBc, not on harmonics of the 3-cycle input, whose bins 9 and 15 are at -71 and -70 dBc, so the droop sets no spur and the switch was not changed. The droop is the switch's subthreshold current with its gate at VSS (54.8 nA at ff_hot from an operating point, which predicts 2.23 mV).
+   * - R11
+     - wakeup prints lowest_top_v, the guard against R1's top plates pulled below ground, but no row judged it.
+     - medium
+     - Row wake_top_plates: at least -0.1 V. Below about -0.3 V the sampling switch's drain junction conducts and bleeds the held charge; at -0.1 V that junction's current is far below the hold droop.
+     - ``wakeup`` bench at every corner.
+     - Lowest top plate 0.025 V at tt, 0.024 V at ss_cold, 0.043 V at ff_hot (``make corners``, CDAC extracted).
+   * - R12
+     - down_p and down_n were captured in two flip-flops from cmp and its complement, so a comparator that has not resolved at the capture edge could set both or neither.
+     - medium
+     - One flip-flop holds each decision, and both sides are decoded from it with a decided mask (down_p = decided & decision, down_n = decided & ~decision). The mask falls alone at the return edge and the decisions clear a cycle later, and the mapping puts the mask on a NOR2B's inverted input one gate behind the decision, so neither side gets a runt; flow/write_spice.py fails if the mapping differs.
+     - Gate-level Icarus test of the mapped netlist (``make logic-test``) with a flip-flop model that resolves an unknown or moving D to a seeded random level, separately in each flip-flop, and the comparator held unknown or switched 10 ps either side of the capture edge.
+     - split_decision_failures 0 on seeds 1 to 12; the same test on the two-flop logic gives 79 to 98 and fails. On transistors at tt (a check deck of the mapped logic, not committed) the side that must stay low peaks below 17 mV.
+   * - R13
+     - The stress-relief device saw 1.70 to 1.72 V for about 100 ps at the hold edge, and the pedestal spread 5.3 mV over the input.
+     - medium
+     - Three recorded attempts (doc/failures.md). The peak came from xdischarge pulling the relief node down while the boot capacitor still held the gate up, not from the delay to bottom_on. Kept: xrelief in an isolated p-well tied to its source, and xdischarge halved to 1 um.
+     - ``bootstrap`` bench at every corner, row bootstrap_relief_stress.
+     - Relief device 1.538 / 1.598 / 1.483 V at tt / ss_cold / ff_hot, Ron at most 53.6 ohm; the pedestal spread grew to 7.2 mV at tt and 8.8 mV at ff_hot (``signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot``, schematic).

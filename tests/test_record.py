@@ -24,12 +24,25 @@ def test_summary_keeps_figures_points_and_failures():
     assert record.parse_rows(PRINTED) == [("staircase", "met on the schematic", "0.48 LSB (at most 1.5) at tt")]
 
 
-def test_table_marks_failed_and_missing_runs():
+def test_tables_keep_each_bench_to_its_own_points():
     runs = record.parse_summary(PRINTED, ["staircase", "powerdown"])
-    text = record.table(runs, ["staircase"], ["tt", "ff_hot", "ss_cold"], {"staircase": ["code_error_lsb", "offset_lsb"]})
-    assert "| staircase | code_error_lsb | 0.48 | failed | not printed |" in text
+    text = record.tables(runs, ["staircase", "powerdown", "sine"], ["tt", "ss_cold", "ff_hot"])
+    assert "| Figure | tt | ff_hot |\n" in text
+    assert "| code_error_lsb | 0.48 | failed |" in text
+    assert "| offset_lsb | 1.2 | failed |" in text
     assert "- staircase at ff_hot failed: ngspice: Error" in text
-    assert "- staircase at ss_cold printed no result" in text
+    assert "| Figure | ff_hot vdd=1.08 |\n" in text
+    assert "### sine\n\nNo result was printed." in text
+
+
+def test_a_section_is_written_again_from_a_captured_log(tmp_path):
+    log = tmp_path / "corners.log"
+    log.write_text("make: entering\n" + PRINTED)
+    shown, text = record.from_log(log, "signoff sim signoff/jorsa.toml staircase powerdown --corner tt,ff_hot -j 8")
+    assert shown.endswith("--corner tt,ff_hot -j 2")
+    assert text.startswith("record: ")
+    with pytest.raises(record.RecordError):
+        record.from_log(log, "signoff sim signoff/jorsa.toml sine --corner tt -j 8")
 
 
 def test_summary_refuses_a_run_that_printed_nothing():
@@ -66,3 +79,14 @@ def test_sections_are_replaced_in_place(tmp_path):
     assert text.startswith("# Corners, mismatch and crossings")
     assert "first" not in text
     assert text.index("## Crossings") < text.index("## Corners\n\nthird")
+
+
+def test_unit_mismatch_refuses_a_run_without_capacitances(tmp_path, monkeypatch):
+    folder = tmp_path / "build/record/weights/spec/weights"
+    for seed in (1, 2):
+        (folder / f"tt_sample_{seed}").mkdir(parents=True)
+        (folder / f"tt_sample_{seed}" / "command.log").write_text("c_p128a_ff = 866.1\n")
+    monkeypatch.setattr(record, "ROOT", tmp_path)
+    monkeypatch.setattr(record, "simulate", lambda *args, **kwargs: ("signoff sim", ""))
+    with pytest.raises(record.RecordError, match="group 128b"):
+        record.unit_mismatch(1)

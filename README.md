@@ -16,19 +16,20 @@ INP -200R-| bootstrap (P)  |---+----| CDAC P, 512 x 6.3 fF  |<-- BP[11:0] <-- dr
 INN -200R-| bootstrap (N)  |---+----| CDAC N, 512 x 6.3 fF  |<-- BN[11:0]   SAR logic ---->+
           +----------------+  TOPN  +-----------------------+   <-- drivers N <-- down_p, down_n
                  ^ SAMPLE                                         CLK, EN --> logic --> DOUT[9:0], DONE
-VREF --> drivers' supply and 46 pF of thick-oxide and MIM decoupling
+VREF --> drivers' supply and 46 pF of thick-oxide and MIM decoupling; VDD: 23 pF of the same
+DVDD, DVSS --> the logic and every kit cell that it drives
 ```
 
 The input is sampled on the top plates. The first decision needs no switching. Each later decision moves one group: for the split groups (128, 64 and 32 units, each as halves a and b) both sides move, for the six plain groups (32, 16, 8, 4, 2, 1) only the higher side falls. While tracking, the a halves, the plain groups and the fixed unit sit at VREF and the b halves at VSS.
 
 | Block | File | Notes |
 |---|---|---|
-| Bootstrapped switch | `ip/jorsa_bootstrap.sp` | one per side, 30 um switch, 1.0 pF MIM boot capacitor, stress-relief device |
-| CDAC | `ip/jorsa_cdac.sp` | both sides, 2 x 512 unit cap_cmim, each its own instance; typed out by `ip/gen_cdac.py` |
+| Bootstrapped switch | `ip/jorsa_bootstrap.sp` | one per side, 30 um switch, 1.0 pF MIM boot capacitor, stress-relief device in an isolated p-well |
+| CDAC | `ip/jorsa_cdac.sp`, `layout/jorsa_cdac.py` | both sides, 2 x 512 unit cap_cmim, each its own instance; schematic typed out by `ip/gen_cdac.py`, drawn by a klayout.db script and simulated extracted |
 | Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
 | Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS pair of 5/0.4 um, SR latch |
-| Top level | `ip/jorsa_adc.sp` | blocks, kit cells between logic and analog, VREF decoupling, estimated wire loads |
-| Conversion control | `rtl/jorsa_sar.sv` | SAR register, split-half decisions, EN sequencing, DOUT and DONE |
+| Top level | `ip/jorsa_adc.sp` | blocks, kit cells between logic and analog, VREF and VDD decoupling, estimated wire loads outside the array |
+| Conversion control | `rtl/jorsa_sar.sv` | SAR register, split-half decisions, EN sequencing, DOUT and DONE; mapped onto sg13g2_stdcell by `flow/synth_logic.sh` for the powerdown bench, run through d_cosim elsewhere (`rtl/jorsa_logic_cosim.sp`) |
 
 ## Ports
 
@@ -36,7 +37,8 @@ The input is sampled on the top plates. The first decision needs no switching. E
 |---|---|---|
 | INP, INN | analog in | 0 to 1.2 V each around a 0.6 V common mode, driven through 200 ohm per side |
 | VREF | supply | bench reference, 1.2 V at every corner |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDD, VSS | supply | analog, 1.08 to 1.32 V, decoupled on chip |
+| DVDD, DVSS | supply | the logic and the kit cells that it drives, same range as VDD, kept apart so that the logic's clock-edge current does not bounce the comparator, bootstraps and level shifters |
 | CLK | in | 80 MHz; one conversion is 16 cycles |
 | EN | in | high to convert, low for power-down; asynchronous |
 | DOUT[9:0] | out | offset binary, 0 at negative full scale; valid while DONE is high |
@@ -46,47 +48,60 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with the logic in d_cosim, and was made by the `signoff sim` run named beside it. No figure comes from the model or an extracted layout yet.
+The CDAC is drawn, and every converter bench simulates its extracted layout; the other blocks are schematics, with the logic in d_cosim except in the powerdown bench, which runs the logic's mapped kit cells on transistors. No figure comes from the model yet. The converter figures come from `make corners` (`doc/corners.md`), the block figures from the `signoff sim` run named beside them.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Staircase code error, 32 levels, codes 46 to 974 | at most 1.5 LSB | 0.480 LSB | 0.407 LSB | 0.500 LSB | `signoff sim signoff/jorsa.toml staircase --corner C` |
-| Gain error, untrimmed | reported | -0.905 % | -0.843 % | -0.912 % | the same staircase runs |
-| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB at tt | 61.2 dB | not run | not run | `signoff sim signoff/jorsa.toml sine --corner tt` |
-| Comparator common-mode drop | at most 120 mV | 73.6 mV | 73.6 mV | 73.7 mV | `signoff sim signoff/jorsa.toml cmdrop` |
-| Comparator input noise, estimate from `.noise` | at most 0.8 mV rms | 0.267 mV | 0.170 mV | 0.371 mV | `signoff sim signoff/jorsa.toml comparator_noise` |
-| First code after EN rises | at most 400 ns | 205.7 ns | 205.7 ns | 205.7 ns | `signoff sim signoff/jorsa.toml wakeup` |
-| First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | the same wakeup runs |
-| Lowest top-plate voltage, EN dropped mid-conversion | above VSS | 0.022 V | 0.017 V | 0.018 V | the same wakeup runs |
-| Power-down current of everything but the logic, VDD 1.08 / 1.32 V | macro: at most 2 uA | 0.0073 / 0.0135 uA | 0.0005 / 0.0015 uA | 0.365 / 0.427 uA | `signoff sim signoff/jorsa.toml powerdown` |
-| Comparator decision time, 1 mV at 0.51 V common mode | at most 2.5 ns | 0.547 ns | 1.102 ns | 0.376 ns | `signoff sim signoff/jorsa.toml comparator` |
-| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 34.4 ohm | 51.4 ohm | 29.6 ohm | `signoff sim signoff/jorsa.toml bootstrap` |
-| Largest gate voltage in the bootstrap | at most 1.65 V | 1.30 V | 1.26 V | 1.40 V | the same bootstrap runs |
-| Stress-relief device drain-source peak | at most 1.65 V | 1.70 V, unmet | 1.72 V, unmet | 1.68 V, unmet | the same bootstrap runs |
+| Staircase code error, 32 levels | at most 1.5 LSB | 0.662 LSB | 0.641 LSB | 0.700 LSB | `make corners` (staircase), extracted CDAC |
+| Gain error, untrimmed | reported | -1.90 % | -1.80 % | -1.95 % | the same staircase runs |
+| Analog VDD dip before a sampling edge or decision | 20 mV planned | 0.65 mV | 0.44 mV | 0.99 mV | the same staircase runs |
+| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 60.2 dB | 61.9 dB | 59.6 dB | `make corners` (sine), extracted CDAC |
+| Comparator common-mode drop | at most 120 mV | 72.8 mV | 72.8 mV | 72.8 mV | `make corners` (cmdrop), extracted CDAC |
+| First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | `make corners` (wakeup), extracted CDAC |
+| First code against the settled code | at most 2 LSB | 1 LSB | 0 LSB | 0 LSB | the same wakeup runs |
+| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.025 V | 0.024 V | 0.043 V | the same wakeup runs |
+| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.031 / 0.054 uA | 0.003 / 0.006 uA | 1.46 / 1.78 uA | `make corners` (powerdown), mapped logic on transistors, extracted CDAC |
+| Comparator offset, 20 fixed seeds at tt | at most 20 mV | worst 12.9 mV, sigma 6.3 mV | | | `signoff sim signoff/jorsa.toml comparator_offset --corner tt`, schematic |
+| Comparator decision time, 1 mV at 0.51 V common mode | at most 2.5 ns | 0.547 ns | 1.102 ns | 0.376 ns | `signoff sim signoff/jorsa.toml comparator`, schematic |
+| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 35.8 ohm | 53.6 ohm | 30.6 ohm | `signoff sim signoff/jorsa.toml bootstrap`, schematic |
+| Largest gate voltage in the bootstrap | at most 1.6 V | 1.30 V | 1.30 V | 1.43 V | the same bootstrap runs |
+| Stress-relief device drain-source peak | at most 1.6 V | 1.538 V | 1.598 V | 1.483 V | the same bootstrap runs |
+| Largest terminal pair, boosted-gate gate to bulk waived | at most 1.6 V | 1.55 V | 1.60 V | 1.53 V | the same bootstrap runs |
 | Hold droop, 0.9 V held, input at 0 V for 134 ns | reported | 0.03 mV | 0.0001 mV | 2.19 mV | the same bootstrap runs |
-| Logic: wake test at 16 CLK phases, EN-fall clearing | 0 failures | 0 of 5052 checks failed | | | `signoff sim signoff/jorsa.toml logic` |
+| CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | `signoff run signoff/cdac.toml`, extracted |
+| Logic: wake test, EN-fall clearing, unresolved decisions | 0 failures | 0 | | | `make logic-test` |
 
-The power-down row leaves out the logic's cells, which are not simulated on transistors yet, so it is not yet the macro's figure (pending). The model's rows (SNDR at every corner, DNL, INL, SFDR) and power are not built yet; `signoff/pending` lists them.
+The comparator decision times are from the first landing's runs; the comparator is unchanged since. The model's rows (SNDR at every corner, DNL, INL, SFDR, agreement with the transistors) and power are not built yet; `signoff/pending` lists them. The mismatch staircase over 20 seeds and the crossings are recorded in `doc/corners.md`.
 
 ## Setup and tests
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. Two commands set it up and run its tests:
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. Two commands set it up and run its tests:
 
 ```
-make setup     # Python for the measurement scripts, and the Verilated logic for d_cosim
-make test      # measurement-script tests and the Icarus wake test of the logic
+make setup     # Python for the scripts, the Verilated logic for d_cosim, the logic mapped onto kit cells
+make test      # script tests, the Icarus wake test and the gate-level test of the mapped logic
 ```
 
-`make sim CORNER=tt` runs the whole converter with the 32-level staircase and the short sine and prints the codes. `.ci/run` installs what CI uses, builds everything and runs `make test` and `signoff run` on each configuration in `signoff/`.
+| Target | What it runs |
+|---|---|
+| `make sim CORNER=tt` | the whole converter with the 32-level staircase and the short sine, codes printed |
+| `make layout` | draws the CDAC into `build/layout/jorsa_cdac.gds` and measures the LU.b and wide-metal spacing rules on it |
+| `make pex` | `signoff run signoff/cdac.toml`: DRC, LVS, C-only extraction and the weight row of the drawn array |
+| `make corners` | every converter bench at tt, ss_cold and ff_hot, written into `doc/corners.md` |
+| `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, written into `doc/corners.md` |
+| `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
+
+`.ci/run` installs what CI uses, builds everything (`make setup`, `make layout`), runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints each one's wall time.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it: `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot and holds each figure to the locked rows. Only a last line of SIGNOFF PASS is signed off. Until the whole specification is built the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC extracted from its layout, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights). Only a last line of SIGNOFF PASS is signed off. Until the whole specification is built the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Simulation notes
 
-- The logic runs through ngspice's d_cosim with Verilator. The Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector.
-- Whole-converter decks use ngspice's default trapezoidal integration. Gear integration with a loosened charge tolerance was faster but stopped on "timestep too small" in the middle of a comparator decision; both gave a staircase error of 0.407 LSB at ss_cold where both ran through (staircase bench, `signoff sim signoff/jorsa.toml staircase --corner ss_cold`, schematic).
+- The logic is the subcircuit `jorsa_logic`, with two views. The converter benches run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the mapped kit cells on transistors (`build/logic/jorsa_logic.sp`, written by `make setup`), because a behavioural view draws no current.
+- Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
+- The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
 - The top plates float while EN is low, so the converter fixture starts them at the common mode with an initial condition, and starts the comparator's SR latch in one state.
 - ngspice devices are silent in a transient, so the comparator noise is an estimate from `.noise` at the integration-phase bias, weighted over the integration window.
 
@@ -95,8 +110,11 @@ make test      # measurement-script tests and the Icarus wake test of the logic
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a file, and the CDAC's generator |
-| `rtl/` | the conversion control and its d_cosim wrapper |
-| `benches/` | ngspice decks, the fixture they share and the measurement script |
-| `tests/` | pytest tests of the measurement script, the Icarus logic test, planted faults |
-| `signoff/` | `jorsa.toml`, the locked rows and corners, `pending` |
-| `doc/` | design review and design failures |
+| `rtl/` | the conversion control, its d_cosim wrapper and d_cosim view |
+| `flow/` | synthesis onto sg13g2_stdcell and the writer of the mapped SPICE netlist |
+| `layout/` | the CDAC's klayout.db script, its kit-rule measurements and its picture |
+| `benches/` | ngspice decks, the fixture they share, the measurement scripts and the record script |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `tests/` | pytest tests of the scripts, the Icarus logic tests, planted faults |
+| `signoff/` | `jorsa.toml`, `cdac.toml`, the locked rows and corners, `pending` |
+| `doc/` | design review, design failures, corners and mismatch records, plots |

@@ -49,3 +49,7 @@ A full Metal4 shield under the top plates gave 88 fF per side from the top plate
 ## Wide-metal spacing script found no pairs
 
 The first version of layout/kit_rules.py reported no pair of wide lines at all. A shielded `separation_check` of a layer against its own wide part hides the coincident edges, so the check now runs unshielded, and its tests include a drawn pair that must fail.
+
+## Powerdown deck timed out at ss_cold
+
+With the mapped logic on transistors, the powerdown bench ran through at tt and ff_hot in a few minutes but had not finished after 15 minutes at ss_cold, at either supply (`signoff sim signoff/jorsa.toml powerdown --corner tt,ss_cold,ff_hot`). A 40 ns cut of the ss_cold deck took 201 s against 25 s at tt for the same number of time points and Newton iterations (391 and 1257), and 153 s of it went to matrix factoring against 4 s at tt: at -40 C the leakage conductances are so small that the default sparse solver keeps pivoting. With `.options klu` the same cut took 16 s, with 0.6 s of factoring. The converter fixture now uses KLU; the cmdrop bench gave the same common-mode drop with either solver (72.766 against 72.768 mV at tt, extracted CDAC).
