@@ -156,20 +156,19 @@ def write_section(title, body, document=DOCUMENT):
     document.write_text("\n".join(part.rstrip("\n") + "\n" for part in [*kept, f"## {title}\n\n{body.rstrip()}\n"]))
 
 
-def corners(jobs):
-    shown, text = simulate(CONFIG, CONVERTER, CORNERS, jobs, "build/record/corners")
-    runs = parse_summary(text, CONVERTER)
-    body = [f"`{shown}`", "", tables(runs, CONVERTER, CORNERS), "", "Rows as judged in that run:", ""]
-    body += [f"- {name}: {status}, {text}" for name, status, text in parse_rows(text)]
-    write_section("Corners", "\n".join(body))
+CROSSING_NOTE = (
+    "ss_cold is the slow and cold crossing itself (ss, -40 C, 1.08 V, slow passives). ss_hot_low and ff_hot_low "
+    "are slow and fast transistors at 85 C and 1.08 V. ss_cold_bcs puts fast passives against slow transistors, "
+    "and ff_hot_wcs slow passives against fast ones. The powerdown row sets its own supplies (1.08 and 1.32 V), "
+    "so at ff_hot_low it repeats the ff_hot runs.")
 
 
-def crossings(jobs):
-    shown, text = simulate(CROSSINGS, BLOCKS, CROSSING_CORNERS, jobs, "build/record/crossings")
-    runs = parse_summary(text, BLOCKS)
-    body = [f"`{shown}`", "", tables(runs, BLOCKS, CROSSING_CORNERS), "", "Rows as judged in that run:", ""]
-    body += [f"- {name}: {status}, {text}" for name, status, text in parse_rows(text)]
-    write_section("Crossings", "\n".join(body))
+def figures_at_corners(title, config, benches, corners, jobs, out, note=""):
+    """A section with a table for each bench at each corner, and the rows as judged in that run."""
+    shown, text = simulate(config, benches, corners, jobs, out)
+    body = [f"`{shown}`", "", *([note, ""] if note else []), tables(parse_summary(text, benches), benches, corners), "", "Rows as judged in that run:", ""]
+    body += [f"- {name}: {status}, {judged}" for name, status, judged in parse_rows(text)]
+    write_section(title, "\n".join(body))
 
 
 def seeds_table(folder, seeds, names):
@@ -225,9 +224,10 @@ def main(argv=None):
     LOG = args.log
     try:
         if args.record == "corners":
-            corners(args.jobs)
+            figures_at_corners("Corners", CONFIG, CONVERTER, CORNERS, args.jobs, "build/record/corners")
         elif args.record == "crossings":
-            crossings(args.jobs)
+            figures_at_corners("Crossings", CROSSINGS, BLOCKS, CROSSING_CORNERS, args.jobs, "build/record/crossings",
+                               CROSSING_NOTE)
         else:
             unit_mismatch(args.jobs)
             mc(args.jobs, args.seeds)

@@ -53,6 +53,7 @@ The CDAC is drawn, and every converter bench simulates its extracted layout; the
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Staircase code error, 32 levels | at most 1.5 LSB | 0.662 LSB | 0.641 LSB | 0.700 LSB | `make corners` (staircase), extracted CDAC |
+| Staircase code error, 20 fixed mismatch seeds | at most 1.5 LSB | 0.58 to 1.06 LSB, offset -5.5 to 5.0 LSB | | | `make mc SEEDS=20`, extracted CDAC |
 | Gain error, untrimmed | reported | -1.90 % | -1.80 % | -1.95 % | the same staircase runs |
 | Analog VDD dip before a sampling edge or decision | 20 mV planned | 0.65 mV | 0.44 mV | 0.99 mV | the same staircase runs |
 | Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 60.2 dB | 61.9 dB | 59.6 dB | `make corners` (sine), extracted CDAC |
