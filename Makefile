@@ -63,8 +63,9 @@ pytest: $(VENV)/done
 logic-test:
 	tests/logic/run.sh build/logic
 
-ci: setup test
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+# the CI sequence itself, so the two never drift apart
+ci:
+	.ci/run
 
 clean:
 	rm -rf build

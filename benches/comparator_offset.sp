@@ -39,7 +39,6 @@ set num_threads=1
 let low = -0.05
 let high = 0.05
 let steps = 0
-let found = 0
 while steps < 18
   if steps = 0
     let trial = low

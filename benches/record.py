@@ -107,7 +107,7 @@ def from_log(path, shown):
 def cell(figures, name, digits=4):
     if isinstance(figures, str):
         return "failed"
-    if figures is None or name not in figures:
+    if name not in figures:
         return "not printed"
     value = figures[name]
     if ".." in value:
