@@ -100,3 +100,11 @@ logic-netlist: $(LOGIC_NETLIST)
 $(LOGIC_NETLIST): rtl/jorsa_sar.sv flow/synth_logic.sh flow/write_spice.py $(VENV)/done
 	flow/synth_logic.sh rtl/jorsa_sar.sv build/logic
 	$(PYTHON) flow/write_spice.py build/logic/jorsa_logic.json $(KIT_CELL_SPICE) $@
+
+# placed and routed logic on the kit's OpenROAD flow, timed at the slow and fast corners
+.PHONY: logic flow
+
+flow:
+	flow/run_flow.sh build/flow
+
+logic: logic-test flow

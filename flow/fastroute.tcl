@@ -1,0 +1,5 @@
+# Global routing layers
+# We hold back 30 % of every layer's capacity, which spreads the global
+# routes and keeps detailed routing short.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

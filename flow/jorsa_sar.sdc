@@ -1,0 +1,41 @@
+# Constraints of the SAR logic
+
+# Clocks
+create_clock -name clk -period 12.5 [get_ports clk]
+
+# The registers are clocked through the plain AND with EN. We name the gate's
+# output as a clock of its own, so that OpenSTA takes its latency from CLK
+# alone and never traces it through EN.
+set gate [get_pins -of_objects [get_nets clk_gated] -filter "direction == output"]
+create_generated_clock -name clk_gated -source [get_ports clk] -combinational $gate
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# Drive and load
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+set_load 0.010 [all_outputs]
+
+# Comparator output
+# cmp is captured on the rising edge, and the comparator resolves while CLK is
+# low. We allow 4 ns after the falling edge: up to 2.5 ns of decision time plus
+# the way out through cmpclk and back. The comparator's output latch holds the
+# decision through its reset, so cmp moves no earlier than the next evaluation.
+set_input_delay -clock clk -clock_fall -max 4.0 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0.3 [get_ports cmp]
+
+# EN is asynchronous to CLK. The two-flop synchroniser releases the reset a
+# cycle after it, and keeps the runt first pulse of the gate away from the
+# sequencer, so no path from EN is timed.
+set_false_path -from [get_ports en]
+
+# Outputs
+# Every output drives a kit buffer or level shifter in the analog macro, and
+# 2 ns covers its delay with the wire to it.
+set data_outputs [get_ports {sample down_p[*] down_n[*] dout[*] done}]
+set_output_delay -clock clk 2.0 $data_outputs
+
+# cmpclk is the comparator's clock and has no capture edge outside. We bound
+# its delay from CLK instead, because the 4 ns budget of cmp counts on it.
+set_max_delay 1.0 -from [get_ports clk] -to [get_ports cmpclk]

@@ -1,0 +1,73 @@
+# Routed timing of jorsa_sar at one Liberty corner, run by run_flow.sh
+
+foreach name {JORSA_ODB JORSA_SPEF JORSA_LIBERTY JORSA_SDC JORSA_REPORT} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    error "time_corner: $name is not set"
+  }
+}
+
+# Design
+read_liberty $::env(JORSA_LIBERTY)
+read_db $::env(JORSA_ODB)
+set ::clock_tree_built 1
+read_sdc $::env(JORSA_SDC)
+read_spef $::env(JORSA_SPEF)
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Parasitics
+# The clock tree's dummy loads drive no net, so they are the only drivers
+# allowed to stay without extracted parasitics.
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated]
+    || ![regexp {Found (\d+) partially unannotated drivers} $annotation -> partial]} {
+  error "time_corner: no parasitic annotation report"
+}
+if {$partial > 0} {
+  error "time_corner: $partial drivers partly without parasitics"
+}
+foreach line [split $annotation "\n"] {
+  set name [string trim $line]
+  if {$name eq "" || [string match "Found *" $name]} continue
+  set net [get_nets -quiet -of_objects [get_pins $name]]
+  if {$net ni {"" NULL} && [llength [get_pins -of_objects $net]] > 1} {
+    error "time_corner: net of $name has loads but no parasitics"
+  }
+}
+
+# Constraints
+# EN is asynchronous and has no input delay, and cmpclk has a delay bound
+# instead of an output delay, so those two checks are left out.
+sta::redirect_string_begin
+check_setup -verbose -multiple_clock -no_clock -unconstrained_endpoints \
+  -loops -generated_clocks
+set problems [string trim [sta::redirect_string_end]]
+if {$problems ne ""} {
+  error "time_corner: constraints incomplete:\n$problems"
+}
+
+# Slack
+set setup [worst_slack -max]
+set hold [worst_slack -min]
+foreach value [list $setup $hold] {
+  if {![string is double -strict $value] || abs($value) > 1e6} {
+    error "time_corner: no constrained path found"
+  }
+}
+
+# Report
+set report $::env(JORSA_REPORT)
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded \
+  -fields {slew cap fanout} > $report
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded \
+  -fields {slew cap fanout} >> $report
+report_clock_skew >> $report
+report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
+
+puts [format "setup_slack_ns = %.4f" $setup]
+puts [format "hold_slack_ns = %.4f" $hold]
+puts "slew_violations = [sta::max_slew_violation_count]"
+puts "capacitance_violations = [sta::max_capacitance_violation_count]"
+puts "fanout_violations = [sta::max_fanout_violation_count]"

@@ -53,3 +53,7 @@ The first version of layout/kit_rules.py reported no pair of wide lines at all. 
 ## Powerdown deck timed out at ss_cold
 
 With the mapped logic on transistors, the powerdown bench ran through at tt and ff_hot in a few minutes but had not finished after 15 minutes at ss_cold, at either supply (`signoff sim signoff/jorsa.toml powerdown --corner tt,ss_cold,ff_hot`). A 40 ns cut of the ss_cold deck took 201 s against 25 s at tt for the same number of time points and Newton iterations (391 and 1257), and 153 s of it went to matrix factoring against 4 s at tt: at -40 C the leakage conductances are so small that the default sparse solver keeps pivoting. With `.options klu` the same cut took 16 s, with 0.6 s of factoring. The converter fixture now uses KLU; the cmdrop bench gave the same common-mode drop with either solver (72.766 against 72.768 mV at tt, extracted CDAC).
+
+## Stock synthesis broke the side decode
+
+The first run of the OpenROAD flow used its own synthesis (read_slang, then its ABC script). That netlist decoded down_n of bits 3 and 8 with an inverter on the mask and a plain NOR2, where the other seven bits got a NOR2B, so flow/check_decode.py rejected it. The inverter feeds other logic as well, so the mask's delay to those two bits is not the NOR2B's fixed one gate. The flow now places the netlist of flow/synth_logic.sh (SYNTH_NETLIST_FILES), which is the mapping that the gate-level test and the transistor deck already use, and run_flow.sh checks the decode again on the routed netlist, where only output buffers were added behind the AND2 and NOR2B cells.
