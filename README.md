@@ -71,12 +71,14 @@ The CDAC is drawn, and every converter bench simulates its extracted layout; the
 | Hold droop, 0.9 V held, input at 0 V for 134 ns | reported | 0.03 mV | 0.0001 mV | 2.19 mV | the same bootstrap runs |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | `signoff run signoff/cdac.toml`, extracted |
 | Logic: wake test, EN-fall clearing, unresolved decisions | 0 failures | 0 | | | `make logic-test` |
+| Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.524 and 0.113 ns | | | `make flow` |
+| Routed logic: router DRC and antenna violations | 0 | 0 | | | `make flow` |
 
 The comparator decision times are from the first landing's runs; the comparator is unchanged since. The model's rows (SNDR at every corner, DNL, INL, SFDR, agreement with the transistors) and power are not built yet; `signoff/pending` lists them. The mismatch staircase over 20 seeds and the crossings are recorded in `doc/corners.md`.
 
 ## Setup and tests
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. Two commands set it up and run its tests:
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. Two commands set it up and run its tests:
 
 ```
 make setup     # Python for the scripts, the Verilated logic for d_cosim, the logic mapped onto kit cells
@@ -90,6 +92,7 @@ make test      # script tests, the Icarus wake test and the gate-level test of t
 | `make pex` | `signoff run signoff/cdac.toml`: DRC, LVS, C-only extraction and the weight row of the drawn array |
 | `make corners` | every converter bench at tt, ss_cold and ff_hot, written into `doc/corners.md` |
 | `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, written into `doc/corners.md` |
+| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and its route violations; `make logic` runs `make logic-test` first |
 | `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
 
 `.ci/run` installs what CI uses, builds everything (`make setup`, `make layout`), runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints each one's wall time.
@@ -112,7 +115,7 @@ make test      # script tests, the Icarus wake test and the gate-level test of t
 |---|---|
 | `ip/` | one subcircuit a file, and the CDAC's generator |
 | `rtl/` | the conversion control, its d_cosim wrapper and d_cosim view |
-| `flow/` | synthesis onto sg13g2_stdcell and the writer of the mapped SPICE netlist |
+| `flow/` | synthesis onto sg13g2_stdcell, the writer of the mapped SPICE netlist, the OpenROAD flow of the logic and its timing and power scripts |
 | `layout/` | the CDAC's klayout.db script, its kit-rule measurements and its picture |
 | `benches/` | ngspice decks, the fixture they share, the measurement scripts and the record script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
