@@ -60,8 +60,13 @@ test: pytest logic-test
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
+# run.sh stops only for a simulation that can't run, and a failed check
+# shows up here as a figure above zero.
 logic-test:
-	tests/logic/run.sh build/logic
+	mkdir -p build/logic
+	tests/logic/run.sh build/logic > build/logic/run.log || { cat build/logic/run.log; exit 1; }
+	cat build/logic/run.log
+	! grep -E '^[a-z_]+ = [1-9]' build/logic/run.log
 
 # the CI sequence itself, so the two never drift apart
 ci:

@@ -70,7 +70,7 @@ The CDAC is drawn, and every converter bench simulates its extracted layout; the
 | Largest terminal pair, boosted-gate gate to bulk waived | at most 1.6 V | 1.55 V | 1.60 V | 1.53 V | the same bootstrap runs |
 | Hold droop, 0.9 V held, input at 0 V for 134 ns | reported | 0.03 mV | 0.0001 mV | 2.19 mV | the same bootstrap runs |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | `signoff run signoff/cdac.toml`, extracted |
-| Logic: wake test, EN-fall clearing, unresolved decisions | 0 failures | 0 | | | `make logic-test` |
+| Logic: wake test, EN-fall clearing, unresolved decisions, codes and DONE around the ideal model | 0 failures | 0 | | | `make logic-test` |
 
 The comparator decision times are from the first landing's runs; the comparator is unchanged since. The model's rows (SNDR at every corner, DNL, INL, SFDR, agreement with the transistors) and power are not built yet; `signoff/pending` lists them. The mismatch staircase over 20 seeds and the crossings are recorded in `doc/corners.md`.
 
@@ -80,7 +80,7 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, KLa
 
 ```
 make setup     # Python for the scripts, the Verilated logic for d_cosim, the logic mapped onto kit cells
-make test      # script tests, the Icarus wake test and the gate-level test of the mapped logic
+make test      # script tests, the Icarus logic tests (wake, around the model, mapped netlist)
 ```
 
 | Target | What it runs |
@@ -101,6 +101,7 @@ make test      # script tests, the Icarus wake test and the gate-level test of t
 ## Simulation notes
 
 - The logic is the subcircuit `jorsa_logic`, with two views. The converter benches run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the mapped kit cells on transistors (`build/logic/jorsa_logic.sp`, written by `make setup`), because a behavioural view draws no current.
+- The logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`) also writes `jorsa_bench.vcd` into its build folder for the power bench. It holds 16 conversions of random codes at 80 MHz with EN high, under the scope `jorsa_bench_tb.adc.sar`.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
 - The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
 - The top plates float while EN is low, so the converter fixture starts them at the common mode with an initial condition, and starts the comparator's SR latch in one state.
