@@ -12,6 +12,7 @@ import numpy as np
 BITS = 10
 CODES = 1 << BITS
 WAVES = "waves.txt"
+MODEL = Path(__file__).resolve().parent.parent / "model"
 
 
 class MeasureError(Exception):
@@ -122,6 +123,30 @@ def sndr_db(found, cycles):
     return float(10 * math.log10(signal / rest))
 
 
+def model_staircase(inputs, found, lsb, folder):
+    """The model's codes for the same sampled inputs, noise off, on parameters that this run characterises.
+
+    The transistor and model codes are written side by side into staircase_codes.txt.
+    """
+    sys.path.insert(0, str(MODEL))
+    import bench
+    import run
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        parameters = bench.characterise(folder)
+        binary = run.build(folder)
+        model = run.levels(binary, parameters, folder, inputs, noise=False)[:, 0]
+    except run.ModelError as problem:
+        raise MeasureError(f"model: {problem}") from None
+    figures = {f"model_{name}": value for name, value in staircase(inputs, model, lsb).items()}
+    figures["model_difference_lsb"] = float(np.max(np.abs(model - np.asarray(found))))
+    rows = [f"{volts:.6f} {code} {other}" for volts, code, other in zip(inputs, found, model)]
+    (folder / "staircase_codes.txt").write_text("# input_v transistors model\n" + "\n".join(rows) + "\n")
+    return figures, model
+
+
 def conversions(table, vdd):
     """(sample fall, DONE rise) of every complete conversion."""
     done, _ = codes(table, vdd)
@@ -195,6 +220,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--vref", type=float, default=None, help="reference (default: $SIGNOFF_VREF)")
     parser.add_argument("--cycles", type=int, default=3, help="sine cycles in the record")
+    parser.add_argument("--model", action="store_true", help="staircase: also characterise and run the model")
     args = parser.parse_args(argv)
     try:
         waves = args.waves or Path(os.environ["SIGNOFF_DIR"]) / WAVES
@@ -211,6 +237,11 @@ def main(argv=None):
             figures = staircase(inputs, found, 2 * vref / CODES)
             figures["levels"] = len(found)
             figures["vdd_dip_mv"] = supply_dip_mv(table, vdd)
+            if args.model:
+                folder = Path(os.environ.get("SIGNOFF_DIR", Path(waves).parent)) / "model"
+                model_figures, model = model_staircase(inputs, found, 2 * vref / CODES, folder)
+                figures.update(model_figures)
+                print("model codes: " + " ".join(str(code) for code in model))
         elif args.figure == "sine":
             _, found = codes(table, vdd)
             figures = {"sndr_db": sndr_db(found, args.cycles), "samples": len(found)}

@@ -19,9 +19,6 @@ GROUPS = ["128a", "128b", "64a", "64b", "32a", "32b", "32", "16", "8", "4", "2",
 SIDES = ["p", "n"]
 LEVELS = [round(0.1 * k, 3) for k in range(13)]
 CENTER = 0.6
-# The two 128 steps of a level slot: each side's a half falls in one and its b half
-# rises in the other, as in a conversion
-WINDOW_STEPS = {"first": {"p": ("128a", -1), "n": ("128b", 1)}, "second": {"p": ("128b", 1), "n": ("128a", -1)}}
 LEAK_HELD = 1.0
 LEAK_INPUTS = [0.0, 0.15, 0.3]
 TEST_CURRENT = 100e-6
@@ -29,43 +26,54 @@ SLOT = 200.0
 TRACK = 50.0
 START = 100.0
 
+# Logic outputs that the bench drives in the weight run, in the order they step
+CONTROLS = [f"{side}{bit}" for bit in range(8, -1, -1) for side in ("dp", "dn")]
+OUTPUTS = ["SAMPLE", "CMPCLK"] + [f"DP{bit}" for bit in range(8, -1, -1)] + [f"DN{bit}" for bit in range(8, -1, -1)] \
+    + [f"DOUT{bit}" for bit in range(9, -1, -1)] + ["DONE"]
+
+# The two 128 steps of a level slot in the switch run: each side's a half falls in one
+# and its b half rises in the other, as in a conversion
+WINDOWS = {"first": (60.0, {"p": ("128a", -1), "n": ("128b", 1)}), "second": (100.0, {"p": ("128b", 1), "n": ("128a", -1)})}
+STEP_LENGTH = 20.0
+
 # Times in ns, from the start of a slot
 RON_BEFORE, RON_DURING = 28.0, 41.0
 PEDESTAL_AT = 56.0
-STEPS = {"first": (60.0, 59.5, 75.0, 80.0), "second": (100.0, 99.5, 115.0, 120.0)}
+SETTLED_IDEAL = 15.0
 INPUT_CHANGE = 170.0
-WEIGHT_SLOT = 400.0
-WEIGHT_FIRST, WEIGHT_PITCH = 60.0, 25.0
 LEAK_FROM, LEAK_TO = 70.0, 190.0
+
+# In a conversion the comparator starts to decide about 6.3 ns after a logic output moves
+# the array, so the weight run reads each step at that instant, with whatever settling the
+# drivers and VREF have left.
+SETTLED = 6.3
+WEIGHT_TRACK = 20.0
+WEIGHT_FIRST, WEIGHT_PITCH = 90.0, 25.0
 
 
 class CharacterisationError(Exception):
     pass
 
 
-# Timeline
+def moves(control):
+    """What one logic output moves on each side: (side, group, bottom-plate step in units of VREF).
 
-def level_slot(k):
-    return START + SLOT * k
-
-
-def weight_slot():
-    return level_slot(len(LEVELS))
-
-
-def leak_slot(k):
-    return weight_slot() + WEIGHT_SLOT + SLOT * k
-
-
-def run_end():
-    return leak_slot(len(LEAK_INPUTS))
+    DPk lowers the P side's a half or plain group and raises the N side's b half, and DNk
+    the other way round, as the decisions do in a conversion.
+    """
+    bit = int(control[2:])
+    own, other = ("p", "n") if control.startswith("dp") else ("n", "p")
+    if bit >= 6:
+        size = 128 >> (8 - bit)
+        return [(own, f"{size}a", -1), (other, f"{size}b", 1)]
+    return [(own, str(32 >> (5 - bit)), -1)]
 
 
 def starts_high(group):
     return not group.endswith("b")
 
 
-def pwl(points):
+def pwl(points, end):
     """A PWL source's points as "time value" pairs with 100 ps edges."""
     text, last = [], None
     for time, value in points:
@@ -75,23 +83,35 @@ def pwl(points):
         elif last is None:
             text.append(f"0 {value:g}")
         last = value
-    text.append(f"{run_end():.1f}n {last:g}")
+    text.append(f"{end:.1f}n {last:g}")
     return "pwl(" + " ".join(text) + ")"
 
 
-def sample_points(vdd):
+# Switch run: tracking, pedestal, leakage and the array's voltage dependence
+
+def level_slot(k):
+    return START + SLOT * k
+
+
+def leak_slot(k):
+    return level_slot(len(LEVELS)) + SLOT * k
+
+
+def switch_end():
+    return leak_slot(len(LEAK_INPUTS))
+
+
+def switch_sample_points(vdd):
     points = [(0.0, 0.0)]
-    slots = [level_slot(k) for k in range(len(LEVELS))] + [weight_slot()] + [leak_slot(k) for k in range(len(LEAK_INPUTS))]
-    for start in slots:
+    for start in [level_slot(k) for k in range(len(LEVELS))] + [leak_slot(k) for k in range(len(LEAK_INPUTS))]:
         points += [(start, vdd), (start + TRACK, 0.0)]
     return points
 
 
-def input_points():
+def switch_input_points():
     points = [(0.0, LEVELS[0])]
     for k in range(1, len(LEVELS)):
         points.append((level_slot(k) - SLOT + INPUT_CHANGE, LEVELS[k]))
-    points.append((weight_slot() - SLOT + INPUT_CHANGE, CENTER))
     for k, low in enumerate(LEAK_INPUTS):
         start = leak_slot(k)
         points.append((start - SLOT + INPUT_CHANGE, LEAK_HELD))
@@ -100,16 +120,14 @@ def input_points():
 
 
 def bottom_points(side, group, vref):
-    """Start level, the 128 steps of the level slots and the single steps of the weight slot."""
+    """Start level and the 128 steps of the level slots."""
     start_level = vref if starts_high(group) else 0.0
     moved = 0.0 if starts_high(group) else vref
     points = [(0.0, start_level)]
     for k in range(len(LEVELS)):
-        for window, (step, _, _, restore) in STEPS.items():
-            if group == WINDOW_STEPS[window][side][0]:
-                points += [(level_slot(k) + step, moved), (level_slot(k) + restore, start_level)]
-    at = weight_slot() + WEIGHT_FIRST + WEIGHT_PITCH * GROUPS.index(group)
-    points += [(at, moved), (at + 15.0, start_level)]
+        for at, stepped in WINDOWS.values():
+            if group == stepped[side][0]:
+                points += [(level_slot(k) + at, moved), (level_slot(k) + at + STEP_LENGTH, start_level)]
     return points
 
 
@@ -120,45 +138,48 @@ def test_current_points():
     return points
 
 
-def probe_times():
-    """Every instant that the fit reads, by name."""
+def switch_probes():
     times = {}
     for k in range(len(LEVELS)):
         start = level_slot(k)
         times[f"ron_before_{k}"] = start + RON_BEFORE
         times[f"ron_during_{k}"] = start + RON_DURING
         times[f"pedestal_{k}"] = start + PEDESTAL_AT
-        for window, (_, before, after, _) in STEPS.items():
-            times[f"{window}_before_{k}"] = start + before
-            times[f"{window}_after_{k}"] = start + after
-    for g, group in enumerate(GROUPS):
-        at = weight_slot() + WEIGHT_FIRST + WEIGHT_PITCH * g
-        times[f"weight_before_{group}"] = at - 0.5
-        times[f"weight_after_{group}"] = at + 12.0
+        for window, (at, _) in WINDOWS.items():
+            times[f"{window}_before_{k}"] = start + at - 0.5
+            times[f"{window}_after_{k}"] = start + at + SETTLED_IDEAL
     for k in range(len(LEAK_INPUTS)):
         times[f"leak_from_{k}"] = leak_slot(k) + LEAK_FROM
         times[f"leak_to_{k}"] = leak_slot(k) + LEAK_TO
     return times
 
 
-# Decks
+def top_plate_wiring():
+    """The top level's estimated wire load on each top plate, in F."""
+    found = re.search(r"(?im)^cwtopp\s+topp\s+vss\s+(\d+(?:\.\d+)?)f\s*$", (ROOT / "ip/jorsa_adc.sp").read_text())
+    if not found:
+        raise CharacterisationError("no estimated top-plate wire load (cwtopp) in the top level")
+    return float(found[1]) * 1e-15
 
-def frontend_deck(header, netlist, kit_cells, vdd, vref):
-    """Both switches, the CDAC and the comparator of the converter, with the bottom plates stepped by the bench."""
+
+def switch_deck(header, netlist, kit_cells, vdd, vref):
+    """Both switches, the CDAC, the comparator and the top plates' wire load, with the bench stepping the array."""
     ports = " ".join([f"bottom_p_{g}" for g in GROUPS] + [f"bottom_n_{g}" for g in GROUPS])
+    end = switch_end()
+    wire = top_plate_wiring()
     lines = [
         "Jorsa model characterisation: switches, CDAC and comparator together",
         f".include {header}",
         f".include {netlist}",
-        f".include {kit_cells}",
+    ] + ([f".include {kit_cells}"] if kit_cells else []) + [
         ".options method=gear reltol=1e-4 klu",
         "",
         f"vsupply vdd 0 {vdd}",
         f"vreference vref 0 {vref}",
-        f"vsample sample_source 0 {pwl(sample_points(vdd))}",
+        f"vsample sample_source 0 {pwl(switch_sample_points(vdd), end)}",
         "xsample sample sample_source vdd 0 sg13g2_buf_4",
-        f"vinputp in_p_source 0 {pwl(input_points())}",
-        f"vinputn in_n_source 0 {pwl(input_points())}",
+        f"vinputp in_p_source 0 {pwl(switch_input_points(), end)}",
+        f"vinputn in_n_source 0 {pwl(switch_input_points(), end)}",
         "rinputp in_p_source in_p 200",
         "rinputn in_n_source in_n 200",
         "xswitchp in_p topp sample vdd 0 jorsa_bootstrap",
@@ -167,21 +188,23 @@ def frontend_deck(header, netlist, kit_cells, vdd, vref):
         "xcomparator topp topn 0 compout compoutb vdd 0 jorsa_comparator",
         "xloadp compbuf compout vdd 0 sg13g2_buf_1",
         "xloadn compbufb compoutb vdd 0 sg13g2_buf_1",
-        f"itestp 0 topp {pwl(test_current_points())}",
-        f"itestn 0 topn {pwl(test_current_points())}",
+        f"cwirep topp 0 {wire:.4g}",
+        f"cwiren topn 0 {wire:.4g}",
+        f"itestp 0 topp {pwl(test_current_points(), end)}",
+        f"itestn 0 topn {pwl(test_current_points(), end)}",
     ]
     for side in SIDES:
         for group in GROUPS:
-            lines.append(f"vbottom_{side}_{group} bottom_{side}_{group} 0 {pwl(bottom_points(side, group, vref))}")
+            lines.append(f"vbottom_{side}_{group} bottom_{side}_{group} 0 {pwl(bottom_points(side, group, vref), end)}")
     lines += [
         ".ic v(topp)=0 v(topn)=0",
         ".save v(topp) v(topn) v(in_p) v(in_n)",
         "",
         ".control",
         "set num_threads=1",
-        f"tran 50p {run_end():.1f}n",
+        f"tran 50p {end:.1f}n",
     ]
-    for name, time in probe_times().items():
+    for name, time in switch_probes().items():
         for side in SIDES:
             lines.append(f"meas tran {name}_{side} find v(top{side}) at={time:.2f}n")
             if name.startswith("ron_"):
@@ -190,11 +213,82 @@ def frontend_deck(header, netlist, kit_cells, vdd, vref):
     return "\n".join(lines)
 
 
+# Weight run: the converter's own top level, its logic outputs driven by the bench
+
+def weight_step(control):
+    return WEIGHT_FIRST + WEIGHT_PITCH * CONTROLS.index(control)
+
+
+def weight_end():
+    return weight_step(CONTROLS[-1]) + WEIGHT_PITCH
+
+
+def weight_probes():
+    times = {}
+    for control in CONTROLS:
+        times[f"weight_before_{control}"] = weight_step(control) - 0.5
+        times[f"weight_after_{control}"] = weight_step(control) + SETTLED
+    return times
+
+
+def weight_deck(header, netlist, kit_cells, vdd):
+    """The converter's own top level and bench fixture, each logic output stepped once at mid-scale."""
+    end = weight_end()
+    lines = [
+        "Jorsa model characterisation: group weights in the converter, logic outputs from the bench",
+        f".include {header}",
+        f".include {netlist}",
+    ] + ([f".include {kit_cells}"] if kit_cells else []) + [
+        f".include {ROOT / 'benches/converter.inc'}",
+        ".options reltol=1e-4",
+        "",
+        ".subckt jorsa_logic CLK EN CMP " + " ".join(OUTPUTS) + " DVDD DVSS",
+        f"vsample SAMPLE DVSS {pwl([(0.0, 0.0), (WEIGHT_TRACK, vdd), (WEIGHT_TRACK + TRACK, 0.0)], end)}",
+        "vcmpclk CMPCLK DVSS 0",
+    ]
+    for control in CONTROLS:
+        at = weight_step(control)
+        lines.append(f"v{control} {control.upper()} DVSS {pwl([(0.0, 0.0), (at, vdd), (at + STEP_LENGTH, 0.0)], end)}")
+    lines += [f"v{name.lower()} {name} DVSS 0" for name in OUTPUTS if name.startswith("DO")]
+    lines += [
+        ".ends jorsa_logic",
+        "",
+        "ven EN 0 {vdd}",
+        f"vinp sinp 0 {CENTER}",
+        f"vinn sinn 0 {CENTER}",
+        ".save v(xadc.topp) v(xadc.topn)",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 50p {end:.1f}n",
+    ]
+    for name, time in weight_probes().items():
+        for side in SIDES:
+            lines.append(f"meas tran {name}_{side} find v(xadc.top{side}) at={time:.2f}n")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def block_deck(bench, header, netlist, kit_cells):
     """A plain bench deck of the project, with the corner's header and cells in place of its own parameters."""
     lines = bench.read_text().splitlines()
     body = [line for line in lines[1:] if not re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE)]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells}"] + body) + "\n"
+    includes = [f".include {header}", f".include {netlist}"] + ([f".include {kit_cells}"] if kit_cells else [])
+    return "\n".join([lines[0]] + includes + body) + "\n"
+
+
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4")
+
+
+def kit_include(netlist, kit_file):
+    """The kit's cell library, unless the netlist already holds the cells that the decks use."""
+    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
+    held = [cell for cell in KIT_CELLS if cell in {name.lower() for name in defined}]
+    if not held:
+        return kit_file
+    if len(held) != len(KIT_CELLS):
+        raise CharacterisationError(f"the netlist holds only {', '.join(held)} of the kit cells {', '.join(KIT_CELLS)}")
+    return None
 
 
 # Runs
@@ -277,7 +371,7 @@ def fit_leak(lows, currents, floor=1e-12):
 
 
 def fit_frontend(values, vref, capacitances):
-    """Model parameters of both sides from the front-end run's probes."""
+    """Model parameters of both sides from the probes of the switch run and the weight run."""
     params = {}
     for side in SIDES:
         read = lambda name: values[f"{name}_{side}"]  # noqa: E731
@@ -293,23 +387,29 @@ def fit_frontend(values, vref, capacitances):
         # inside the supplies
         steps = []
         for k in range(len(LEVELS)):
-            for window in STEPS:
-                group, sign = WINDOW_STEPS[window][side]
+            for window, (_, stepped) in WINDOWS.items():
+                group, sign = stepped[side]
                 before, after = read(f"{window}_before_{k}"), read(f"{window}_after_{k}")
                 if min(before, after) >= 0.0 and max(before, after) <= vref:
                     steps.append((group, before, after, sign * vref))
-        _, slope, curve, residual = fit_capacitance(steps)
+        settled, slope, curve, residual = fit_capacitance(steps)
         params[f"slope_per_v_{side}"] = slope
         params[f"curve_per_v2_{side}"] = curve
         params[f"fit_residual_v_{side}"] = residual
 
-        # Group weights at mid-scale
-        for g, group in enumerate(GROUPS):
-            step = -vref if starts_high(group) else vref
-            params[f"weight_{g}_{side}"] = group_weight(read(f"weight_before_{group}"), read(f"weight_after_{group}"), step, slope, curve)
+        # Group weights at mid-scale, each from the one control that moves it
+        for control in CONTROLS:
+            for moved_side, group, sign in moves(control):
+                if moved_side == side:
+                    params[f"weight_{GROUPS.index(group)}_{side}"] = group_weight(
+                        read(f"weight_before_{control}"), read(f"weight_after_{control}"), sign * vref, slope, curve)
 
-        # Absolute capacitance from the AC run's largest group
-        total = capacitances[f"{side}128a"] / params[f"weight_0_{side}"]
+        missing = [g for g in range(len(GROUPS)) if f"weight_{g}_{side}" not in params]
+        if missing:
+            raise CharacterisationError(f"no step moved group {GROUPS[missing[0]]} of side {side}")
+
+        # Absolute capacitance from the AC run's largest group and its settled weight
+        total = capacitances[f"{side}128a"] / settled["128a"]
         params[f"total_ff_{side}"] = total
 
         # Leakage of the open switch with the plate held high and the input low
@@ -336,7 +436,7 @@ def main():
     pdk = os.environ.get("PDK_ROOT")
     if not header or not netlist or not pdk:
         sys.exit("characterise: SIGNOFF_HEADER, SIGNOFF_NETLIST and PDK_ROOT must be set")
-    kit_cells = Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    kit_file = Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     vref = float(os.environ.get("SIGNOFF_VREF", "nan"))
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
@@ -345,6 +445,8 @@ def main():
     folder = Path(args.folder)
 
     try:
+        kit_cells = kit_include(netlist, kit_file)
+
         # Absolute group capacitances of the extracted array
         log = run_ngspice(cdac_weights.deck(header, netlist), "cdac_ac", folder)
         figures = cdac_weights.read_figures(log)
@@ -354,11 +456,13 @@ def main():
                 if port.startswith(side):
                     capacitances[port.lower()] = value
 
-        # Switches, array and comparator in one transient
-        names = [f"{name}_{side}" for name in probe_times() for side in SIDES]
-        names += [f"{name}_{side}_in" for name in probe_times() if name.startswith("ron_") for side in SIDES]
-        log = run_ngspice(frontend_deck(header, netlist, kit_cells, vdd, vref), "frontend", folder)
-        params = fit_frontend(read_measures(log, names), vref, capacitances)
+        # Switches, array and comparator, then the weights in the whole converter
+        names = [f"{name}_{side}" for name in switch_probes() for side in SIDES]
+        names += [f"{name}_{side}_in" for name in switch_probes() if name.startswith("ron_") for side in SIDES]
+        values = read_measures(run_ngspice(switch_deck(header, netlist, kit_cells, vdd, vref), "switches", folder), names)
+        names = [f"{name}_{side}" for name in weight_probes() for side in SIDES]
+        values.update(read_measures(run_ngspice(weight_deck(header, netlist, kit_cells, vdd), "weights", folder), names))
+        params = fit_frontend(values, vref, capacitances)
 
         # Comparator offset and noise, on the project's own block benches
         log = run_ngspice(block_deck(ROOT / "benches/comparator_offset.sp", header, netlist, kit_cells), "offset", folder)
