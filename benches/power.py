@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Converter power at 5 MS/s: the power deck's supplies plus the routed logic from OpenSTA."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "build" / "flow"
+ROUTED = FLOW / "results" / "ihp-sg13g2" / "jorsa_sar" / "base" / "6_final.odb"
+SCOPE = "jorsa_bench_tb.adc.sar"
+SUPPLIES = ("vdd_mw", "vref_mw", "dvdd_mw")
+LOGIC = ("logic_internal_mw", "logic_switching_mw", "logic_leakage_mw", "logic_mw")
+
+
+class PowerError(Exception):
+    """A figure that the total needs is missing or unusable."""
+
+
+def read_figures(text, names, source):
+    """The last "name = number" line of each name, every one present, finite and not negative."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise PowerError(f"{source} prints no {name}")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise PowerError(f"{source} prints {name} = {found[-1]}, which is not a number") from None
+        if not math.isfinite(value):
+            raise PowerError(f"{source} prints {name} = {found[-1]}")
+        if value < 0:
+            raise PowerError(f"{source} prints a negative {name} ({value:g})")
+        figures[name] = value
+    return figures
+
+
+def totals(supplies, logic):
+    # The kit buffers between the logic and the analog sit on DVDD as transistors in the
+    # deck, so their power counts with the analog, and OpenSTA adds the logic itself.
+    analog = supplies["vdd_mw"] + supplies["vref_mw"] + supplies["dvdd_mw"]
+    return {"analog_mw": analog, "logic_mw": logic["logic_mw"], "total_mw": analog + logic["logic_mw"]}
+
+
+def run(command, log, what):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise PowerError(f"{what} failed, see {log}")
+    return Path(log).read_text()
+
+
+def logic_power(folder):
+    """OpenSTA's power of the routed logic, switched by the logic bench's conversions."""
+    if not ROUTED.is_file():
+        raise PowerError(f"no routed logic at {ROUTED}: run make flow first")
+    bench = folder / "logic"
+    bench.mkdir(parents=True, exist_ok=True)
+    run(["tests/logic/run.sh", str(bench)], folder / "logic.log", "the logic bench")
+    vcd = bench / "jorsa_bench.vcd"
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise PowerError(f"the logic bench wrote no VCD at {vcd}")
+    log = folder / "logic_power.log"
+    text = run(["flow/logic_power.sh", str(FLOW), str(vcd), SCOPE], log, "OpenSTA's power run")
+    return read_figures(text, LOGIC, log)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        log = folder / "run.log"
+        if not log.is_file():
+            raise PowerError(f"{log} is missing")
+        supplies = read_figures(log.read_text(errors="replace"), SUPPLIES, log)
+        logic = logic_power(folder)
+    except PowerError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figures = {name: logic[name] for name in LOGIC[:3]}
+    figures.update(totals(supplies, logic))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import power  # noqa: E402
+
+RUN_LOG = """Circuit: Jorsa whole converter: supply power at 5 MS/s
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+window_start_ns = 225
+vdd_mw = 0.0125
+vref_mw = 0.0300
+dvdd_mw = 0.0075
+"""
+
+LOGIC_LOG = """vcd_annotated_pins = 34
+logic_internal_mw = 0.200000
+logic_switching_mw = 0.049000
+logic_leakage_mw = 0.001000
+logic_mw = 0.250000
+"""
+
+
+def test_known_figures_give_the_known_total():
+    supplies = power.read_figures(RUN_LOG, power.SUPPLIES, "run.log")
+    logic = power.read_figures(LOGIC_LOG, power.LOGIC, "logic_power.log")
+    figures = power.totals(supplies, logic)
+    assert figures["analog_mw"] == pytest.approx(0.05)
+    assert figures["logic_mw"] == pytest.approx(0.25)
+    assert figures["total_mw"] == pytest.approx(0.30)
+
+
+def test_echoed_commands_are_not_figures():
+    text = 'echo "vdd_mw = $&vdd_mw"\n' + RUN_LOG
+    assert power.read_figures(text, ["vdd_mw"], "run.log")["vdd_mw"] == pytest.approx(0.0125)
+
+
+@pytest.mark.parametrize("name", power.SUPPLIES)
+def test_missing_figure_fails(name):
+    text = "\n".join(line for line in RUN_LOG.splitlines() if not line.startswith(name))
+    with pytest.raises(power.PowerError, match=f"no {name}"):
+        power.read_figures(text, power.SUPPLIES, "run.log")
+
+
+@pytest.mark.parametrize("value", ["0.01.2", "nan", "inf", "$&vref_mw", ""])
+def test_garbled_figure_fails(value):
+    text = RUN_LOG.replace("vref_mw = 0.0300", f"vref_mw = {value}")
+    with pytest.raises(power.PowerError):
+        power.read_figures(text, power.SUPPLIES, "run.log")
+
+
+def test_negative_power_fails():
+    text = RUN_LOG.replace("dvdd_mw = 0.0075", "dvdd_mw = -0.0075")
+    with pytest.raises(power.PowerError, match="negative dvdd_mw"):
+        power.read_figures(text, power.SUPPLIES, "run.log")
+
+
+def test_missing_logic_figure_fails():
+    text = LOGIC_LOG.replace("logic_mw = 0.250000\n", "")
+    with pytest.raises(power.PowerError, match="no logic_mw"):
+        power.read_figures(text, power.LOGIC, "logic_power.log")
+
+
+def test_no_routed_logic_asks_for_the_flow(tmp_path, monkeypatch):
+    monkeypatch.setattr(power, "ROUTED", tmp_path / "6_final.odb")
+    with pytest.raises(power.PowerError, match="make flow"):
+        power.logic_power(tmp_path)
+
+
+def test_post_fails_without_the_deck_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(RUN_LOG.replace("vdd_mw = 0.0125\n", ""))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert power.main() == 1
+    captured = capsys.readouterr()
+    assert "no vdd_mw" in captured.err
+    assert "total_mw" not in captured.out
