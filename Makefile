@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 COSIM := build/cosim/jorsa_cosim.so
 RTL := rtl/jorsa_sar.sv rtl/jorsa_cosim.v
 
-.PHONY: all setup cosim sim corners mc crossings test logic-test pytest ci clean
+.PHONY: all setup cosim sim corners mc crossings model test logic-test pytest ci clean
 
 all: setup
 
@@ -54,6 +54,9 @@ mc: setup
 
 crossings: setup
 	$(RECORD) crossings --jobs $(JOBS)
+
+model: setup layout
+	$(RECORD) model --jobs $(JOBS) --seeds $(SEEDS)
 
 test: pytest logic-test
 

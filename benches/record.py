@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the long records (corners, fixed-seed mismatch, crossings) and writes their sections of doc/corners.md."""
+"""Runs the long records (corners, fixed-seed mismatch, crossings, model) and writes their sections of doc/corners.md."""
 
 import argparse
 import os
@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "corners.md"
 CONFIG = "signoff/jorsa.toml"
 CROSSINGS = "crossings/jorsa_crossings.toml"
+MODEL_RECORDS = "model/records.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CONVERTER = ["staircase", "sine", "cmdrop", "wakeup", "powerdown"]
 BLOCKS = ["bootstrap", "comparator", "comparator_noise", "powerdown"]
@@ -213,9 +214,38 @@ def unit_mismatch(jobs):
     write_section("Mismatch, unit capacitors", f"`{shown}`\n\nSide P, capacitance of each group to its top plate in fF, seed 1 / seed 2 (extracted): {pairs}.")
 
 
+def model(jobs, seeds):
+    """The model's long records at each corner, then the sign-off model bench over the fixed seeds."""
+    figures_at_corners("Model, long records", MODEL_RECORDS, ["model_long"], CORNERS, jobs, "build/record/model",
+                       "65536-point FFTs near fs/10 and near Nyquist at -1 dBFS, and DNL and INL from a "
+                       "524288-sample sine histogram, each on the model characterised at that corner.")
+    shown, _ = simulate(CONFIG, ["model"], ["tt"], jobs, "build/record/model_mc", samples=seeds)
+    names = ["sndr_db", "sfdr_nyquist_db", "dnl_lsb", "inl_lsb"]
+    folder = ROOT / "build/record/model_mc/spec/model"
+    lines = ["| Seed | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    values = {name: [] for name in names}
+    for seed in range(1, seeds + 1):
+        try:
+            figures = figures_of(folder / f"tt_sample_{seed}" / "command.log")
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise RecordError(f"no {', '.join(missing)} in its command.log")
+        except RecordError as error:
+            lines.append(f"| {seed} | failed: {error} |" + " |" * (len(names) - 1))
+            continue
+        lines.append(f"| {seed} | " + " | ".join(f"{figures[name]:.4g}" for name in names) + " |")
+        for name in names:
+            values[name].append(figures[name])
+    ran = len(values[names[0]])
+    spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
+    body = [f"`{shown}`", "", "8192-point FFTs and a 65536-sample histogram, as the sign-off rows take them.", "",
+            "\n".join(lines), "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
+    write_section("Model, mismatch", "\n".join(body))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("corners", "mc", "crossings"))
+    parser.add_argument("record", choices=("corners", "mc", "crossings", "model"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--log", help="write the section from the printed output of an earlier run instead of running it")
@@ -228,6 +258,8 @@ def main(argv=None):
         elif args.record == "crossings":
             figures_at_corners("Crossings", CROSSINGS, BLOCKS, CROSSING_CORNERS, args.jobs, "build/record/crossings",
                                CROSSING_NOTE)
+        elif args.record == "model":
+            model(args.jobs, args.seeds)
         else:
             unit_mismatch(args.jobs)
             mc(args.jobs, args.seeds)
