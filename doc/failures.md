@@ -57,3 +57,11 @@ With the mapped logic on transistors, the powerdown bench ran through at tt and 
 ## Stock synthesis broke the side decode
 
 The first run of the OpenROAD flow used its own synthesis (read_slang, then its ABC script). That netlist decoded down_n of bits 3 and 8 with an inverter on the mask and a plain NOR2, where the other seven bits got a NOR2B, so flow/check_decode.py rejected it. The inverter feeds other logic as well, so the mask's delay to those two bits is not the NOR2B's fixed one gate. The flow now places the netlist of flow/synth_logic.sh (SYNTH_NETLIST_FILES), which is the mapping that the gate-level test and the transistor deck already use, and run_flow.sh checks the decode again on the routed netlist, where only output buffers were added behind the AND2 and NOR2B cells.
+
+## Model run too slow in Icarus, and its input grid drifted
+
+The first model runs used Icarus: an 8192-point sine took 33 s with the input stepped every 0.5 ns, and 19 s with coarser steps outside tracking, too slow for the histogram. With those coarser steps the SNDR of the ideal model also fell from 60.9 to 57.6 dB, with spurs 84 bins either side of the signal: at 1 ps precision the tracking step of 12.5/8 ns rounds to 1.563 ns, so the input grid drifted against the clock and each hold edge saw the input of a slightly different instant. The testbench and model now use 10 fs precision (60.88 dB, ideal), and the model's records run in Verilator (0.25 s for 8192 points). The self-checking logic bench still runs the same model in Icarus.
+
+## Model gain 0.5 % away from the transistors
+
+The first characterisation stepped the array's bottom plates from ideal sources with the switches, the CDAC and the comparator on their own, and read each step after 15 ns. On the tt staircase of the previous record (`make corners`, extracted CDAC) the model's gain error was -1.51 % against the transistors' -2.01 %, and its codes differed by up to 3 LSB near the ends. Two things were missing. The top level's estimated wire load of 15 fF on each top plate (0.4 % of the total) was left out, and in the converter the comparator decides about 6.3 ns after a control moves, before the drivers and VREF have fully settled, so the real steps were 0.3 to 1.5 % short of the ideal ones, group by group. The weights are now measured in the converter's own top level and bench fixture, with the logic's outputs driven by the bench and each step read at the decision instant, and the switch run carries the same wire load. On the same staircase the model's gain error became -1.93 % and its codes differ by at most 1 LSB. Running the whole top level over every level of the switch run took 6 minutes, so the characterisation is split into the short weight run on the top level and the switch run on the blocks (2.2 minutes in all at tt).
