@@ -116,3 +116,9 @@ flow:
 	flow/run_flow.sh build/flow
 
 logic: logic-test flow
+
+# datasheet and its plots from the records of make corners, make mc and make model
+.PHONY: datasheet
+
+datasheet: $(VENV)/done
+	$(PYTHON) benches/datasheet.py

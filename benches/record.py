@@ -78,19 +78,25 @@ def figures_of(log):
 
 
 def simulate(config, benches, corners, jobs, out, samples=None):
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs), "--out", out]
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs)]
     if samples:
         command += ["--samples", str(samples)]
-    shown = " ".join(command[:-2])
+    shown = " ".join(command)
     if LOG:
-        return from_log(LOG, shown)
-    print("record: " + shown, flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
-    sys.stderr.write(done.stderr)
-    if "Not a sign-off." not in done.stdout:
-        raise RecordError(f"{shown} stopped before its summary (exit {done.returncode})")
-    return shown, done.stdout
+        shown, text = from_log(LOG, shown)
+    else:
+        print("record: " + shown, flush=True)
+        done = subprocess.run(command + ["--out", out], cwd=ROOT, capture_output=True, text=True)
+        sys.stdout.write(done.stdout)
+        sys.stderr.write(done.stderr)
+        if "Not a sign-off." not in done.stdout:
+            raise RecordError(f"{shown} stopped before its summary (exit {done.returncode})")
+        text = done.stdout
+
+    # the datasheet names the run beside every figure that it takes from this record
+    (ROOT / out).mkdir(parents=True, exist_ok=True)
+    (ROOT / out / "command.txt").write_text(shown + "\n")
+    return shown, text
 
 
 LOG = None

@@ -90,3 +90,13 @@ def test_unit_mismatch_refuses_a_run_without_capacitances(tmp_path, monkeypatch)
     monkeypatch.setattr(record, "simulate", lambda *args, **kwargs: ("signoff sim", ""))
     with pytest.raises(record.RecordError, match="group 128b"):
         record.unit_mismatch(1)
+
+
+def test_each_record_keeps_the_command_that_made_it(tmp_path, monkeypatch):
+    log = tmp_path / "mc.log"
+    log.write_text(PRINTED.replace("staircase powerdown --corner tt,ff_hot -j 2", "staircase --corner tt -j 2 --samples 20"))
+    monkeypatch.setattr(record, "ROOT", tmp_path)
+    monkeypatch.setattr(record, "LOG", log)
+    shown, _ = record.simulate("signoff/jorsa.toml", ["staircase"], ["tt"], 8, "build/record/mc", samples=20)
+    assert shown == "signoff sim signoff/jorsa.toml staircase --corner tt -j 2 --samples 20"
+    assert (tmp_path / "build/record/mc/command.txt").read_text() == shown + "\n"

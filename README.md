@@ -94,6 +94,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 | `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, written into `doc/corners.md` |
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and its route violations; `make logic` runs `make logic-test` first |
 | `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from the records that `make corners`, `make mc` and `make model` leave in `build/record`; it stops and names the target to run for any record that is missing |
 
 `.ci/run` installs what CI uses, builds everything (`make setup`, `make layout`), runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints each one's wall time.
 
