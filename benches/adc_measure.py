@@ -123,6 +123,22 @@ def sndr_db(found, cycles):
     return float(10 * math.log10(signal / rest))
 
 
+def deck_header(deck, header):
+    """The corner's models and parameters, as sign-off wrote them at the top of a plain deck's run.
+
+    A plain deck's post script is given no header file of its own, so the lines between the
+    title and the deck's cells are copied out for the model's characterisation.
+    """
+    if not deck.is_file():
+        raise MeasureError(f"{deck} is missing, so the corner's header can't be read")
+    lines = deck.read_text().splitlines()
+    end = next((number for number, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"), None)
+    if end is None or end < 2 or not any(line.lower().startswith(".lib ") for line in lines[1:end]):
+        raise MeasureError(f"{deck} holds no header of models before its cells")
+    header.write_text("\n".join(lines[1:end]) + "\n")
+    return header
+
+
 def model_staircase(inputs, found, lsb, folder):
     """The model's codes for the same sampled inputs, noise off, on parameters that this run characterises.
 
@@ -134,6 +150,9 @@ def model_staircase(inputs, found, lsb, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    if not header.is_file():
+        os.environ["SIGNOFF_HEADER"] = str(deck_header(folder.parent / "run.sp", folder / "header.spice"))
     try:
         parameters = bench.characterise(folder)
         binary = run.build(folder)

@@ -210,3 +210,18 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
     assert measure.main(["staircase", "--waves", str(tmp_path / "none.txt"), "--vdd", "1.2", "--vref", "1.2"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_deck_header_is_copied_from_the_run(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n.include cells.spice\nx1 a b c\n")
+    header = measure.deck_header(deck, tmp_path / "header.spice")
+    assert header.read_text() == ".lib /kit/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n"
+
+
+@pytest.mark.parametrize("text", ["* run\n.temp 25\n.include cells.spice\n", "* run\n.lib /kit/x.lib tt\n.temp 25\n"])
+def test_deck_header_without_models_or_cells_fails(tmp_path, text):
+    deck = tmp_path / "run.sp"
+    deck.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.deck_header(deck, tmp_path / "header.spice")
