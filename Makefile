@@ -46,7 +46,8 @@ JOBS ?= $(shell nproc)
 SEEDS ?= 20
 RECORD := PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/record.py
 
-corners: setup
+# the power bench reads the routed logic from build/flow
+corners: setup flow
 	$(RECORD) corners --jobs $(JOBS)
 
 mc: setup
