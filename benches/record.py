@@ -178,16 +178,16 @@ def figures_at_corners(title, config, benches, corners, jobs, out, note=""):
     write_section(title, "\n".join(body))
 
 
-def seeds_table(folder, seeds, names):
-    """One line a seed, from each run's post.log; a seed whose run printed nothing is listed as failed."""
+def seeds_table(folder, seeds, names, log="post.log"):
+    """One line a seed, from each run's log; a seed whose run printed nothing is listed as failed."""
     lines = ["| Seed | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     values = {name: [] for name in names}
     for seed in range(1, seeds + 1):
         try:
-            figures = figures_of(folder / f"tt_sample_{seed}" / "post.log")
+            figures = figures_of(folder / f"tt_sample_{seed}" / log)
             missing = [name for name in names if name not in figures]
             if missing:
-                raise RecordError(f"no {', '.join(missing)} in its post.log")
+                raise RecordError(f"no {', '.join(missing)} in its {log}")
         except RecordError as error:
             lines.append(f"| {seed} | failed: {error} |" + " |" * (len(names) - 1))
             continue
@@ -227,25 +227,11 @@ def model(jobs, seeds):
                        "524288-sample sine histogram, each on the model characterised at that corner.")
     shown, _ = simulate(CONFIG, ["model"], ["tt"], jobs, "build/record/model_mc", samples=seeds)
     names = ["sndr_db", "sfdr_nyquist_db", "dnl_lsb", "inl_lsb"]
-    folder = ROOT / "build/record/model_mc/spec/model"
-    lines = ["| Seed | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
-    values = {name: [] for name in names}
-    for seed in range(1, seeds + 1):
-        try:
-            figures = figures_of(folder / f"tt_sample_{seed}" / "command.log")
-            missing = [name for name in names if name not in figures]
-            if missing:
-                raise RecordError(f"no {', '.join(missing)} in its command.log")
-        except RecordError as error:
-            lines.append(f"| {seed} | failed: {error} |" + " |" * (len(names) - 1))
-            continue
-        lines.append(f"| {seed} | " + " | ".join(f"{figures[name]:.4g}" for name in names) + " |")
-        for name in names:
-            values[name].append(figures[name])
+    lines, values = seeds_table(ROOT / "build/record/model_mc/spec/model", seeds, names, log="command.log")
     ran = len(values[names[0]])
     spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
     body = [f"`{shown}`", "", "8192-point FFTs and a 65536-sample histogram, as the sign-off rows take them.", "",
-            "\n".join(lines), "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
+            lines, "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
     write_section("Model, mismatch", "\n".join(body))
 
 

@@ -154,6 +154,17 @@ def switch_probes():
     return times
 
 
+def measures(end, probes, plate, source=None):
+    """The transient and a measure of each top plate at every probe; the Ron probes read the switch input too."""
+    lines = [".control", "set num_threads=1", f"tran 50p {end:.1f}n"]
+    for name, time in probes.items():
+        for side in SIDES:
+            lines.append(f"meas tran {name}_{side} find v({plate.format(side=side)}) at={time:.2f}n")
+            if source and name.startswith("ron_"):
+                lines.append(f"meas tran {name}_{side}_in find v({source.format(side=side)}) at={time:.2f}n")
+    return lines + [".endc", ".end", ""]
+
+
 def top_plate_wiring():
     """The top level's estimated wire load on each top plate, in F."""
     found = re.search(r"(?im)^cwtopp\s+topp\s+vss\s+(\d+(?:\.\d+)?)f\s*$", (ROOT / "ip/jorsa_adc.sp").read_text())
@@ -200,17 +211,8 @@ def switch_deck(header, netlist, kit_cells, vdd, vref):
         ".ic v(topp)=0 v(topn)=0",
         ".save v(topp) v(topn) v(in_p) v(in_n)",
         "",
-        ".control",
-        "set num_threads=1",
-        f"tran 50p {end:.1f}n",
     ]
-    for name, time in switch_probes().items():
-        for side in SIDES:
-            lines.append(f"meas tran {name}_{side} find v(top{side}) at={time:.2f}n")
-            if name.startswith("ron_"):
-                lines.append(f"meas tran {name}_{side}_in find v(in_{side}) at={time:.2f}n")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + measures(end, switch_probes(), "top{side}", "in_{side}"))
 
 
 # Weight run: the converter's own top level, its logic outputs driven by the bench
@@ -258,15 +260,8 @@ def weight_deck(header, netlist, kit_cells, vdd):
         f"vinn sinn 0 {CENTER}",
         ".save v(xadc.topp) v(xadc.topn)",
         "",
-        ".control",
-        "set num_threads=1",
-        f"tran 50p {end:.1f}n",
     ]
-    for name, time in weight_probes().items():
-        for side in SIDES:
-            lines.append(f"meas tran {name}_{side} find v(xadc.top{side}) at={time:.2f}n")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + measures(end, weight_probes(), "xadc.top{side}"))
 
 
 def block_deck(bench, header, netlist, kit_cells):
