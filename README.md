@@ -90,9 +90,10 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 | `make sim CORNER=tt` | the whole converter with the 32-level staircase and the short sine, codes printed |
 | `make layout` | draws the CDAC into `build/layout/jorsa_cdac.gds` and measures the LU.b and wide-metal spacing rules on it |
 | `make pex` | `signoff run signoff/cdac.toml`: DRC, LVS, C-only extraction and the weight row of the drawn array |
-| `make corners` | every converter bench at tt, ss_cold and ff_hot, written into `doc/corners.md` |
+| `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, written into `doc/corners.md` |
 | `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, written into `doc/corners.md` |
-| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and its route violations; `make logic` runs `make logic-test` first |
+| `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds, written into `doc/corners.md` |
+| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and its route violations; `make logic` runs `make logic-test` first. The flow's own `make lvs` fails as installed and is not run |
 | `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from the records that `make corners`, `make mc` and `make model` leave in `build/record`; it stops and names the target to run for any record that is missing |
 
@@ -106,6 +107,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 
 - The logic is the subcircuit `jorsa_logic`, with two views. The converter benches run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the mapped kit cells on transistors (`build/logic/jorsa_logic.sp`, written by `make setup`), because a behavioural view draws no current.
 - The logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`) also writes `jorsa_bench.vcd` into its build folder for the power bench. It holds 16 conversions of random codes at 80 MHz with EN high, under the scope `jorsa_bench_tb.adc.sar`.
+- The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which simulates the blocks at the bench's corner and seed on the netlist that sign-off hands it: the switches, extracted CDAC and comparator together for Ron, pedestal, leakage and the top plate's voltage-dependent capacitance, the converter's own top level with the logic's outputs driven by the bench for the group weights at the decision instant, and the comparator's offset and `.noise` estimate on the comparator benches' own decks. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
 - The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
 - The top plates float while EN is low, so the converter fixture starts them at the common mode with an initial condition, and starts the comparator's SR latch in one state.
