@@ -17,31 +17,35 @@ import cdac_weights  # noqa: E402
 
 GROUPS = ["128a", "128b", "64a", "64b", "32a", "32b", "32", "16", "8", "4", "2", "1"]
 SIDES = ["p", "n"]
-LEVELS = [round(0.1 * k, 3) for k in range(13)]
+LEVELS = [round(0.2 * k, 3) for k in range(7)]
 CENTER = 0.6
 LEAK_HELD = 1.0
 LEAK_INPUTS = [0.0, 0.15, 0.3]
 TEST_CURRENT = 100e-6
-SLOT = 200.0
+SLOT = 140.0
+LEAK_SLOT = 200.0
+INPUT_LEAD = 30.0
 TRACK = 50.0
 START = 100.0
 
-# Logic outputs that the bench drives in the weight run, in the order they step
+# Logic outputs that the bench drives in the weight run, in the order they step. A split
+# group's DP and DN move the same side both ways, so they step apart, while the plain
+# groups of the two sides step together.
 CONTROLS = [f"{side}{bit}" for bit in range(8, -1, -1) for side in ("dp", "dn")]
+STEPS = [(f"{side}{bit}",) for bit in (8, 7, 6) for side in ("dp", "dn")] + [(f"dp{bit}", f"dn{bit}") for bit in range(5, -1, -1)]
 OUTPUTS = ["SAMPLE", "CMPCLK"] + [f"DP{bit}" for bit in range(8, -1, -1)] + [f"DN{bit}" for bit in range(8, -1, -1)] \
     + [f"DOUT{bit}" for bit in range(9, -1, -1)] + ["DONE"]
 
 # The two 128 steps of a level slot in the switch run: each side's a half falls in one
 # and its b half rises in the other, as in a conversion
-WINDOWS = {"first": (60.0, {"p": ("128a", -1), "n": ("128b", 1)}), "second": (100.0, {"p": ("128b", 1), "n": ("128a", -1)})}
+WINDOWS = {"first": (60.0, {"p": ("128a", -1), "n": ("128b", 1)}), "second": (85.0, {"p": ("128b", 1), "n": ("128a", -1)})}
 STEP_LENGTH = 20.0
 
 # Times in ns, from the start of a slot
 RON_BEFORE, RON_DURING = 28.0, 41.0
 PEDESTAL_AT = 56.0
 SETTLED_IDEAL = 15.0
-INPUT_CHANGE = 170.0
-LEAK_FROM, LEAK_TO = 70.0, 190.0
+LEAK_FROM, LEAK_TO = 70.0, 160.0
 
 # In a conversion the comparator starts to decide about 6.3 ns after a logic output moves
 # the array, so the weight run reads each step at that instant, with whatever settling the
@@ -94,7 +98,7 @@ def level_slot(k):
 
 
 def leak_slot(k):
-    return level_slot(len(LEVELS)) + SLOT * k
+    return level_slot(len(LEVELS)) + LEAK_SLOT * k
 
 
 def switch_end():
@@ -111,10 +115,10 @@ def switch_sample_points(vdd):
 def switch_input_points():
     points = [(0.0, LEVELS[0])]
     for k in range(1, len(LEVELS)):
-        points.append((level_slot(k) - SLOT + INPUT_CHANGE, LEVELS[k]))
+        points.append((level_slot(k) - INPUT_LEAD, LEVELS[k]))
     for k, low in enumerate(LEAK_INPUTS):
         start = leak_slot(k)
-        points.append((start - SLOT + INPUT_CHANGE, LEAK_HELD))
+        points.append((start - INPUT_LEAD, LEAK_HELD))
         points.append((start + TRACK + 5.0, low))
     return points
 
@@ -218,11 +222,12 @@ def switch_deck(header, netlist, kit_cells, vdd, vref):
 # Weight run: the converter's own top level, its logic outputs driven by the bench
 
 def weight_step(control):
-    return WEIGHT_FIRST + WEIGHT_PITCH * CONTROLS.index(control)
+    slot = next(number for number, controls in enumerate(STEPS) if control in controls)
+    return WEIGHT_FIRST + WEIGHT_PITCH * slot
 
 
 def weight_end():
-    return weight_step(CONTROLS[-1]) + WEIGHT_PITCH
+    return WEIGHT_FIRST + WEIGHT_PITCH * len(STEPS)
 
 
 def weight_probes():
@@ -473,6 +478,7 @@ def main():
         "center_v": CENTER,
         "table_start_v": LEVELS[0],
         "table_step_v": LEVELS[1] - LEVELS[0],
+        "table_levels": len(LEVELS),
         "comparator_offset_v": offset * 1e-3,
         "comparator_noise_v": noise * 1e-3,
     })

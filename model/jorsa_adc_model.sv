@@ -19,7 +19,7 @@ module jorsa_adc_model (
 );
 
   localparam int GROUPS = 12;
-  localparam int LEVELS = 13;
+  localparam int LEVELS = 32;
   localparam real BOLTZMANN = 1.380649e-23;
 
   // group order: 128a 128b 64a 64b 32a 32b 32 16 8 4 2 1
@@ -56,6 +56,7 @@ module jorsa_adc_model (
   real center_v = 0.6;
   real table_start_v = 0.0;
   real table_step_v = 0.1;
+  int table_levels = 13;
 
   // index 0 is the P side, 1 the N side
   real weight[2][GROUPS];
@@ -102,9 +103,9 @@ module jorsa_adc_model (
     real low;
     real high;
     if (position < 0.0) position = 0.0;
-    if (position > LEVELS - 1) position = LEVELS - 1;
+    if (position > table_levels - 1) position = table_levels - 1;
     index = int'($floor(position));
-    if (index > LEVELS - 2) index = LEVELS - 2;
+    if (index > table_levels - 2) index = table_levels - 2;
     low = pedestal ? pedestal_v[side][index] : ron_ohm[side][index];
     high = pedestal ? pedestal_v[side][index+1] : ron_ohm[side][index+1];
     return low + (position - index) * (high - low);
@@ -200,6 +201,7 @@ module jorsa_adc_model (
       else if (name == "center_v") center_v = value;
       else if (name == "table_start_v") table_start_v = value;
       else if (name == "table_step_v") table_step_v = value;
+      else if (name == "table_levels" && value >= 2 && value <= LEVELS) table_levels = int'(value);
       else if ($sscanf(name, "weight_%d_", index) == 1 && index < GROUPS) weight[side][index] = value;
       else if ($sscanf(name, "ron_%d_", index) == 1 && index < LEVELS) ron_ohm[side][index] = value;
       else if ($sscanf(name, "pedestal_%d_", index) == 1 && index < LEVELS) pedestal_v[side][index] = value;
