@@ -48,33 +48,39 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-The CDAC is drawn, and every converter bench simulates its extracted layout; the other blocks are schematics, with the logic in d_cosim except in the powerdown bench, which runs the logic's mapped kit cells on transistors. No figure comes from the model yet. The converter figures come from `make corners` (`doc/corners.md`), the block figures from the `signoff sim` run named beside them.
+`doc/datasheet.md` holds every figure with its corner, its source and the run that made it, and is written by `make datasheet` from the records of `make corners`, `make mc` and `make model`. The CDAC is drawn, and every converter bench simulates its extracted layout with the other blocks as schematics; the logic runs in d_cosim except in the powerdown bench, which runs its mapped kit cells on transistors. The model is characterised at each corner and seed on that same netlist. The table follows the datasheet.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Run |
+| Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| Staircase code error, 32 levels | at most 1.5 LSB | 0.662 LSB | 0.641 LSB | 0.700 LSB | `make corners` (staircase), extracted CDAC |
-| Staircase code error, 20 fixed mismatch seeds | at most 1.5 LSB | 0.58 to 1.06 LSB, offset -5.5 to 5.0 LSB | | | `make mc SEEDS=20`, extracted CDAC |
-| Gain error, untrimmed | reported | -1.90 % | -1.80 % | -1.95 % | the same staircase runs |
-| Analog VDD dip before a sampling edge or decision | 20 mV planned | 0.65 mV | 0.44 mV | 0.99 mV | the same staircase runs |
-| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 60.2 dB | 61.9 dB | 59.6 dB | `make corners` (sine), extracted CDAC |
-| Comparator common-mode drop | at most 120 mV | 72.8 mV | 72.8 mV | 72.8 mV | `make corners` (cmdrop), extracted CDAC |
-| First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | `make corners` (wakeup), extracted CDAC |
+| SNDR near fs/10, -1 dBFS, 65536 points | at least 56 dB | 59.78 dB | 58.76 dB | 58.91 dB | model, `make model` |
+| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.717 LSB | | | model, `make model` |
+| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.715 LSB | | | model, `make model` |
+| SFDR near Nyquist (stretch) | at least 66 dB | 71.7 dB | 66.8 dB | 65.3 dB, not met | model, `make model` |
+| Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted, `make corners` (staircase) |
+| Staircase code error, 32 levels | at most 1.5 LSB | 0.662 LSB | 0.641 LSB | 0.700 LSB | extracted, `make corners` |
+| Gain error, untrimmed, transistors / model | reported | -1.90 / -1.80 % | -1.80 / -1.71 % | -1.95 / -1.94 % | the same staircase runs |
+| Staircase code error, 20 fixed mismatch seeds | at most 1.5 LSB | 0.58 to 1.06 LSB, offset -5.5 to 5.0 LSB | | | extracted, `make mc SEEDS=20` |
+| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 60.2 dB | 61.9 dB | 59.6 dB | extracted, `make corners` |
+| Comparator common-mode drop | at most 120 mV | 72.8 mV | 72.8 mV | 72.8 mV | extracted, `make corners` |
+| Comparator noise, rms, estimated from `.noise` | at most 0.8 mV | 0.267 mV | 0.170 mV | 0.371 mV | schematic, `make corners` |
+| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0607 + 0.2524 = 0.313 mW | | | extracted and OpenSTA, `make corners` (power) |
+| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.031 / 0.054 uA | 0.003 / 0.006 uA | 1.46 / 1.78 uA | extracted, mapped logic on transistors, `make corners` |
+| First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, `make corners` (wakeup) |
 | First code against the settled code | at most 2 LSB | 1 LSB | 0 LSB | 0 LSB | the same wakeup runs |
 | Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.025 V | 0.024 V | 0.043 V | the same wakeup runs |
-| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.031 / 0.054 uA | 0.003 / 0.006 uA | 1.46 / 1.78 uA | `make corners` (powerdown), mapped logic on transistors, extracted CDAC |
-| Comparator offset, 20 fixed seeds at tt | at most 20 mV | worst 12.9 mV, sigma 6.3 mV | | | `signoff sim signoff/jorsa.toml comparator_offset --corner tt`, schematic |
-| Comparator decision time, 1 mV at 0.51 V common mode | at most 2.5 ns | 0.547 ns | 1.102 ns | 0.376 ns | `signoff sim signoff/jorsa.toml comparator`, schematic |
-| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 35.8 ohm | 53.6 ohm | 30.6 ohm | `signoff sim signoff/jorsa.toml bootstrap`, schematic |
-| Largest gate voltage in the bootstrap | at most 1.6 V | 1.30 V | 1.30 V | 1.43 V | the same bootstrap runs |
+| Comparator offset, 20 fixed seeds at tt | at most 20 mV | worst 12.9 mV | | | schematic, `make corners` (comparator_offset) |
+| Comparator decision time, 1 mV at 0.51 V common mode | at most 2.5 ns | 0.547 ns | 1.102 ns | 0.376 ns | schematic, `make corners` |
+| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 35.8 ohm | 53.6 ohm | 30.6 ohm | schematic, `make corners` (bootstrap) |
 | Stress-relief device drain-source peak | at most 1.6 V | 1.538 V | 1.598 V | 1.483 V | the same bootstrap runs |
 | Largest terminal pair, boosted-gate gate to bulk waived | at most 1.6 V | 1.55 V | 1.60 V | 1.53 V | the same bootstrap runs |
-| Hold droop, 0.9 V held, input at 0 V for 134 ns | reported | 0.03 mV | 0.0001 mV | 2.19 mV | the same bootstrap runs |
-| CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | `signoff run signoff/cdac.toml`, extracted |
-| Logic: wake test, EN-fall clearing, unresolved decisions, codes and DONE around the ideal model | 0 failures | 0 | | | `make logic-test` |
-| Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.524 and 0.113 ns | | | `make flow` |
-| Routed logic: router DRC and antenna violations | 0 | 0 | | | `make flow` |
+| CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
+| Logic bench around the model, reset test, wake and EN-fall tests, mapped-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
+| Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.524 and 0.113 ns | | | routed layout, `make flow` |
+| Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
 
-The comparator decision times are from the first landing's runs; the comparator is unchanged since. The model's rows (SNDR at every corner, DNL, INL, SFDR, agreement with the transistors) and power are not built yet; `signoff/pending` lists them. The mismatch staircase over 20 seeds and the crossings are recorded in `doc/corners.md`.
+The power lands at 313 uW against the plan's budget of 190 uW and the specification's 400 uW. The logic takes 252 uW of it against a budget of 140 uW, and most of that is the internal power of 37 flip-flops whose clock pins toggle at 80 MHz in every cycle (OpenSTA on the routed logic, typical Liberty). The analog takes 61 uW against 50 uW, 46 uW of it on VREF.
+
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught: the 128-unit halves wired alike (cm_drop), a boot capacitor drawn at a tenth of its size (the model's sndr_fs10 falls to 20.2 dB at tt through the characterised pedestal and tracking, `signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy), and two SAR bits' drivers exchanged (logic_bench, 234 failed checks, the logic bench on a patched copy), and a unit left open in the layout (the CDAC's LVS). `signoff/pending` lists what is still open: the model's SFDR near Nyquist at ff_hot, a stretch row, and the layout of the relief device's isolated well.
 
 ## Setup and tests
 
@@ -101,7 +107,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC extracted from its layout, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights). Only a last line of SIGNOFF PASS is signed off. Until the whole specification is built the run ends in SIGNOFF OPEN, and everything that is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC extracted from its layout, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Simulation notes
 
