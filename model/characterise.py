@@ -28,11 +28,12 @@ INPUT_LEAD = 30.0
 TRACK = 50.0
 START = 100.0
 
-# Logic outputs that the bench drives in the weight run, in the order they step. A split
-# group's DP and DN move the same side both ways, so they step apart, while the plain
-# groups of the two sides step together.
+# Logic outputs that the bench drives in the weight run, one at a time and in this order.
+# At ss_cold the steps read at the decision instant still depend on what else moves, so
+# each control steps alone, as in a conversion. Stepping both sides' plain groups together
+# moved their weights by up to 1.4 % there and cost the model 2.3 dB of SNDR.
 CONTROLS = [f"{side}{bit}" for bit in range(8, -1, -1) for side in ("dp", "dn")]
-STEPS = [(f"{side}{bit}",) for bit in (8, 7, 6) for side in ("dp", "dn")] + [(f"dp{bit}", f"dn{bit}") for bit in range(5, -1, -1)]
+STEPS = [(control,) for control in CONTROLS]
 OUTPUTS = ["SAMPLE", "CMPCLK"] + [f"DP{bit}" for bit in range(8, -1, -1)] + [f"DN{bit}" for bit in range(8, -1, -1)] \
     + [f"DOUT{bit}" for bit in range(9, -1, -1)] + ["DONE"]
 
