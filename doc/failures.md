@@ -65,3 +65,7 @@ The first model runs used Icarus: an 8192-point sine took 33 s with the input st
 ## Model gain 0.5 % away from the transistors
 
 The first characterisation stepped the array's bottom plates from ideal sources with the switches, the CDAC and the comparator on their own, and read each step after 15 ns. On the tt staircase of the previous record (`make corners`, extracted CDAC) the model's gain error was -1.51 % against the transistors' -2.01 %, and its codes differed by up to 3 LSB near the ends. Two things were missing. The top level's estimated wire load of 15 fF on each top plate (0.4 % of the total) was left out, and in the converter the comparator decides about 6.3 ns after a control moves, before the drivers and VREF have fully settled, so the real steps were 0.3 to 1.5 % short of the ideal ones, group by group. The weights are now measured in the converter's own top level and bench fixture, with the logic's outputs driven by the bench and each step read at the decision instant, and the switch run carries the same wire load. On the same staircase the model's gain error became -1.93 % and its codes differ by at most 1 LSB. Running the whole top level over every level of the switch run took 6 minutes, so the characterisation is split into a short weight run on the top level and the switch run on the blocks, which now take under 2 minutes together with the comparator benches at tt.
+
+## Model weights depend on what else moves at ss_cold
+
+To shorten the characterisation, the weight run once stepped the plain groups of both sides together instead of one side at a time. At tt nothing changed, but at ss_cold, where the drivers have not settled when the comparator decides, the plain groups' weights moved by up to 1.4 % and the model's SNDR near fs/10 fell from 58.8 to 56.4 dB (65536 points, `make model`). Run on the same ss_cold netlist, the shortened switch run alone (seven input levels instead of thirteen, 140 ns slots) left the SNDR at 58.8 dB. So each logic output again steps alone, as in a conversion, and only the switch run stays shortened.
