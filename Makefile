@@ -30,6 +30,15 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- ../../rtl/jorsa_cosim.v ../../rtl/jorsa_sar.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
 
+# the model's testbench, Verilated once for every model run
+MODEL_BINARY := build/model/jorsa_model
+setup: $(MODEL_BINARY)
+
+$(MODEL_BINARY): rtl/jorsa_sar.sv model/jorsa_adc_model.sv model/jorsa_model_tb.sv model/run.py $(VENV)/done
+	rm -rf build/model && mkdir -p build/model
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "model"); import run; run.verilate("build")'
+	test -x $(MODEL_BINARY)
+
 # generated netlists
 ip/jorsa_cdac.sp: ip/gen_cdac.py
 	$(PYTHON) ip/gen_cdac.py

@@ -22,9 +22,20 @@ def _run(command, folder, log):
     return result.stdout
 
 
+BUILT = ROOT / "build/model/jorsa_model"
+
+
 def build(folder):
+    """The testbench's executable: the one that make setup Verilated, if no source is newer, else a
+    fresh one in folder/model."""
+    if BUILT.is_file() and all(BUILT.stat().st_mtime > source.stat().st_mtime for source in SOURCES):
+        return BUILT
+    return verilate(folder)
+
+
+def verilate(folder):
     """The testbench's executable, Verilated into folder/model."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     objects = folder / "model"
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "jorsa_model_tb", "-Mdir", objects, "-o", "jorsa_model", "-j", "1",
