@@ -52,13 +52,13 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| SNDR near fs/10, -1 dBFS, 65536 points | at least 56 dB | 59.78 dB | 58.76 dB | 58.91 dB | model, `make model` |
+| SNDR near fs/10, -1 dBFS, 65536 points | at least 56 dB | 59.75 dB | 58.82 dB | 58.92 dB | model, `make model` |
 | DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.717 LSB | | | model, `make model` |
-| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.715 LSB | | | model, `make model` |
-| SFDR near Nyquist (stretch) | at least 66 dB | 71.7 dB | 66.8 dB | 65.3 dB, not met | model, `make model` |
+| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.720 LSB | | | model, `make model` |
+| SFDR near Nyquist (stretch) | at least 66 dB | 71.5 dB | 67.1 dB | 64.9 dB, not met | model, `make model` |
 | Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted, `make corners` (staircase) |
 | Staircase code error, 32 levels | at most 1.5 LSB | 0.662 LSB | 0.641 LSB | 0.700 LSB | extracted, `make corners` |
-| Gain error, untrimmed, transistors / model | reported | -1.90 / -1.80 % | -1.80 / -1.71 % | -1.95 / -1.94 % | the same staircase runs |
+| Gain error, untrimmed, transistors / model | reported | -1.90 / -1.80 % | -1.80 / -1.71 % | -1.95 / -1.93 % | the same staircase runs |
 | Staircase code error, 20 fixed mismatch seeds | at most 1.5 LSB | 0.58 to 1.06 LSB, offset -5.5 to 5.0 LSB | | | extracted, `make mc SEEDS=20` |
 | Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 60.2 dB | 61.9 dB | 59.6 dB | extracted, `make corners` |
 | Comparator common-mode drop | at most 120 mV | 72.8 mV | 72.8 mV | 72.8 mV | extracted, `make corners` |
@@ -68,7 +68,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 | First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, `make corners` (wakeup) |
 | First code against the settled code | at most 2 LSB | 1 LSB | 0 LSB | 0 LSB | the same wakeup runs |
 | Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.025 V | 0.024 V | 0.043 V | the same wakeup runs |
-| Comparator offset, 20 fixed seeds at tt | at most 20 mV | worst 12.9 mV | | | schematic, `make corners` (comparator_offset) |
+| Comparator offset, worst of 20 fixed seeds | at most 20 mV | 12.9 mV | 11.8 mV | 14.0 mV | schematic, `make corners` (comparator_offset) |
 | Comparator decision time, 1 mV at 0.51 V common mode | at most 2.5 ns | 0.547 ns | 1.102 ns | 0.376 ns | schematic, `make corners` |
 | Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 35.8 ohm | 53.6 ohm | 30.6 ohm | schematic, `make corners` (bootstrap) |
 | Stress-relief device drain-source peak | at most 1.6 V | 1.538 V | 1.598 V | 1.483 V | the same bootstrap runs |

@@ -6,61 +6,6 @@ runs (the converter benches and powerdown) the CDAC is its extracted layout and 
 schematics; the bootstrap and comparator benches are schematics. A run that failed is listed with
 its reason.
 
-## Corners
-
-`signoff sim signoff/jorsa.toml staircase sine cmdrop wakeup powerdown --corner tt,ss_cold,ff_hot -j 8`
-
-### staircase
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| code_error_lsb | 0.6621 | 0.641 | 0.7004 |
-| gain_error_pct | -1.898 | -1.803 | -1.947 |
-| offset_lsb | -0.06473 | 0.02755 | -0.03271 |
-| levels | 32 | 32 | 32 |
-| vdd_dip_mv | 0.6507 | 0.4369 | 0.989 |
-
-### sine
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| sndr_db | 60.24 | 61.94 | 59.64 |
-| samples | 32 | 32 | 32 |
-
-### cmdrop
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| cm_drop_mv | 72.77 | 72.84 | 72.77 |
-
-### wakeup
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| first_code_ns | 205.8 | 205.8 | 205.8 |
-| first_code_error_lsb | 1 | 0 | 0 |
-| lowest_top_v | 0.02515 | 0.02352 | 0.04349 |
-
-### powerdown
-
-| Figure | tt vdd=1.08 | tt vdd=1.32 | ss_cold vdd=1.08 | ss_cold vdd=1.32 | ff_hot vdd=1.08 | ff_hot vdd=1.32 |
-|---|---|---|---|---|---|---|
-| vdd_current_ua | 0.0028 | 0.007667 | 0.000375 | 0.001174 | 0.06872 | 0.1024 |
-| dvdd_current_ua | 0.02518 | 0.0439 | 0.002067 | 0.004585 | 1.216 | 1.499 |
-| vref_current_ua | 0.002739 | 0.002735 | 0.0001269 | 0.0001186 | 0.175 | 0.175 |
-| supply_current_ua | 0.03072 | 0.0543 | 0.002569 | 0.005878 | 1.459 | 1.777 |
-
-Rows as judged in that run:
-
-- model_agreement: not measured, 3 of 3 runs gave no value: at tt, no line 'model_difference_lsb = number' was printed (only: code_error_lsb, gain_error_pct, offset_lsb, levels, vdd_dip_mv); see build/record/corners/spec/staircase/tt/run.log
-- staircase: met on the schematic, 0.700397 LSB (at most 1.5) at ff_hot; 3 values from 0.641 to 0.7004
-- sine_tt: met on the schematic, 59.6365 dB (at least 56) at ff_hot; 3 values from 59.636 to 61.938
-- cm_drop: met on the schematic, 72.8388 mV (at most 120) at ss_cold; 3 values from 72.766 to 72.839
-- powerdown_current: met on the schematic, 1.776769 uA (at most 2) at ff_hot vdd=1.32; 6 values from 0.0025692 to 1.7768
-- wake_time: met on the schematic, 205.855 ns (at most 400) at ss_cold; 3 values from 205.76 to 205.85
-- wake_error: met on the schematic, 1 LSB (at most 2) at tt; 3 values from 0 to 1
-- wake_top_plates: met on the schematic, 0.0235146 V (at least -0.1) at ss_cold; 3 values from 0.023515 to 0.043492
-
 ## Crossings
 
 `signoff sim crossings/jorsa_crossings.toml bootstrap comparator comparator_noise powerdown --corner ss_cold,ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 8`
@@ -159,3 +104,243 @@ Side P, capacitance of each group to its top plate in fF, seed 1 / seed 2 (extra
 | 20 | 0.8298 | -4.221 | -1.883 |
 
 20 of 20 seeds ran through. Range over those: code_error_lsb 0.5804 to 1.062, offset_lsb -5.533 to 5.029, gain_error_pct -1.929 to -1.858.
+
+## Model, long records
+
+`signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 3`
+
+65536-point FFTs near fs/10 and near Nyquist at -1 dBFS, and DNL and INL from a 524288-sample sine histogram, each on the model characterised at that corner.
+
+### model_long
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fit_ron_max_ohm_p | 35.69 | 53.4 | 30.59 |
+| fit_pedestal_spread_mv_p | 6.773 | 5.367 | 8.971 |
+| fit_total_ff_p | 3550 | 3856 | 3243 |
+| fit_slope_per_v_p | -0.001104 | -0.001002 | -0.001326 |
+| fit_residual_mv_p | 0.009 | 0.00967 | 0.0473 |
+| fit_ron_max_ohm_n | 35.69 | 53.4 | 30.59 |
+| fit_pedestal_spread_mv_n | 6.773 | 5.367 | 8.971 |
+| fit_total_ff_n | 3549 | 3856 | 3243 |
+| fit_slope_per_v_n | -0.001067 | -0.001018 | -0.001323 |
+| fit_residual_mv_n | 0.00412 | 0.0151 | 0.0149 |
+| fit_offset_mv | 0.0007629 | -0.0007629 | 0.0007629 |
+| fit_noise_mv | 0.2669 | 0.1697 | 0.3714 |
+| sndr_db | 59.75 | 58.82 | 58.92 |
+| sfdr_db | 71.4 | 67.06 | 67.14 |
+| sndr_nyquist_db | 59.74 | 58.79 | 58.56 |
+| sfdr_nyquist_db | 71.48 | 67.06 | 64.88 |
+| enob | 9.798 | 9.644 | 9.661 |
+| dnl_lsb | 0.1894 | 0.4768 | 0.3817 |
+| inl_lsb | 0.3097 | 0.5253 | 0.3711 |
+
+Rows as judged in that run:
+
+## Model, mismatch
+
+`signoff sim signoff/jorsa.toml model --corner tt -j 3 --samples 20`
+
+8192-point FFTs and a 65536-sample histogram, as the sign-off rows take them.
+
+| Seed | sndr_db | sfdr_nyquist_db | dnl_lsb | inl_lsb |
+|---|---|---|---|---|
+| 1 | 58.84 | 68 | 0.3841 | 0.5248 |
+| 2 | 58.47 | 65.79 | 0.4853 | 0.5645 |
+| 3 | 58.96 | 67.36 | 0.3308 | 0.4769 |
+| 4 | 59.74 | 72.72 | 0.2547 | 0.3269 |
+| 5 | 60.04 | 77.34 | 0.2868 | 0.3167 |
+| 6 | 58.96 | 67.93 | 0.3308 | 0.4747 |
+| 7 | 59.23 | 68.83 | 0.2671 | 0.447 |
+| 8 | 60.26 | 83.35 | 0.2401 | 0.2568 |
+| 9 | 60.1 | 74.28 | 0.2913 | 0.2705 |
+| 10 | 57.83 | 64.21 | 0.6654 | 0.643 |
+| 11 | 60.17 | 79.46 | 0.2516 | 0.2614 |
+| 12 | 59.74 | 73.18 | 0.2988 | 0.3491 |
+| 13 | 59.09 | 67.86 | 0.3855 | 0.4856 |
+| 14 | 59.29 | 69.13 | 0.3411 | 0.4175 |
+| 15 | 58.08 | 64.79 | 0.7169 | 0.6578 |
+| 16 | 57.46 | 64.67 | 0.4242 | 0.7203 |
+| 17 | 59.14 | 69.44 | 0.3167 | 0.5204 |
+| 18 | 59.43 | 69.38 | 0.2723 | 0.4445 |
+| 19 | 59.75 | 71.53 | 0.3171 | 0.3472 |
+| 20 | 58.68 | 67.29 | 0.3275 | 0.5471 |
+
+20 of 20 seeds ran through. Range over those: sndr_db 57.46 to 60.26, sfdr_nyquist_db 64.21 to 83.35, dnl_lsb 0.2401 to 0.7169, inl_lsb 0.2568 to 0.7203.
+
+## Corners
+
+`signoff sim signoff/jorsa.toml staircase sine cmdrop wakeup powerdown power bootstrap comparator comparator_noise comparator_offset flow logic --corner tt,ss_cold,ff_hot -j 5`
+
+### staircase
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fit_ron_max_ohm_p | 35.69 | 53.4 | 30.59 |
+| fit_pedestal_spread_mv_p | 6.773 | 5.367 | 8.971 |
+| fit_total_ff_p | 3550 | 3856 | 3243 |
+| fit_slope_per_v_p | -0.001104 | -0.001002 | -0.001326 |
+| fit_residual_mv_p | 0.009 | 0.00967 | 0.0473 |
+| fit_ron_max_ohm_n | 35.69 | 53.4 | 30.59 |
+| fit_pedestal_spread_mv_n | 6.773 | 5.367 | 8.971 |
+| fit_total_ff_n | 3549 | 3856 | 3243 |
+| fit_slope_per_v_n | -0.001067 | -0.001018 | -0.001323 |
+| fit_residual_mv_n | 0.00412 | 0.0151 | 0.0149 |
+| fit_offset_mv | 0.0007629 | -0.0007629 | 0.0007629 |
+| fit_noise_mv | 0.2669 | 0.1697 | 0.3714 |
+| code_error_lsb | 0.6621 | 0.641 | 0.7004 |
+| gain_error_pct | -1.898 | -1.803 | -1.947 |
+| offset_lsb | -0.06473 | 0.02755 | -0.03271 |
+| levels | 32 | 32 | 32 |
+| vdd_dip_mv | 0.6507 | 0.4369 | 0.989 |
+| model_code_error_lsb | 0.641 | 0.965 | 0.642 |
+| model_gain_error_pct | -1.803 | -1.707 | -1.932 |
+| model_offset_lsb | 0.02755 | 0.2761 | -0.03295 |
+| model_difference_lsb | 1 | 1 | 1 |
+
+### sine
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db | 60.24 | 61.94 | 59.64 |
+| samples | 32 | 32 | 32 |
+
+### cmdrop
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cm_drop_mv | 72.77 | 72.84 | 72.77 |
+
+### wakeup
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first_code_ns | 205.8 | 205.8 | 205.8 |
+| first_code_error_lsb | 1 | 0 | 0 |
+| lowest_top_v | 0.02515 | 0.02352 | 0.04349 |
+
+### powerdown
+
+| Figure | tt vdd=1.08 | tt vdd=1.32 | ss_cold vdd=1.08 | ss_cold vdd=1.32 | ff_hot vdd=1.08 | ff_hot vdd=1.32 |
+|---|---|---|---|---|---|---|
+| vdd_current_ua | 0.0028 | 0.007667 | 0.000375 | 0.001174 | 0.06872 | 0.1024 |
+| dvdd_current_ua | 0.02518 | 0.0439 | 0.002067 | 0.004585 | 1.216 | 1.499 |
+| vref_current_ua | 0.002739 | 0.002735 | 0.0001269 | 0.0001186 | 0.175 | 0.175 |
+| supply_current_ua | 0.03072 | 0.0543 | 0.002569 | 0.005878 | 1.459 | 1.777 |
+
+### power
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| window_start_ns | 225 | 225 | 225 |
+| vdd_mw | 0.008713 | 0.00674 | 0.01146 |
+| vref_mw | 0.04627 | 0.04872 | 0.0447 |
+| dvdd_mw | 0.005698 | 0.004474 | 0.007329 |
+| logic_internal_mw | 0.2147 | 0.2147 | 0.2147 |
+| logic_switching_mw | 0.03764 | 0.03764 | 0.03764 |
+| logic_leakage_mw | 4e-05 | 4e-05 | 4e-05 |
+| analog_mw | 0.06069 | 0.05993 | 0.06349 |
+| logic_mw | 0.2524 | 0.2524 | 0.2524 |
+| total_mw | 0.3131 | 0.3123 | 0.3159 |
+
+### bootstrap
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| relief_vds_v | 1.538 | 1.598 | 1.483 |
+| max_gate_v | 1.302 | 1.296 | 1.426 |
+| max_terminal_v | 1.552 | 1.598 | 1.526 |
+| waived_gate_bulk_v | 2.287 | 2.196 | 2.37 |
+| ron_ohm | 35.77 | 53.6 | 30.64 |
+| track_error_mv | 0.004652 | 0.003172 | 0.01949 |
+| boost_v | 1.079 | 0.9867 | 1.164 |
+| pedestal_mv | 14.33 | 11.98 | 16.92 |
+| pedestal_spread_mv | 7.21 | 6.091 | 8.813 |
+| hold_droop_mv | 0.03189 | 6.075e-05 | 2.19 |
+
+### comparator
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wrong_decisions | 0 | 0 | 0 |
+| decision_ns | 0.5468 | 1.102 | 0.3763 |
+| kickback_differential_mv | 0.3488 | 0.2241 | 0.4823 |
+| kickback_common_mv | 1.533 | 0.9609 | 1.942 |
+
+### comparator_noise
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pmos_threshold_v | 0.4081 | 0.5247 | 0.2875 |
+| latch_hold_v | 1.187 | 0.9923 | 1.327 |
+| pair_hold_v | 0.7104 | 0.379 | 0.9557 |
+| pair_current_ua | 83.52 | 38.56 | 124.4 |
+| tail_v | 0.02677 | 0.01434 | 0.04085 |
+| window_check | 0.9961 | 0.9985 | 0.9931 |
+| gm_us | 735.8 | 531.2 | 810.5 |
+| integration_ns | 0.2595 | 0.6837 | 0.1456 |
+| input_noise_mv | 0.2669 | 0.1697 | 0.3714 |
+
+### comparator_offset
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+
+- comparator_offset at tt failed: offset_signed_mv=-12.89..10.487(sigma 6.31), offset_mv=0.40054..12.89(sigma 3.79), resolution_mv=0.0015259
+- comparator_offset at ss_cold failed: offset_signed_mv=-11.838..10.757(sigma 5.96), offset_mv=0.67978..11.838(sigma 3.56), resolution_mv=0.0015259
+- comparator_offset at ff_hot failed: offset_signed_mv=-13.96..11.002(sigma 6.69), offset_mv=0.42954..13.96(sigma 4.02), resolution_mv=0.0015259
+
+### flow
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| setup_slack_slow_ns | 0.5236 | 0.5236 | 0.5236 |
+| setup_slack_fast_ns | 0.7994 | 0.7994 | 0.7994 |
+| hold_slack_slow_ns | 0.267 | 0.267 | 0.267 |
+| hold_slack_fast_ns | 0.113 | 0.113 | 0.113 |
+| route_drc_violations | 0 | 0 | 0 |
+| antenna_violations | 0 | 0 | 0 |
+| cells | 205 | 205 | 205 |
+| setup_slack_ns | 0.5236 | 0.5236 | 0.5236 |
+| hold_slack_ns | 0.113 | 0.113 | 0.113 |
+| route_violations | 0 | 0 | 0 |
+
+### logic
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reset_unknown_outputs | 0 | 0 | 0 |
+| en_fall_failures | 0 | 0 | 0 |
+| wake_test_failures | 0 | 0 | 0 |
+| bench_failures | 0 | 0 | 0 |
+| split_decision_failures | 0 | 0 | 0 |
+| gate_code_failures | 0 | 0 | 0 |
+
+Rows as judged in that run:
+
+- model_agreement: met on the schematic, 1 LSB (at most 1) at tt; 3 values from 1 to 1
+- staircase: met on the schematic, 0.700397 LSB (at most 1.5) at ff_hot; 3 values from 0.641 to 0.7004
+- sine_tt: met on the schematic, 59.6365 dB (at least 56) at ff_hot; 3 values from 59.636 to 61.938
+- cm_drop: met on the schematic, 72.8388 mV (at most 120) at ss_cold; 3 values from 72.766 to 72.839
+- comparator_noise: met on the schematic, 0.37143 mV (at most 0.8) at ff_hot; 3 values from 0.16968 to 0.37143
+- power: met on the schematic, 0.315862 mW (at most 0.4) at ff_hot; 3 values from 0.31231 to 0.31586
+- powerdown_current: met on the schematic, 1.776769 uA (at most 2) at ff_hot vdd=1.32; 6 values from 0.0025692 to 1.7768
+- wake_time: met on the schematic, 205.855 ns (at most 400) at ss_cold; 3 values from 205.76 to 205.85
+- wake_error: met on the schematic, 1 LSB (at most 2) at tt; 3 values from 0 to 1
+- logic_bench: met, 0 (at most 0) at tt; 3 values from 0 to 0
+- logic_reset: met, 0 (at most 0) at tt; 3 values from 0 to 0
+- logic_setup_slack: met, 0.5236 ns (at least 0) at tt; 3 values from 0.5236 to 0.5236
+- logic_hold_slack: met, 0.113 ns (at least 0) at tt; 3 values from 0.113 to 0.113
+- logic_route_violations: met, 0 (at most 0) at tt; 3 values from 0 to 0
+- logic_wake: met, 0 (at most 0) at tt; 3 values from 0 to 0
+- en_fall_clears_outputs: met, 0 (at most 0) at tt; 3 values from 0 to 0
+- logic_split_decisions: met, 0 (at most 0) at tt; 3 values from 0 to 0
+- logic_gate_codes: met, 0 (at most 0) at tt; 3 values from 0 to 0
+- bootstrap_ron: met on the schematic, 53.60068 ohm (at most 60) at ss_cold; 3 values from 30.643 to 53.601
+- bootstrap_gate_stress: met on the schematic, 1.425877 V (at most 1.6) at ff_hot; 3 values from 1.2957 to 1.4259
+- bootstrap_relief_stress: met on the schematic, 1.597873 V (at most 1.6) at ss_cold; 3 values from 1.4828 to 1.5979
+- bootstrap_terminal_stress: met on the schematic, 1.597873 V (at most 1.6) at ss_cold; 3 values from 1.5262 to 1.5979
+- comparator_decision: met on the schematic, 1.10159 ns (at most 2.5) at ss_cold; 3 values from 0.37626 to 1.1016
+- comparator_sign: met on the schematic, 0 (at most 0) at tt; 3 values from 0 to 0
+- wake_top_plates: met on the schematic, 0.0235146 V (at least -0.1) at ss_cold; 3 values from 0.023515 to 0.043492
+- comparator_offset: met on the schematic, 13.9595 mV (at most 20) at ff_hot sample 11; 60 values from 0.40054 to 13.96
