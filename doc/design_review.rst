@@ -42,7 +42,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - The model bench measures the top-plate attenuation and its voltage dependence on the same netlist as the transistor runs.
      - ``staircase`` bench: model_difference_lsb with levels reaching about codes 50 and 970.
-     - The model bench measures the whole top plate, wire load included, and the group weights in the converter's own top level at the decision instant. The staircase bench characterises the model in its own run and converts the sampled inputs with its noise off: the largest code difference is 1 LSB at tt, ss_cold and ff_hot, with a gain error of -1.80, -1.71 and -1.94 % for the model against -1.90, -1.80 and -1.95 % for the transistors (``make corners``, CDAC extracted). A first fit without the wire load and with ideal bottom-plate steps differed by 3 LSB (see the design failures).
+     - The model bench measures the whole top plate, wire load included, and the group weights in the converter's own top level at the decision instant. The staircase bench characterises the model in its own run and converts the sampled inputs with its noise off: the largest code difference is 1 LSB at tt, ss_cold and ff_hot, with a gain error of -1.80, -1.71 and -1.93 % for the model against -1.90, -1.80 and -1.95 % for the transistors (``make corners``, CDAC extracted). A first fit without the wire load and with ideal bottom-plate steps differed by 3 LSB (see the design failures).
    * - R6
      - Full scale is 2.4 V x Ct/(Ct + Cp). A 2.4 V sine clips, and staircase levels at the nominal end codes read 0 or 1023.
      - high
