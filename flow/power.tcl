@@ -1,17 +1,8 @@
 # Power of the routed jorsa_sar at the typical corner, run by logic_power.sh
 
-foreach name {JORSA_ODB JORSA_SPEF JORSA_LIBERTY JORSA_SDC JORSA_VCD JORSA_SCOPE JORSA_REPORT} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "power: $name is not set"
-  }
-}
-
 # Design
-read_liberty $::env(JORSA_LIBERTY)
-read_db $::env(JORSA_ODB)
-set ::clock_tree_built 1
-read_sdc $::env(JORSA_SDC)
-read_spef $::env(JORSA_SPEF)
+set jorsa_inputs {JORSA_VCD JORSA_SCOPE}
+source [file join [file dirname [info script]] read_design.tcl]
 
 # Activity
 # An RTL dump matches only the ports, and OpenSTA carries their activity

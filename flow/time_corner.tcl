@@ -1,17 +1,8 @@
 # Routed timing of jorsa_sar at one Liberty corner, run by run_flow.sh
 
-foreach name {JORSA_ODB JORSA_SPEF JORSA_LIBERTY JORSA_SDC JORSA_REPORT} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "time_corner: $name is not set"
-  }
-}
-
 # Design
-read_liberty $::env(JORSA_LIBERTY)
-read_db $::env(JORSA_ODB)
-set ::clock_tree_built 1
-read_sdc $::env(JORSA_SDC)
-read_spef $::env(JORSA_SPEF)
+set jorsa_inputs {}
+source [file join [file dirname [info script]] read_design.tcl]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
