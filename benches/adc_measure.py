@@ -116,6 +116,9 @@ def sndr_db(found, cycles):
     if len(samples) < 8 or not 0 < cycles < len(samples) / 2:
         raise MeasureError(f"{len(samples)} samples can't hold {cycles} cycles")
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    # rfft folds every bin but Nyquist's from both halves of the spectrum
+    if len(samples) % 2 == 0:
+        power[-1] /= 2
     signal = power[cycles]
     rest = power[1:].sum() - signal
     if rest <= 0:

@@ -20,6 +20,9 @@ def _spectrum(codes, cycles):
         raise AnalysisError(f"{cycles} cycles in {len(samples)} samples is not coherent with one bin")
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     power[0] = 0.0
+    # rfft folds every bin but Nyquist's from both halves of the spectrum
+    if len(samples) % 2 == 0:
+        power[-1] /= 2
     return power
 
 

@@ -106,14 +106,25 @@ def test_staircase_refuses_clipped_levels():
         measure.staircase(inputs, found, LSB)
 
 
+def exact_sndr_db(samples, cycles):
+    """SNDR of a record by a least-squares sine at the known frequency, in the time domain."""
+    phase = 2 * math.pi * cycles * np.arange(len(samples)) / len(samples)
+    basis = np.column_stack([np.ones(len(samples)), np.cos(phase), np.sin(phase)])
+    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    signal = (fit[1] ** 2 + fit[2] ** 2) / 2
+    return 10 * math.log10(signal / np.mean((samples - basis @ fit) ** 2))
+
+
 def test_sndr_of_an_ideal_quantizer():
     samples = 32
     phase = 2 * math.pi * 3 * np.arange(samples) / samples + 0.3
     amplitude = 511.5 * 10 ** (-1 / 20)
     found = np.floor(amplitude * np.sin(phase) + 512)
-    value = measure.sndr_db(found, 3)
-    assert 55 < value < 68
-    assert measure.sndr_db(found, 3) > measure.sndr_db(found + np.where(np.arange(samples) % 2, 8, -8), 3) + 10
+    assert measure.sndr_db(found, 3) == pytest.approx(exact_sndr_db(found, 3), abs=0.3)
+
+    # a tone of known power: 8 LSB in bins 16, the signal unchanged
+    spoiled = found + np.where(np.arange(samples) % 2, 8, -8)
+    assert measure.sndr_db(spoiled, 3) == pytest.approx(exact_sndr_db(spoiled, 3), abs=0.3)
     with pytest.raises(measure.MeasureError):
         measure.sndr_db(found, 20)
 
