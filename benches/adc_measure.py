@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -235,6 +236,42 @@ def wake(table, vdd):
     return {"first_code_ns": max(delays), "first_code_error_lsb": max(errors), "lowest_top_v": float(low)}
 
 
+BEHIND = "XSPICE time is behind vtime"
+BEHIND_TIME = re.compile(r"^\s*(XSPICE|Cosim)\s+([-+0-9.eE]+)\s*$")
+
+
+def xspice_behind(text):
+    """(count, largest gap in s) of d_cosim's rejected-step messages in an ngspice log.
+
+    d_cosim can't roll its logic back when ngspice rejects a step, and says so with the two
+    times on the next lines. Each message must carry both, or the log is not understood.
+    """
+    lines = text.splitlines()
+    count, largest = 0, 0.0
+    for number, line in enumerate(lines):
+        if BEHIND not in line:
+            continue
+        times = {}
+        for following in lines[number + 1:number + 3]:
+            found = BEHIND_TIME.match(following)
+            if found:
+                times[found[1]] = float(found[2])
+        if set(times) != {"XSPICE", "Cosim"}:
+            raise MeasureError(f"line {number + 1} of the log reports d_cosim behind without both times")
+        count += 1
+        largest = max(largest, times["Cosim"] - times["XSPICE"])
+    return count, largest
+
+
+def log_figures(path):
+    """The d_cosim figures of a run's ngspice log, which must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing, so d_cosim's messages can't be counted")
+    count, largest = xspice_behind(path.read_text(errors="replace"))
+    return {"xspice_behind_count": count, "xspice_behind_max_ps": largest * 1e12}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figure", choices=("staircase", "sine", "cmdrop", "wakeup"))
@@ -243,6 +280,7 @@ def main(argv=None):
     parser.add_argument("--vref", type=float, default=None, help="reference (default: $SIGNOFF_VREF)")
     parser.add_argument("--cycles", type=int, default=3, help="sine cycles in the record")
     parser.add_argument("--model", action="store_true", help="staircase: also characterise and run the model")
+    parser.add_argument("--log", default=None, help="ngspice log (default: run.log beside the waveforms)")
     args = parser.parse_args(argv)
     try:
         waves = args.waves or Path(os.environ["SIGNOFF_DIR"]) / WAVES
@@ -271,6 +309,7 @@ def main(argv=None):
             figures = {"cm_drop_mv": cm_drop_mv(table, vdd)}
         else:
             figures = wake(table, vdd)
+        figures.update(log_figures(args.log or Path(waves).parent / "run.log"))
         if args.figure in ("staircase", "sine"):
             print("codes: " + " ".join(str(code) for code in found))
     except MeasureError as error:

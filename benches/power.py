@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import adc_measure  # noqa: E402
+
 FLOW = ROOT / "build" / "flow"
 ROUTED = FLOW / "results" / "ihp-sg13g2" / "jorsa_sar" / "base" / "6_final.odb"
 SCOPE = "jorsa_bench_tb.adc.sar"
@@ -80,12 +83,14 @@ def main():
         if not log.is_file():
             raise PowerError(f"{log} is missing")
         supplies = read_figures(log.read_text(errors="replace"), SUPPLIES, log)
+        cosim = adc_measure.log_figures(log)
         logic = logic_power(folder)
-    except PowerError as error:
+    except (PowerError, adc_measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     figures = {name: logic[name] for name in LOGIC[:3]}
     figures.update(totals(supplies, logic))
+    figures.update(cosim)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -236,3 +236,33 @@ def test_deck_header_without_models_or_cells_fails(tmp_path, text):
     deck.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.deck_header(deck, tmp_path / "header.spice")
+
+
+BEHIND_LOG = """Circuit: Jorsa whole converter
+Instance: alogic Message: XSPICE time is behind vtime:
+XSPICE 1.052000000003e-06
+Cosim  1.052004000000e-06
+Instance: alogic Message: XSPICE time is behind vtime:
+XSPICE 2.000000000000e-06
+Cosim  2.000000010000e-06
+"""
+
+
+def test_xspice_behind_counts_and_takes_the_largest_gap_in_either_order():
+    first, second = BEHIND_LOG.split("Instance:")[1:]
+    for text in ("Instance:" + first + "Instance:" + second, "Instance:" + second + "Instance:" + first):
+        count, largest = measure.xspice_behind(text)
+        assert count == 2
+        assert largest == pytest.approx(4.0e-12, rel=1e-3)
+    assert measure.xspice_behind("Circuit: no messages\n") == (0, 0.0)
+
+
+def test_xspice_behind_without_its_times_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="both times"):
+        measure.xspice_behind(BEHIND_LOG.replace("Cosim  2.000000010000e-06", "Cosim  garbled"))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.log_figures(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text(BEHIND_LOG)
+    figures = measure.log_figures(tmp_path / "run.log")
+    assert figures["xspice_behind_count"] == 2
+    assert figures["xspice_behind_max_ps"] == pytest.approx(4.0, abs=0.01)
