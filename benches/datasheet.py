@@ -159,6 +159,23 @@ def command_of(folder, section, document, target):
                          f"in {shown(document)}): run `{target}`")
 
 
+def verdicts_of(folder, target):
+    """Each row's status from the 'row NAME, STATUS: ...' lines that the record's sign-off run printed."""
+    report = folder / "report.txt"
+    if not report.is_file():
+        raise DatasheetError(f"{shown(report)} is missing, so the rows have no verdict: run `{target}` again")
+    verdicts = {}
+    for number, line in enumerate(report.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        found = record.parse_rows(line)
+        if not found:
+            raise DatasheetError(f"{shown(report)}:{number} is not a row line: {line}")
+        name, status, _ = found[0]
+        verdicts[name] = status
+    return verdicts
+
+
 class Record:
     def __init__(self, records, name, document):
         self.name = name
@@ -169,6 +186,7 @@ class Record:
             raise DatasheetError(f"the record {shown(self.folder)} is missing: run `{self.target}` first")
         self.values = read_values(values)
         self.command = command_of(self.folder, section, document, self.target)
+        self.verdicts = verdicts_of(self.folder, self.target)
 
     def run_folder(self, bench, point):
         return self.folder / "spec" / bench / point.replace(" ", "_").replace("=", "_")
@@ -237,10 +255,6 @@ def worst(row, values):
     raise DatasheetError(f"row {row['name']} has no limit")
 
 
-def within(row, value):
-    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-
-
 def source_of(row):
     bench, figure = row["figure"].split(".", 1)
     if bench == "staircase" and figure.startswith("model_"):
@@ -272,23 +286,15 @@ def row_values(row, records):
     return found, [value for value in found.values if value.row == row["name"] and (value.sample is not None) == sampled]
 
 
-def judge(row, values, target):
-    """(status, worst value) over the row's own corners."""
-    corners = row.get("corners") or CORNERS
-    judged = [value for value in values if value.corner in corners]
-    stretch = " (stretch)" if row.get("stretch") else ""
-    if not values:
-        return f"not recorded, run `{target}`{stretch}", None
-    if row.get("samples"):
-        seeds = len({(value.corner, value.sample) for value in judged if value.corner == "tt"})
-        if seeds < row["samples"]:
-            return f"{seeds} of {row['samples']} seeds recorded, run `{target}`{stretch}", worst(row, judged)
-    else:
-        missing = [corner for corner in corners if not any(value.corner == corner for value in judged)]
-        if missing:
-            return f"no figure at {', '.join(missing)}, run `{target}`{stretch}", worst(row, judged)
-    found = worst(row, judged)
-    return ("met" if within(row, found.value) else "not met") + stretch, found
+NO_VERDICT = "no verdict in that run"
+
+
+def verdict(row, found):
+    """The row's status as the sign-off run that made the record printed it, never our own judgement."""
+    status = found.verdicts.get(row["name"])
+    if status is None:
+        return NO_VERDICT
+    return status + (" (stretch)" if row.get("stretch") and "stretch" not in status else "")
 
 
 def corner_cell(row, values, corner):
@@ -316,7 +322,7 @@ def rows_table(rows, records):
     lines, labels, statuses = [], [], []
     for row in rows:
         found, values = row_values(row, records)
-        status, _ = judge(row, values, found.target)
+        status = verdict(row, found)
         statuses.append((row, status))
         labels.append(found.name)
         lines.append([about(row), limit_text(row), *[corner_cell(row, values, corner) for corner in CORNERS],
@@ -531,7 +537,7 @@ Every figure here is marked with what was simulated. "Model" is the real-number 
         self.statuses = statuses + design_statuses
         return f"""## Key figures
 
-The rows below are the specification's, with its limits. A binding row holds at tt, ss_cold and ff_hot unless it names its corners, and a figure in parentheses lies outside the row's own corners and is not judged. A sampled row gives the worst of its fixed mismatch seeds. Stretch rows gate nothing. The model's figures at the three corners come from its long records, and its sampled rows from the sign-off model bench (see the model section).
+The rows below are the specification's, with its limits. A binding row holds at tt, ss_cold and ff_hot unless it names its corners, and a figure in parentheses lies outside the row's own corners and is not judged. A sampled row gives the worst of its fixed mismatch seeds. Stretch rows gate nothing. Each status is the one that the sign-off run named in the last column printed for that row, and a row that run did not judge shows its figures and limit only. The model's figures at the three corners come from its long records, and its sampled rows from the sign-off model bench (see the model section).
 
 {text}
 
@@ -871,10 +877,15 @@ The common mode of the top plates over the conversion with the largest drop show
                 continue
             key, _, reason = line.strip().partition(" ")
             pending.append(f"- `{key}`: {reason.strip()}")
-        unmet = [f"- {row['name']}: {status}" for row, status in self.statuses if not status.startswith("met")]
+        unmet = [f"- {row['name']}: {status}" for row, status in self.statuses
+                 if not status.startswith("met") and status != NO_VERDICT]
+        unjudged = [row["name"] for row, status in self.statuses if status == NO_VERDICT]
         listed = "\n".join(pending) if pending else "No item stands in `signoff/pending`."
-        rows = ("These rows are not met, or not fully recorded, in the records that made this datasheet:\n\n"
-                + "\n".join(unmet)) if unmet else "Every row above is met and recorded."
+        rows = ("These rows are not met in the sign-off runs that made this datasheet:\n\n"
+                + "\n".join(unmet)) if unmet else "No row is reported unmet by the sign-off runs that made this datasheet."
+        if unjudged:
+            rows += ("\n\nThese rows are shown with figure and limit only, because the run that made their figures "
+                     "printed no verdict on them: " + ", ".join(f"`{name}`" for name in unjudged) + ".")
         return f"""## Known limits and open items
 
 These items stand in `signoff/pending`, which CI prints:

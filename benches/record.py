@@ -55,11 +55,14 @@ def parse_summary(text, benches):
     return runs
 
 
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+
+
 def parse_rows(text):
     """[(row, status, text)] from the 'row NAME, STATUS: ...' lines."""
     rows = []
     for line in text.splitlines():
-        match = re.match(r"^row (\w+), ([^:]+): (.*)$", line)
+        match = ROW_LINE.match(line)
         if match:
             rows.append(match.groups())
     return rows
@@ -96,6 +99,8 @@ def simulate(config, benches, corners, jobs, out, samples=None):
     # the datasheet names the run beside every figure that it takes from this record
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "command.txt").write_text(shown + "\n")
+    # and takes each row's verdict from what the sign-off run printed, never judging a row itself
+    (ROOT / out / "report.txt").write_text("".join(line + "\n" for line in text.splitlines() if ROW_LINE.match(line)))
     return shown, text
 
 

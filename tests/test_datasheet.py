@@ -13,12 +13,20 @@ comparator_offset,tt sample 11,12.89,mV,schematic
 """
 
 
-def record_folder(root, name, values=VALUES, command="signoff sim signoff/jorsa.toml cmdrop --corner tt -j 2"):
+REPORT = """row cm_drop, not met on the schematic: 72.77 mV (at most 120) at tt; 1 values from 72.77 to 72.77
+row powerdown_current, met on the schematic: 1.777 uA (at most 2) at ff_hot vdd=1.32; 1 values from 1.777 to 1.777
+"""
+
+
+def record_folder(root, name, values=VALUES, command="signoff sim signoff/jorsa.toml cmdrop --corner tt -j 2",
+                  report=REPORT):
     folder = root / name
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(values)
     if command:
         (folder / "command.txt").write_text(command + "\n")
+    if report is not None:
+        (folder / "report.txt").write_text(report)
     return folder
 
 
@@ -54,24 +62,33 @@ def test_worst_of_a_min_row_is_the_smallest(pairs):
     assert (found.corner, found.value) == ("ss_cold", 59.6)
 
 
-def test_a_row_is_judged_at_its_own_corners_only():
+def test_a_figure_outside_the_rows_corners_is_bracketed():
     row = {"name": "sine_tt", "min": 56, "corners": ["tt"]}
     found = at(("tt", 60.2), ("ff_hot", 50.0))
-    assert datasheet.judge(row, found, "make corners")[0] == "met"
     assert datasheet.corner_cell(row, found, "ff_hot") == "(50)"
+    assert datasheet.corner_cell(row, found, "tt") == "60.2"
 
 
-def test_a_row_missing_a_corner_or_beyond_its_limit():
-    row = {"name": "cm_drop", "max": 120}
-    status, worst = datasheet.judge(row, at(("tt", 72.8), ("ss_cold", 130.0)), "make corners")
-    assert status == "no figure at ff_hot, run `make corners`" and worst.value == 130.0
-    status, _ = datasheet.judge(row, at(("tt", 72.8), ("ss_cold", 130.0), ("ff_hot", 80.0)), "make corners")
-    assert status == "not met"
+def test_the_status_is_the_sign_off_runs_own(tmp_path):
+    # the report calls cm_drop unmet although 72.77 is inside 120: the datasheet must repeat the
+    # report, not judge the figure itself
+    record_folder(tmp_path, "corners")
+    corners = datasheet.load(tmp_path, ["corners"], tmp_path / "corners.md")["corners"]
+    assert datasheet.verdict({"name": "cm_drop", "max": 120}, corners) == "not met on the schematic"
+    assert datasheet.verdict({"name": "powerdown_current", "max": 2}, corners) == "met on the schematic"
+    assert datasheet.verdict({"name": "power", "max": 0.4, "stretch": True}, corners) == datasheet.NO_VERDICT
 
 
-def test_a_row_without_figures_is_not_recorded():
-    status, worst = datasheet.judge({"name": "power", "max": 0.4, "stretch": True}, [], "make corners")
-    assert status == "not recorded, run `make corners` (stretch)" and worst is None
+def test_a_record_without_its_report_fails(tmp_path):
+    record_folder(tmp_path, "corners", report=None)
+    with pytest.raises(datasheet.DatasheetError, match="report.txt is missing.*make corners"):
+        datasheet.load(tmp_path, ["corners"], tmp_path / "corners.md")
+
+
+def test_a_garbled_report_line_fails(tmp_path):
+    record_folder(tmp_path, "corners", report=REPORT + "row cm_drop met 72 mV\n")
+    with pytest.raises(datasheet.DatasheetError, match="report.txt:3"):
+        datasheet.load(tmp_path, ["corners"], tmp_path / "corners.md")
 
 
 @pytest.mark.parametrize("line", ["cm_drop,tt,72.7x,mV,schematic", "cm_drop,tt,72.7,mV", "cm_drop,,72.7,mV,schematic",

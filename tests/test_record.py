@@ -100,3 +100,5 @@ def test_each_record_keeps_the_command_that_made_it(tmp_path, monkeypatch):
     shown, _ = record.simulate("signoff/jorsa.toml", ["staircase"], ["tt"], 8, "build/record/mc", samples=20)
     assert shown == "signoff sim signoff/jorsa.toml staircase --corner tt -j 2 --samples 20"
     assert (tmp_path / "build/record/mc/command.txt").read_text() == shown + "\n"
+    assert (tmp_path / "build/record/mc/report.txt").read_text() == (
+        "row staircase, met on the schematic: 0.48 LSB (at most 1.5) at tt\n")
