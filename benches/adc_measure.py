@@ -212,8 +212,16 @@ def supply_dip_mv(table, vdd, before=1e-9):
     return worst * 1e3
 
 
+WAKE_CODES = 3
+
+
 def wake(table, vdd):
-    """First code after each EN rise: its delay and its distance from the code settled before EN fell."""
+    """First code after each EN rise that follows a fall: its delay and its distance from the
+    last code of the same EN-high stretch, which has settled at the input present after the wake.
+
+    The input may step while EN is low, so the code before the power-down says nothing about
+    a stale sample; the stretch's own last code does. Each stretch must hold three codes.
+    """
     time = column(table, "time")
     enable = column(table, "en")
     rises = crossings(time, enable, vdd / 2, True)
@@ -221,15 +229,16 @@ def wake(table, vdd):
     done, found = codes(table, vdd)
     delays, errors = [], []
     for rise in rises:
-        before = falls[falls < rise]
-        if not len(before):
+        if not np.any(falls < rise):
             continue
-        settled = found[done < before[-1]]
-        after = done > rise
-        if not len(settled) or not np.any(after):
-            raise MeasureError(f"the wake at {rise * 1e9:.1f} ns has no settled code before it or no code after it")
-        delays.append((done[after][0] - rise) * 1e9)
-        errors.append(abs(int(found[after][0]) - int(settled[-1])))
+        later = falls[falls > rise]
+        end = later[0] if len(later) else time[-1]
+        stretch = found[(done > rise) & (done < end)]
+        if len(stretch) < WAKE_CODES:
+            raise MeasureError(f"the wake at {rise * 1e9:.1f} ns has {len(stretch)} codes before EN falls "
+                               f"or the run ends, fewer than {WAKE_CODES}")
+        delays.append((done[done > rise][0] - rise) * 1e9)
+        errors.append(abs(int(stretch[0]) - int(stretch[-1])))
     if not delays:
         raise MeasureError("EN never fell and rose again")
     low = np.minimum(column(table, "topp"), column(table, "topn")).min()

@@ -98,6 +98,11 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+# input absolute maximum, each side; the bootstrap bench sweeps the input out to both ends
+ABSOLUTE_MINIMUM = -0.05
+ABSOLUTE_MAXIMUM = 1.25
+
+
 # Records
 
 @dataclass
@@ -565,7 +570,9 @@ The project adds rows of its own for the blocks and the logic:
 | DOUT[9:0] | out | offset binary, 0 at negative full scale |
 | DONE | out | high for one CLK cycle when DOUT holds a new code |
 
-DOUT clears as soon as EN falls, because every register is held in reset while EN is low. A controller must therefore capture DOUT while DONE is high. A DOUT of 0 read after EN has fallen is the reset value, not a reading of negative full scale."""
+DOUT clears as soon as EN falls, because every register is held in reset while EN is low. A controller must therefore capture DOUT while DONE is high. A DOUT of 0 read after EN has fallen is the reset value, not a reading of negative full scale.
+
+INP and INN each have an absolute maximum of {ABSOLUTE_MINIMUM:g} to {ABSOLUTE_MAXIMUM:g} V, at any supply from 1.08 to 1.32 V and any temperature from -40 to 85 C. Within it every terminal pair of the bootstrapped switch stays at or below 1.55 V, 50 mV inside the 1.6 V that the kit's sg13_lv devices allow, and the bootstrap rows hold that figure. An input beyond it can overstress the switch's stress-relief device at the hold edge."""
 
     def timing(self):
         corners = self.records["corners"]

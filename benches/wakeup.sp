@@ -1,16 +1,19 @@
-Jorsa whole converter: EN dropped in mid-conversion and raised again, input near either end
+Jorsa whole converter: power-downs with the input stepped while EN is low, EN dropped in mid-conversion
 
 .include converter.inc
 .include ../rtl/jorsa_logic_cosim.sp
 .include waves.inc
 
-* code 970 until the first wake has been sampled, then code 50
-vinp sinp 0 pwl(0 {vcm+(970-511.5)*lsb/2} 1050n {vcm+(970-511.5)*lsb/2} 1052n {vcm+(50-511.5)*lsb/2})
-vinn sinn 0 pwl(0 {vcm-(970-511.5)*lsb/2} 1050n {vcm-(970-511.5)*lsb/2} 1052n {vcm-(50-511.5)*lsb/2})
+* code 970, down to code 50 during the long power-down, back to 970 during the short one
+.param hi={vcm+(970-511.5)*lsb/2} lo={vcm+(50-511.5)*lsb/2}
+.param hin={vcm-(970-511.5)*lsb/2} lon={vcm-(50-511.5)*lsb/2}
+vinp sinp 0 pwl(0 {hi} 700n {hi} 702n {lo} 6450n {lo} 6452n {hi})
+vinn sinn 0 pwl(0 {hin} 700n {hin} 702n {lon} 6450n {lon} 6452n {hin})
 
-* EN falls in cycle 8 of a conversion each time, and rises at two phases of CLK
-ven EN 0 pwl(0 0 20n 0 20.1n {vdd} 553.3n {vdd} 553.4n 0 863.3n 0 863.4n {vdd}
-+ 1403.3n {vdd} 1403.4n 0 1706.9n 0 1707n {vdd})
+* EN falls in cycle 8 of a conversion, stays low 5 us and then 1 us, and rises 0.9 ns
+* and 7.0 ns into a CLK period; each stretch holds at least three codes
+ven EN 0 pwl(0 0 20n 0 20.1n {vdd} 553.3n {vdd} 553.4n 0 5563.3n 0 5563.4n {vdd}
++ 6303.3n {vdd} 6303.4n 0 7306.9n 0 7307n {vdd})
 
-.tran 0.5n 1.93u
+.tran 0.5n 7.96u
 .end

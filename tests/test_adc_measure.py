@@ -152,30 +152,53 @@ def test_cm_drop_sign_and_common_mode_only(tmp_path):
     assert measure.cm_drop_mv(measure.read_table(path), VDD) == pytest.approx(0, abs=0.1)
 
 
-def test_wake_delay_and_error(tmp_path):
-    found = [970, 970, 968, 970]
-    start = 50e-9
-    length = 16 * CYCLE
-    fall = start + 2 * length - 60e-9
-    rise = start + 2 * length + 3e-9
+def wake_record(found, inputs, fall_after, tmp_path, lowest=0.6):
+    """EN low for the 60 ns before conversion index fall_after and back 3 ns into it."""
+    start, length = 50e-9, 16 * CYCLE
+    fall = start + fall_after * length - 60e-9
+    rise = start + fall_after * length + 3e-9
     extra = {"en": ([fall, rise], [0, VDD], VDD),
-             "topp": ([0], [0.6], 0.6), "topn": ([fall], [0.41], 0.6)}
-    record = conversions_record(found, [0.9] * 4, extra=extra)
-    table = measure.read_table(record.write(tmp_path / "waves.txt"))
+             "topp": ([0], [0.6], 0.6), "topn": ([fall], [lowest], 0.6)}
+    record = conversions_record(found, inputs, extra=extra)
+    return measure.read_table(record.write(tmp_path / "waves.txt")), rise
+
+
+def test_wake_delay_and_error(tmp_path):
+    table, rise = wake_record([970, 970, 968, 970, 970], [0.9] * 5, 2, tmp_path, lowest=0.41)
     figures = measure.wake(table, VDD)
-    assert figures["first_code_ns"] == pytest.approx((start + 2 * length + 14 * CYCLE - rise) * 1e9, abs=0.1)
+    assert figures["first_code_ns"] == pytest.approx((50e-9 + 2 * 16 * CYCLE + 14 * CYCLE - rise) * 1e9, abs=0.1)
     assert figures["first_code_error_lsb"] == 2
     assert figures["lowest_top_v"] == pytest.approx(0.41)
 
 
 def test_wake_error_is_a_distance_in_both_directions(tmp_path):
     for first in (960, 980):
-        found = [970, 970, first, 970]
-        start, length = 50e-9, 16 * CYCLE
-        extra = {"en": ([start + 2 * length - 60e-9, start + 2 * length + 3e-9], [0, VDD], VDD),
-                 "topp": ([0], [0.6], 0.6), "topn": ([0], [0.6], 0.6)}
-        table = measure.read_table(conversions_record(found, [0.9] * 4, extra=extra).write(tmp_path / "waves.txt"))
+        table, _ = wake_record([970, 970, first, 970, 970], [0.9] * 5, 2, tmp_path)
         assert measure.wake(table, VDD)["first_code_error_lsb"] == 10
+
+
+def test_wake_judges_against_the_input_after_the_power_down(tmp_path):
+    stale, _ = wake_record([970, 970, 970, 50, 50], [0.9, 0.9, -0.9, -0.9, -0.9], 2, tmp_path)
+    assert measure.wake(stale, VDD)["first_code_error_lsb"] == 920
+    fresh, _ = wake_record([970, 970, 50, 50, 50], [0.9, 0.9, -0.9, -0.9, -0.9], 2, tmp_path)
+    assert measure.wake(fresh, VDD)["first_code_error_lsb"] == 0
+
+
+def test_wake_takes_the_worst_of_two_wakes_in_either_order(tmp_path):
+    start, length = 50e-9, 16 * CYCLE
+    for errors in ((3, 1), (1, 3)):
+        found = [500, 500, 500 + errors[0], 500, 500, 500, 500 + errors[1], 500, 500]
+        events = [start + 2 * length - 60e-9, start + 2 * length + 3e-9,
+                  start + 6 * length - 60e-9, start + 6 * length + 3e-9]
+        extra = {"en": (events, [0, VDD, 0, VDD], VDD), "topp": ([0], [0.6], 0.6), "topn": ([0], [0.6], 0.6)}
+        table = measure.read_table(conversions_record(found, [0.0] * 9, extra=extra).write(tmp_path / "waves.txt"))
+        assert measure.wake(table, VDD)["first_code_error_lsb"] == 3
+
+
+def test_wake_needs_three_codes_after_each_rise(tmp_path):
+    table, _ = wake_record([970, 970, 970, 970], [0.9] * 4, 2, tmp_path)
+    with pytest.raises(measure.MeasureError, match="fewer than 3"):
+        measure.wake(table, VDD)
 
 
 def test_supply_dip_only_counts_the_nanosecond_before_each_edge(tmp_path):

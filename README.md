@@ -2,7 +2,7 @@
 
 Jorsa is a 10-bit, 5 MS/s differential SAR ADC hard macro on IHP SG13G2 at 1.2 V. It digitises the laser-bias, photodiode and temperature monitor voltages of an optical-link transceiver and powers down between bursts. Full scale is 2.4 V differential peak to peak, set by a 1.2 V bench reference.
 
-The converter uses monotonic capacitor switching (Liu et al., "A 10-bit 50-MS/s SAR ADC with a monotonic capacitor switching procedure", IEEE JSSC 45(4), 2010). Its three largest capacitors are split in halves, as in the divided-capacitor DAC of the UIS thesis on a 28 nm SAR (Design of an Analog to Digital Converter in a 28 nm CMOS Process, section 3.3.1). On every decision the higher side's a half falls while the lower side's b half rises, so only the six small groups move the comparator's common mode. It falls about 74 mV over a conversion; with the 128-unit group's halves wired alike (the planted fault) it falls 370 mV (cmdrop bench, tt, schematic).
+The converter uses monotonic capacitor switching (Liu et al., "A 10-bit 50-MS/s SAR ADC with a monotonic capacitor switching procedure", IEEE JSSC 45(4), 2010). Its three largest capacitors are split in halves, as in the divided-capacitor DAC of the UIS thesis on a 28 nm SAR (Design of an Analog to Digital Converter in a 28 nm CMOS Process, section 3.3.1). On every decision the higher side's a half falls while the lower side's b half rises, so only the six small groups move the comparator's common mode. It falls 72.8 mV over a conversion, and 219 mV with DN8 typed as DP8 on the P side's 128b driver, the planted fault (`signoff sim signoff/jorsa.toml cmdrop --corner tt`, schematic with the CDAC extracted, on the project and on a patched copy).
 
 ## Block diagram
 
@@ -80,7 +80,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 The power lands at 313 uW against the plan's budget of 190 uW and the specification's 400 uW. The logic takes 252 uW of it against a budget of 140 uW, and most of that is the internal power of 37 flip-flops whose clock pins toggle at 80 MHz in every cycle (OpenSTA on the routed logic, typical Liberty). The analog takes 61 uW against 50 uW, 46 uW of it on VREF.
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught: the 128-unit halves wired alike (cm_drop), a boot capacitor drawn at a tenth of its size (the model's sndr_fs10 falls to 20.2 dB at tt through the characterised pedestal and tracking, `signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy), and two SAR bits' drivers exchanged (logic_bench, 234 failed checks, the logic bench on a patched copy), and a unit left open in the layout (the CDAC's LVS). `signoff/pending` lists what is still open: the model's SFDR near Nyquist at ff_hot, a stretch row, and the layout of the relief device's isolated well.
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught: DN8 typed as DP8 on one side's 128b driver (cm_drop), a boot capacitor drawn at a tenth of its size (the model's sndr_fs10 falls to 20.2 dB at tt through the characterised pedestal and tracking, `signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy), and two SAR bits' drivers exchanged (logic_bench, 234 failed checks, the logic bench on a patched copy), and a unit left open in the layout (the CDAC's LVS). `signoff/pending` lists what is still open: the model's SFDR near Nyquist at ff_hot, a stretch row, and the layout of the relief device's isolated well.
 
 ## Setup and tests
 

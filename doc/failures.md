@@ -69,3 +69,11 @@ The first characterisation stepped the array's bottom plates from ideal sources 
 ## Model weights depend on what else moves at ss_cold
 
 To shorten the characterisation, the weight run once stepped the plain groups of both sides together instead of one side at a time. At tt nothing changed, but at ss_cold, where the drivers have not settled when the comparator decides, the plain groups' weights moved by up to 1.4 % and the model's SNDR near fs/10 fell from 58.8 to 56.4 dB (65536 points, `make model`). Run on the same ss_cold netlist, the shortened switch run alone (seven input levels instead of thirteen, 140 ns slots) left the SNDR at 58.8 dB. So each logic output again steps alone, as in a conversion, and only the switch run stays shortened.
+
+## Nyquist bin counted twice in the SNDR
+
+Both SNDR measures, the converter benches' and the model's, doubled every bin of the one-sided spectrum, the bin at half the sample rate among them, although rfft holds that bin once. Noise and spurs there were counted twice. A tone of 8 LSB that alternates sign on every sample showed it, once the test of the transistor SNDR compared against a least-squares sine fit of the same codes (tests/test_adc_measure.py). Both measures now halve that bin for a record of even length, and tests/test_analysis_nyquist.py holds the case.
+
+## The wake rows could not see a stale sample
+
+The wakeup bench kept the input the same before and after each power-down, and the parked plates bring the floating top plates back to the sampled input, so a first conversion that never tracked still read within 1 LSB. The bench now steps the input by 920 codes while EN is low, down during a 5 us power-down and up during a 1 us one, and judges the first code after each rise against the last code of the same EN-high stretch, which has settled at the new input.
