@@ -88,20 +88,27 @@ ci:
 clean:
 	rm -rf build
 
-# drawn CDAC: the array, its own kit-rule measurements, and sign-off with extraction
+# drawn blocks: the CDAC and the bootstrapped switch, their own kit-rule measurements, and sign-off with extraction
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 CDAC_GDS := build/layout/jorsa_cdac.gds
+BOOTSTRAP_GDS := build/layout/jorsa_bootstrap.gds
 
 .PHONY: layout pex cdac-plot
 
-layout: $(CDAC_GDS)
+layout: $(CDAC_GDS) $(BOOTSTRAP_GDS)
 	$(KLAYOUT_PYTHON) layout/kit_rules.py $(CDAC_GDS)
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(BOOTSTRAP_GDS)
 
 $(CDAC_GDS): layout/jorsa_cdac.py
 	$(KLAYOUT_PYTHON) layout/jorsa_cdac.py $@
 
+# The kit's PCells draw the transistors, the capacitors and the isolated well.
+$(BOOTSTRAP_GDS): layout/jorsa_bootstrap.py
+	$(KLAYOUT_PYTHON) layout/jorsa_bootstrap.py $@
+
 pex: layout $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/cdac.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bootstrap.toml
 
 # picture for the documents, committed
 cdac-plot: $(CDAC_GDS)

@@ -16,12 +16,15 @@ xdriver sample clock vdd vss sg13g2_buf_2
 * input through 200 ohm, stepped in mid-hold
 * Cycles 0 to 2 track 1.2 V, 0 V and 1.2 V, each after a full-scale step.
 * Cycle 3 samples 0.9 V, then the input falls to 0 V for the rest of the
-* hold. Cycles 4 to 16 track 0 to 1.2 V in 0.1 V steps.
+* hold. Cycles 4 to 16 track 0 to 1.2 V in 0.1 V steps. Cycles 17 to 19
+* track the absolute maximum input, 1.25 V, -0.05 V and 1.25 V, each held
+* while the input sits at the other end.
 vinput in_source 0 dc 0 pwl(0 1.2 275n 1.2 275.1n 0 475n 0 475.1n 1.2 675n 1.2 675.1n 0.9
 + 805n 0.9 805.1n 0 1075n 0 1075.1n 0.1 1275n 0.1 1275.1n 0.2 1475n 0.2 1475.1n 0.3
 + 1675n 0.3 1675.1n 0.4 1875n 0.4 1875.1n 0.5 2075n 0.5 2075.1n 0.6 2275n 0.6 2275.1n 0.7
 + 2475n 0.7 2475.1n 0.8 2675n 0.8 2675.1n 0.9 2875n 0.9 2875.1n 1.0 3075n 1.0 3075.1n 1.1
-+ 3275n 1.1 3275.1n 1.2)
++ 3275n 1.1 3275.1n 1.2 3475n 1.2 3475.1n 1.25 3675n 1.25 3675.1n -0.05 3875n -0.05
++ 3875.1n 1.25)
 rinput in_source in 200
 
 * Ron test current, 100 uA into the top plate from 30 to 42 ns of each
@@ -37,17 +40,17 @@ cplate out vss 3.3p
 
 .control
 set num_threads=1
-tran 50p 3.42u
+tran 50p 4.12u
 
 * device stress over the whole run
-* The run holds and tracks at 1.2 V and at 0 V, and the staircase between.
+* The run holds and tracks at both ends of the absolute maximum input.
 * Taken from the raw time points, which resolve the 100 ps peaks at the
 * hold edge better than the 50 ps grid below.
-set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbottom xrelief xdischarge xconnect xinput xrelease xstart xfollow )
-set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate )
-set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate )
-set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom )
-set bulks = ( vss vdd vss vdd vss vdd vss xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss )
+set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbottom xrelief xdischarge xconnect xinput xrelease xstart xfollow xpreset )
+set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate xdut.relief )
+set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate xdut.sample_bar )
+set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom vdd )
+set bulks = ( vss vdd vss vdd vss vdd vss xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss vdd )
 
 * waived: gate to bulk of the NMOS on the boosted gate while their channels are on
 * xswitch, xinput and xfollow take the boosted gate over a bulk at VSS. While a
@@ -59,7 +62,7 @@ let max_gate_v = 0
 let max_terminal_v = 0
 let checked = 0
 let n = 1
-while n <= 16
+while n <= 17
   unlet drain gate source bulk vgs vgd vds vgb vdb vsb oxide worst
   let drain = v($drains[$&n])
   let gate = v($gates[$&n])
@@ -103,8 +106,8 @@ while n <= 16
   let checked = checked + 1 + 0 * (vgs + vgd + vds + vgb + vdb + vsb)
   let n = n + 1
 end
-if checked < 16
-  echo Error: stress taken on only $&checked of 16 devices
+if checked < 17
+  echo Error: stress taken on only $&checked of 17 devices
 end
 let relief_vds_v = vecmax(abs(v(xdut.gate) - v(xdut.relief)))
 print relief_vds_v

@@ -32,10 +32,10 @@ xlate2p bottom_on sample_late VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad
 xswitch OUT gate IN VSS sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
 
 * boot capacitor
-* 1.0 pF, 20 times the 50 fF gate of xswitch, for a track drive of 0.9 VDD.
-* The bottom plate goes on boost_bottom, where its substrate capacitance
-* costs no boost.
-xboot boost_top boost_bottom cap_cmim w=26u l=26u
+* 1.7 pF: the wide xrelief adds its drain to the boosted gate, and the
+* larger capacitor gives back the boost that costs. The bottom plate goes
+* on boost_bottom, where its substrate capacitance costs no boost.
+xboot boost_top boost_bottom cap_cmim w=34u l=34u
 
 * hold: charge the capacitor
 * Gated by the boosted gate, so it shuts as the gate rises. Its well is on
@@ -48,17 +48,25 @@ xcharge boost_top gate VDD boost_top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=
 xbottom boost_bottom bottom_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * hold: gate pull-down with stress relief
-* Gate at VDD, so xdischarge never sees the boosted gate. Eight times
-* xdischarge and 0.25 um long (lower VT), so relief stays within 1.6 V of
-* the gate while the boot capacitor holds the gate up at the hold edge.
-* Its p-well is isolated and tied to relief, which takes away the body
-* effect and keeps the boosted gate off a junction to the substrate.
-xrelief gate VDD relief relief sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* 8 x 6 um: xrelief and its well tap, inside the n-type ring at VDD
-xreliefwell relief VDD VSS isolbox w=8u l=6u
-* 1 um: gate reaches 0.1 V 0.3 to 0.8 ns after SAMPLE falls. A wider
-* device pulls relief down faster than xrelief can follow.
-xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Gate at VDD, so xdischarge never sees the boosted gate. Its p-well is
+* isolated and tied to relief, which takes away the body effect and keeps
+* the boosted gate off a junction to the substrate. The well sits inside
+* an n-type ring at VDD in the layout. Its junctions are left out here
+* because the sign-off netlist reader has no isolbox device. Without them
+* relief falls faster, so the stress below is about 35 mV pessimistic.
+* At the hold edge xconnect still ties the gate to the boot capacitor, so
+* relief settles where xrelief carries the current of xdischarge, and
+* xrelief then holds the difference between the boosted gate and relief.
+* 60 um and 0.25 um long (lower VT) carry it a little above threshold,
+* which keeps xrelief near 1.5 V with the input at 1.25 V.
+xrelief gate VDD relief relief sg13_lv_nmos w=60u l=0.25u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* 1.5 um sets how fast the gate falls, and with it the pedestal's spread
+* over the input (0.6 um doubles it). A wider device raises the stress on
+* xrelief.
+xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* Holds relief at VDD in track, so xrelief is off then and the charge of
+* relief's wide well comes from VDD, not from the boot capacitor.
+xpreset relief sample_bar VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * track: capacitor across gate and input
 * Only 2 um. The gate still settles in 1 to 2 ns, and a wider device drags

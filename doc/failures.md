@@ -77,3 +77,17 @@ Both SNDR measures, the converter benches' and the model's, doubled every bin of
 ## The wake rows could not see a stale sample
 
 The wakeup bench kept the input the same before and after each power-down, and the parked plates bring the floating top plates back to the sampled input, so a first conversion that never tracked still read within 1 LSB. The bench now steps the input by 920 codes while EN is low, down during a 5 us power-down and up during a 1 us one, and judges the first code after each rise against the last code of the same EN-high stretch, which has settled at the new input.
+
+## Stress-relief device at the input's absolute maximum
+
+With the input driven to its absolute maximum of 1.25 V the relief device's drain-source peak reached 1.608 V at ss_cold, 0.32 ns after SAMPLE falls, where the datasheet asks for 1.55 V at most. At the hold edge xconnect still ties the gate to the boot capacitor, so the relief node settles where xrelief carries xdischarge's current, and xrelief then holds the boosted gate minus that level. Tying xdischarge to sample_late would only delay that balance, and a second relief device in series with its gate also at VDD cannot lift its source above VDD minus a threshold, so neither helps. The balance was moved instead. xrelief went from 8 to 60 um, which carries the current closer to threshold, and a 1 um PMOS (xpreset) now holds the relief node at VDD in track, so the wide device's source is charged from VDD rather than from the boot capacitor. The speed of the gate's fall sets the pedestal's spread over the input, and on the 60 um device xdischarge went from 1 to 1.5 um (at 0.6 um the spread doubles). The boot capacitor grew from 26 to 34 um a side to give back the boost that the wider drain takes from the gate. Peaks and Ron after the change are in the datasheet's bootstrap rows.
+
+The kit's isolbox model, which the schematic used for the isolated well, had to go. The sign-off netlist reader has no isolbox device, so LVS stopped on the schematic, and Magic does not extract one either. The well is drawn, and xrelief's body is its tie, but the well's junctions are now in neither the schematic nor the extraction. Without them the relief node falls faster, which made the peak 35 mV higher on the schematic at ss_cold with 1.32 V (1.537 V against 1.502 V), so the figures err on the safe side.
+
+The extracted switch first gave 60.4 ohm at ss_cold with a 32 um boot capacitor, against 54.9 ohm on the schematic. The wiring adds 18 fF to the gate and 12 fF to boost_top, which cost 2 % of the boost. Putting the isolated well next to xcharge and xconnect shortened the gate's bus but changed little, and the 34 um capacitor brought the extracted Ron to 57.2 ohm.
+
+The sampling switch's own gate-to-bulk voltage stays above 1.55 V. The bench counts it whenever the gate is less than 0.4 V above the lower of the switch's drain and source, and with both at 1.25 V the falling gate passes 1.65 V at the hold edge. No sizing of the bootstrap changes that, so the row stays open (see the pending list).
+
+## Drawn switch: isolated well and top-plate tab
+
+The first drawing of the switch broke five kit rules. The relief device's tie sat 0.5 um inside the ring, where the kit wants 1.24 um of buried layer around an isolated p-well's active (nmosi.b) and 0.39 um to the n-well (nmosi.c), so every active in the well now keeps 0.7 um inside the ring. The isolbox PCell leaves its ring without contacts by default, and one row of contacts on one side left the ring's active more than 6 um from a contact (LU.d); the ring now takes the PCell's own contact ring. Two Metal4 drops sat 0.3 um apart (M4.b), and the TopMetal1 tab of the boot capacitor enclosed its TopVia1 by 0.37 um instead of 0.42 um (TV1.d). All four were mended in the layout script, after which DRC and LVS passed.
