@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, from the specification and the plan alone: concrete cases were worked through it on paper, with no simulation, and gave the faults below. A second reading of the plan added case S1, and a review of the first landing (the netlists, benches and waveforms of the first whole converter) added cases R7 to R13. Each case is kept here with its fix and the test or run that covers it. Results name the run that made them; "not run yet" means the test does not exist yet.
+The plan was reviewed before any design work, from the specification and the plan alone: concrete cases were worked through it on paper, with no simulation, and gave the faults below. A second reading of the plan added case S1, a review of the first landing (the netlists, benches and waveforms of the first whole converter) added cases R7 to R13, and a review of the built specification added cases R14 to R23. Each case is kept here with its fix and the test or run that covers it. Results name the run that made them; "not run yet" means the test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,33 @@ The plan was reviewed before any design work, from the specification and the pla
      - Three recorded attempts (doc/failures.md). The peak came from xdischarge pulling the relief node down while the boot capacitor still held the gate up, not from the delay to bottom_on. Kept: xrelief in an isolated p-well tied to its source, and xdischarge halved to 1 um.
      - ``bootstrap`` bench at every corner, row bootstrap_relief_stress.
      - Relief device 1.538 / 1.598 / 1.483 V at tt / ss_cold / ff_hot, Ron at most 53.6 ohm; the pedestal spread grew to 7.2 mV at tt and 8.8 mV at ff_hot (``signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot``, schematic).
+   * - R16
+     - The wake rows could not see a stale sample: the input was the same before and after each power-down, and the parked plates return the floating top plates to the sampled input, so a first conversion that never tracked still read 0 LSB.
+     - medium
+     - The wakeup bench now steps the input while EN is low, from code 970 to 50 in a 5 us power-down and back to 970 in a power-down that starts in mid-conversion, and judges the first code after each rise against the last code of the same EN-high stretch, which has settled at the new input.
+     - ``wakeup`` bench at every corner; once, outside CI, tests/faults/first_sample_skipped.patch on a copy (SAMPLE held low through the first conversion after EN rises).
+     - First code 1 LSB from the settled code at tt, 0 LSB at ff_hot and at ss_cold, lowest top plate 0.025 V at tt, 0.043 V at ff_hot and 0.024 V at ss_cold, first code 205.8 to 205.9 ns after EN rises (``signoff sim signoff/jorsa.toml wakeup --corner tt``, ``--corner ff_hot``, ``--corner ss_cold``, schematic with the CDAC extracted). On the patched copy wake_error is missed at 938 LSB at tt (same command).
+   * - R17
+     - The split-halves fault changed three lines in two files, which is a redesign rather than a slip. A one-token slip (DN8 typed as DP8 on one side's b-half driver) halves the MSB step.
+     - medium
+     - The planted fault is now that slip, ``xdrvp DP8 DP8 DP7 ...`` on the P side's 128b driver (tests/faults/split_wiring_slip.patch), aimed at cm_drop, the shortest bench whose row sees it.
+     - The ``[[fault]]`` entry in signoff/jorsa.toml, rerun by ``signoff run`` at every corner.
+     - cm_drop 219.25 mV on the patched copy against 72.77 mV on the project at tt (``signoff sim signoff/jorsa.toml cmdrop --corner tt``, schematic with the CDAC extracted), so cm_drop catches it.
+   * - R21
+     - The transistor SNDR test accepted 55 to 68 dB, so it passed with the signal counted twice (63.4 dB) or the noise counted twice (57.4 dB).
+     - low
+     - The test compares with a least-squares sine fit of the same quantised samples in the time domain, within 0.3 dB, with and without a tone of known power. The fit showed that both SNDR measures counted rfft's Nyquist bin twice; it is now counted once.
+     - ``test_sndr_of_an_ideal_quantizer`` (tests/test_adc_measure.py) and tests/test_analysis_nyquist.py.
+     - Pass (``make test``).
+   * - R22
+     - The datasheet generator judged each row against its limit itself ("met", "not met").
+     - medium
+     - Each record run keeps the sign-off run's own row lines in a report beside its figures, and the datasheet copies each row's status from the report of the run it names. A row that run did not judge prints its figure and limit with "no verdict in that run"; a missing or garbled report fails the generator.
+     - tests/test_datasheet.py and tests/test_record.py; ``make datasheet``.
+     - Pass (``make test``).
+   * - R23
+     - d_cosim prints "XSPICE time is behind vtime" at input steps (about 3 ps), and no bench surfaced it.
+     - low
+     - Every converter bench's measurement counts those lines in the run's log and prints their number (xspice_behind_count) and the largest gap (xspice_behind_max_ps); a line without its two times fails the measurement.
+     - tests/test_adc_measure.py; every converter bench.
+     - Pass (``make test``). The wakeup runs at tt, ss_cold and ff_hot printed xspice_behind_count 0 (``signoff sim signoff/jorsa.toml wakeup``).
