@@ -16,7 +16,7 @@ MODEL_RECORDS = "model/records.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CONVERTER = ["staircase", "sine", "cmdrop", "wakeup", "powerdown", "power", "bootstrap", "comparator", "comparator_noise", "comparator_offset", "flow", "logic"]
 BLOCKS = ["bootstrap", "comparator", "comparator_noise", "powerdown"]
-CROSSING_CORNERS = ["ss_cold", "ss_hot_low", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs"]
+CROSSING_CORNERS = ["ss_cold", "ss_hot_low", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs", "ss_cold_high", "ff_cold_high"]
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<point>[^:]+?)(?P<mismatch> mismatch)?: (?P<rest>.*)$")
 VALUE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
@@ -171,7 +171,8 @@ def write_section(title, body, document=DOCUMENT):
 CROSSING_NOTE = (
     "ss_cold is the slow and cold crossing itself (ss, -40 C, 1.08 V, slow passives). ss_hot_low and ff_hot_low "
     "are slow and fast transistors at 85 C and 1.08 V. ss_cold_bcs puts fast passives against slow transistors, "
-    "and ff_hot_wcs slow passives against fast ones. The powerdown row sets its own supplies (1.08 and 1.32 V), "
+    "and ff_hot_wcs slow passives against fast ones. ss_cold_high and ff_cold_high are slow and fast transistors "
+    "at -40 C and 1.32 V, where the bootstrap boosts most. The powerdown row sets its own supplies (1.08 and 1.32 V), "
     "so at ff_hot_low it repeats the ff_hot runs.")
 
 
