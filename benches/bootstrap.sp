@@ -46,14 +46,14 @@ tran 50p 4.12u
 * The run holds and tracks at both ends of the absolute maximum input.
 * Taken from the raw time points, which resolve the 100 ps peaks at the
 * hold edge better than the 50 ps grid below.
-set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbottom xrelief xdischarge xconnect xinput xrelease xstart xfollow xpreset )
-set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate xdut.relief )
-set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate xdut.sample_bar )
-set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom vdd )
-set bulks = ( vss vdd vss vdd vss vdd vss xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss vdd )
+set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbottom xrelief xdischarge xconnect xinput xrelease xstart xfollow xpreset xwelltrack xwellhold )
+set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate xdut.relief in xdut.switch_well )
+set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate xdut.sample_bar xdut.gate xdut.bottom_on )
+set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom vdd xdut.switch_well vss )
+set bulks = ( vss vdd vss vdd vss vdd xdut.switch_well xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss vdd xdut.switch_well vss )
 
 * waived: gate to bulk of the NMOS on the boosted gate while their channels are on
-* xswitch, xinput and xfollow take the boosted gate over a bulk at VSS. While a
+* xinput and xfollow take the boosted gate over a bulk at VSS. While a
 * channel is inverted it, not the bulk, faces the gate, and the oxide sees only the
 * gate-source and gate-drain voltages counted below. A channel counts as on while
 * the gate is 0.4 V above the lower of its drain and source.
@@ -62,7 +62,7 @@ let max_gate_v = 0
 let max_terminal_v = 0
 let checked = 0
 let n = 1
-while n <= 17
+while n <= 19
   unlet drain gate source bulk vgs vgd vds vgb vdb vsb oxide worst
   let drain = v($drains[$&n])
   let gate = v($gates[$&n])
@@ -106,8 +106,8 @@ while n <= 17
   let checked = checked + 1 + 0 * (vgs + vgd + vds + vgb + vdb + vsb)
   let n = n + 1
 end
-if checked < 17
-  echo Error: stress taken on only $&checked of 17 devices
+if checked < 19
+  echo Error: stress taken on only $&checked of 19 devices
 end
 let relief_vds_v = vecmax(abs(v(xdut.gate) - v(xdut.relief)))
 print relief_vds_v

@@ -29,7 +29,16 @@ xlate2p bottom_on sample_late VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad
 * 30 um: 54 ohm worst case at ss_cold, against 60 ohm. Minimum length,
 * because longer lv devices leak more (lower VT). OUT takes the five inner
 * drain strips: 5.7 um2, about 5 fF of junction on the top plate.
-xswitch OUT gate IN VSS sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
+xswitch OUT gate IN switch_well sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
+
+* well of the sampling switch
+* The switch sits in an isolated p-well that follows the input in track, so
+* the falling gate never stands more than the boost above its bulk. With the
+* bulk at VSS the gate passes VIN + 0.4 V over a depleted channel, 1.65 V at
+* a 1.25 V input. xwellhold takes the well to VSS only from bottom_on, after
+* the gate has fallen, and before the input can move in hold.
+xwelltrack IN gate switch_well switch_well sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwellhold switch_well bottom_on VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boot capacitor
 * 1.7 pF: the wide xrelief adds its drain to the boosted gate, and the

@@ -15,7 +15,7 @@ LAYERS = {
 TEXT = 25
 
 # channel buses on Metal3, bottom to top
-NETS = ["VSS", "IN", "OUT", "boost_bottom", "boost_top", "pass_gate", "SAMPLE",
+NETS = ["VSS", "IN", "switch_well", "OUT", "boost_bottom", "boost_top", "pass_gate", "SAMPLE",
         "sample_bar", "sample_late", "bottom_on", "relief", "VDD", "gate"]
 PORTS = ["IN", "OUT", "SAMPLE", "VDD", "VSS"]
 BUS_PITCH = 0.7
@@ -23,8 +23,11 @@ DEVICE_GAP = 1.4
 
 # name, PCell, w, l, fingers, (gate, strips toward the channel, strips away from it)
 # With an even finger count the strips toward the channel are the inner ones.
-BOTTOM_ROW = [
+SWITCH_WELL = [
     ("xswitch", "nmos", 30, 0.13, 10, ("gate", "OUT", "IN")),
+    ("xwelltrack", "nmos", 1, 0.13, 1, ("gate", "IN", "switch_well")),
+]
+BOTTOM_ROW = [
     ("xinput", "nmos", 4, 0.13, 2, ("gate", "boost_bottom", "IN")),
     ("xbottom", "nmos", 4, 0.13, 2, ("bottom_on", "boost_bottom", "VSS")),
     ("xstart", "nmos", 1, 0.13, 1, ("SAMPLE", "pass_gate", "boost_bottom")),
@@ -33,6 +36,7 @@ BOTTOM_ROW = [
     ("xlate1n", "nmos", 0.5, 0.5, 1, ("sample_bar", "sample_late", "VSS")),
     ("xlate2n", "nmos", 1, 0.13, 1, ("sample_late", "bottom_on", "VSS")),
     ("xdischarge", "nmos", 1.5, 0.13, 1, ("sample_bar", "relief", "VSS")),
+    ("xwellhold", "nmos", 1, 0.13, 1, ("bottom_on", "switch_well", "VSS")),
 ]
 BOOST_WELL = [
     ("xcharge", "pmos", 2, 0.13, 1, ("gate", "VDD", "boost_top")),
@@ -45,7 +49,7 @@ VDD_WELL = [
     ("xlate2p", "pmos", 2, 0.13, 1, ("sample_late", "bottom_on", "VDD")),
     ("xpreset", "pmos", 1, 0.13, 1, ("sample_bar", "relief", "VDD")),
 ]
-RELIEF = ("xrelief", "nmos", 60, 0.25, 12, ("VDD", "gate", "relief"))
+RELIEF = [("xrelief", "nmos", 60, 0.25, 12, ("VDD", "gate", "relief"))]
 BOOT = 34.0
 LATE_CAP = 5.0
 
@@ -185,6 +189,31 @@ def row(drawing, router, devices, x, base, facing, rail_net, kind):
     return start - 1.6, x - DEVICE_GAP + 0.8, (y1 + y2) / 2
 
 
+def isolated(drawing, router, devices, inside_left, base, facing, tie):
+    """Devices in an isolated p-well on a tie at tie, inside the kit's n-type ring at VDD.
+
+    Returns the right end of the ring and the well's outer size.
+    """
+    x = inside_left + 1.4
+    for device in devices:
+        x = mos(drawing, router, device, x, base, facing, tie) + DEVICE_GAP
+    right = x - DEVICE_GAP
+    y1, y2 = sorted((base - facing * 1.5, base - facing * 2.1))
+    tap_rail(drawing, inside_left + 0.7, right + 1.4, y1, y2, "p")
+    router.pin(tie, right + 1.1, (y1 + y2) / 2)
+
+    # Iso-PWell actives keep 0.7 um inside the ring (nmosi.b, nmosi.c).
+    tallest = max(device[2] / device[4] for device in devices)
+    bottom, top = sorted((base - facing * 2.8, base + facing * (tallest + 1.6)))
+    inside = (math.ceil((right + 2.1 - inside_left) * 10) / 10, math.ceil((top - bottom) * 10) / 10)
+    ring = 1.05
+    well_l, well_w = inside[0] + 2 * ring, inside[1] + 2 * ring
+    drawing.pcell("isolbox", {"w": f"{well_w:g}u", "l": f"{well_l:g}u", "cont_ring": "O"},
+                  db.DCplxTrans(1, 0, False, inside_left, bottom))
+    router.pin("VDD", inside_left - 0.54, bottom + 1.0)
+    return inside_left + inside[0] + ring, (well_w, well_l)
+
+
 def capacitor(drawing, router, side, x, y, top_net, bottom_net, tab_y):
     """A MIM with its top plate first; both plates taken down to the channel beside it."""
     drawing.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, db.DCplxTrans(1, 0, False, x, y))
@@ -218,13 +247,16 @@ def stack_down(drawing, router, net, x, y, metal):
 def draw():
     kit_library()
     drawing = Drawing()
-    tallest = max(device[2] / device[4] for device in BOTTOM_ROW)
+    tallest = max(device[2] / device[4] for device in SWITCH_WELL + BOTTOM_ROW)
     channel = tallest + 1.6
     router = Router(drawing, channel)
     channel_top = router.bus_y[NETS[-1]] + 0.8
 
-    # NMOS row below the channel, on a substrate tie at VSS
-    left, right, rail_y = row(drawing, router, BOTTOM_ROW, 0.0, 0.0, 1, "VSS", "p")
+    # sampling switch in its isolated p-well, on a tie at switch_well
+    switch_right, _ = isolated(drawing, router, SWITCH_WELL, 0.0, 0.0, 1, "switch_well")
+
+    # other NMOS below the channel, on a substrate tie at VSS
+    left, right, rail_y = row(drawing, router, BOTTOM_ROW, switch_right + 3.5, 0.0, 1, "VSS", "p")
     router.pin("VSS", left + 0.3, rail_y)
 
     # PMOS above it: xcharge and xconnect in their own well on boost_top
@@ -234,26 +266,13 @@ def draw():
     drawing.box("NWell", boost_left - 0.4, channel_top + 0.3, boost_right + 0.4, base + 2.5)
     router.pin("boost_top", boost_right - 0.3, boost_rail)
 
-    # xrelief in its isolated p-well, on a tie at relief, inside an n-type ring at VDD
-    finger = RELIEF[2] / RELIEF[4]
+    # xrelief in its isolated p-well, on a tie at relief
     inside_left = boost_right + 4.0
-    inside_bottom = channel_top + 0.6
-    relief_base = inside_bottom + finger + 1.6
-    relief_right = mos(drawing, router, RELIEF, inside_left + 1.4, relief_base, -1, "relief")
-    y1, y2 = relief_base + 1.5, relief_base + 2.1
-    tap_rail(drawing, inside_left + 0.7, relief_right + 1.4, y1, y2, "p")
-    router.pin("relief", relief_right + 1.1, (y1 + y2) / 2)
-
-    # Iso-PWell actives keep 0.7 um inside the ring (nmosi.b, nmosi.c).
-    inside = (math.ceil((relief_right + 2.1 - inside_left) * 10) / 10, math.ceil((y2 + 0.7 - inside_bottom) * 10) / 10)
-    ring = 1.05
-    well_l, well_w = inside[0] + 2 * ring, inside[1] + 2 * ring
-    drawing.pcell("isolbox", {"w": f"{well_w:g}u", "l": f"{well_l:g}u", "cont_ring": "O"},
-                  db.DCplxTrans(1, 0, False, inside_left, inside_bottom))
-    router.pin("VDD", inside_left - 0.54, inside_bottom + 1.0)
+    relief_base = channel_top + 0.6 + RELIEF[0][2] / RELIEF[0][4] + 1.6
+    relief_right, well = isolated(drawing, router, RELIEF, inside_left, relief_base, -1, "relief")
 
     # the other PMOS in one well at VDD
-    vdd_left, vdd_right, vdd_rail = row(drawing, router, VDD_WELL, inside_left + inside[0] + ring + 3.5, base, -1, "VDD", "n")
+    vdd_left, vdd_right, vdd_rail = row(drawing, router, VDD_WELL, relief_right + 3.5, base, -1, "VDD", "n")
     drawing.box("NWell", vdd_left - 0.4, channel_top + 0.3, vdd_right + 0.4, base + 2.5)
     router.pin("VDD", vdd_right - 0.3, vdd_rail)
 
@@ -266,7 +285,7 @@ def draw():
               {"sample_late": channel + 1.5, "VSS": channel - 1.0})
 
     router.buses()
-    return drawing, (well_w, well_l)
+    return drawing, well
 
 
 def write(drawing, path):
