@@ -26,10 +26,11 @@ xlate2n bottom_on sample_late VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad
 xlate2p bottom_on sample_late VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sampling switch
-* 30 um: 54 ohm worst case at ss_cold, against 60 ohm. Minimum length,
-* because longer lv devices leak more (lower VT). OUT takes the five inner
-* drain strips: 5.7 um2, about 5 fF of junction on the top plate.
-xswitch OUT gate IN switch_well sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
+* minimum length: longer lv devices have a lower VT and leak more
+* 20 um is enough with the well on the input, and less width means less
+* injected charge and less drain junction for the falling well to couple
+* onto the held plate. OUT takes the five inner drain strips.
+xswitch OUT gate IN switch_well sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * well of the sampling switch
 * The switch sits in an isolated p-well that follows the input in track, so

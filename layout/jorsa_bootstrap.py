@@ -24,7 +24,7 @@ DEVICE_GAP = 1.4
 # name, PCell, w, l, fingers, (gate, strips toward the channel, strips away from it)
 # With an even finger count the strips toward the channel are the inner ones.
 SWITCH_WELL = [
-    ("xswitch", "nmos", 30, 0.13, 10, ("gate", "OUT", "IN")),
+    ("xswitch", "nmos", 20, 0.13, 10, ("gate", "OUT", "IN")),
     ("xwelltrack", "nmos", 1, 0.13, 1, ("gate", "IN", "switch_well")),
 ]
 BOTTOM_ROW = [
