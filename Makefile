@@ -93,7 +93,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 CDAC_GDS := build/layout/jorsa_cdac.gds
 BOOTSTRAP_GDS := build/layout/jorsa_bootstrap.gds
 
-.PHONY: layout pex cdac-plot
+.PHONY: layout pex cdac-plot bootstrap-plot
 
 layout: $(CDAC_GDS) $(BOOTSTRAP_GDS)
 	$(KLAYOUT_PYTHON) layout/kit_rules.py $(CDAC_GDS)
@@ -102,7 +102,7 @@ layout: $(CDAC_GDS) $(BOOTSTRAP_GDS)
 $(CDAC_GDS): layout/jorsa_cdac.py
 	$(KLAYOUT_PYTHON) layout/jorsa_cdac.py $@
 
-# The kit's PCells draw the transistors, the capacitors and the isolated well.
+# The kit's PCells draw the transistors, the capacitors and the isolated wells.
 $(BOOTSTRAP_GDS): layout/jorsa_bootstrap.py
 	$(KLAYOUT_PYTHON) layout/jorsa_bootstrap.py $@
 
@@ -110,9 +110,12 @@ pex: layout $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/cdac.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bootstrap.toml
 
-# picture for the documents, committed
+# pictures for the documents, committed
 cdac-plot: $(CDAC_GDS)
-	$(KLAYOUT_PYTHON) layout/plot_cdac.py $(CDAC_GDS) doc/plots/cdac_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py cdac $(CDAC_GDS) doc/plots/cdac_layout.png
+
+bootstrap-plot: $(BOOTSTRAP_GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py bootstrap $(BOOTSTRAP_GDS) doc/plots/bootstrap_layout.png
 
 # mapped logic as a SPICE subcircuit on the kit's cells
 LOGIC_NETLIST := build/logic/jorsa_logic.sp
