@@ -11,7 +11,7 @@
 * Wire loads outside the CDAC are estimates: planned route length times 0.1 fF/um (Metal2 to
 * Metal4 over substrate, with neighbours), rounded up. Top plates run about 150 um from the
 * array to the switch and comparator, bottom-plate nets about 40 um from driver to array, and
-* logic nets about 50 um. Wiring inside the array comes from its extraction.
+* logic nets about 50 um. Wiring inside the array and the switches comes from their extraction.
 
 .subckt jorsa_adc INP INN CLK EN DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VREF VSS
 + DVDD DVSS
