@@ -37,7 +37,8 @@ xswitch OUT gate IN switch_well sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p
 * the falling gate never stands more than the boost above its bulk. With the
 * bulk at VSS the gate passes VIN + 0.4 V over a depleted channel, 1.65 V at
 * a 1.25 V input. xwellhold takes the well to VSS only from bottom_on, after
-* the gate has fallen, and before the input can move in hold.
+* the gate has fallen, and before the input can move in hold. As with
+* relief's well, the well's own junctions are not in this netlist.
 xwelltrack IN gate switch_well switch_well sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xwellhold switch_well bottom_on VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
