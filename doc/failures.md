@@ -90,7 +90,7 @@ The extracted switch first gave 60.4 ohm at ss_cold with a 32 um boot capacitor,
 
 With its bulk at VSS, the sampling switch's falling gate passes VIN + 0.4 V at the hold edge, where the bench starts counting gate-to-bulk voltage because the channel is no longer inverted. At the 1.25 V absolute maximum that is 1.65 V, and the extracted switch read 1.56 to 1.61 V over the corners and crossings whatever the bootstrap's sizes. The switch now sits in an isolated p-well of its own. A 1 um NMOS on the boosted gate (xwelltrack) ties the well to IN in track, and another (xwellhold) pulls it to VSS from bottom_on, once the gate has fallen and before the input can move in hold. The highest terminal pair is now the relief device's drain-source voltage, 1.50 V at ss, -40 C and 1.32 V.
 
-Without body effect the switch's Ron at ss_cold fell from 57 to 34 ohm, so the switch was narrowed from 30 to 20 um (52 ohm). A narrower switch injects less charge, and the falling well couples less onto the held plate through the drain junction. That coupling adds a pedestal that is close to linear in the input, so it mostly moves the gain. The pedestal's spread over the input at the lock's corners went from 7.7 to 9.7 mV to 8.6 to 10.2 mV. As with the relief well, the switch well's junctions are in neither the schematic nor the extraction, which leaves out its load on the input and on xwellhold.
+Without body effect the switch's Ron at ss_cold fell from 57 to 34 ohm, so the switch was narrowed from 30 to 20 um (52 ohm). A narrower switch injects less charge, and the falling well couples less onto the held plate through the drain junction. That coupling adds a pedestal that is close to linear in the input, so it mostly moves the gain. Over the lock's corners the pedestal's spread across the input was 7.7 to 9.7 mV before the change and is 8.6 to 10.2 mV after it. As with the relief well, the switch well's junctions are in neither the schematic nor the extraction, which leaves out its load on the input and on xwellhold.
 
 ## Drawn switch: isolated well and top-plate tab
 
