@@ -97,6 +97,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - Three recorded attempts (doc/failures.md). The peak came from xdischarge pulling the relief node down while the boot capacitor still held the gate up, not from the delay to bottom_on. Kept: xrelief in an isolated p-well tied to its source, and xdischarge halved to 1 um.
      - ``bootstrap`` bench at every corner, row bootstrap_relief_stress.
      - Relief device 1.538 / 1.598 / 1.483 V at tt / ss_cold / ff_hot, Ron at most 53.6 ohm; the pedestal spread grew to 7.2 mV at tt and 8.8 mV at ff_hot (``signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot``, schematic).
+   * - R15
+     - With the input at 1.25 V the stress-relief device's drain-source voltage reached 1.643 V at ss, -40 C and 1.32 V, over the kit's 1.6 V for sg13_lv, and the sampling switch's falling gate passed the input plus 0.4 V over its grounded bulk (1.56 to 1.61 V on the extracted switch at every corner). The stress rows held no margin, and the bootstrap bench drove the input only from 0 to 1.2 V.
+     - high
+     - The switch sits in an isolated p-well of its own, tied to IN in track by xwelltrack and taken to VSS from bottom_on by xwellhold, and is narrowed from 30 to 20 um. xrelief is 60/0.25 um, with xpreset holding the relief node at VDD in track, xdischarge 1.5 um and the boot capacitor 34 x 34 um. The bench drives the input from -0.05 to 1.25 V, the absolute maximum that the datasheet states, and the three stress rows hold 1.55 V.
+     - ``bootstrap`` bench at tt, ss_cold and ff_hot (``signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot -j 1``), at the crossings (``signoff sim crossings/jorsa_crossings.toml bootstrap --corner ...``) and over 20 seeds at ss_cold_high (``--samples 20``), switch extracted; ``signoff run signoff/bootstrap.toml``.
+     - Worst terminal pair 1.402 V at tt, 1.485 V at ss_cold and 1.430 V at ff_hot; 1.501 V at ss_cold_high, 1.436 V at ff_cold_high, 1.463 V at ss_cold_bcs, 1.398 V at ss_hot_low, 1.311 V at ff_hot_low and 1.430 V at ff_hot_wcs; 1.498 to 1.502 V over the 20 seeds at ss_cold_high. Ron 40.0, 52.4 and 38.8 ohm at tt, ss_cold and ff_hot (before 35.8, 53.6 and 30.6 ohm on the schematic). bootstrap.toml: DRC and LVS clean and switch_ron 52.4 ohm at ss_cold, SIGNOFF PASS.
    * - R16
      - The wake rows could not see a stale sample: the input was the same before and after each power-down, and the parked plates return the floating top plates to the sampled input, so a first conversion that never tracked still read 0 LSB.
      - medium
