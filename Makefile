@@ -55,14 +55,14 @@ JOBS ?= $(shell nproc)
 SEEDS ?= 20
 RECORD := PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/record.py
 
-# the power bench reads the routed logic from build/flow
+# the powerdown and power benches read the routed logic from build/flow
 corners: setup flow
 	$(RECORD) corners --jobs $(JOBS)
 
 mc: setup
 	$(RECORD) mc --jobs $(JOBS) --seeds $(SEEDS)
 
-crossings: setup
+crossings: setup flow
 	$(RECORD) crossings --jobs $(JOBS)
 
 model: setup layout
@@ -74,7 +74,8 @@ pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
 # run.sh stops only for a simulation that can't run, and a failed check
-# shows up here as a figure above zero.
+# shows up here as a figure above zero. The gate-level test reads the routed
+# netlist of make flow.
 logic-test:
 	mkdir -p build/logic
 	tests/logic/run.sh build/logic > build/logic/run.log || { cat build/logic/run.log; exit 1; }
@@ -107,25 +108,15 @@ pex: layout $(VENV)/done
 cdac-plot: $(CDAC_GDS)
 	$(KLAYOUT_PYTHON) layout/plot_cdac.py $(CDAC_GDS) doc/plots/cdac_layout.png
 
-# mapped logic as a SPICE subcircuit on the kit's cells
-LOGIC_NETLIST := build/logic/jorsa_logic.sp
-KIT_CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-.PHONY: logic-netlist
-setup: logic-netlist
-logic-netlist: $(LOGIC_NETLIST)
-
-$(LOGIC_NETLIST): rtl/jorsa_sar.sv flow/synth_logic.sh flow/write_spice.py $(VENV)/done
-	flow/synth_logic.sh rtl/jorsa_sar.sv build/logic
-	$(PYTHON) flow/write_spice.py build/logic/jorsa_logic.json $(KIT_CELL_SPICE) $@
-
-# placed and routed logic on the kit's OpenROAD flow, timed at the slow and fast corners
+# placed and routed logic on the kit's OpenROAD flow, timed at the slow and fast corners,
+# and written as a SPICE subcircuit on the kit's cells (build/flow/jorsa_logic.sp)
 .PHONY: logic flow
 
 flow:
 	flow/run_flow.sh build/flow
 
-logic: logic-test flow
+logic: flow
+	$(MAKE) logic-test
 
 # datasheet and its plots from the records of make corners, make mc and make model
 .PHONY: datasheet

@@ -640,7 +640,7 @@ EN is asynchronous. CLK is ANDed with EN at the pin, and a two-flop synchroniser
                         f"{number(micro['total_mw'])} uW.")
         return f"""## Power
 
-The power bench runs the whole converter on transistors at tt over six conversions of a -1 dBFS sine near fs/10 and averages each supply. The logic runs in d_cosim there and draws nothing, so OpenSTA adds the routed logic's power, switched by the conversions of the logic test around the model. The plan's budget is set beside the measured groups.
+The power bench runs the whole converter on transistors at tt over six conversions of a -1 dBFS sine near fs/10 and averages each supply. The routed logic runs on transistors there, and its own DVDD current is read apart from the kit cells that it drives. The logic's figure comes from OpenSTA on the routed layout, switched by the conversions of the logic test around the model, and the bench prints the simulated figure beside it. The plan's budget is set beside the measured groups.
 
 {split}
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Converter power at 5 MS/s: the power deck's supplies plus the routed logic from OpenSTA."""
+"""Converter power at 5 MS/s: the power deck's supplies less the logic, plus the routed logic from OpenSTA."""
 
 import math
 import os
@@ -9,13 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import adc_measure  # noqa: E402
-
 FLOW = ROOT / "build" / "flow"
 ROUTED = FLOW / "results" / "ihp-sg13g2" / "jorsa_sar" / "base" / "6_final.odb"
 SCOPE = "jorsa_bench_tb.adc.sar"
-SUPPLIES = ("vdd_mw", "vref_mw", "dvdd_mw")
+SUPPLIES = ("vdd_mw", "vref_mw", "dvdd_total_mw", "dvdd_logic_mw")
 LOGIC = ("logic_internal_mw", "logic_switching_mw", "logic_leakage_mw", "logic_mw")
 
 
@@ -43,10 +40,17 @@ def read_figures(text, names, source):
 
 
 def totals(supplies, logic):
-    # The kit buffers between the logic and the analog sit on DVDD as transistors in the
-    # deck, so their power counts with the analog, and OpenSTA adds the logic itself.
-    analog = supplies["vdd_mw"] + supplies["vref_mw"] + supplies["dvdd_mw"]
-    return {"analog_mw": analog, "logic_mw": logic["logic_mw"], "total_mw": analog + logic["logic_mw"]}
+    # The deck runs the routed logic on transistors and reads its share of DVDD apart.
+    # The rest of DVDD is the kit cells between the logic and the analog, which count
+    # with the analog. The logic itself comes from OpenSTA, and the simulated logic is
+    # printed beside it.
+    kit_cells = supplies["dvdd_total_mw"] - supplies["dvdd_logic_mw"]
+    if kit_cells < 0:
+        raise PowerError(f"the logic draws {supplies['dvdd_logic_mw']:g} mW, more than DVDD's "
+                         f"{supplies['dvdd_total_mw']:g} mW")
+    analog = supplies["vdd_mw"] + supplies["vref_mw"] + kit_cells
+    return {"dvdd_mw": kit_cells, "analog_mw": analog, "logic_mw": logic["logic_mw"],
+            "total_mw": analog + logic["logic_mw"], "simulated_logic_mw": supplies["dvdd_logic_mw"]}
 
 
 def run(command, log, what):
@@ -83,14 +87,12 @@ def main():
         if not log.is_file():
             raise PowerError(f"{log} is missing")
         supplies = read_figures(log.read_text(errors="replace"), SUPPLIES, log)
-        cosim = adc_measure.log_figures(log)
         logic = logic_power(folder)
-    except (PowerError, adc_measure.MeasureError) as error:
+        figures = {name: logic[name] for name in LOGIC[:3]}
+        figures.update(totals(supplies, logic))
+    except PowerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    figures = {name: logic[name] for name in LOGIC[:3]}
-    figures.update(totals(supplies, logic))
-    figures.update(cosim)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

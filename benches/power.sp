@@ -1,7 +1,10 @@
 Jorsa whole converter: supply power at 5 MS/s over 6 conversions of a -1 dBFS sine near fs/10
 
 .include converter.inc
-.include ../rtl/jorsa_logic_cosim.sp
+
+* The routed logic on transistors, so that the kit cells between logic and analog see its
+* real edges. OpenSTA's figure for the logic itself is added by benches/power.py.
+.include ../build/flow/jorsa_logic.sp
 
 * the sine bench's input, so the CDAC switches over a spread of codes
 .param amplitude={vref*10**(-1/20)}
@@ -10,6 +13,7 @@ vinn sinn 0 sin({vcm} {-amplitude/2} 468.75k 0 0 17)
 ven EN 0 pwl(0 0 20n 0 20.1n {vdd})
 
 .save i(vvdd) i(vvref) i(vdvdd) v(vdd_source) v(vref_source) v(dvdd_source)
++ i(v.xadc.xlogic.vlogic) v(DVDD)
 .tran 0.5n 1.45u
 
 .control
@@ -51,12 +55,15 @@ end
 let vdd_power = -v(vdd_source) * i(vvdd)
 let vref_power = -v(vref_source) * i(vvref)
 let dvdd_power = -v(dvdd_source) * i(vdvdd)
+let dvdd_logic_power = v(DVDD) * i(v.xadc.xlogic.vlogic)
 let vdd_average = -1
 let vref_average = -1
 let dvdd_average = -1
+let dvdd_logic_average = -1
 meas tran vdd_average avg vdd_power from=$&start to=$&stop > /dev/null
 meas tran vref_average avg vref_power from=$&start to=$&stop > /dev/null
 meas tran dvdd_average avg dvdd_power from=$&start to=$&stop > /dev/null
+meas tran dvdd_logic_average avg dvdd_logic_power from=$&start to=$&stop > /dev/null
 if vdd_average < 0
   echo "ERROR: VDD power not measured"
   quit 1
@@ -69,14 +76,20 @@ if dvdd_average < 0
   echo "ERROR: DVDD power not measured"
   quit 1
 end
+if dvdd_logic_average < 0
+  echo "ERROR: the logic's DVDD power not measured"
+  quit 1
+end
 
 let window_start_ns = start * 1e9
 let vdd_mw = vdd_average * 1e3
 let vref_mw = vref_average * 1e3
-let dvdd_mw = dvdd_average * 1e3
+let dvdd_total_mw = dvdd_average * 1e3
+let dvdd_logic_mw = dvdd_logic_average * 1e3
 echo "window_start_ns = $&window_start_ns"
 echo "vdd_mw = $&vdd_mw"
 echo "vref_mw = $&vref_mw"
-echo "dvdd_mw = $&dvdd_mw"
+echo "dvdd_total_mw = $&dvdd_total_mw"
+echo "dvdd_logic_mw = $&dvdd_logic_mw"
 .endc
 .end

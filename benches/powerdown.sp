@@ -1,16 +1,16 @@
 Jorsa top level in power-down: EN low, CLK running, supply currents from a transient
 
-* The logic is simulated as its mapped kit cells on transistors here, so DVDD carries its
-* leakage and the clock gate's input current.
+* The logic is the flow's routed netlist on transistors, clock tree and tie cells included,
+* so DVDD carries its leakage and whatever the running CLK reaches ahead of the gate.
 
 .include converter.inc
-.include ../build/logic/jorsa_logic.sp
+.include ../build/flow/jorsa_logic.sp
 
 vinp sinp 0 {vcm}
 vinn sinn 0 {vcm}
 ven EN 0 0
 
-.save i(vvdd) i(vdvdd) i(vvref)
+.save i(vvdd) i(vdvdd) i(vvref) i(v.xadc.xlogic.vlogic)
 .tran 1n 1.2u
 
 .control
@@ -19,10 +19,12 @@ run
 meas tran vdd_average avg i(vvdd) from=0.4u to=1.2u
 meas tran dvdd_average avg i(vdvdd) from=0.4u to=1.2u
 meas tran vref_average avg i(vvref) from=0.4u to=1.2u
+meas tran logic_average avg i(v.xadc.xlogic.vlogic) from=0.4u to=1.2u
 let vdd_current_ua = -vdd_average*1e6
 let dvdd_current_ua = -dvdd_average*1e6
 let vref_current_ua = -vref_average*1e6
+let logic_current_ua = logic_average*1e6
 let supply_current_ua = vdd_current_ua + dvdd_current_ua + vref_current_ua
-print vdd_current_ua dvdd_current_ua vref_current_ua supply_current_ua
+print vdd_current_ua dvdd_current_ua logic_current_ua vref_current_ua supply_current_ua
 .endc
 .end

@@ -34,6 +34,11 @@ export CORE_AREA = 17.28 18.9 93.12 94.5
 export PLACE_DENSITY = 0.7
 export MAKE_TRACKS = $(JORSA_FLOW)/make_tracks.tcl
 
+# Clock gate
+# The pin's AND with EN is an instance of the mapping (clock_gate), and the
+# SDC defines the clock on its output.
+export PRE_FLOORPLAN_TCL = $(JORSA_FLOW)/keep_clock_gate.tcl
+
 # Clock tree
 # The kit's Liberty limits fanout to 8 on clock nets too, so leaf clusters
 # stay at 8 and the root gets a buffer every 100 um. Timing repair runs in

@@ -1,13 +1,10 @@
 # Constraints of the SAR logic
 
 # Clocks
-create_clock -name clk -period 12.5 [get_ports clk]
-
-# The registers are clocked through the plain AND with EN. We name the gate's
-# output as a clock of its own, so that OpenSTA takes its latency from CLK
-# alone and never traces it through EN.
-set gate [get_pins -of_objects [get_nets clk_gated] -filter "direction == output"]
-create_generated_clock -name clk_gated -source [get_ports clk] -combinational $gate
+# The clock starts at the output of the pin's gate (CLK AND EN), so the tree is
+# built behind it and the gate stays the only load on CLK. The gate's own delay
+# is common to every register and to cmpclk.
+create_clock -name clk -period 12.5 [get_pins clock_gate/X]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
@@ -37,5 +34,6 @@ set data_outputs [get_ports {sample down_p[*] down_n[*] dout[*] done}]
 set_output_delay -clock clk 2.0 $data_outputs
 
 # cmpclk is the comparator's clock and has no capture edge outside. We bound
-# its delay from CLK instead, because the 4 ns budget of cmp counts on it.
-set_max_delay 1.0 -from [get_ports clk] -to [get_ports cmpclk]
+# its delay from the gated clock instead, because the 4 ns budget of cmp counts
+# on it.
+set_max_delay 1.0 -through [get_pins clock_gate/X] -to [get_ports cmpclk]

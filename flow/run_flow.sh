@@ -15,6 +15,10 @@ fail() {
   exit 1
 }
 
+figure() {
+  sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p" "$2"
+}
+
 # Mapping
 rm -rf "$out/synth" "$out"/{logs,objects,reports,results}/ihp-sg13g2/jorsa_sar
 "$root/flow/synth_logic.sh" "$root/rtl/jorsa_sar.sv" "$out/synth"
@@ -36,6 +40,20 @@ yosys -q -p "read_liberty -lib $lib/sg13g2_stdcell_typ_1p20V_25C.lib
   write_json $out/6_final.json"
 python3 "$root/flow/check_decode.py" "$out/6_final.json" >&2
 
+# Raw clock
+# Every cell on CLK ahead of the gate toggles in power-down.
+clock_log=$out/clock_gate.log
+python3 "$root/flow/check_clock_gate.py" "$out/6_final.json" > "$clock_log" 2>&1 \
+  || { cat "$clock_log" >&2; fail "the pin's clock gate is not the only load on CLK"; }
+clk_loads=$(figure clk_loads "$clock_log")
+test -n "$clk_loads" || fail "no clk_loads in $clock_log"
+
+# Transistor view
+# The powerdown and power benches include this subcircuit, routed capacitance and all.
+python3 "$root/flow/write_spice.py" "$out/6_final.json" \
+  "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" "$out/jorsa_logic.sp" \
+  --spef "$results/6_final.spef" >&2 || fail "no SPICE of the routed logic"
+
 # Router DRC
 # The last count in the log must agree with the report of the violations left.
 route_log=$out/logs/$design/5_2_route.log
@@ -54,11 +72,7 @@ antenna=$(sed -n 's/^antenna_violations = \([0-9][0-9]*\)$/\1/p' "$antenna_log")
 test -n "$antenna" || fail "no antenna count in $antenna_log"
 
 # Timing at each corner
-# One corner per session, because a generated clock's latency mixes corners
-# when both are loaded. The SPEF is the flow's own OpenRCX extraction.
-figure() {
-  sed -n "s/^$1 = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p" "$2"
-}
+# One corner per session. The SPEF is the flow's own OpenRCX extraction.
 for corner in slow fast; do
   case $corner in
     slow) liberty=$lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -90,6 +104,7 @@ echo "hold_slack_fast_ns = $hold_slack_fast"
 echo "route_drc_violations = $drc"
 echo "antenna_violations = $antenna"
 echo "cells = $cells"
+echo "clk_loads = $clk_loads"
 echo "setup_slack_ns = $(worst "$setup_slack_slow" "$setup_slack_fast")"
 echo "hold_slack_ns = $(worst "$hold_slack_slow" "$hold_slack_fast")"
 echo "route_violations = $((drc + antenna))"

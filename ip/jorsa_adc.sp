@@ -1,8 +1,8 @@
 * Jorsa top level: front end, CDAC, drivers, comparator, supply decoupling and the SAR logic
 
 * The logic is the subcircuit jorsa_logic, which a bench takes from one of two views: the
-* d_cosim model (rtl/jorsa_logic_cosim.sp) or the mapped kit cells (build/logic/jorsa_logic.sp,
-* written by make setup). Every logic output reaches the analog blocks through a kit cell on
+* d_cosim model (rtl/jorsa_logic_cosim.sp) or the routed kit cells (build/flow/jorsa_logic.sp,
+* written by make flow). Every logic output reaches the analog blocks through a kit cell on
 * transistors, and the comparator output is loaded by one.
 *
 * The logic and every kit cell that it drives sit on DVDD and DVSS, so their clock-edge current

@@ -26,8 +26,13 @@ module jorsa_sar (
   logic [8:0] decision;
 
   // A plain AND instead of a latch-based gate keeps the free-running CLK from
-  // switching anything while EN is low.
+  // switching anything while EN is low. Synthesis gets the gate as a kit cell,
+  // which the flow keeps as CLK's only load and starts the clock tree behind.
+`ifdef SYNTHESIS
+  sg13g2_and2_1 clock_gate (.A(clk), .B(en), .X(clk_gated));
+`else
   assign clk_gated = clk & en;
+`endif
 
   // Reset release
   // Every other register stays in reset until sync[1] rises, which keeps a

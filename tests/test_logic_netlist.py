@@ -59,13 +59,16 @@ def design():
     return {"modules": {"jorsa_sar": {"ports": ports, "cells": cells, "netnames": netnames}}}
 
 
-def run(tmp_path, data, kit=KIT):
+def run(tmp_path, data, kit=KIT, spef=None):
     source = tmp_path / "mapped.json"
     source.write_text(data if isinstance(data, str) else json.dumps(data))
     (tmp_path / "kit.spice").write_text(kit)
     output = tmp_path / "out.sp"
-    code = write_spice.main([str(source), str(tmp_path / "kit.spice"), str(output)])
-    return code, output
+    arguments = [str(source), str(tmp_path / "kit.spice"), str(output)]
+    if spef is not None:
+        (tmp_path / "routed.spef").write_text(spef)
+        arguments += ["--spef", str(tmp_path / "routed.spef")]
+    return write_spice.main(arguments), output
 
 
 def test_pin_order_and_cells(tmp_path):
@@ -80,11 +83,13 @@ def test_pin_order_and_cells(tmp_path):
 
     instances = [line.split() for line in lines if line.startswith("x")]
     assert len(instances) == 9 * 4 + 13
-    assert instances[0] == ["x1", "decided_0", "CLK", "n60", "EN", "DVDD", "DVSS", "sg13g2_dfrbpq_1"]
-    assert ["x3", "DP0", "decision_0", "decided_0", "DVDD", "DVSS", "sg13g2_and2_1"] in instances
-    assert ["x4", "DN0", "decision_0", "decided_0", "DVDD", "DVSS", "sg13g2_nor2b_1"] in instances
-    assert ["x36", "DN8", "decision_8", "decided_8", "DVDD", "DVSS", "sg13g2_nor2b_1"] in instances
+    assert instances[0] == ["x1", "decided_0", "CLK", "n60", "EN", "logic_vdd", "DVSS", "sg13g2_dfrbpq_1"]
+    assert ["x3", "DP0", "decision_0", "decided_0", "logic_vdd", "DVSS", "sg13g2_and2_1"] in instances
+    assert ["x4", "DN0", "decision_0", "decided_0", "logic_vdd", "DVSS", "sg13g2_nor2b_1"] in instances
+    assert ["x36", "DN8", "decision_8", "decided_8", "logic_vdd", "DVSS", "sg13g2_nor2b_1"] in instances
     assert any(i[1] == "DOUT9" and i[-1] == "sg13g2_buf_1" for i in instances)
+    assert "vlogic DVDD logic_vdd 0" in lines
+    assert not any(line.startswith("c") for line in lines)
     assert lines[-1] == ".ends jorsa_logic"
 
 
@@ -92,7 +97,7 @@ def test_kit_pin_order_is_used(tmp_path):
     kit = KIT.replace("Y A B_N VDD VSS", "Y B_N A VSS VDD")
     code, output = run(tmp_path, design(), kit)
     assert code == 0
-    assert "x4 DN0 decided_0 decision_0 DVSS DVDD sg13g2_nor2b_1" in output.read_text()
+    assert "x4 DN0 decided_0 decision_0 DVSS logic_vdd sg13g2_nor2b_1" in output.read_text()
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -168,7 +173,7 @@ def test_net_names_do_not_collide_with_pins(tmp_path):
     data["modules"]["jorsa_sar"]["netnames"]["dvdd"] = {"hide_name": 0, "bits": [61]}
     code, output = run(tmp_path, data)
     assert code == 0
-    assert "x37 SAMPLE n61 DVDD DVSS sg13g2_buf_1" in output.read_text()
+    assert "x37 SAMPLE n61 logic_vdd DVSS sg13g2_buf_1" in output.read_text()
 
 
 @pytest.mark.parametrize("text", ["", "{", "[]", '{"modules": {}}'])
@@ -185,3 +190,86 @@ def test_missing_files_fail(tmp_path):
                              str(tmp_path / "out.sp")]) == 1
     assert not (tmp_path / "out.sp").exists()
 
+
+
+# SPEF in the flow's style: a name map, then each net's total in pF
+def spef(unit="1 PF", clk="0.0050", extra=""):
+    lines = ["*SPEF \"ieee 1481-1999\"", "*DESIGN \"jorsa_sar\"", "*DIVIDER /", "*BUS_DELIMITER []",
+             "*T_UNIT 1 NS", f"*C_UNIT {unit}", "*R_UNIT 1 OHM", "", "*NAME_MAP", "*1 clk", "*2 decided[3]",
+             "*3 down_p[8]", "*4 decision[0]", ""]
+    lines += [f"*D_NET *1 {clk}", "*END", "", "*D_NET *2 0.0012", "*END", "", "*D_NET *3 0.0004", "*END", "",
+              "*D_NET *4 0.00025", "*END", ""]
+    for bit in [3, 4, 60, 61, *DECIDED, *DECISION]:
+        if bit not in (DECIDED[3], DECISION[0]):
+            lines += [f"*D_NET n{bit}_unused 0.0001", "*END", ""]
+    return "\n".join(lines) + extra
+
+
+def spef_design():
+    """The design with its loaded nets named as the SPEF names them."""
+    data = design()
+    netnames = data["modules"]["jorsa_sar"]["netnames"]
+    for bit in [3, 4, 60, 61]:
+        netnames[f"n{bit}_unused"] = {"hide_name": 0, "bits": [bit]}
+    for k in range(9):
+        if k != 3:
+            netnames[f"n{DECIDED[k]}_unused"] = {"hide_name": 0, "bits": [DECIDED[k]]}
+        if k != 0:
+            netnames[f"n{DECISION[k]}_unused"] = {"hide_name": 0, "bits": [DECISION[k]]}
+    return data
+
+
+def capacitors(output):
+    found = {}
+    for line in output.read_text().splitlines():
+        if line.startswith("cw"):
+            _, node, ground, value = line.split()
+            assert ground == "DVSS"
+            found[node] = float(value)
+    return found
+
+
+def test_spef_capacitance_on_each_net(tmp_path):
+    code, output = run(tmp_path, spef_design(), spef=spef())
+    assert code == 0
+    found = capacitors(output)
+    assert found["CLK"] == pytest.approx(5.0e-15)
+    assert found["decided_3"] == pytest.approx(1.2e-15)
+    assert found["DP8"] == pytest.approx(0.4e-15)
+    assert found["decision_0"] == pytest.approx(0.25e-15)
+
+
+def test_spef_in_femtofarads(tmp_path):
+    code, output = run(tmp_path, spef_design(), spef=spef(unit="1 FF", clk="5.0"))
+    assert code == 0
+    assert capacitors(output)["CLK"] == pytest.approx(5.0e-15)
+
+
+def test_loaded_net_missing_from_spef_fails(tmp_path):
+    text = spef().replace("*D_NET *2 0.0012", "*D_NET *9 0.0012")
+    assert run(tmp_path, spef_design(), spef=text)[0] == 1
+
+
+@pytest.mark.parametrize("text", ["", "*C_UNIT 1 PF\n", spef(unit="1 XF"), spef(clk="0.0o5"),
+                                  spef(clk="-0.005"), spef(clk="nan")])
+def test_garbled_spef_fails(tmp_path, text):
+    assert run(tmp_path, spef_design(), spef=text)[0] == 1
+
+
+def test_dummy_load_output_left_open(tmp_path):
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["clkload0"] = {
+        "hide_name": 0, "type": "sg13g2_buf_1", "port_directions": {"A": "input"}, "connections": {"A": [2]}}
+    code, output = run(tmp_path, data)
+    assert code == 0
+    assert "xclkload0 clkload0_X_open CLK logic_vdd DVSS sg13g2_buf_1" in output.read_text()
+
+
+def test_routed_decode_through_output_buffer(tmp_path):
+    data = design()
+    cells = data["modules"]["jorsa_sar"]["cells"]
+    cells["p5"]["connections"]["X"] = [70]
+    cells["output5"] = cell("sg13g2_buf_1", X=PORTS["down_p"][5], A=70)
+    assert run(tmp_path, data)[0] == 0
+    cells["p5"]["type"] = "sg13g2_nor2b_1"
+    assert run(tmp_path, data)[0] == 1

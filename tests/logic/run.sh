@@ -26,11 +26,12 @@ vvp -n "$build/jorsa_bench_tb.vvp" +vcd="$build/jorsa_bench.vcd" | tee "$build/j
 expect_figures "$build/jorsa_bench_tb.log" bench_failures
 test -s "$build/jorsa_bench.vcd" || { echo "run.sh: no VCD at $build/jorsa_bench.vcd" >&2; exit 1; }
 
-# Mapped netlist with unresolved decisions
+# Routed netlist with unresolved decisions
 # The kit's flop models are swapped for our resolving ones, and its specify
 # blocks are stripped because Icarus rejects their edge-sensitive paths.
 : "${PDK_ROOT:?}"
-"$root/flow/synth_logic.sh" "$root/rtl/jorsa_sar.sv" "$build"
+routed=${JORSA_ROUTED:-$root/build/flow/results/ihp-sg13g2/jorsa_sar/base/6_final.v}
+test -s "$routed" || { echo "run.sh: no routed netlist at $routed, run make flow first" >&2; exit 1; }
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 awk '
   /^module / { name = $2; sub(/[ (].*/, "", name); drop = name ~ /^sg13g2_(dfrbp|dlh|dll|sdf|lgcp|slgcp|sighold)/ }
@@ -40,6 +41,6 @@ awk '
   /^endmodule/ { drop = 0 }
 ' "$kit/sg13g2_stdcell.v" > "$build/kit_gates.v"
 iverilog -g2012 -Wall -Wno-timescale -o "$build/jorsa_gate_tb.vvp" "$root/tests/logic/jorsa_gate_tb.sv" \
-  "$root/tests/logic/kit_flop_model.v" "$build/jorsa_logic.v" "$build/kit_gates.v" "$kit/sg13g2_udp.v"
+  "$root/tests/logic/kit_flop_model.v" "$routed" "$build/kit_gates.v" "$kit/sg13g2_udp.v"
 vvp -n "$build/jorsa_gate_tb.vvp" +seed=1 | tee "$build/jorsa_gate_tb.log"
 expect_figures "$build/jorsa_gate_tb.log" split_decision_failures gate_code_failures

@@ -29,7 +29,7 @@ The input is sampled on the top plates. The first decision needs no switching. E
 | Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
 | Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS pair of 5/0.4 um, SR latch |
 | Top level | `ip/jorsa_adc.sp` | blocks, kit cells between logic and analog, VREF and VDD decoupling, estimated wire loads outside the array |
-| Conversion control | `rtl/jorsa_sar.sv` | SAR register, split-half decisions, EN sequencing, DOUT and DONE; mapped onto sg13g2_stdcell by `flow/synth_logic.sh` for the powerdown bench, run through d_cosim elsewhere (`rtl/jorsa_logic_cosim.sp`) |
+| Conversion control | `rtl/jorsa_sar.sv` | SAR register, split-half decisions, EN sequencing, DOUT and DONE; placed and routed on sg13g2_stdcell by `make flow` for the powerdown and power benches, run through d_cosim elsewhere (`rtl/jorsa_logic_cosim.sp`) |
 
 ## Ports
 
@@ -48,7 +48,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-`doc/datasheet.md` holds every figure with its corner, its source and the run that made it, and is written by `make datasheet` from the records of `make corners`, `make mc` and `make model`. The CDAC is drawn, and every converter bench simulates its extracted layout with the other blocks as schematics; the logic runs in d_cosim except in the powerdown bench, which runs its mapped kit cells on transistors. The model is characterised at each corner and seed on that same netlist. The table follows the datasheet.
+`doc/datasheet.md` holds every figure with its corner, its source and the run that made it, and is written by `make datasheet` from the records of `make corners`, `make mc` and `make model`. The CDAC is drawn, and every converter bench simulates its extracted layout with the other blocks as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist. The table follows the datasheet.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
@@ -87,8 +87,9 @@ Four planted faults are `[[fault]]` entries, each of which `signoff run` must se
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. Two commands set it up and run its tests:
 
 ```
-make setup     # Python for the scripts, the Verilated logic for d_cosim, the logic mapped onto kit cells
-make test      # script tests, the Icarus logic tests (wake, around the model, mapped netlist)
+make setup     # Python for the scripts, the Verilated logic for d_cosim, the model's testbench
+make flow      # the routed logic, and its SPICE on kit cells for the powerdown and power benches
+make test      # script tests, the Icarus logic tests (wake, around the model, routed netlist)
 ```
 
 | Target | What it runs |
@@ -99,11 +100,11 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 | `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, written into `doc/corners.md` |
 | `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, written into `doc/corners.md` |
 | `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds, written into `doc/corners.md` |
-| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and its route violations; `make logic` runs `make logic-test` first. The flow's own `make lvs` fails as installed and is not run |
+| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners, its route violations and the cells on the raw CLK, which must be the pin's clock gate alone. It writes the routed netlist as SPICE on the kit's cells with each net's routed capacitance (`build/flow/jorsa_logic.sp`); `make logic` runs `make logic-test` after it. The flow's own `make lvs` fails as installed and is not run |
 | `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from the records that `make corners`, `make mc` and `make model` leave in `build/record`; it stops and names the target to run for any record that is missing |
 
-`.ci/run` installs what CI uses, builds everything (`make setup`, `make layout`), runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints each one's wall time.
+`.ci/run` installs what CI uses, builds everything (`make setup`, `make layout`, `make flow`), runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints each one's wall time.
 
 ## Sign-off
 
@@ -111,8 +112,8 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 
 ## Simulation notes
 
-- The logic is the subcircuit `jorsa_logic`, with two views. The converter benches run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the mapped kit cells on transistors (`build/logic/jorsa_logic.sp`, written by `make setup`), because a behavioural view draws no current.
-- The logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`) also writes `jorsa_bench.vcd` into its build folder for the power bench. It holds 16 conversions of random codes at 80 MHz with EN high, under the scope `jorsa_bench_tb.adc.sar`.
+- The logic is the subcircuit `jorsa_logic`, with two views. The converter benches run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown and power benches run the routed netlist on transistors (`build/flow/jorsa_logic.sp`, written by `make flow`), because a behavioural view draws no current. It holds the clock tree's buffers and dummy loads, the tie cells and each net's routed capacitance to DVSS, and its cells draw DVDD through the 0 V source `vlogic`, so a bench can read the logic's own current. The fillers hold no devices.
+- The logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`) also writes `jorsa_bench.vcd` into its build folder. It holds 16 conversions of random codes at 80 MHz with EN high, under the scope `jorsa_bench_tb.adc.sar`, and the power bench takes OpenSTA's figure for the routed logic from it. The transistor logic's own power is printed beside that figure as a check.
 - The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which simulates the blocks at the bench's corner and seed on the netlist that sign-off hands it: the switches, extracted CDAC and comparator together for Ron, pedestal, leakage and the top plate's voltage-dependent capacitance, the converter's own top level with the logic's outputs driven by the bench for the group weights at the decision instant, and the comparator's offset and `.noise` estimate on the comparator benches' own decks. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
 - The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
@@ -125,7 +126,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 |---|---|
 | `ip/` | one subcircuit a file, and the CDAC's generator |
 | `rtl/` | the conversion control, its d_cosim wrapper and d_cosim view |
-| `flow/` | synthesis onto sg13g2_stdcell, the writer of the mapped SPICE netlist, the OpenROAD flow of the logic and its timing and power scripts |
+| `flow/` | synthesis onto sg13g2_stdcell, the OpenROAD flow of the logic, its checks of the routed netlist, the writer of its SPICE netlist, and its timing and power scripts |
 | `layout/` | the CDAC's klayout.db script, its kit-rule measurements and its picture |
 | `benches/` | ngspice decks, the fixture they share, the measurement scripts and the record script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
