@@ -60,6 +60,8 @@ def raw_clock_loads(module):
 
 def check_gate(module, found):
     """The one load must be the gate's A pin, with EN on B, perhaps through a port buffer."""
+    if not found:
+        raise ClockError("CLK drives nothing")
     if found != [(GATE, "A")]:
         raise ClockError("CLK drives " + ", ".join(f"{name}/{pin}" for name, pin in found))
     gate = module["cells"].get(GATE) or module["cells"].get("\\" + GATE)

@@ -101,3 +101,23 @@ def test_cells_without_directions_fail(tmp_path):
     data = gated()
     del data["modules"]["jorsa_sar"]["cells"]["flop"]["port_directions"]
     assert run(tmp_path, data) == 1
+
+
+def test_clock_reaching_nothing_fails(tmp_path, capsys):
+    data = gated()
+    data["modules"]["jorsa_sar"]["cells"]["clock_gate"]["connections"]["A"] = [40]
+    assert run(tmp_path, data) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "clk_loads = 0\n"
+    assert "CLK drives nothing" in captured.err
+
+
+def test_missing_clock_port_fails(tmp_path, capsys):
+    data = gated()
+    del data["modules"]["jorsa_sar"]["ports"]["clk"]
+    assert run(tmp_path, data) == 1
+    assert "no port clk" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert check_clock_gate.main([str(tmp_path / "absent.json")]) == 1
