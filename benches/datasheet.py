@@ -650,7 +650,7 @@ The plan's analog budget is made of {analog_plan}. The specification's limit on 
 
 {run_line(self.records, "corners")}
 
-With EN low and CLK running the macro draws the currents below (powerdown bench, the mapped logic's kit cells on transistors, extracted CDAC). The specification holds their sum to {self.limit('powerdown_current').removeprefix('at most ')}.
+With EN low and CLK running the macro draws the currents below (powerdown bench, the routed logic on transistors, clock tree and tie cells included, extracted CDAC). The specification holds their sum to {self.limit('powerdown_current').removeprefix('at most ')}.
 
 {self.powerdown_table()}
 
@@ -743,7 +743,7 @@ Each side has one bootstrapped NMOS switch, 30 um wide at minimum length (longer
 
 ### Power-down
 
-While EN is low every register is held in reset, both sampling switches are open and the bottom plates are parked at their start levels, so no EN edge moves a top plate. Parked at VSS instead, they would start the first conversion from the wrong levels and pull the floating top plates below ground when EN falls in mid-conversion. The bench clock keeps running, so CLK is gated by a plain AND with EN at the pin, with no latch cell on the running clock. VREF and VDD are decoupled only by thick-oxide sg13_hv MOS under cap_cmim, because thin oxide leaks by tunnelling, and the logic has no decap cells. Each driver sits behind a VDD-to-VREF level shifter, so that no driver PMOS is held off by a VDD below VREF. The powerdown bench runs the mapped logic's kit cells on transistors, because a behavioural view draws no current, and its figures are in the power section."""
+While EN is low every register is held in reset, both sampling switches are open and the bottom plates are parked at their start levels, so no EN edge moves a top plate. Parked at VSS instead, they would start the first conversion from the wrong levels and pull the floating top plates below ground when EN falls in mid-conversion. The bench clock keeps running, so CLK is gated by a plain AND with EN at the pin, with no latch cell on the running clock. The gate is the only cell on CLK and the clock tree starts at its output, so no buffer toggles ahead of it. VREF and VDD are decoupled only by thick-oxide sg13_hv MOS under cap_cmim, because thin oxide leaks by tunnelling, and the logic has no decap cells. Each driver sits behind a VDD-to-VREF level shifter, so that no driver PMOS is held off by a VDD below VREF. The powerdown bench runs the routed logic on transistors, because a behavioural view draws no current, and its figures are in the power section."""
 
     # Model
 

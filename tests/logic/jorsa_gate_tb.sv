@@ -1,4 +1,4 @@
-// Unresolved comparator decisions on the mapped jorsa_sar, gate level
+// Unresolved comparator decisions on the routed jorsa_sar, gate level
 `timescale 1ns / 1ps
 
 module jorsa_gate_tb;
