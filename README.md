@@ -74,7 +74,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 | Stress-relief device drain-source peak | at most 1.6 V | 1.538 V | 1.598 V | 1.483 V | the same bootstrap runs |
 | Largest terminal pair, boosted-gate gate to bulk waived | at most 1.6 V | 1.55 V | 1.60 V | 1.53 V | the same bootstrap runs |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
-| Logic bench around the model, reset test, wake and EN-fall tests, mapped-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
+| Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
 | Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.524 and 0.113 ns | | | routed layout, `make flow` |
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
 
