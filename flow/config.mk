@@ -32,6 +32,12 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 110.4 113.4
 export CORE_AREA = 17.28 18.9 93.12 94.5
 export PLACE_DENSITY = 0.7
+
+# Port buffers
+# Every output drives one kit cell in the analog macro next to it, so the
+# ports are left unbuffered. Each buf_1 leaks about 6 nA at ff, 85 C, 1.32 V,
+# and the 31 port buffers took a fifth of the power-down budget.
+export DONT_BUFFER_PORTS = 1
 export MAKE_TRACKS = $(JORSA_FLOW)/make_tracks.tcl
 
 # Clock gate
@@ -45,6 +51,9 @@ export PRE_FLOORPLAN_TCL = $(JORSA_FLOW)/keep_clock_gate.tcl
 # post_cts.tcl instead of the stock step.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The tree is idle and low in power-down, where a buf_4 leaks 21 nA against
+# 6 nA for a buf_1, and the leaves drive at most 8 flops over a short span.
+export CTS_BUF_LIST = sg13g2_buf_1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(JORSA_FLOW)/post_cts.tcl
 
