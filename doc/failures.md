@@ -77,3 +77,11 @@ Both SNDR measures, the converter benches' and the model's, doubled every bin of
 ## The wake rows could not see a stale sample
 
 The wakeup bench kept the input the same before and after each power-down, and the parked plates bring the floating top plates back to the sampled input, so a first conversion that never tracked still read within 1 LSB. The bench now steps the input by 920 codes while EN is low, down during a 5 us power-down and up during a 1 us one, and judges the first code after each rise against the last code of the same EN-high stretch, which has settled at the new input.
+
+## Clock tree on the raw CLK in power-down
+
+The flow's clock-tree synthesis buffers the net on which the SDC defines the clock. With the clock defined on the CLK port, the routed logic had three buf_4 and a dummy load on the raw CLK ahead of the pin's AND gate, all toggling with EN low, while the powerdown bench ran Yosys's pre-placement netlist, which holds none of them. On the routed netlist the macro drew 13.4 uA at ff_hot and 1.32 V (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.32`, CDAC extracted), against 1.78 uA on the pre-placement netlist. The gate is now a kit cell in the mapping (clock_gate), kept by a dont-touch, and the clock is defined on its output, so the tree starts behind it. run_flow.sh fails if CLK reaches any other cell, and the powerdown and power benches run the routed netlist that `make flow` writes, with each net's routed capacitance.
+
+## Port and clock buffers leaking in power-down
+
+With the tree behind the gate, the routed logic still drew 2.37 uA at ff_hot and 1.32 V, 0.5 uA more than the pre-placement netlist. The flow had added a buffer on each of the 31 output ports (buf_1, about 6 nA each at ff, 85 C and 1.32 V) and built the tree from twelve buf_4 (21 nA each with the tree idle low). Each output drives one kit cell beside it in the analog macro, so the ports are now left unbuffered, and the tree is built from buf_1. The logic's own current fell from 1.82 to 1.35 uA and the macro's from 2.37 to 1.89 uA at the same corner, and the slack at the slow corner rose from 0.52 to 0.61 ns.
