@@ -84,7 +84,7 @@ Four planted faults are `[[fault]]` entries, each of which `signoff run` must se
 
 ## Setup and tests
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. Two commands set it up and run its tests:
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. Three commands set it up, route the logic and run its tests:
 
 ```
 make setup     # Python for the scripts, the Verilated logic for d_cosim, the model's testbench
