@@ -36,7 +36,7 @@ export PLACE_DENSITY = 0.7
 # Port buffers
 # Every output drives one kit cell in the analog macro next to it, so the
 # ports are left unbuffered. Each buf_1 leaks about 6 nA at ff, 85 C, 1.32 V,
-# and the 31 port buffers took a fifth of the power-down budget.
+# and the 31 port buffers took 0.2 uA of the 2 uA power-down budget.
 export DONT_BUFFER_PORTS = 1
 export MAKE_TRACKS = $(JORSA_FLOW)/make_tracks.tcl
 
