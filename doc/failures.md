@@ -95,3 +95,11 @@ Without body effect the switch's Ron at ss_cold fell from 57 to 34 ohm, so the s
 ## Drawn switch: isolated well and top-plate tab
 
 The first drawing of the switch broke five kit rules. The relief device's tie sat 0.5 um inside the ring, where the kit wants 1.24 um of buried layer around an isolated p-well's active (nmosi.b) and 0.39 um to the n-well (nmosi.c), so every active in the well now keeps 0.7 um inside the ring. The isolbox PCell leaves its ring without contacts by default, and one row of contacts on one side left the ring's active more than 6 um from a contact (LU.d); the ring now takes the PCell's own contact ring. Two Metal4 drops sat 0.3 um apart (M4.b), and the TopMetal1 tab of the boot capacitor enclosed its TopVia1 by 0.37 um instead of 0.42 um (TV1.d). All four were mended in the layout script, after which DRC and LVS passed.
+
+## Clock tree on the raw CLK in power-down
+
+The flow's clock-tree synthesis buffers the net on which the SDC defines the clock. With the clock defined on the CLK port, the routed logic had three buf_4 and a dummy load on the raw CLK ahead of the pin's AND gate, all toggling with EN low, while the powerdown bench ran Yosys's pre-placement netlist, which holds none of them. On the routed netlist the macro drew 13.4 uA at ff_hot and 1.32 V (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.32`, CDAC extracted), against 1.78 uA on the pre-placement netlist. The gate is now a kit cell in the mapping (clock_gate), kept by a dont-touch, and the clock is defined on its output, so the tree starts behind it. run_flow.sh fails if CLK reaches any other cell, and the powerdown and power benches run the routed netlist that `make flow` writes, with each net's routed capacitance.
+
+## Port and clock buffers leaking in power-down
+
+With the tree behind the gate, the routed logic still drew 2.37 uA at ff_hot and 1.32 V, 0.5 uA more than the pre-placement netlist. The flow had added a buffer on each of the 31 output ports (buf_1, about 6 nA each at ff, 85 C and 1.32 V) and built the tree from twelve buf_4 (21 nA each with the tree idle low). Each output drives one kit cell beside it in the analog macro, so the ports are now left unbuffered, and the tree is built from buf_1. The logic's own current fell from 1.82 to 1.35 uA and the macro's from 2.37 to 1.89 uA at the same corner, and the slack at the slow corner rose from 0.52 to 0.61 ns.
