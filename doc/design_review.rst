@@ -97,6 +97,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - Three recorded attempts (doc/failures.md). The peak came from xdischarge pulling the relief node down while the boot capacitor still held the gate up, not from the delay to bottom_on. Kept: xrelief in an isolated p-well tied to its source, and xdischarge halved to 1 um.
      - ``bootstrap`` bench at every corner, row bootstrap_relief_stress.
      - Relief device 1.538 / 1.598 / 1.483 V at tt / ss_cold / ff_hot, Ron at most 53.6 ohm; the pedestal spread grew to 7.2 mV at tt and 8.8 mV at ff_hot (``signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot``, schematic).
+   * - R14
+     - The clock was defined at the CLK port, so the flow's tree put its buffers and a dummy load on the raw CLK ahead of the pin's clock gate, and they toggled in power-down. The powerdown bench ran Yosys's pre-placement netlist, which has no tree, and read 1.46 and 1.78 uA at ff_hot (1.08 and 1.32 V). On the routed netlist the macro draws 13.43 uA at ff_hot and 1.32 V.
+     - high
+     - The clock gate (CLK AND EN) is a dont-touch kit cell in the mapping and the clock, with cmpclk behind it, is defined on its output. flow/check_clock_gate.py counts the cells on the raw CLK, and run_flow.sh prints clk_loads and fails unless the gate is the only one. ``make flow`` writes the routed netlist (tree, dummy loads, tie cells and each net's routed capacitance) as SPICE on the kit's cells, and the powerdown and power benches simulate it. With the tree behind the gate the routed logic still read 2.37 uA at ff_hot and 1.32 V, so its ports are left unbuffered and the tree is built from buf_1 (171 cells instead of 203).
+     - ``make flow``; ``powerdown`` at every corner and both supplies (``signoff sim signoff/jorsa.toml powerdown --corner ff_hot``, which sets 1.08 and 1.32 V itself, and ``--corner ss_cold,tt,ff_hot --at vdd=1.2``); ``power --corner tt``; tests/test_check_clock_gate.py.
+     - clk_loads 1 (6 before). Power-down current 1.550 and 1.892 uA at ff_hot (1.08 and 1.32 V), 0.0035, 0.036 and 1.704 uA at ss_cold, tt and ff_hot at 1.2 V, routed logic on transistors with the CDAC extracted. Slack 0.611 ns set-up and 0.121 ns hold. Power 0.283 mW at tt (0.313 mW before), of which OpenSTA gives the logic 0.221 mW; the same logic simulated on transistors draws 0.132 mW.
    * - R15
      - With the input at 1.25 V the stress-relief device's drain-source voltage reached 1.643 V at ss, -40 C and 1.32 V, over the kit's 1.6 V for sg13_lv, and the sampling switch's falling gate passed the input plus 0.4 V over its grounded bulk (1.56 to 1.61 V on the extracted switch at every corner). The stress rows held no margin, and the bootstrap bench drove the input only from 0 to 1.2 V.
      - high
