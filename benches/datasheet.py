@@ -475,11 +475,11 @@ def corner_table(names, labels, figures):
     return table(["Figure", *CORNERS], rows)
 
 
-def seed_figures(found, bench, names):
-    """{seed: figures} of every seed whose log printed all of names."""
+def seed_figures(found, bench, names, corner="tt"):
+    """{seed: figures} of every seed at corner whose log printed all of names."""
     kept = {}
-    for seed in found.samples(bench):
-        figures = found.figures(bench, f"tt sample {seed}")
+    for seed in found.samples(bench, corner):
+        figures = found.figures(bench, f"{corner} sample {seed}")
         if all(name in figures for name in names):
             kept[seed] = figures
     return kept
@@ -773,13 +773,20 @@ While EN is low every register is held in reset, both sampling switches are open
         histogram = len(found.codes("model_long", "tt", "records", "histogram.codes"))
 
         mismatch = self.records["model_mc"]
-        seeds = seed_figures(mismatch, "model", ["sndr_db", "sfdr_nyquist_db", "dnl_lsb", "inl_lsb"])
+        at_corners = {corner: seed_figures(mismatch, "model", ["sndr_db", "sfdr_nyquist_db", "dnl_lsb", "inl_lsb"], corner)
+                      for corner in CORNERS}
+        seeds = at_corners["tt"]
         if not seeds:
             raise DatasheetError(f"no seed of {shown(mismatch.folder)} printed its figures: run `{mismatch.target}`")
         seed_names = [name for name in long_names if all(name in figures_ for figures_ in seeds.values())]
-        seed_table = table(["Figure", "Least", "Greatest"], [
-            [labels[name], number(min(s[name] for s in seeds.values())), number(max(s[name] for s in seeds.values()))]
-            for name in seed_names])
+
+        def seed_span(corner, name):
+            found_ = [figures_[name] for figures_ in at_corners[corner].values() if name in figures_]
+            return f"{number(min(found_))} to {number(max(found_))}" if found_ else ""
+
+        seed_table = table(["Figure"] + [f"{corner}, least to greatest" for corner in CORNERS],
+                           [[labels[name]] + [seed_span(corner, name) for corner in CORNERS] for name in seed_names])
+        seed_counts = ", ".join(f"{len(at_corners[corner])} at {corner}" for corner in CORNERS)
         curves = []
         for seed in seeds:
             codes = mismatch.codes("model", f"tt_sample_{seed}", "histogram.codes")
@@ -796,7 +803,7 @@ While EN is low every register is held in reset, both sampling switches are open
 
 The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog model of the converter around the same SAR logic as the macro, and Verilator runs it. While SAMPLE is high each top plate follows its input through the 200 ohm source and the switch, whose on-resistance is a table over the input. At the hold edge the plate takes the switch's pedestal and, with noise on, its kT/C noise, and while held it leaks through the open switch. Every move of the bottom plates shifts the top plate by charge conservation on the measured group weights and a top-plate capacitance that depends on its voltage. The comparator decides on the difference of the top plates, with its offset and, with noise on, its noise.
 
-`model/characterise.py` fits these parameters at each corner and seed on the netlist that the transistor benches simulate, with the CDAC extracted. An AC analysis of the array gives the absolute group capacitances. Both switches with the CDAC, comparator and top-plate wire load then track {len(levels)} input levels from {levels[0]:g} to {levels[-1]:g} V for the on-resistance and pedestal, step the 128-unit halves for the capacitance's voltage dependence, and hold a plate against a low input for the leakage. The group weights come from the whole top level with its logic outputs driven by the bench, each read {characterise.SETTLED:g} ns after its step, when a conversion's comparator starts to decide, so they carry whatever settling the drivers and VREF leave. Offset and noise come from the project's comparator benches. The fit at each corner (model):
+`model/characterise.py` fits these parameters at each corner and seed on the netlist that the transistor benches simulate, with the CDAC extracted. An AC analysis of the array gives the absolute group capacitances. Both switches with the CDAC, comparator and top-plate wire load then track {len(levels)} input levels from {levels[0]:g} to {levels[-1]:g} V. At each level a test current gives the on-resistance, and a separate slot without it tracks until the plate is within {characterise.SETTLED_LIMIT * 1e6:g} uV of its input, then gives the pedestal and steps the 128-unit halves for the capacitance's voltage dependence. A plate held against a low input gives the leakage. The group weights come from the whole top level with its logic outputs driven by the bench, each read {characterise.SETTLED:g} ns after its step, when a conversion's comparator starts to decide, so they carry whatever settling the drivers and VREF leave. Every reading of a held plate comes at least {characterise.QUIET:g} ns after the last bottom-plate edge. The offset is the differential input at which the first decision of a conversion turns in that same top level, found to {characterise.COARSE_STEP * 1e3 / characterise.FINE_POINTS:g} mV, less the pedestals' difference there, so a mismatch seed's model has that seed's comparator and switches. The noise comes from the comparator's noise bench. The fit at each corner (model):
 
 {corner_table(fits, {}, figures)}
 
@@ -814,13 +821,13 @@ At each corner the model converts two {points}-point coherent sines at -1 dBFS a
 
 ### Mismatch
 
-The sign-off model bench runs at tt on fixed mismatch seeds, each characterised on its own draw of the extracted array and the comparator, with {seed_points}-point FFTs and the DNL and INL from the histogram of a sine. {len(seeds)} seeds printed every figure (model).
+The sign-off model bench runs at every corner on the same fixed mismatch seeds, each characterised on its own draw of the extracted array, the switches and the comparator, with {seed_points}-point FFTs and the DNL and INL from the histogram of a sine. Seeds that printed every figure: {seed_counts} (model).
 
 {seed_table}
 
 {run_line(self.records, "model_mc")}
 
-{self.figure("model_linearity.png", "Model DNL and INL over the mismatch seeds", f"DNL and INL of the model at tt, the band spanning all {len(curves)} mismatch seeds at each code. Run: `{mismatch.command}`.")}
+{self.figure("model_linearity.png", "Model DNL and INL over the mismatch seeds", f"DNL and INL of the model at tt, the band spanning all {len(curves)} tt mismatch seeds at each code. Run: `{mismatch.command}`.")}
 
 {self.agreement()}"""
 
@@ -839,6 +846,12 @@ The sign-off model bench runs at tt on fixed mismatch seeds, each characterised 
                           "Gain error, transistors / model (%)", "Offset, transistors / model (LSB)"], rows)
         plot_staircase(read_staircase(corners.file("staircase", "tt", "model", "staircase_codes.txt")),
                        self.plot_path("staircase_model.png"))
+        seeds = seed_figures(self.records["mc"], "staircase", names)
+        seed_rows = [[str(seed), number(found["model_difference_lsb"]), f"{number(found['offset_lsb'])} / {number(found['model_offset_lsb'])}",
+                      f"{number(found['gain_error_pct'])} / {number(found['model_gain_error_pct'])}"] for seed, found in seeds.items()]
+        ran = len(self.records["mc"].samples("staircase"))
+        by_seed = table(["Seed", "Largest code difference (LSB)", "Offset, transistors / model (LSB)",
+                         "Gain error, transistors / model (%)"], seed_rows) if seed_rows else "No seed printed the model's figures."
         return f"""### Agreement with the transistors
 
 The staircase bench characterises the model in its own run, then converts exactly the inputs that the transistors sampled with the model's noise off. The specification holds the largest code difference to {self.limit('model_agreement').removeprefix('at most ')}. Transistor figures are extracted, model figures are the model's.
@@ -847,7 +860,13 @@ The staircase bench characterises the model in its own run, then converts exactl
 
 {run_line(self.records, "corners")}
 
-{self.figure("staircase_model.png", "Staircase codes, model against transistors", f"Staircase codes at tt, transistors with the extracted CDAC against the model with its noise off, and their difference. Run: `{corners.command}`.")}"""
+{self.figure("staircase_model.png", "Staircase codes, model against transistors", f"Staircase codes at tt, transistors with the extracted CDAC against the model with its noise off, and their difference. Run: `{corners.command}`.")}
+
+The same comparison runs on every mismatch seed of the whole-converter staircase, each seed's model characterised on that seed's netlist, so that the model which the DNL row judges is held against its own transistors. {len(seeds)} of {ran} seeds printed the model's figures (transistors extracted, model figures the model's).
+
+{by_seed}
+
+{run_line(self.records, "mc")}"""
 
     # CDAC
 

@@ -183,13 +183,13 @@ def figures_at_corners(title, config, benches, corners, jobs, out, note=""):
     write_section(title, "\n".join(body))
 
 
-def seeds_table(folder, seeds, names, log="post.log"):
+def seeds_table(folder, seeds, names, log="post.log", corner="tt"):
     """One line a seed, from each run's log; a seed whose run printed nothing is listed as failed."""
     lines = ["| Seed | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     values = {name: [] for name in names}
     for seed in range(1, seeds + 1):
         try:
-            figures = figures_of(folder / f"tt_sample_{seed}" / log)
+            figures = figures_of(folder / f"{corner}_sample_{seed}" / log)
             missing = [name for name in names if name not in figures]
             if missing:
                 raise RecordError(f"no {', '.join(missing)} in its {log}")
@@ -204,11 +204,14 @@ def seeds_table(folder, seeds, names, log="post.log"):
 
 def mc(jobs, seeds):
     shown, text = simulate(CONFIG, ["staircase"], ["tt"], jobs, "build/record/mc", samples=seeds)
-    names = ["code_error_lsb", "offset_lsb", "gain_error_pct"]
+    names = ["code_error_lsb", "offset_lsb", "gain_error_pct", "model_difference_lsb", "model_offset_lsb", "model_gain_error_pct"]
     rows, values = seeds_table(ROOT / "build/record/mc/spec/staircase", seeds, names)
     ran = len(values[names[0]])
     spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
-    body = [f"`{shown}`", "", rows, "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
+    body = [f"`{shown}`", "", "Each seed's model is characterised on that seed's netlist and converts the same sampled inputs "
+            "with its noise off; model_difference_lsb is the largest code difference from the transistors.", "",
+            rows, "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
+    body += ["", "Rows as judged in that run:", ""] + [f"- {name}: {status}, {judged}" for name, status, judged in parse_rows(text)]
     write_section("Mismatch, whole converter", "\n".join(body))
 
 
@@ -226,17 +229,20 @@ def unit_mismatch(jobs):
 
 
 def model(jobs, seeds):
-    """The model's long records at each corner, then the sign-off model bench over the fixed seeds."""
+    """The model's long records at each corner, then the sign-off model bench over the fixed seeds at each corner."""
     figures_at_corners("Model, long records", MODEL_RECORDS, ["model_long"], CORNERS, jobs, "build/record/model",
                        "65536-point FFTs near fs/10 and near Nyquist at -1 dBFS, and DNL and INL from a "
                        "524288-sample sine histogram, each on the model characterised at that corner.")
-    shown, _ = simulate(CONFIG, ["model"], ["tt"], jobs, "build/record/model_mc", samples=seeds)
-    names = ["sndr_db", "sfdr_nyquist_db", "dnl_lsb", "inl_lsb"]
-    lines, values = seeds_table(ROOT / "build/record/model_mc/spec/model", seeds, names, log="command.log")
-    ran = len(values[names[0]])
-    spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
-    body = [f"`{shown}`", "", "8192-point FFTs and a 65536-sample histogram, as the sign-off rows take them.", "",
-            lines, "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
+    shown, text = simulate(CONFIG, ["model"], CORNERS, jobs, "build/record/model_mc", samples=seeds)
+    names = ["sndr_db", "sfdr_nyquist_db", "dnl_lsb", "inl_lsb", "fit_offset_mv"]
+    body = [f"`{shown}`", "", "8192-point FFTs and a 65536-sample histogram, as the sign-off rows take them, "
+            "each seed's model characterised on that seed's netlist at that corner."]
+    for corner in CORNERS:
+        lines, values = seeds_table(ROOT / "build/record/model_mc/spec/model", seeds, names, log="command.log", corner=corner)
+        ran = len(values[names[0]])
+        spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
+        body += ["", f"### {corner}", "", lines, "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
+    body += ["", "Rows as judged in that run:", ""] + [f"- {name}: {status}, {judged}" for name, status, judged in parse_rows(text)]
     write_section("Model, mismatch", "\n".join(body))
 
 

@@ -22,7 +22,6 @@ CENTER = 0.6
 LEAK_HELD = 1.0
 LEAK_INPUTS = [0.0, 0.15, 0.3]
 TEST_CURRENT = 100e-6
-SLOT = 140.0
 LEAK_SLOT = 200.0
 INPUT_LEAD = 30.0
 TRACK = 50.0
@@ -37,23 +36,66 @@ STEPS = [(control,) for control in CONTROLS]
 OUTPUTS = ["SAMPLE", "CMPCLK"] + [f"DP{bit}" for bit in range(8, -1, -1)] + [f"DN{bit}" for bit in range(8, -1, -1)] \
     + [f"DOUT{bit}" for bit in range(9, -1, -1)] + ["DONE"]
 
-# The two 128 steps of a level slot in the switch run: each side's a half falls in one
-# and its b half rises in the other, as in a conversion
-WINDOWS = {"first": (60.0, {"p": ("128a", -1), "n": ("128b", 1)}), "second": (85.0, {"p": ("128b", 1), "n": ("128a", -1)})}
+# Every reading of a held plate comes at least QUIET after the last bottom-plate edge. The
+# drivers and VREF keep settling for tens of nanoseconds after a step returns, and readings
+# taken 4.5 ns after one wandered by 0.4 mV at ss_cold and put 2.4 % between the 64 halves.
+QUIET = 40.0
+AHEAD = 0.5
 STEP_LENGTH = 20.0
 
-# Times in ns, from the start of a slot
+# Switch run: for each level a slot with the Ron test current, then a slot without it for
+# the pedestal and the two 128 steps. Each side's a half falls in one window and its b half
+# rises in the other, as in a conversion. Times in ns from the hold edge of that slot.
+RON_SLOT = 60.0
 RON_BEFORE, RON_DURING = 28.0, 41.0
-PEDESTAL_AT = 56.0
+CURRENT_FROM, CURRENT_TO = 30.0, 42.0
+PEDESTAL_TRACK = 200.0
+PEDESTAL_AT = 6.0
+WINDOWS = {"first": (10.0, {"p": ("128a", -1), "n": ("128b", 1)}),
+           "second": (10.0 + STEP_LENGTH + QUIET + 1.0, {"p": ("128b", 1), "n": ("128a", -1)})}
+PEDESTAL_SLOT = PEDESTAL_TRACK + 140.0
 SETTLED_IDEAL = 15.0
 LEAK_FROM, LEAK_TO = 70.0, 160.0
+
+# A plate that has not reached its input before the hold edge would put its tracking error
+# into the pedestal
+SETTLED_LIMIT = 50e-6
 
 # In a conversion the comparator starts to decide about 6.3 ns after a logic output moves
 # the array, so the weight run reads each step at that instant, with whatever settling the
 # drivers and VREF have left.
 SETTLED = 6.3
 WEIGHT_TRACK = 20.0
-WEIGHT_FIRST, WEIGHT_PITCH = 90.0, 25.0
+WEIGHT_PITCH = STEP_LENGTH + QUIET + 1.0
+
+# While CMPCLK is low the comparator's tail is off, and a lifted plate lets the input pair
+# charge the common source node towards that plate less a threshold. The node keeps that
+# charge, and through the pair's gates both held plates rose by 75 uV over the first 128
+# step, 16 uV over the second and about 9 uV over each later one (tt, seed 15), against
+# 0.2 uV for a smaller step. The charging slows as the time spent at the highest plate
+# level adds up, so the 128 steps are first held for WARM_UP_LENGTH each.
+WARM_UP = ["dp8", "dn8"]
+WARM_UP_LENGTH = 200.0
+WARM_UP_PITCH = WARM_UP_LENGTH + QUIET + 1.0
+WEIGHT_FIRST = WEIGHT_TRACK + TRACK + QUIET + WARM_UP_PITCH * len(WARM_UP)
+
+# First decisions of a conversion in the converter's own netlist, one trial every 50 ns:
+# the input moves, SAMPLE tracks for two clock cycles, and CMPCLK rises half a cycle after
+# the hold edge, as the logic times it. A coarse run brackets the threshold and a fine one
+# splits the bracket. The levels stay off 0 V, where a nominal corner's decision is decided by
+# the simulator's residues.
+TRIAL = 50.0
+TRIAL_TRACK = 25.0
+DECISION_FROM, DECISION_TO = 6.25, 12.4
+DECISION_READ = 45.0
+COARSE_STEP = 4e-3
+COARSE_LEVELS = [COARSE_STEP * (k + 0.5) for k in range(-8, 8)]
+FINE_POINTS = 16
+
+# The first decision after start-up came out 1 at a level that the coarse run had decided 0
+# (tt, 0 V), so every run starts with an unused trial well below the range, and each trial
+# then follows one at a lower level, as in the coarse run.
+PRIME = COARSE_LEVELS[0] - 2 * COARSE_STEP
 
 
 class CharacterisationError(Exception):
@@ -94,12 +136,16 @@ def pwl(points, end):
 
 # Switch run: tracking, pedestal, leakage and the array's voltage dependence
 
-def level_slot(k):
-    return START + SLOT * k
+def ron_slot(k):
+    return START + (RON_SLOT + PEDESTAL_SLOT) * k
+
+
+def hold_edge(k):
+    return ron_slot(k) + RON_SLOT + PEDESTAL_TRACK
 
 
 def leak_slot(k):
-    return level_slot(len(LEVELS)) + LEAK_SLOT * k
+    return ron_slot(len(LEVELS)) + LEAK_SLOT * k
 
 
 def switch_end():
@@ -108,15 +154,18 @@ def switch_end():
 
 def switch_sample_points(vdd):
     points = [(0.0, 0.0)]
-    for start in [level_slot(k) for k in range(len(LEVELS))] + [leak_slot(k) for k in range(len(LEAK_INPUTS))]:
-        points += [(start, vdd), (start + TRACK, 0.0)]
+    for k in range(len(LEVELS)):
+        points += [(ron_slot(k), vdd), (ron_slot(k) + TRACK, 0.0)]
+        points += [(hold_edge(k) - PEDESTAL_TRACK, vdd), (hold_edge(k), 0.0)]
+    for k in range(len(LEAK_INPUTS)):
+        points += [(leak_slot(k), vdd), (leak_slot(k) + TRACK, 0.0)]
     return points
 
 
 def switch_input_points():
     points = [(0.0, LEVELS[0])]
     for k in range(1, len(LEVELS)):
-        points.append((level_slot(k) - INPUT_LEAD, LEVELS[k]))
+        points.append((ron_slot(k) - INPUT_LEAD, LEVELS[k]))
     for k, low in enumerate(LEAK_INPUTS):
         start = leak_slot(k)
         points.append((start - INPUT_LEAD, LEAK_HELD))
@@ -125,49 +174,53 @@ def switch_input_points():
 
 
 def bottom_points(side, group, vref):
-    """Start level and the 128 steps of the level slots."""
+    """Start level and the 128 steps of the pedestal slots."""
     start_level = vref if starts_high(group) else 0.0
     moved = 0.0 if starts_high(group) else vref
     points = [(0.0, start_level)]
     for k in range(len(LEVELS)):
         for at, stepped in WINDOWS.values():
             if group == stepped[side][0]:
-                points += [(level_slot(k) + at, moved), (level_slot(k) + at + STEP_LENGTH, start_level)]
+                points += [(hold_edge(k) + at, moved), (hold_edge(k) + at + STEP_LENGTH, start_level)]
     return points
 
 
 def test_current_points():
     points = [(0.0, 0.0)]
     for k in range(len(LEVELS)):
-        points += [(level_slot(k) + 30.0, TEST_CURRENT), (level_slot(k) + 42.0, 0.0)]
+        points += [(ron_slot(k) + CURRENT_FROM, TEST_CURRENT), (ron_slot(k) + CURRENT_TO, 0.0)]
     return points
 
 
 def switch_probes():
     times = {}
     for k in range(len(LEVELS)):
-        start = level_slot(k)
-        times[f"ron_before_{k}"] = start + RON_BEFORE
-        times[f"ron_during_{k}"] = start + RON_DURING
-        times[f"pedestal_{k}"] = start + PEDESTAL_AT
+        times[f"ron_before_{k}"] = ron_slot(k) + RON_BEFORE
+        times[f"ron_during_{k}"] = ron_slot(k) + RON_DURING
+        times[f"settled_{k}"] = hold_edge(k) - AHEAD
+        times[f"pedestal_{k}"] = hold_edge(k) + PEDESTAL_AT
         for window, (at, _) in WINDOWS.items():
-            times[f"{window}_before_{k}"] = start + at - 0.5
-            times[f"{window}_after_{k}"] = start + at + SETTLED_IDEAL
+            times[f"{window}_before_{k}"] = hold_edge(k) + at - AHEAD
+            times[f"{window}_after_{k}"] = hold_edge(k) + at + SETTLED_IDEAL
     for k in range(len(LEAK_INPUTS)):
         times[f"leak_from_{k}"] = leak_slot(k) + LEAK_FROM
         times[f"leak_to_{k}"] = leak_slot(k) + LEAK_TO
     return times
 
 
-def measures(end, probes, plate, source=None):
-    """The transient and a measure of each top plate at every probe; the Ron probes read the switch input too."""
+def reads_input(name):
+    return name.startswith(("ron_", "settled_"))
+
+
+def measures(end, probes, plate, source=None, extra=()):
+    """The transient and a measure of each top plate at every probe; the Ron and settling probes read the switch input too."""
     lines = [".control", "set num_threads=1", f"tran 50p {end:.1f}n"]
     for name, time in probes.items():
         for side in SIDES:
             lines.append(f"meas tran {name}_{side} find v({plate.format(side=side)}) at={time:.2f}n")
-            if source and name.startswith("ron_"):
+            if source and reads_input(name):
                 lines.append(f"meas tran {name}_{side}_in find v({source.format(side=side)}) at={time:.2f}n")
-    return lines + [".endc", ".end", ""]
+    return lines + list(extra) + [".endc", ".end", ""]
 
 
 def top_plate_wiring():
@@ -220,6 +273,11 @@ def switch_deck(header, netlist, kit_cells, vdd, vref):
     return "\n".join(lines + measures(end, switch_probes(), "top{side}", "in_{side}"))
 
 
+def switch_measure_names():
+    names = [f"{name}_{side}" for name in switch_probes() for side in SIDES]
+    return names + [f"{name}_{side}_in" for name in switch_probes() if reads_input(name) for side in SIDES]
+
+
 # Weight run: the converter's own top level, its logic outputs driven by the bench
 
 def weight_step(control):
@@ -231,19 +289,32 @@ def weight_end():
     return WEIGHT_FIRST + WEIGHT_PITCH * len(STEPS)
 
 
+def weight_control_points(control, vdd):
+    points = [(0.0, 0.0)]
+    if control in WARM_UP:
+        early = WEIGHT_FIRST - WARM_UP_PITCH * (len(WARM_UP) - WARM_UP.index(control))
+        points += [(early, vdd), (early + WARM_UP_LENGTH, 0.0)]
+    at = weight_step(control)
+    return points + [(at, vdd), (at + STEP_LENGTH, 0.0)]
+
+
+def weight_sample_points(vdd):
+    return [(0.0, 0.0), (WEIGHT_TRACK, vdd), (WEIGHT_TRACK + TRACK, 0.0)]
+
+
 def weight_probes():
     times = {}
     for control in CONTROLS:
-        times[f"weight_before_{control}"] = weight_step(control) - 0.5
+        times[f"weight_before_{control}"] = weight_step(control) - AHEAD
         times[f"weight_after_{control}"] = weight_step(control) + SETTLED
+        times[f"weight_late_{control}"] = weight_step(control) + STEP_LENGTH - AHEAD
     return times
 
 
-def weight_deck(header, netlist, kit_cells, vdd):
-    """The converter's own top level and bench fixture, each logic output stepped once at mid-scale."""
-    end = weight_end()
+def converter_fixture(title, header, netlist, kit_cells, logic, sources):
+    """The converter's own top level and bench fixture, with a stand-in for the logic made of sources."""
     lines = [
-        "Jorsa model characterisation: group weights in the converter, logic outputs from the bench",
+        title,
         f".include {header}",
         f".include {netlist}",
     ] + ([f".include {kit_cells}"] if kit_cells else []) + [
@@ -251,23 +322,141 @@ def weight_deck(header, netlist, kit_cells, vdd):
         ".options reltol=1e-4",
         "",
         ".subckt jorsa_logic CLK EN CMP " + " ".join(OUTPUTS) + " DVDD DVSS",
-        f"vsample SAMPLE DVSS {pwl([(0.0, 0.0), (WEIGHT_TRACK, vdd), (WEIGHT_TRACK + TRACK, 0.0)], end)}",
-        "vcmpclk CMPCLK DVSS 0",
     ]
-    for control in CONTROLS:
-        at = weight_step(control)
-        lines.append(f"v{control} {control.upper()} DVSS {pwl([(0.0, 0.0), (at, vdd), (at + STEP_LENGTH, 0.0)], end)}")
-    lines += [f"v{name.lower()} {name} DVSS 0" for name in OUTPUTS if name.startswith("DO")]
-    lines += [
-        ".ends jorsa_logic",
-        "",
-        "ven EN 0 {vdd}",
-        f"vinp sinp 0 {CENTER}",
-        f"vinn sinn 0 {CENTER}",
-        ".save v(xadc.topp) v(xadc.topn)",
-        "",
-    ]
+    lines += [f"v{name.lower()} {name} DVSS {logic.get(name, 0)}" for name in OUTPUTS]
+    return lines + [".ends jorsa_logic", "", "ven EN 0 {vdd}"] + sources
+
+
+def weight_deck(header, netlist, kit_cells, vdd):
+    """The converter's own top level and bench fixture, each logic output stepped once at mid-scale."""
+    end = weight_end()
+    logic = {"SAMPLE": pwl(weight_sample_points(vdd), end)}
+    logic.update({control.upper(): pwl(weight_control_points(control, vdd), end) for control in CONTROLS})
+    sources = [f"vinp sinp 0 {CENTER}", f"vinn sinn 0 {CENTER}", ".save v(xadc.topp) v(xadc.topn)", ""]
+    lines = converter_fixture("Jorsa model characterisation: group weights in the converter, logic outputs from the bench",
+                              header, netlist, kit_cells, logic, sources)
     return "\n".join(lines + measures(end, weight_probes(), "xadc.top{side}"))
+
+
+def edges(points):
+    """Times at which a PWL's value changes."""
+    return [time for (time, value), (_, last) in zip(points[1:], points) if value != last]
+
+
+def weight_schedule(vdd=1.2):
+    """Bottom-plate and sampling edges of the weight run, and its readings, each with the edge it belongs to."""
+    moved = sorted(time for control in CONTROLS for time in edges(weight_control_points(control, vdd)))
+    sampling = edges(weight_sample_points(vdd))
+    readings = [(weight_step(control) - AHEAD, None) for control in CONTROLS]
+    readings += [(weight_step(control) + later, weight_step(control)) for control in CONTROLS
+                 for later in (SETTLED, STEP_LENGTH - AHEAD)]
+    return moved, sampling, readings
+
+
+def switch_schedule(vref=1.2):
+    """Bottom-plate edges of the switch run, and its readings, each with the edge it belongs to."""
+    moved = sorted({time for side in SIDES for group in GROUPS for time in edges(bottom_points(side, group, vref))})
+    readings = []
+    for name, time in switch_probes().items():
+        own = None
+        if "_after_" in name:
+            window, k = name.split("_after_")
+            own = hold_edge(int(k)) + WINDOWS[window][0]
+        readings.append((time, own))
+    return moved, readings
+
+
+def quiet_before(edge_times, readings):
+    """Shortest time from an edge to a reading that follows it, leaving out each reading's own edge."""
+    gaps = []
+    for time, own in readings:
+        earlier = [edge for edge in edge_times if edge < time and edge != own]
+        if earlier:
+            gaps.append(time - max(earlier))
+    if not gaps:
+        raise CharacterisationError("no reading follows an edge")
+    return min(gaps)
+
+
+# Offset run: first decisions of a conversion in the converter's own netlist
+
+def trial_points(levels, vdd):
+    """Sources of the first-decision run, with the unused PRIME trial ahead of the levels."""
+    sample, clock, plus, minus = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, CENTER)], [(0.0, CENTER)]
+    for k, level in enumerate([PRIME] + list(levels)):
+        start = TRIAL * (k + 1)
+        hold = start + TRIAL_TRACK
+        sample += [(start, vdd), (hold, 0.0)]
+        clock += [(hold + DECISION_FROM, vdd), (hold + DECISION_TO, 0.0)]
+        plus.append((start - 0.1, CENTER + level / 2))
+        minus.append((start - 0.1, CENTER - level / 2))
+    return sample, clock, plus, minus
+
+
+def offset_deck(header, netlist, kit_cells, vdd, levels):
+    """The converter's own top level making one first decision at each differential input level."""
+    end = TRIAL * (len(levels) + 2)
+    sample, clock, plus, minus = trial_points(levels, vdd)
+    logic = {"SAMPLE": pwl(sample, end), "CMPCLK": pwl(clock, end)}
+    sources = [f"vinp sinp 0 {pwl(plus, end)}", f"vinn sinn 0 {pwl(minus, end)}",
+               ".save v(xadc.cmpbuf) v(xadc.topp) v(xadc.topn)", ""]
+    lines = converter_fixture("Jorsa model characterisation: first decisions in the converter, logic outputs from the bench",
+                              header, netlist, kit_cells, logic, sources)
+    probes = [f"meas tran decision_{k} find v(xadc.cmpbuf) at={TRIAL * (k + 2) + DECISION_READ:.2f}n" for k in range(len(levels))]
+    return "\n".join(lines + [".control", "set num_threads=1", f"tran 50p {end:.1f}n"] + probes + [".endc", ".end", ""])
+
+
+def decisions(values, count, vdd):
+    """The comparator's decisions, 1 where the P side was judged higher; a level between the rails fails."""
+    found = []
+    for k in range(count):
+        level = values[f"decision_{k}"]
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise CharacterisationError(f"decision {k} left CMP at {level:.3f} V, between the rails")
+        found.append(int(level > vdd / 2))
+    return found
+
+
+def threshold(levels, found):
+    """The differential input at which the first decision turns, from decisions at rising levels."""
+    if len(levels) != len(found) or len(levels) < 2 or list(levels) != sorted(levels):
+        raise CharacterisationError("the decision levels must rise, one decision each")
+    if found[0] != 0 or found[-1] != 1:
+        raise CharacterisationError(f"the decisions at {levels[0] * 1e3:.2f} and {levels[-1] * 1e3:.2f} mV "
+                                    f"were {found[0]} and {found[-1]}, so they do not bracket the threshold")
+    turns = [k for k in range(1, len(found)) if found[k] != found[k - 1]]
+    if len(turns) != 1:
+        raise CharacterisationError(f"the decisions turn {len(turns)} times over the levels")
+    return (levels[turns[0] - 1] + levels[turns[0]]) / 2, (levels[turns[0] - 1], levels[turns[0]])
+
+
+def fine_levels(bracket):
+    """The bracket's ends and FINE_POINTS levels between them, each in the middle of its share."""
+    low, high = bracket
+    return [low] + [low + (high - low) * (k + 0.5) / FINE_POINTS for k in range(FINE_POINTS)] + [high]
+
+
+def fine_threshold(levels, found):
+    """The threshold from the fine run, whose first and last levels are the coarse bracket.
+
+    The comparator keeps a trace of its previous decisions, so a bracket end can decide otherwise
+    than it did in the coarse run. Every level then decides alike, and the threshold lies at
+    that end.
+    """
+    if len(found) == len(levels) and len(set(found)) == 1:
+        return levels[0] if found[0] else levels[-1]
+    return threshold(levels, found)[0]
+
+
+def model_offset(difference, params):
+    """The model's comparator offset that puts its first decision where the transistors' turns.
+
+    The model adds each side's pedestal to the sampled input before it compares, so its offset
+    is the differential threshold plus the pedestals' difference there.
+    """
+    pedestal = {side: np.interp(CENTER + sign * difference / 2, LEVELS, [params[f"pedestal_{k}_{side}"] for k in range(len(LEVELS))])
+                for side, sign in (("p", 1), ("n", -1))}
+    return difference + pedestal["p"] - pedestal["n"]
 
 
 def block_deck(bench, header, netlist, kit_cells):
@@ -371,18 +560,32 @@ def fit_leak(lows, currents, floor=1e-12):
     return float(10 ** intercept), float(decade)
 
 
+def fit_switch(values, side):
+    """On-resistance and pedestal of one side over the input range, from the switch run's probes."""
+    params = {}
+    for k, level in enumerate(LEVELS):
+        error = values[f"settled_{k}_{side}"] - values[f"settled_{k}_{side}_in"]
+        if abs(error) > SETTLED_LIMIT:
+            raise CharacterisationError(f"the {side} plate is {error * 1e6:.1f} uV from its input before the hold edge "
+                                        f"at {level} V, so the pedestal there would hold a tracking error")
+        before = values[f"ron_before_{k}_{side}"] - values[f"ron_before_{k}_{side}_in"]
+        during = values[f"ron_during_{k}_{side}"] - values[f"ron_during_{k}_{side}_in"]
+        params[f"ron_{k}_{side}"] = (during - before) / TEST_CURRENT
+        params[f"pedestal_{k}_{side}"] = values[f"pedestal_{k}_{side}"] - level
+    return params
+
+
+def split_difference(params, side):
+    """Largest relative difference between the a and b halves of a split group."""
+    return max(abs(params[f"weight_{k}_{side}"] / params[f"weight_{k + 1}_{side}"] - 1) for k in (0, 2, 4))
+
+
 def fit_frontend(values, vref, capacitances):
     """Model parameters of both sides from the probes of the switch run and the weight run."""
     params = {}
     for side in SIDES:
         read = lambda name: values[f"{name}_{side}"]  # noqa: E731
-
-        # On-resistance and pedestal over the input range
-        for k, level in enumerate(LEVELS):
-            before = read(f"ron_before_{k}") - values[f"ron_before_{k}_{side}_in"]
-            during = read(f"ron_during_{k}") - values[f"ron_during_{k}_{side}_in"]
-            params[f"ron_{k}_{side}"] = (during - before) / TEST_CURRENT
-            params[f"pedestal_{k}_{side}"] = read(f"pedestal_{k}") - level
+        params.update(fit_switch(values, side))
 
         # Total capacitance against the top-plate voltage, from the 128 steps that stay
         # inside the supplies
@@ -412,6 +615,16 @@ def fit_frontend(values, vref, capacitances):
         # Absolute capacitance from the AC run's largest group and its settled weight
         total = capacitances[f"{side}128a"] / settled["128a"]
         params[f"total_ff_{side}"] = total
+        befores = [read(f"weight_before_{control}") for control in CONTROLS]
+        params[f"fit_before_spread_v_{side}"] = max(befores) - min(befores)
+        params[f"fit_split_difference_{side}"] = split_difference(params, side)
+        late = {}
+        for control in CONTROLS:
+            for moved_side, group, sign in moves(control):
+                if moved_side == side:
+                    late[f"weight_{GROUPS.index(group)}_{side}"] = group_weight(
+                        read(f"weight_before_{control}"), read(f"weight_late_{control}"), sign * vref, slope, curve)
+        params[f"fit_late_split_difference_{side}"] = split_difference(late, side)
 
         # Leakage of the open switch with the plate held high and the input low
         currents = []
@@ -458,16 +671,26 @@ def main():
                     capacitances[port.lower()] = value
 
         # Switches, array and comparator, then the weights in the whole converter
-        names = [f"{name}_{side}" for name in switch_probes() for side in SIDES]
-        names += [f"{name}_{side}_in" for name in switch_probes() if name.startswith("ron_") for side in SIDES]
-        values = read_measures(run_ngspice(switch_deck(header, netlist, kit_cells, vdd, vref), "switches", folder), names)
+        values = read_measures(run_ngspice(switch_deck(header, netlist, kit_cells, vdd, vref), "switches", folder),
+                               switch_measure_names())
         names = [f"{name}_{side}" for name in weight_probes() for side in SIDES]
         values.update(read_measures(run_ngspice(weight_deck(header, netlist, kit_cells, vdd), "weights", folder), names))
         params = fit_frontend(values, vref, capacitances)
 
-        # Comparator offset and noise, on the project's own block benches
-        log = run_ngspice(block_deck(ROOT / "benches/comparator_offset.sp", header, netlist, kit_cells), "offset", folder)
-        offset = read_measures(log, ["offset_signed_mv"])["offset_signed_mv"]
+        # First-decision threshold in the converter itself, so that a mismatch seed's model
+        # has that seed's comparator and switches
+        found = {}
+        levels = {"coarse": COARSE_LEVELS}
+        for stage in ("coarse", "fine"):
+            log = run_ngspice(offset_deck(header, netlist, kit_cells, vdd, levels[stage]), f"offset_{stage}", folder)
+            names = [f"decision_{k}" for k in range(len(levels[stage]))]
+            found[stage] = decisions(read_measures(log, names), len(names), vdd)
+            if stage == "coarse":
+                levels["fine"] = fine_levels(threshold(levels["coarse"], found["coarse"])[1])
+        difference = fine_threshold(levels["fine"], found["fine"])
+        offset = model_offset(difference, params)
+
+        # Comparator noise, on the project's own block bench
         log = run_ngspice(block_deck(ROOT / "benches/comparator_noise.sp", header, netlist, kit_cells), "noise", folder)
         noise = read_measures(log, ["input_noise_mv"])["input_noise_mv"]
     except (CharacterisationError, ValueError) as problem:
@@ -480,10 +703,10 @@ def main():
         "table_start_v": LEVELS[0],
         "table_step_v": LEVELS[1] - LEVELS[0],
         "table_levels": len(LEVELS),
-        "comparator_offset_v": offset * 1e-3,
+        "comparator_offset_v": offset,
         "comparator_noise_v": noise * 1e-3,
     })
-    residuals = {side: params.pop(f"fit_residual_v_{side}") for side in SIDES}
+    fits = {name: {side: params.pop(f"fit_{name}_{side}") for side in SIDES} for name in ("residual_v", "before_spread_v", "split_difference", "late_split_difference")}
     write_parameters(args.parameters, params)
 
     # figures of the fit, for the record
@@ -494,8 +717,12 @@ def main():
         print(f"fit_pedestal_spread_mv_{side} = {max(pedestals) - min(pedestals):.4g}")
         print(f"fit_total_ff_{side} = {params[f'total_ff_{side}']:.6g}")
         print(f"fit_slope_per_v_{side} = {params[f'slope_per_v_{side}']:.4g}")
-        print(f"fit_residual_mv_{side} = {residuals[side] * 1e3:.3g}")
-    print(f"fit_offset_mv = {offset:.4g}")
+        print(f"fit_residual_mv_{side} = {fits['residual_v'][side] * 1e3:.3g}")
+        print(f"fit_before_spread_uv_{side} = {fits['before_spread_v'][side] * 1e6:.3g}")
+        print(f"fit_split_difference_pct_{side} = {fits['split_difference'][side] * 100:.3g}")
+        print(f"fit_late_split_difference_pct_{side} = {fits['late_split_difference'][side] * 100:.3g}")
+    print(f"fit_threshold_mv = {difference * 1e3:.4g}")
+    print(f"fit_offset_mv = {offset * 1e3:.4g}")
     print(f"fit_noise_mv = {noise:.4g}")
 
 

@@ -187,3 +187,150 @@ def test_model_rejects_an_unknown_parameter(model):
     bad.write_text("weight_0_p 0.25\nnokit_size 3\n")
     with pytest.raises(run.ModelError):
         run.levels(binary, bad, folder, [0.0])
+
+
+# Probe schedules
+
+def test_quiet_time_is_the_shortest_gap_from_an_edge():
+    edges = [90.0, 110.0, 115.0, 135.0]
+    assert characterise.quiet_before(edges, [(114.5, None), (121.3, 115.0)]) == pytest.approx(4.5)
+    assert characterise.quiet_before(edges, [(145.0, None), (120.0, None)]) == pytest.approx(5.0)
+    assert characterise.quiet_before(edges, [(120.0, None), (145.0, None)]) == pytest.approx(5.0)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.quiet_before(edges, [(80.0, None)])
+
+
+def test_weight_readings_come_long_after_every_edge():
+    moved, sampling, readings = characterise.weight_schedule()
+    assert len(readings) == 3 * len(characterise.CONTROLS)
+    assert characterise.quiet_before(sorted(moved + sampling), readings) >= 30.0
+
+
+def test_switch_readings_come_long_after_every_bottom_plate_edge():
+    moved, readings = characterise.switch_schedule()
+    assert len(moved) == 4 * len(characterise.LEVELS)
+    assert characterise.quiet_before(moved, readings) >= 30.0
+
+
+def test_the_pitch_that_read_4_5_ns_after_a_return_edge_is_caught(monkeypatch):
+    monkeypatch.setattr(characterise, "WEIGHT_FIRST", 90.0)
+    monkeypatch.setattr(characterise, "WEIGHT_PITCH", 25.0)
+    moved, _, readings = characterise.weight_schedule()
+    assert characterise.quiet_before(moved, readings) == pytest.approx(4.5)
+    windows = dict(characterise.WINDOWS)
+    windows["second"] = (35.0, windows["second"][1])
+    monkeypatch.setattr(characterise, "WINDOWS", windows)
+    moved, readings = characterise.switch_schedule()
+    assert characterise.quiet_before(moved, readings) == pytest.approx(4.5)
+
+
+def test_no_test_current_flows_in_a_pedestal_slot():
+    points = characterise.test_current_points()
+    for k in range(len(characterise.LEVELS)):
+        start = characterise.hold_edge(k) - characterise.PEDESTAL_TRACK
+        end = characterise.hold_edge(k) + characterise.PEDESTAL_SLOT - characterise.PEDESTAL_TRACK
+        levels = [value for time, value in points if start - 1.0 <= time <= end]
+        current = [value for time, value in points if time < start][-1]
+        assert current == 0.0 and not any(levels)
+
+
+# Switch fits
+
+def switch_values(error=0.0, pedestal=1e-3):
+    values = {}
+    for side in characterise.SIDES:
+        for k, level in enumerate(characterise.LEVELS):
+            values[f"settled_{k}_{side}_in"] = level
+            values[f"settled_{k}_{side}"] = level + error
+            values[f"ron_before_{k}_{side}_in"] = level
+            values[f"ron_before_{k}_{side}"] = level
+            values[f"ron_during_{k}_{side}_in"] = level
+            values[f"ron_during_{k}_{side}"] = level + 40 * characterise.TEST_CURRENT
+            values[f"pedestal_{k}_{side}"] = level + pedestal
+    return values
+
+
+def test_switch_fit_reads_ron_and_pedestal():
+    found = characterise.fit_switch(switch_values(pedestal=-2e-3), "n")
+    assert found["ron_3_n"] == pytest.approx(40.0)
+    assert found["pedestal_6_n"] == pytest.approx(-2e-3)
+
+
+@pytest.mark.parametrize("error", [60e-6, -60e-6])
+def test_a_plate_off_its_input_at_the_hold_edge_fails(error):
+    with pytest.raises(characterise.CharacterisationError, match="uV from its input"):
+        characterise.fit_switch(switch_values(error), "p")
+    characterise.fit_switch(switch_values(error * 40 / 60), "p")
+
+
+def test_a_2_kohm_switch_gives_no_pedestal(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header = tmp_path / "header.spice"
+    header.write_text("* no corner\n")
+    netlist = Path(__file__).resolve().parent / "cases/synthetic_frontend.sp"
+    deck = characterise.switch_deck(header, netlist, characterise.kit_include(netlist, "unused"), 1.2, 1.2)
+    values = characterise.read_measures(characterise.run_ngspice(deck, "switches", tmp_path), characterise.switch_measure_names())
+    for side in characterise.SIDES:
+        found = characterise.fit_switch(values, side)
+        for k in range(len(characterise.LEVELS)):
+            assert found[f"pedestal_{k}_{side}"] == pytest.approx(0.0, abs=0.1e-3)
+            assert found[f"ron_{k}_{side}"] == pytest.approx(2000.0, rel=0.01)
+
+
+# First-decision threshold
+
+def test_threshold_lies_between_the_decisions_that_differ():
+    levels = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
+    found, bracket = characterise.threshold(levels, [0, 0, 0, 1, 1])
+    assert found == pytest.approx(0.5e-3)
+    assert bracket == (0.0, 1e-3)
+    assert characterise.threshold(levels, [0, 1, 1, 1, 1])[0] == pytest.approx(-1.5e-3)
+
+
+@pytest.mark.parametrize("found", [[1, 1, 1, 0, 0], [0, 0, 0, 0, 0], [0, 1, 0, 1, 1]])
+def test_decisions_that_do_not_turn_once_fail(found):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.threshold([-2e-3, -1e-3, 0.0, 1e-3, 2e-3], found)
+
+
+def test_a_decision_between_the_rails_fails():
+    assert characterise.decisions({"decision_0": 0.01, "decision_1": 1.19}, 2, 1.2) == [0, 1]
+    with pytest.raises(characterise.CharacterisationError, match="between the rails"):
+        characterise.decisions({"decision_0": 0.01, "decision_1": 0.6}, 2, 1.2)
+
+
+def test_fine_levels_split_the_bracket():
+    levels = characterise.fine_levels((1e-3, 5e-3))
+    assert len(levels) == characterise.FINE_POINTS + 2
+    assert levels[0] == 1e-3 and levels[-1] == 5e-3
+    assert levels[1] == pytest.approx(1e-3 + 0.5 * 4e-3 / characterise.FINE_POINTS)
+    assert levels[-2] == pytest.approx(5e-3 - 0.5 * 4e-3 / characterise.FINE_POINTS)
+    assert levels == sorted(levels)
+
+
+def test_no_trial_sits_at_zero():
+    assert min(abs(level) for level in characterise.COARSE_LEVELS) == pytest.approx(characterise.COARSE_STEP / 2)
+    bracket = characterise.threshold(characterise.COARSE_LEVELS, [int(level > 0) for level in characterise.COARSE_LEVELS])[1]
+    assert 0.0 not in characterise.fine_levels(bracket)
+
+
+def test_fine_threshold_takes_the_end_that_decided_otherwise():
+    levels = [0.0, 1e-3, 2e-3, 3e-3]
+    assert characterise.fine_threshold(levels, [0, 0, 1, 1]) == pytest.approx(1.5e-3)
+    assert characterise.fine_threshold(levels, [1, 1, 1, 1]) == 0.0
+    assert characterise.fine_threshold(levels, [0, 0, 0, 0]) == 3e-3
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.fine_threshold(levels, [0, 1, 0, 1])
+
+
+def test_the_first_trial_is_the_unused_prime():
+    _, _, plus, minus = characterise.trial_points([1e-3, 2e-3], 1.2)
+    assert [round(p - m, 6) for (_, p), (_, m) in zip(plus[1:], minus[1:])] == [characterise.PRIME, 1e-3, 2e-3]
+    assert characterise.PRIME < characterise.COARSE_LEVELS[0]
+
+
+@pytest.mark.parametrize("plus, minus", [(1e-3, 0.0), (0.0, 1e-3)])
+def test_model_offset_adds_the_pedestals_difference(plus, minus):
+    params = {f"pedestal_{k}_{side}": value for k in range(len(characterise.LEVELS)) for side, value in (("p", plus), ("n", minus))}
+    assert characterise.model_offset(2e-3, params) == pytest.approx(2e-3 + plus - minus)

@@ -113,7 +113,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 
 - The logic is the subcircuit `jorsa_logic`, with two views. The converter benches run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the mapped kit cells on transistors (`build/logic/jorsa_logic.sp`, written by `make setup`), because a behavioural view draws no current.
 - The logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`) also writes `jorsa_bench.vcd` into its build folder for the power bench. It holds 16 conversions of random codes at 80 MHz with EN high, under the scope `jorsa_bench_tb.adc.sar`.
-- The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which simulates the blocks at the bench's corner and seed on the netlist that sign-off hands it: the switches, extracted CDAC and comparator together for Ron, pedestal, leakage and the top plate's voltage-dependent capacitance, the converter's own top level with the logic's outputs driven by the bench for the group weights at the decision instant, and the comparator's offset and `.noise` estimate on the comparator benches' own decks. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
+- The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which simulates the blocks at the bench's corner and seed on the netlist that sign-off hands it: the switches, extracted CDAC and comparator together for Ron, pedestal, leakage and the top plate's voltage-dependent capacitance, the converter's own top level with the logic's outputs driven by the bench for the group weights at the decision instant and for the input at which the first decision turns (the offset), and the comparator's `.noise` estimate on the noise bench's own deck. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
 - The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
 - The top plates float while EN is low, so the converter fixture starts them at the common mode with an initial condition, and starts the comparator's SR latch in one state.
