@@ -580,6 +580,19 @@ def split_difference(params, side):
     return max(abs(params[f"weight_{k}_{side}"] / params[f"weight_{k + 1}_{side}"] - 1) for k in (0, 2, 4))
 
 
+def differential_split_difference(values):
+    """Largest relative difference between the differential steps of DPk and DNk for the split bits.
+
+    Each side's halves differ by about 0.1 % at the decision instant even at a nominal corner,
+    because both top plates drift up by some tens of microvolts while a step settles, which
+    shortens a falling step and lengthens a rising one. The comparator sees the difference of
+    the plates, where that drift cancels, so the halves are judged on the differential steps.
+    """
+    def step(control):
+        return sum(abs(values[f"weight_after_{control}_{side}"] - values[f"weight_before_{control}_{side}"]) for side in SIDES)
+    return max(abs(step(f"dp{bit}") / step(f"dn{bit}") - 1) for bit in (8, 7, 6))
+
+
 def fit_frontend(values, vref, capacitances):
     """Model parameters of both sides from the probes of the switch run and the weight run."""
     params = {}
@@ -676,6 +689,7 @@ def main():
         names = [f"{name}_{side}" for name in weight_probes() for side in SIDES]
         values.update(read_measures(run_ngspice(weight_deck(header, netlist, kit_cells, vdd), "weights", folder), names))
         params = fit_frontend(values, vref, capacitances)
+        differential_split = differential_split_difference(values)
 
         # First-decision threshold in the converter itself, so that a mismatch seed's model
         # has that seed's comparator and switches
@@ -721,6 +735,7 @@ def main():
         print(f"fit_before_spread_uv_{side} = {fits['before_spread_v'][side] * 1e6:.3g}")
         print(f"fit_split_difference_pct_{side} = {fits['split_difference'][side] * 100:.3g}")
         print(f"fit_late_split_difference_pct_{side} = {fits['late_split_difference'][side] * 100:.3g}")
+    print(f"fit_differential_split_pct = {differential_split * 100:.3g}")
     print(f"fit_threshold_mv = {difference * 1e3:.4g}")
     print(f"fit_offset_mv = {offset * 1e3:.4g}")
     print(f"fit_noise_mv = {noise:.4g}")

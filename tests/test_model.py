@@ -334,3 +334,30 @@ def test_the_first_trial_is_the_unused_prime():
 def test_model_offset_adds_the_pedestals_difference(plus, minus):
     params = {f"pedestal_{k}_{side}": value for k in range(len(characterise.LEVELS)) for side, value in (("p", plus), ("n", minus))}
     assert characterise.model_offset(2e-3, params) == pytest.approx(2e-3 + plus - minus)
+
+
+# Split halves
+
+def split_values(drift=0.0, bit=None, error=0.0):
+    """Weight-run readings of a mid-scale array whose plates both drift by drift while a step settles."""
+    values = {}
+    for control in characterise.CONTROLS:
+        for side in characterise.SIDES:
+            values[f"weight_before_{control}_{side}"] = characterise.CENTER
+            values[f"weight_after_{control}_{side}"] = characterise.CENTER + drift
+        for side, group, sign in characterise.moves(control):
+            step = 1.2 * int(group.rstrip("ab")) / 512
+            if control == bit:
+                step *= 1 + error
+            values[f"weight_after_{control}_{side}"] += sign * step
+    return values
+
+
+def test_a_drift_common_to_both_plates_leaves_the_halves_alike():
+    assert characterise.differential_split_difference(split_values(drift=60e-6)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit, error", [("dp7", 2e-3), ("dn7", 2e-3), ("dp8", -2e-3)])
+def test_halves_that_differ_are_seen_in_either_order(bit, error):
+    found = characterise.differential_split_difference(split_values(bit=bit, error=error))
+    assert found == pytest.approx(2e-3, rel=0.01)
