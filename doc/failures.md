@@ -80,11 +80,11 @@ The wakeup bench kept the input the same before and after each power-down, and t
 
 ## Model weights read 4.5 ns after a step returned
 
-To shorten the characterisation, the weight run pulsed each logic output for 20 ns at a 25 ns pitch, so every reading before a step came 4.5 ns after the previous pulse had returned. The drivers and VREF were still settling then, and the readings before the steps wandered by up to 0.42 mV at ss_cold, which put 2.4 % between the 64a and 64b halves there. The model took those weights as the array's own: its DNL at tt seed 15 was 0.717 LSB. Every reading of a held plate now comes at least 40 ns after the last bottom-plate edge in both the weight run and the switch run, and a test of the probe schedules holds that gap to at least 30 ns. At tt seed 15 the readings before the steps now agree within 5 uV, the differential steps of the split halves within 0.03 %, and the DNL is 0.36 LSB (`make model` bench at that seed, characterised on the schematic with the extracted CDAC).
+To shorten the characterisation, the weight run pulsed each logic output for 20 ns at a 25 ns pitch, so every reading before a step came 4.5 ns after the previous pulse had returned. The drivers and VREF were still settling then, and the readings before the steps wandered by up to 0.42 mV at ss_cold, which put 2.4 % between the 64a and 64b halves there. The model took those weights as the array's own: its DNL at tt seed 15 was 0.717 LSB. Every reading of a held plate now comes at least 40 ns after the last bottom-plate edge in both the weight run and the switch run, and a test of the probe schedules holds that gap to at least 30 ns. At tt seed 15 the readings before the steps now agree within 5 uV, the differential steps of the split halves within 0.03 %, and the DNL is 0.36 LSB (the model bench at tt seed 15, CDAC extracted).
 
 ## Pedestal read while the Ron test current decayed
 
-The switch run read the pedestal 8 ns after the hold edge of the same slot in which a 100 uA test current had measured the on-resistance. With a healthy switch the plate had recovered, but with the boot capacitor at a tenth of its size the plate was still 256 mV above its input when SAMPLE fell, and the planted fault was caught through that artefact. The pedestal now comes from a slot of its own without the test current, 200 ns long, and the characterisation stops if a plate is more than 50 uV from its input just before the hold edge. With a 2 kohm resistor for each switch the pedestal reads 0 within 0.1 mV (tests/cases/synthetic_frontend.sp).
+The switch run read the pedestal 8 ns after the hold edge of the same slot in which a 100 uA test current had measured the on-resistance. With a healthy switch the plate had recovered, but with the boot capacitor at a tenth of its size the plate was still 256 mV above its input when it was read, and the planted fault was caught through that artefact. The pedestal now comes from a slot of its own without the test current, 200 ns long, and the characterisation stops if a plate is more than 50 uV from its input just before the hold edge. With a 2 kohm resistor for each switch the pedestal reads 0 within 0.1 mV (tests/cases/synthetic_frontend.sp).
 
 ## Model offset from another draw of the comparator
 
