@@ -97,8 +97,8 @@ make test      # script tests, the Icarus logic tests (wake, around the model, m
 | `make layout` | draws the CDAC into `build/layout/jorsa_cdac.gds` and measures the LU.b and wide-metal spacing rules on it |
 | `make pex` | `signoff run signoff/cdac.toml`: DRC, LVS, C-only extraction and the weight row of the drawn array |
 | `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, written into `doc/corners.md` |
-| `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, written into `doc/corners.md` |
-| `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds, written into `doc/corners.md` |
+| `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, each seed's model characterised on that seed's netlist and converting the same inputs, written into `doc/corners.md` |
+| `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds at each of the three corners, written into `doc/corners.md`. A seed's characterisation and model run take about 20 minutes on one core at tt |
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners and its route violations; `make logic` runs `make logic-test` first. The flow's own `make lvs` fails as installed and is not run |
 | `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from the records that `make corners`, `make mc` and `make model` leave in `build/record`; it stops and names the target to run for any record that is missing |
