@@ -61,6 +61,13 @@ LEAK_FROM, LEAK_TO = 70.0, 160.0
 # into the pedestal
 SETTLED_LIMIT = 50e-6
 
+# An ideal switch brings each plate to its input at the start of a pedestal slot, and opens
+# PRECHARGE_LEAD before the hold edge, so only the real switch holds the plate there. A weak
+# switch would otherwise carry the lift of the slot before into the pedestal: with the boot
+# capacitor at a tenth, the plate was still 189 mV above a 1.2 V input after 200 ns. Its
+# tracking is judged by the on-resistance instead.
+PRECHARGE_LEAD = 100.0
+
 # In a conversion the comparator starts to decide about 6.3 ns after a logic output moves
 # the array, so the weight run reads each step at that instant, with whatever settling the
 # drivers and VREF have left.
@@ -185,6 +192,13 @@ def bottom_points(side, group, vref):
     return points
 
 
+def precharge_points(vdd):
+    points = [(0.0, 0.0)]
+    for k in range(len(LEVELS)):
+        points += [(hold_edge(k) - PEDESTAL_TRACK, vdd), (hold_edge(k) - PRECHARGE_LEAD, 0.0)]
+    return points
+
+
 def test_current_points():
     points = [(0.0, 0.0)]
     for k in range(len(LEVELS)):
@@ -259,6 +273,10 @@ def switch_deck(header, netlist, kit_cells, vdd, vref):
         "xloadn compbufb compoutb vdd 0 sg13g2_buf_1",
         f"cwirep topp 0 {wire:.4g}",
         f"cwiren topn 0 {wire:.4g}",
+        f"vprecharge precharge 0 {pwl(precharge_points(vdd), end)}",
+        "sprechargep in_p topp precharge 0 ideal",
+        "sprechargen in_n topn precharge 0 ideal",
+        ".model ideal sw vt=0.6 vh=0.1 ron=10 roff=1e15",
         f"itestp 0 topp {pwl(test_current_points(), end)}",
         f"itestn 0 topn {pwl(test_current_points(), end)}",
     ]

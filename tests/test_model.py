@@ -361,3 +361,20 @@ def test_a_drift_common_to_both_plates_leaves_the_halves_alike():
 def test_halves_that_differ_are_seen_in_either_order(bit, error):
     found = characterise.differential_split_difference(split_values(bit=bit, error=error))
     assert found == pytest.approx(2e-3, rel=0.01)
+
+
+def test_the_ideal_precharge_is_open_while_the_real_switch_alone_holds_the_plate():
+    points = characterise.precharge_points(1.2)
+
+    def closed(time):
+        return [value for at, value in points if at <= time][-1] > 0.6
+
+    for k in range(len(characterise.LEVELS)):
+        hold = characterise.hold_edge(k)
+        assert closed(hold - characterise.PEDESTAL_TRACK + 1.0)
+        assert not closed(hold - characterise.PRECHARGE_LEAD + 0.2)
+        assert not closed(characterise.ron_slot(k) + characterise.RON_DURING)
+    for name, time in characterise.switch_probes().items():
+        if not name.startswith("settled_"):
+            assert not closed(time), name
+    assert characterise.PRECHARGE_LEAD >= 4 * characterise.TRIAL_TRACK
