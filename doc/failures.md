@@ -84,7 +84,7 @@ To shorten the characterisation, the weight run pulsed each logic output for 20 
 
 ## Pedestal read while the Ron test current decayed
 
-The switch run read the pedestal 8 ns after the hold edge of the same slot in which a 100 uA test current had measured the on-resistance. With a healthy switch the plate had recovered, but with the boot capacitor at a tenth of its size the plate was still 256 mV above its input when it was read, and the planted fault was caught through that artefact. The pedestal now comes from a slot of its own without the test current, 200 ns long, and the characterisation stops if a plate is more than 50 uV from its input just before the hold edge. With a 2 kohm resistor for each switch the pedestal reads 0 within 0.1 mV (tests/cases/synthetic_frontend.sp).
+The switch run read the pedestal 8 ns after the hold edge of the same slot in which a 100 uA test current had measured the on-resistance. With a healthy switch the plate had recovered, but with the boot capacitor at a tenth of its size the plate was still 256 mV above its input when it was read, and the planted fault was caught through that artefact. The pedestal now comes from a slot of its own without the test current, and the characterisation stops if a plate is more than 50 uV from its input just before the hold edge. That alone was not enough for the faulty switch. Its plate kept most of the lift from the Ron slot before, and was still 61 mV and 189 mV above inputs of 1.0 and 1.2 V after 200 ns of tracking, so the characterisation stopped and the model never ran. An ideal switch now brings the plate to its input at the start of each pedestal slot and opens 100 ns before the hold edge. The faulty switch then holds its plate within 40 uV, its pedestal reads -4.9 and -5.2 mV there, and its weak tracking reaches the model through the on-resistance of 2.7 and 3.1 kohm. With a 2 kohm resistor for each switch the pedestal reads 0 within 0.1 mV (tests/cases/synthetic_frontend.sp).
 
 ## Model offset from another draw of the comparator
 
