@@ -80,7 +80,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 The power lands at 313 uW against the plan's budget of 190 uW and the specification's 400 uW. The logic takes 252 uW of it against a budget of 140 uW, and most of that is the internal power of 37 flip-flops whose clock pins toggle at 80 MHz in every cycle (OpenSTA on the routed logic, typical Liberty). The analog takes 61 uW against 50 uW, 46 uW of it on VREF.
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught: DN8 typed as DP8 on one side's 128b driver (cm_drop), a boot capacitor drawn at a tenth of its size (the model's sndr_fs10 falls to 20.2 dB at tt through the characterised pedestal and tracking, `signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy), and two SAR bits' drivers exchanged (logic_bench, 234 failed checks, the logic bench on a patched copy), and a unit left open in the layout (the CDAC's LVS). `signoff/pending` lists what is still open: the model's SFDR near Nyquist at ff_hot, a stretch row, and the layout of the relief device's isolated well.
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught: DN8 typed as DP8 on one side's 128b driver (cm_drop), a boot capacitor drawn at a tenth of its size (the model's sndr_fs10 falls to 48.5 dB at tt through the switch's on-resistance of 3.1 kohm at the top of the input range, `signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy), and two SAR bits' drivers exchanged (logic_bench, 234 failed checks, the logic bench on a patched copy), and a unit left open in the layout (the CDAC's LVS). `signoff/pending` lists what is still open: the model's SFDR near Nyquist at ff_hot, a stretch row, and the layout of the relief device's isolated well.
 
 ## Setup and tests
 
