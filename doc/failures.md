@@ -103,3 +103,15 @@ The flow's clock-tree synthesis buffers the net on which the SDC defines the clo
 ## Port and clock buffers leaking in power-down
 
 With the tree behind the gate, the routed logic still drew 2.37 uA at ff_hot and 1.32 V, 0.5 uA more than the pre-placement netlist. The flow had added a buffer on each of the 31 output ports (buf_1, about 6 nA each at ff, 85 C and 1.32 V) and built the tree from twelve buf_4 (21 nA each with the tree idle low). Each output drives one kit cell beside it in the analog macro, so the ports are now left unbuffered, and the tree is built from buf_1. The logic's own current fell from 1.82 to 1.35 uA and the macro's from 2.37 to 1.89 uA at the same corner, and the slack at the slow corner rose from 0.52 to 0.61 ns.
+
+## Model weights read 4.5 ns after a step returned
+
+To shorten the characterisation, the weight run pulsed each logic output for 20 ns at a 25 ns pitch, so every reading before a step came 4.5 ns after the previous pulse had returned. The drivers and VREF were still settling then, and the readings before the steps wandered by up to 0.42 mV at ss_cold, which put 2.4 % between the 64a and 64b halves there. The model took those weights as the array's own: its DNL at tt seed 15 was 0.717 LSB. Every reading of a held plate now comes at least 40 ns after the last bottom-plate edge in both the weight run and the switch run, and a test of the probe schedules holds that gap to at least 30 ns. At tt seed 15 the readings before the steps now agree within 5 uV, the differential steps of the split halves within 0.03 %, and the DNL is 0.36 LSB (the model bench at tt seed 15, CDAC extracted).
+
+## Pedestal read while the Ron test current decayed
+
+The switch run read the pedestal 8 ns after the hold edge of the same slot in which a 100 uA test current had measured the on-resistance. With a healthy switch the plate had recovered, but with the boot capacitor at a tenth of its size the plate was still 256 mV above its input when it was read, and the planted fault was caught through that artefact. The pedestal now comes from a slot of its own without the test current, and the characterisation stops if a plate is more than 50 uV from its input just before the hold edge. That alone was not enough for the faulty switch. Its plate kept most of the lift from the Ron slot before, and was still 61 mV and 189 mV above inputs of 1.0 and 1.2 V after 200 ns of tracking, so the characterisation stopped and the model never ran. An ideal switch now brings the plate to its input at the start of each pedestal slot and opens 100 ns before the hold edge. The faulty switch then holds its plate within 40 uV, its pedestal reads -4.9 and -5.2 mV there, and its weak tracking reaches the model through the on-resistance of 2.7 and 3.1 kohm. With a 2 kohm resistor for each switch the pedestal reads 0 within 0.1 mV (tests/cases/synthetic_frontend.sp).
+
+## Model offset from another draw of the comparator
+
+The model took its comparator offset from the comparator's own offset bench. At a mismatch seed that deck draws a different comparator from the one in the converter, so at 14 of 20 seeds the model's offset was more than 1 LSB from the transistors' staircase. The offset is now the differential input at which the first decision of a conversion turns in the converter's own top level at the same seed, less the difference of the model's pedestals there, and `make mc` records the model's staircase beside the transistors' on every seed.
