@@ -121,6 +121,24 @@ The plan was reviewed before any design work, from the specification and the pla
      - The planted fault is now that slip, ``xdrvp DP8 DP8 DP7 ...`` on the P side's 128b driver (tests/faults/split_wiring_slip.patch), aimed at cm_drop, the shortest bench whose row sees it.
      - The ``[[fault]]`` entry in signoff/jorsa.toml, rerun by ``signoff run`` at every corner.
      - cm_drop 219.25 mV on the patched copy against 72.77 mV on the project at tt (``signoff sim signoff/jorsa.toml cmdrop --corner tt``, schematic with the CDAC extracted), so cm_drop catches it.
+   * - R18
+     - The model's weight run pulsed each logic output for 20 ns at a 25 ns pitch, so every reading before a step came 4.5 ns after the previous pulse had returned, while the drivers and VREF still settled. The readings before the steps wandered by up to 0.42 mV at ss_cold, which put 2.4 % between the 64a and 64b halves, and the model took those weights as the array's own: its DNL at tt seed 15 was 0.717 LSB. The model's seeded records held tt only.
+     - high
+     - Every reading of a held plate comes at least 40 ns after the last bottom-plate edge, in the weight run and in the switch run's second window, and the split halves are judged on the differential steps, where the plates' common drift during settling cancels. ``make model`` runs the model bench over the 20 fixed seeds at tt, ss_cold and ff_hot.
+     - ``test_weight_readings_come_long_after_every_edge``, ``test_switch_readings_come_long_after_every_bottom_plate_edge`` and ``test_the_pitch_that_read_4_5_ns_after_a_return_edge_is_caught`` (tests/test_model.py); the model bench at tt seed 15 (``model/bench.py`` with that seed's mismatch models, as ``signoff sim`` picks no single seed); ``make model``.
+     - At tt seed 15 the readings before the steps agree within 5.0 uV and the differential steps of the halves within 0.027 %. The model at that seed gives DNL 0.357 and INL 0.447 LSB (0.717 and 0.658 before), SNDR 59.42 dB (58.08 before) and SFDR near Nyquist 67.70 dB (64.79 before), and at tt seed 16 DNL 0.357 and INL 0.437 LSB (0.424 and 0.720 before). Model, CDAC extracted, switch as schematic before it was drawn.
+   * - R19
+     - The switch run read the pedestal 8 ns after the hold edge of the same slot in which a 100 uA test current had measured the on-resistance. With the boot capacitor at a tenth of its size the plate was still 256 mV above its input when it was read, so the planted fault was caught through that artefact rather than through the switch's physics.
+     - medium
+     - The pedestal has a 200 ns slot of its own with no test current. An ideal switch brings each plate to its input and opens 100 ns before the hold edge, so the lift left by the on-resistance slot cannot carry over, and the real switch alone then tracks and holds. The characterisation stops if a plate is more than 50 uV from its input just before the hold edge.
+     - ``test_no_test_current_flows_in_a_pedestal_slot``, ``test_a_plate_off_its_input_at_the_hold_edge_fails``, ``test_the_ideal_precharge_is_open_while_the_real_switch_alone_holds_the_plate`` and ``test_a_2_kohm_switch_gives_no_pedestal`` (a 2 kohm resistor for each switch, tests/cases/synthetic_frontend.sp); the boot-capacitor fault (tests/faults/boot_capacitor_tenth.patch) through ``signoff run``.
+     - The 2 kohm case reads 0 within 0.1 mV. The healthy pedestals at tt moved by at most 10 uV. With the fault the plate is within 40 uV of its input at the hold edge, the fitted on-resistance is 3.1 kohm at 1.2 V, and sndr_fs10 falls to 48.5 dB at tt (model bench on a patched copy, switch as schematic before it was drawn).
+   * - R20
+     - The model took its comparator offset from the comparator's own offset bench. At a mismatch seed that deck draws another comparator than the converter's, so at 14 of 20 seeds the model's offset was more than 1 LSB from the transistors' staircase, and the DNL row judged a model that was not the converter at that seed.
+     - medium
+     - The offset is the differential input at which the first decision of a conversion turns in the converter's own top level at that seed, found by bisection, less the difference of the model's pedestals there. ``make mc`` characterises each seed's model on that seed's netlist, converts the same inputs with its noise off, and records the largest code difference and both offsets and gains beside the transistors', failed seeds too.
+     - The threshold tests in tests/test_model.py (``test_threshold_lies_between_the_decisions_that_differ`` and the five after it); ``signoff sim signoff/jorsa.toml staircase --corner tt --samples 2 -j 2``; ``make mc``.
+     - Seed 1: offset -0.38 LSB on transistors and -0.63 LSB in the model, gain -1.897 and -1.853 %, codes within 1 LSB. Seed 2: 1.44 and 1.53 LSB, -1.909 and -1.814 %, within 1 LSB (tt, switch as schematic before it was drawn). The 20-seed record is open in signoff/pending.
    * - R21
      - The transistor SNDR test accepted 55 to 68 dB, so it passed with the signal counted twice (63.4 dB) or the noise counted twice (57.4 dB).
      - low
