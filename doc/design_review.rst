@@ -126,7 +126,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - Every reading of a held plate comes at least 40 ns after the last bottom-plate edge, in the weight run and in the switch run's second window, and the split halves are judged on the differential steps, where the plates' common drift during settling cancels. ``make model`` runs the model bench over the 20 fixed seeds at tt, ss_cold and ff_hot.
      - ``test_weight_readings_come_long_after_every_edge``, ``test_switch_readings_come_long_after_every_bottom_plate_edge`` and ``test_the_pitch_that_read_4_5_ns_after_a_return_edge_is_caught`` (tests/test_model.py); the model bench at tt seed 15 (``model/bench.py`` with that seed's mismatch models, as ``signoff sim`` picks no single seed); ``make model``.
-     - At tt seed 15 the readings before the steps agree within 5.0 uV and the differential steps of the halves within 0.027 %. The model at that seed gives DNL 0.357 and INL 0.447 LSB (0.717 and 0.658 before), SNDR 59.42 dB (58.08 before) and SFDR near Nyquist 67.70 dB (64.79 before), and at tt seed 16 DNL 0.357 and INL 0.437 LSB (0.424 and 0.720 before). Model, CDAC extracted, switch as schematic before it was drawn.
+     - At tt seed 15 the readings before the steps agree within 5.0 uV and the differential steps of the halves within 0.027 %. The model at that seed gives DNL 0.357 and INL 0.447 LSB (0.717 and 0.658 before), SNDR 59.42 dB (58.08 before) and SFDR near Nyquist 67.70 dB (64.79 before), and at tt seed 16 DNL 0.357 and INL 0.437 LSB (0.424 and 0.720 before). Model, CDAC extracted, switch as schematic before it was drawn. On the final netlist, with the switch drawn and extracted, CI's sign-off run of the model bench over the 20 fixed seeds at tt gives DNL 0.230 to 0.435 LSB and INL 0.265 to 0.484 LSB (worst both at seed 3; seed 15 now 0.306 and 0.321 LSB), SNDR 59.26 to 60.09 dB and SFDR near Nyquist 67.7 to 74.9 dB, against DNL 0.240 to 0.717 LSB and INL 0.257 to 0.720 LSB in the last record before the fix; at the nominal seed SNDR is 59.80, 59.74 and 59.29 dB and SFDR near Nyquist 70.5, 68.1 and 67.3 dB at tt, ss_cold and ff_hot (8192 points; the earlier 65536-point record gave 59.75, 58.82 and 58.92 dB and 71.5, 67.1 and 64.9 dB). The seeds at ss_cold and ff_hot are open in signoff/pending.
    * - R19
      - The switch run read the pedestal 8 ns after the hold edge of the same slot in which a 100 uA test current had measured the on-resistance. With the boot capacitor at a tenth of its size the plate was still 256 mV above its input when it was read, so the planted fault was caught through that artefact rather than through the switch's physics.
      - medium

@@ -24,7 +24,7 @@ The input is sampled on the top plates. The first decision needs no switching. E
 
 | Block | File | Notes |
 |---|---|---|
-| Bootstrapped switch | `ip/jorsa_bootstrap.sp` | one per side, 30 um switch, 1.0 pF MIM boot capacitor, stress-relief device in an isolated p-well |
+| Bootstrapped switch | `ip/jorsa_bootstrap.sp`, `layout/jorsa_bootstrap.py` | one per side, 20 um switch in an isolated p-well that follows the input in track, 1.7 pF MIM boot capacitor, 60 um stress-relief device in an isolated p-well of its own; drawn by a klayout.db script and simulated extracted |
 | CDAC | `ip/jorsa_cdac.sp`, `layout/jorsa_cdac.py` | both sides, 2 x 512 unit cap_cmim, each its own instance; schematic typed out by `ip/gen_cdac.py`, drawn by a klayout.db script and simulated extracted |
 | Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
 | Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS pair of 5/0.4 um, SR latch |
@@ -48,39 +48,39 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-`doc/datasheet.md` holds every figure with its corner, its source and the run that made it, and is written by `make datasheet` from the records of `make corners`, `make mc` and `make model`. The CDAC is drawn, and every converter bench simulates its extracted layout with the other blocks as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist. The table follows the datasheet.
+The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
+
+`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` runs it, whose run folders hold every corner's figures.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| SNDR near fs/10, -1 dBFS, 65536 points | at least 56 dB | 59.75 dB | 58.82 dB | 58.92 dB | model, `make model` |
-| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.717 LSB | | | model, `make model` |
-| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.720 LSB | | | model, `make model` |
-| SFDR near Nyquist (stretch) | at least 66 dB | 71.5 dB | 67.1 dB | 64.9 dB, not met | model, `make model` |
-| Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted, `make corners` (staircase) |
-| Staircase code error, 32 levels | at most 1.5 LSB | 0.662 LSB | 0.641 LSB | 0.700 LSB | extracted, `make corners` |
-| Gain error, untrimmed, transistors / model | reported | -1.90 / -1.80 % | -1.80 / -1.71 % | -1.95 / -1.93 % | the same staircase runs |
-| Staircase code error, 20 fixed mismatch seeds | at most 1.5 LSB | 0.58 to 1.06 LSB, offset -5.5 to 5.0 LSB | | | extracted, `make mc SEEDS=20` |
-| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 60.2 dB | 61.9 dB | 59.6 dB | extracted, `make corners` |
-| Comparator common-mode drop | at most 120 mV | 72.8 mV | 72.8 mV | 72.8 mV | extracted, `make corners` |
-| Comparator noise, rms, estimated from `.noise` | at most 0.8 mV | 0.267 mV | 0.170 mV | 0.371 mV | schematic, `make corners` |
-| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0607 + 0.2524 = 0.313 mW | | | extracted and OpenSTA, `make corners` (power) |
-| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.031 / 0.054 uA | 0.003 / 0.006 uA | 1.46 / 1.78 uA | extracted, mapped logic on transistors, `make corners` |
-| First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, `make corners` (wakeup) |
-| First code against the settled code | at most 2 LSB | 1 LSB | 0 LSB | 0 LSB | the same wakeup runs |
-| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.025 V | 0.024 V | 0.043 V | the same wakeup runs |
-| Comparator offset, worst of 20 fixed seeds | at most 20 mV | 12.9 mV | 11.8 mV | 14.0 mV | schematic, `make corners` (comparator_offset) |
-| Comparator decision time, 1 mV at 0.51 V common mode | at most 2.5 ns | 0.547 ns | 1.102 ns | 0.376 ns | schematic, `make corners` |
-| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 35.8 ohm | 53.6 ohm | 30.6 ohm | schematic, `make corners` (bootstrap) |
-| Stress-relief device drain-source peak | at most 1.6 V | 1.538 V | 1.598 V | 1.483 V | the same bootstrap runs |
-| Largest terminal pair, boosted-gate gate to bulk waived | at most 1.6 V | 1.55 V | 1.60 V | 1.53 V | the same bootstrap runs |
+| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.80 dB | 59.74 dB | 59.29 dB | model, CI (model) |
+| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.435 LSB (seed 3) | | | model, CI (model, 20 seeds at tt) |
+| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.484 LSB (seed 3) | | | model, CI (model, 20 seeds at tt) |
+| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 70.5 dB | 68.1 dB | 67.3 dB | model, CI (model) |
+| SNDR and SFDR near Nyquist, 65536 points | reported | 59.85 / 70.4 dB | 59.76 / 68.4 dB | 59.26 / 67.7 dB | model, `signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 2` on the merge of the drawn switch with the model repairs, before the pedestal slot's ideal precharge |
+| Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | | 1 LSB | model and extracted, `signoff sim signoff/jorsa.toml staircase --corner tt` and `--corner ff_hot` |
+| Staircase code error, 32 levels | at most 1.5 LSB | 0.648 LSB | | 0.641 LSB | extracted, the same staircase runs |
+| Gain error, untrimmed, transistors | reported | -1.687 % | | -1.803 % | the same staircase runs (-1.90 and -1.95 % before the switch was drawn) |
+| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 59.77 dB | | | extracted, `signoff sim signoff/jorsa.toml sine --corner tt` |
+| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0617 + 0.221 = 0.283 mW | | | extracted and OpenSTA, `signoff sim signoff/jorsa.toml power --corner tt` |
+| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | | | 1.550 / 1.892 uA | extracted CDAC, routed logic on transistors, `signoff sim signoff/jorsa.toml powerdown --corner ff_hot` |
+| Power-down current, supplies at 1.2 V | at most 2 uA | 0.036 uA | 0.0035 uA | 1.704 uA | the same netlist, `powerdown --corner ss_cold,tt,ff_hot --at vdd=1.2` |
+| Cells on the raw CLK, routed logic | exactly 1 | 1 | | | routed layout, `make flow` |
+| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 40.0 ohm | 52.4 ohm | 38.8 ohm | extracted, `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot -j 1` |
+| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.402 V | 1.485 V | 1.299 V | the same bootstrap runs |
+| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.402 V | 1.485 V | 1.430 V | the same bootstrap runs; 1.501 V at ss, -40 C and 1.32 V (`crossings/jorsa_crossings.toml`, ss_cold_high), 1.498 to 1.502 V over 20 seeds there |
+| Ron of the drawn switch alone | at most 60 ohm | | 52.4 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
-| Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
-| Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.524 and 0.113 ns | | | routed layout, `make flow` |
+| Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.611 and 0.121 ns | | | routed layout, `make flow` |
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
+| Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
 
-The power lands at 313 uW against the plan's budget of 190 uW and the specification's 400 uW. The logic takes 252 uW of it against a budget of 140 uW, and most of that is the internal power of 37 flip-flops whose clock pins toggle at 80 MHz in every cycle (OpenSTA on the routed logic, typical Liberty). The analog takes 61 uW against 50 uW, 46 uW of it on VREF.
+The comparator's rows (noise, offset over 20 seeds, decision time) and the wake rows were last recorded before the switch was drawn, in doc/corners.md; CI runs them again on the final netlist at every corner.
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught: DN8 typed as DP8 on one side's 128b driver (cm_drop), a boot capacitor drawn at a tenth of its size (the model's sndr_fs10 falls to 48.5 dB at tt through the switch's on-resistance of 3.1 kohm at the top of the input range, `signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy), and two SAR bits' drivers exchanged (logic_bench, 234 failed checks, the logic bench on a patched copy), and a unit left open in the layout (the CDAC's LVS). `signoff/pending` lists what is still open: the model's SFDR near Nyquist at ff_hot, a stretch row, and the layout of the relief device's isolated well.
+The power is 283 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 62 uW, 46 uW of it on VREF. In power-down the margin at ff_hot and 1.32 V is 0.11 uA, mostly the leakage of the 37 flip-flops, about 20 nA each.
+
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, where the model's sndr_fs10 falls to 48.5 dB at tt through the switch's on-resistance of 3.1 kohm at the top of the input range (`signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy, switch as schematic). The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the isolated wells' junctions, which neither the netlist reader nor the extraction holds.
 
 ## Setup and tests
 
@@ -95,8 +95,8 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 | Target | What it runs |
 |---|---|
 | `make sim CORNER=tt` | the whole converter with the 32-level staircase and the short sine, codes printed |
-| `make layout` | draws the CDAC into `build/layout/jorsa_cdac.gds` and measures the LU.b and wide-metal spacing rules on it |
-| `make pex` | `signoff run signoff/cdac.toml`: DRC, LVS, C-only extraction and the weight row of the drawn array |
+| `make layout` | draws the CDAC and the bootstrapped switch into `build/layout/` and measures the LU.b and wide-metal spacing rules on both |
+| `make pex` | `signoff run signoff/cdac.toml` and `signoff/bootstrap.toml`: DRC, LVS, C-only extraction, the weight row of the drawn array and the Ron row of the drawn switch |
 | `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, written into `doc/corners.md` |
 | `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, each seed's model characterised on that seed's netlist and converting the same inputs, written into `doc/corners.md` |
 | `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds at each of the three corners, written into `doc/corners.md`. A seed's characterisation and model run take about 20 minutes on one core at tt |
@@ -108,7 +108,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC extracted from its layout, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC and the bootstrapped switch extracted from their layouts, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights), and `signoff run signoff/bootstrap.toml` the drawn switch alone (DRC, LVS, extraction and its Ron at ss_cold). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Simulation notes
 
@@ -127,9 +127,9 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 | `ip/` | one subcircuit a file, and the CDAC's generator |
 | `rtl/` | the conversion control, its d_cosim wrapper and d_cosim view |
 | `flow/` | synthesis onto sg13g2_stdcell, the OpenROAD flow of the logic, its checks of the routed netlist, the writer of its SPICE netlist, and its timing and power scripts |
-| `layout/` | the CDAC's klayout.db script, its kit-rule measurements and its picture |
+| `layout/` | the klayout.db scripts of the CDAC and the bootstrapped switch, their kit-rule measurements and the script that pictures them |
 | `benches/` | ngspice decks, the fixture they share, the measurement scripts and the record script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | pytest tests of the scripts, the Icarus logic tests, planted faults |
-| `signoff/` | `jorsa.toml`, `cdac.toml`, the locked rows and corners, `pending` |
+| `signoff/` | `jorsa.toml`, `cdac.toml`, `bootstrap.toml`, the locked rows and corners, `pending` |
 | `doc/` | design review, design failures, corners and mismatch records, plots |
