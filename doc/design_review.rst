@@ -102,7 +102,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - The clock gate (CLK AND EN) is a dont-touch kit cell in the mapping and the clock, with cmpclk behind it, is defined on its output. flow/check_clock_gate.py counts the cells on the raw CLK, and run_flow.sh prints clk_loads and fails unless the gate is the only one. ``make flow`` writes the routed netlist (tree, dummy loads, tie cells and each net's routed capacitance) as SPICE on the kit's cells, and the powerdown and power benches simulate it. With the tree behind the gate the routed logic still read 2.37 uA at ff_hot and 1.32 V, so its ports are left unbuffered and the tree is built from buf_1 (171 cells instead of 203).
      - ``make flow``; ``powerdown`` at every corner and both supplies (``signoff sim signoff/jorsa.toml powerdown --corner ff_hot``, which sets 1.08 and 1.32 V itself, and ``--corner ss_cold,tt,ff_hot --at vdd=1.2``); ``power --corner tt``; tests/test_check_clock_gate.py.
-     - clk_loads 1 (6 before). Power-down current 1.550 and 1.892 uA at ff_hot (1.08 and 1.32 V), 0.0035, 0.036 and 1.704 uA at ss_cold, tt and ff_hot at 1.2 V, routed logic on transistors with the CDAC extracted. Slack 0.611 ns set-up and 0.121 ns hold. Power 0.283 mW at tt (0.313 mW before), of which OpenSTA gives the logic 0.221 mW; the same logic simulated on transistors draws 0.132 mW.
+     - clk_loads 1 (6 before). Power-down current 1.550 and 1.892 uA at ff_hot (1.08 and 1.32 V), 0.0035, 0.036 and 1.704 uA at ss_cold, tt and ff_hot at 1.2 V, routed logic on transistors with the CDAC extracted. Slack 0.611 ns set-up and 0.121 ns hold. Power 0.283 mW at tt (0.313 mW before), of which OpenSTA gives the logic 0.221 mW; the same logic simulated on transistors draws 0.132 mW. Those runs used the routed logic with the earlier bootstrap. On the final netlist, with the switch of R15 drawn, CI's sign-off run gives 0.034 and 0.073 uA at tt, 0.0031 and 0.0093 uA at ss_cold and 1.594 and 2.020 uA at ff_hot (1.08 and 1.32 V), so the row is missed at ff_hot and 1.32 V by gate tunnelling in the widened relief devices (doc/failures.md). It stands in signoff/pending.
    * - R15
      - With the input at 1.25 V the stress-relief device's drain-source voltage reached 1.643 V at ss, -40 C and 1.32 V, over the kit's 1.6 V for sg13_lv, and the sampling switch's falling gate passed the input plus 0.4 V over its grounded bulk (1.56 to 1.61 V on the extracted switch at every corner). The stress rows held no margin, and the bootstrap bench drove the input only from 0 to 1.2 V.
      - high
