@@ -6,6 +6,8 @@ import json
 import sys
 from pathlib import Path
 
+from check_decode import DecodeError, drivers
+
 TOP = "jorsa_sar"
 GATE = "clock_gate"
 REPEATERS = ("sg13g2_buf_", "sg13g2_inv_")
@@ -13,18 +15,6 @@ REPEATERS = ("sg13g2_buf_", "sg13g2_inv_")
 
 class ClockError(Exception):
     pass
-
-
-def drivers(module):
-    driven = {}
-    for name, cell in module["cells"].items():
-        if "port_directions" not in cell:
-            raise ClockError(f"cell {name} has no pin directions (Liberty not read)")
-        for pin, bits in cell["connections"].items():
-            if cell["port_directions"].get(pin) == "output":
-                for bit in bits:
-                    driven[bit] = cell
-    return driven
 
 
 def port_bit(module, port):
@@ -84,7 +74,7 @@ def main(argv=None):
         found = raw_clock_loads(module)
         print(f"clk_loads = {len(found)}")
         check_gate(module, found)
-    except (OSError, ValueError, KeyError, IndexError, TypeError, ClockError) as error:
+    except (OSError, ValueError, KeyError, IndexError, TypeError, ClockError, DecodeError) as error:
         print(f"check_clock_gate: {error}", file=sys.stderr)
         return 1
     return 0

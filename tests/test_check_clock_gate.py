@@ -2,11 +2,13 @@
 
 import importlib.util
 import json
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
 spec = importlib.util.spec_from_file_location("check_clock_gate", ROOT / "flow" / "check_clock_gate.py")
 check_clock_gate = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check_clock_gate)
