@@ -2,9 +2,12 @@
 """Fits the model's parameters from block runs on the netlist that sign-off simulates."""
 
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +38,12 @@ CONTROLS = [f"{side}{bit}" for bit in range(8, -1, -1) for side in ("dp", "dn")]
 STEPS = [(control,) for control in CONTROLS]
 OUTPUTS = ["SAMPLE", "CMPCLK"] + [f"DP{bit}" for bit in range(8, -1, -1)] + [f"DN{bit}" for bit in range(8, -1, -1)] \
     + [f"DOUT{bit}" for bit in range(9, -1, -1)] + ["DONE"]
+
+# Runs print on a 50 ps grid but step at most 0.5 ns, as the converter benches do. With
+# ngspice's default cap of one print step (50 ps) a tt characterisation took 25 minutes.
+# At 0.5 ns the group steps agreed within 0.4 uV, the pedestals within 45 uV and every
+# first decision alike, at a third of the time.
+PRINT_STEP, MAX_STEP = "50p", "0.5n"
 
 # Every reading of a held plate comes at least QUIET after the last bottom-plate edge. The
 # drivers and VREF keep settling for tens of nanoseconds after a step returns, and readings
@@ -226,9 +235,13 @@ def reads_input(name):
     return name.startswith(("ron_", "settled_"))
 
 
+def transient(end):
+    return f"tran {PRINT_STEP} {end:.1f}n 0 {MAX_STEP}"
+
+
 def measures(end, probes, plate, source=None, extra=()):
     """The transient and a measure of each top plate at every probe; the Ron and settling probes read the switch input too."""
-    lines = [".control", "set num_threads=1", f"tran 50p {end:.1f}n"]
+    lines = [".control", "set num_threads=1", transient(end)]
     for name, time in probes.items():
         for side in SIDES:
             lines.append(f"meas tran {name}_{side} find v({plate.format(side=side)}) at={time:.2f}n")
@@ -421,7 +434,7 @@ def offset_deck(header, netlist, kit_cells, vdd, levels):
     lines = converter_fixture("Jorsa model characterisation: first decisions in the converter, logic outputs from the bench",
                               header, netlist, kit_cells, logic, sources)
     probes = [f"meas tran decision_{k} find v(xadc.cmpbuf) at={TRIAL * (k + 2) + DECISION_READ:.2f}n" for k in range(len(levels))]
-    return "\n".join(lines + [".control", "set num_threads=1", f"tran 50p {end:.1f}n"] + probes + [".endc", ".end", ""])
+    return "\n".join(lines + [".control", "set num_threads=1", transient(end)] + probes + [".endc", ".end", ""])
 
 
 def decisions(values, count, vdd):
@@ -671,10 +684,137 @@ def write_parameters(path, params):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# Reuse
+
+# Files whose text sets what the characterisation simulates, besides the corner and the cells
+SOURCES = [Path(__file__), ROOT / "benches/cdac_weights.py", ROOT / "benches/converter.inc",
+           ROOT / "ip/jorsa_adc.sp", ROOT / "benches/comparator_noise.sp"]
+CELLS = ("jorsa_bootstrap", "jorsa_cdac", "jorsa_comparator", "jorsa_drivers")
+SUBCKT = re.compile(r"(?ims)^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*")
+
+
+def significant(text):
+    """A netlist's lines without comments, blank lines or the names after .ends, which differ between copies of a cell."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        lines.append(".ends" if line.lower().startswith(".ends") else line)
+    return "\n".join(lines)
+
+
+def used_cells(netlist, kit_file):
+    """The definitions of the cells that the characterisation's decks reach, with the cells they use in turn.
+
+    A cell comes from the netlist, or from the kit's library when the netlist does not hold it.
+    """
+    text = Path(netlist).read_text()
+    defined = {match[1].lower(): match[0] for match in SUBCKT.finditer(text)}
+    outside = SUBCKT.sub("", text)
+    kit = {match[1].lower(): match[0] for match in SUBCKT.finditer(Path(kit_file).read_text())} if kit_file else {}
+    found, wanted = {}, list(CELLS) + list(KIT_CELLS)
+    while wanted:
+        name = wanted.pop()
+        if name in found:
+            continue
+        block = defined.get(name) or kit.get(name)
+        if block is None:
+            raise CharacterisationError(f"neither the netlist nor the kit's library defines {name}")
+        found[name] = significant(block)
+        for line in re.sub(r"\n\s*\+", " ", block).splitlines()[1:]:
+            words = line.split()
+            if words and words[0].lower().startswith("x"):
+                cell = next((word.lower() for word in reversed(words) if "=" not in word), "")
+                if cell in defined:
+                    wanted.append(cell)
+    return [significant(outside)] + [found[name] for name in sorted(found)]
+
+
+def reuse_key(header, netlist, kit_file, corner):
+    """A hash of all that the characterisation reads: its sources, the corner's header and the cells it reaches."""
+    digest = hashlib.sha256()
+    for part in [source.read_text() for source in SOURCES] + [significant(Path(header).read_text())] \
+            + used_cells(netlist, kit_file) + [repr(corner)]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def characterise(folder, header, netlist, kit_cells, vdd, vref, temperature):
+    """The model's parameters and the fit's figures, from the block runs in folder."""
+    # Absolute group capacitances of the extracted array
+    log = run_ngspice(cdac_weights.deck(header, netlist), "cdac_ac", folder)
+    figures = cdac_weights.read_figures(log)
+    capacitances = {}
+    for side, top in cdac_weights.SIDES.items():
+        for port, value in cdac_weights.capacitances(figures, top).items():
+            if port.startswith(side):
+                capacitances[port.lower()] = value
+
+    # Switches, array and comparator, then the weights in the whole converter
+    values = read_measures(run_ngspice(switch_deck(header, netlist, kit_cells, vdd, vref), "switches", folder),
+                           switch_measure_names())
+    names = [f"{name}_{side}" for name in weight_probes() for side in SIDES]
+    values.update(read_measures(run_ngspice(weight_deck(header, netlist, kit_cells, vdd), "weights", folder), names))
+    params = fit_frontend(values, vref, capacitances)
+    differential_split = differential_split_difference(values)
+
+    # First-decision threshold in the converter itself, so that a mismatch seed's model
+    # has that seed's comparator and switches
+    found = {}
+    levels = {"coarse": COARSE_LEVELS}
+    for stage in ("coarse", "fine"):
+        log = run_ngspice(offset_deck(header, netlist, kit_cells, vdd, levels[stage]), f"offset_{stage}", folder)
+        names = [f"decision_{k}" for k in range(len(levels[stage]))]
+        found[stage] = decisions(read_measures(log, names), len(names), vdd)
+        if stage == "coarse":
+            levels["fine"] = fine_levels(threshold(levels["coarse"], found["coarse"])[1])
+    difference = fine_threshold(levels["fine"], found["fine"])
+    offset = model_offset(difference, params)
+
+    # Comparator noise, on the project's own block bench
+    log = run_ngspice(block_deck(ROOT / "benches/comparator_noise.sp", header, netlist, kit_cells), "noise", folder)
+    noise = read_measures(log, ["input_noise_mv"])["input_noise_mv"]
+
+    params.update({
+        "vref": vref,
+        "temperature_c": temperature,
+        "center_v": CENTER,
+        "table_start_v": LEVELS[0],
+        "table_step_v": LEVELS[1] - LEVELS[0],
+        "table_levels": len(LEVELS),
+        "comparator_offset_v": offset,
+        "comparator_noise_v": noise * 1e-3,
+    })
+    fits = {name: {side: params.pop(f"fit_{name}_{side}") for side in SIDES} for name in ("residual_v", "before_spread_v", "split_difference", "late_split_difference")}
+
+    # figures of the fit, for the record
+    lines = []
+    for side in SIDES:
+        rons = [params[f"ron_{k}_{side}"] for k in range(len(LEVELS))]
+        pedestals = [params[f"pedestal_{k}_{side}"] * 1e3 for k in range(len(LEVELS))]
+        lines.append(f"fit_ron_max_ohm_{side} = {max(rons):.4g}")
+        lines.append(f"fit_pedestal_spread_mv_{side} = {max(pedestals) - min(pedestals):.4g}")
+        lines.append(f"fit_total_ff_{side} = {params[f'total_ff_{side}']:.6g}")
+        lines.append(f"fit_slope_per_v_{side} = {params[f'slope_per_v_{side}']:.4g}")
+        lines.append(f"fit_residual_mv_{side} = {fits['residual_v'][side] * 1e3:.3g}")
+        lines.append(f"fit_before_spread_uv_{side} = {fits['before_spread_v'][side] * 1e6:.3g}")
+        lines.append(f"fit_split_difference_pct_{side} = {fits['split_difference'][side] * 100:.3g}")
+        lines.append(f"fit_late_split_difference_pct_{side} = {fits['late_split_difference'][side] * 100:.3g}")
+    lines.append(f"fit_differential_split_pct = {differential_split * 100:.3g}")
+    lines.append(f"fit_threshold_mv = {difference * 1e3:.4g}")
+    lines.append(f"fit_offset_mv = {offset * 1e3:.4g}")
+    lines.append(f"fit_noise_mv = {noise:.4g}")
+    return params, "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", help="parameter file to write")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--reuse", help="folder that keeps each characterisation under a hash of all it reads, "
+                                        "so that another bench on the same cells and corner takes it from there")
     args = parser.parse_args()
 
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -691,72 +831,32 @@ def main():
 
     try:
         kit_cells = kit_include(netlist, kit_file)
+        if not args.reuse:
+            params, figures = characterise(folder, header, netlist, kit_cells, vdd, vref, temperature)
+            write_parameters(args.parameters, params)
+            sys.stdout.write(figures)
+            return
 
-        # Absolute group capacitances of the extracted array
-        log = run_ngspice(cdac_weights.deck(header, netlist), "cdac_ac", folder)
-        figures = cdac_weights.read_figures(log)
-        capacitances = {}
-        for side, top in cdac_weights.SIDES.items():
-            for port, value in cdac_weights.capacitances(figures, top).items():
-                if port.startswith(side):
-                    capacitances[port.lower()] = value
-
-        # Switches, array and comparator, then the weights in the whole converter
-        values = read_measures(run_ngspice(switch_deck(header, netlist, kit_cells, vdd, vref), "switches", folder),
-                               switch_measure_names())
-        names = [f"{name}_{side}" for name in weight_probes() for side in SIDES]
-        values.update(read_measures(run_ngspice(weight_deck(header, netlist, kit_cells, vdd), "weights", folder), names))
-        params = fit_frontend(values, vref, capacitances)
-        differential_split = differential_split_difference(values)
-
-        # First-decision threshold in the converter itself, so that a mismatch seed's model
-        # has that seed's comparator and switches
-        found = {}
-        levels = {"coarse": COARSE_LEVELS}
-        for stage in ("coarse", "fine"):
-            log = run_ngspice(offset_deck(header, netlist, kit_cells, vdd, levels[stage]), f"offset_{stage}", folder)
-            names = [f"decision_{k}" for k in range(len(levels[stage]))]
-            found[stage] = decisions(read_measures(log, names), len(names), vdd)
-            if stage == "coarse":
-                levels["fine"] = fine_levels(threshold(levels["coarse"], found["coarse"])[1])
-        difference = fine_threshold(levels["fine"], found["fine"])
-        offset = model_offset(difference, params)
-
-        # Comparator noise, on the project's own block bench
-        log = run_ngspice(block_deck(ROOT / "benches/comparator_noise.sp", header, netlist, kit_cells), "noise", folder)
-        noise = read_measures(log, ["input_noise_mv"])["input_noise_mv"]
-    except (CharacterisationError, ValueError) as problem:
+        # One characterisation at a time for each key: a second bench waits for the first
+        store = Path(args.reuse) / reuse_key(header, netlist, kit_cells, (vdd, vref, temperature))
+        store.parent.mkdir(parents=True, exist_ok=True)
+        with open(store.with_suffix(".lock"), "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not (store / "figures.txt").is_file():
+                params, figures = characterise(folder, header, netlist, kit_cells, vdd, vref, temperature)
+                kept = store.with_suffix(".part")
+                shutil.rmtree(kept, ignore_errors=True)
+                kept.mkdir()
+                write_parameters(kept / "parameters.txt", params)
+                (kept / "folder.txt").write_text(f"{folder.resolve()}\n")
+                (kept / "figures.txt").write_text(figures)
+                kept.rename(store)
+            else:
+                print(f"characterisation reused from {store}, first made in {(store / 'folder.txt').read_text().strip()}")
+            shutil.copy(store / "parameters.txt", args.parameters)
+            sys.stdout.write((store / "figures.txt").read_text())
+    except (CharacterisationError, ValueError, OSError) as problem:
         sys.exit(f"characterise: {problem}")
-
-    params.update({
-        "vref": vref,
-        "temperature_c": temperature,
-        "center_v": CENTER,
-        "table_start_v": LEVELS[0],
-        "table_step_v": LEVELS[1] - LEVELS[0],
-        "table_levels": len(LEVELS),
-        "comparator_offset_v": offset,
-        "comparator_noise_v": noise * 1e-3,
-    })
-    fits = {name: {side: params.pop(f"fit_{name}_{side}") for side in SIDES} for name in ("residual_v", "before_spread_v", "split_difference", "late_split_difference")}
-    write_parameters(args.parameters, params)
-
-    # figures of the fit, for the record
-    for side in SIDES:
-        rons = [params[f"ron_{k}_{side}"] for k in range(len(LEVELS))]
-        pedestals = [params[f"pedestal_{k}_{side}"] * 1e3 for k in range(len(LEVELS))]
-        print(f"fit_ron_max_ohm_{side} = {max(rons):.4g}")
-        print(f"fit_pedestal_spread_mv_{side} = {max(pedestals) - min(pedestals):.4g}")
-        print(f"fit_total_ff_{side} = {params[f'total_ff_{side}']:.6g}")
-        print(f"fit_slope_per_v_{side} = {params[f'slope_per_v_{side}']:.4g}")
-        print(f"fit_residual_mv_{side} = {fits['residual_v'][side] * 1e3:.3g}")
-        print(f"fit_before_spread_uv_{side} = {fits['before_spread_v'][side] * 1e6:.3g}")
-        print(f"fit_split_difference_pct_{side} = {fits['split_difference'][side] * 100:.3g}")
-        print(f"fit_late_split_difference_pct_{side} = {fits['late_split_difference'][side] * 100:.3g}")
-    print(f"fit_differential_split_pct = {differential_split * 100:.3g}")
-    print(f"fit_threshold_mv = {difference * 1e3:.4g}")
-    print(f"fit_offset_mv = {offset * 1e3:.4g}")
-    print(f"fit_noise_mv = {noise:.4g}")
 
 
 if __name__ == "__main__":

@@ -378,3 +378,109 @@ def test_the_ideal_precharge_is_open_while_the_real_switch_alone_holds_the_plate
         if not name.startswith("settled_"):
             assert not closed(time), name
     assert characterise.PRECHARGE_LEAD >= 4 * characterise.TRIAL_TRACK
+
+
+# Reuse of a characterisation
+
+BUFFER = """.subckt {name} X A VDD VSS
+XN0 X A VSS VSS sg13_lv_nmos w={width} l=130.00n
+XP0 X A VDD VDD sg13_lv_pmos w=1.12u l=130.00n
+{ends}
+"""
+
+
+def cells_netlist(shifter_width="1u", ends_names=True):
+    """A stand-in netlist of the converter's cells, the level shifter reached only through the drivers."""
+    text = "* The cells of a bench\n"
+    for cell in characterise.CELLS:
+        text += f".subckt {cell} A B\n"
+        if cell == "jorsa_drivers":
+            text += "xshift A B\n+ jorsa_level_shifter\n"
+        text += f"r1 A B 1k\n.ends{' ' + cell if ends_names else ''}\n"
+    text += f".subckt jorsa_level_shifter A B\nm1 A B 0 0 sg13_lv_nmos w={shifter_width} l=0.13u\n.ends\n"
+    for name in characterise.KIT_CELLS:
+        text += BUFFER.format(name=name, width="740n", ends=f".ends{' ' + name if ends_names else ''}")
+    return text
+
+
+def test_copies_of_a_cell_that_differ_in_comments_and_ends_share_a_key(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(cells_netlist())
+    second.write_text("* another bench's copy\n" + cells_netlist(ends_names=False))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n")
+    corner = (1.2, 1.2, 25.0)
+    assert characterise.reuse_key(header, first, None, corner) == characterise.reuse_key(header, second, None, corner)
+
+
+@pytest.mark.parametrize("change", ["shifter", "corner", "header"])
+def test_a_changed_cell_corner_or_header_changes_the_key(tmp_path, change):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(cells_netlist())
+    header.write_text(".lib models.lib mos_tt\n")
+    key = characterise.reuse_key(header, netlist, None, (1.2, 1.2, 25.0))
+    corner = (1.2, 1.2, 25.0)
+    if change == "shifter":
+        netlist.write_text(cells_netlist(shifter_width="2u"))
+    elif change == "corner":
+        corner = (1.32, 1.2, 85.0)
+    else:
+        header.write_text(".lib models.lib mos_tt_mismatch\n")
+    assert characterise.reuse_key(header, netlist, None, corner) != key
+
+
+def test_a_cell_in_neither_the_netlist_nor_the_kit_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_netlist())
+    assert "jorsa_level_shifter" in "".join(characterise.used_cells(netlist, None))
+    netlist.write_text(cells_netlist().replace(".subckt jorsa_comparator", ".subckt jorsa_other"))
+    with pytest.raises(characterise.CharacterisationError, match="jorsa_comparator"):
+        characterise.used_cells(netlist, None)
+
+
+def reuse_run(tmp_path, monkeypatch, calls, corner="1.2", fail=False):
+    """characterise.py's main on the stand-in cells, with the block runs replaced by a counter."""
+    kit = tmp_path / "pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    kit.parent.mkdir(parents=True, exist_ok=True)
+    kit.write_text("".join(BUFFER.format(name=name, width="740n", ends=".ends") for name in characterise.KIT_CELLS))
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(cells_netlist().split(".subckt sg13g2_buf_1")[0])
+    header.write_text(".lib models.lib mos_tt\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "PDK_ROOT": tmp_path / "pdk",
+                        "SIGNOFF_VDD": corner, "SIGNOFF_VREF": "1.2", "SIGNOFF_TEMP": "25"}.items():
+        monkeypatch.setenv(name, str(value))
+
+    def counted(folder, *_):
+        calls.append(folder)
+        if fail:
+            raise characterise.CharacterisationError("a block run failed")
+        return {"comparator_offset_v": 1e-3 * len(calls)}, f"fit_offset_mv = {len(calls)}\n"
+
+    monkeypatch.setattr(characterise, "characterise", counted)
+    folder = tmp_path / f"run{len(list(tmp_path.glob('run*')))}"
+    folder.mkdir()
+    monkeypatch.setattr(sys, "argv", ["characterise.py", str(folder / "parameters.txt"), "--folder", str(folder),
+                                      "--reuse", str(tmp_path / "reuse")])
+    characterise.main()
+    return (folder / "parameters.txt").read_text()
+
+
+def test_a_second_bench_on_the_same_cells_and_corner_reuses_the_parameters(tmp_path, monkeypatch, capsys):
+    calls = []
+    first = reuse_run(tmp_path, monkeypatch, calls)
+    second = reuse_run(tmp_path, monkeypatch, calls)
+    assert len(calls) == 1
+    assert first == second == "comparator_offset_v 0.001\n"
+    printed = capsys.readouterr().out
+    assert printed.count("fit_offset_mv = 1") == 2 and "characterisation reused from" in printed
+    reuse_run(tmp_path, monkeypatch, calls, corner="1.32")
+    assert len(calls) == 2
+
+
+def test_a_failed_characterisation_is_not_kept_for_reuse(tmp_path, monkeypatch):
+    calls = []
+    with pytest.raises(SystemExit, match="a block run failed"):
+        reuse_run(tmp_path, monkeypatch, calls, fail=True)
+    assert not [path for path in (tmp_path / "reuse").iterdir() if path.is_dir()]
+    reuse_run(tmp_path, monkeypatch, calls)
+    assert len(calls) == 2
