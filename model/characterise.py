@@ -39,10 +39,10 @@ STEPS = [(control,) for control in CONTROLS]
 OUTPUTS = ["SAMPLE", "CMPCLK"] + [f"DP{bit}" for bit in range(8, -1, -1)] + [f"DN{bit}" for bit in range(8, -1, -1)] \
     + [f"DOUT{bit}" for bit in range(9, -1, -1)] + ["DONE"]
 
-# Runs print on a 50 ps grid but step at most 0.5 ns, as the converter benches do. With
-# ngspice's default cap of one print step (50 ps) a tt characterisation took 25 minutes.
-# At 0.5 ns the group steps agreed within 0.4 uV, the pedestals within 45 uV and every
-# first decision alike, at a third of the time.
+# Runs print on a 50 ps grid but step at most 0.5 ns, as the converter benches do.
+# ngspice otherwise caps the step at the print step, and a tt characterisation took 25
+# minutes in place of 9. The group steps moved by at most 0.4 uV, the pedestals by 45 uV,
+# and no first decision changed at tt seeds 1 and 2 or at ss_cold.
 PRINT_STEP, MAX_STEP = "50p", "0.5n"
 
 # Every reading of a held plate comes at least QUIET after the last bottom-plate edge. The

@@ -121,3 +121,9 @@ The model took its comparator offset from the comparator's own offset bench. At 
 On the final netlist the power-down current at ff_hot and 1.32 V is 2.020 uA, against the 2 uA limit. The runs that gave 1.892 uA used the routed logic with the earlier bootstrap. VDD now draws 0.231 uA, where it drew 0.102 uA before, and the whole increase comes from the widened stress-relief device. In hold its gate sits at VDD and its channel at VSS, through xdischarge, so gate tunnelling runs across 60 x 0.25 um of thin oxide on each side. A DC operating point of one bootstrap in hold (ff, 85 C, 1.32 V, input at 0.6 V) draws 92 nA from VDD with xrelief at 60/0.25 um, 32 nA at the earlier 8/0.25 um and 167 nA at 60/0.5 um, so the leak scales with the gate area. A longer xpreset changes it by only 4 nA. The repair must keep the relief device's stress margin and shrink its gate area or the voltage across that gate in power-down. The candidates are a thick-oxide relief device and a shorter channel, and each must be rerun through the bootstrap's stress rows at the corners and crossings.
 
 A first repair shortened xrelief to 60/0.13 um. It halved the leak, to 44 nA a side in the same operating point, but the stronger short channel let the relief node settle higher, and the relief device's drain-source peak rose to 1.565 V at ss_cold and 1.580 V at ss, -40 C and 1.32 V, over the 1.55 V row (`signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' ss_cold_high, extracted). That change was not kept.
+
+## Sign-off run longer than CI allows
+
+CI stopped at its two-hour limit while the converter's sign-off run was still going. By then the run had spent about 9.5 core-hours on 23 characterisations for the model rows (three corners and 20 seeds at tt, about 25 minutes each with eight runs at once), and each corner's staircase was characterising its netlist a second time for the model agreement row. Every transient of the characterisation printed on a 50 ps grid, and ngspice caps the time step at the print step unless a maximum is given, so the long quiet stretches between edges were walked in 50 ps steps. The runs now print on the same grid and step at most 0.5 ns, as the converter benches do. A characterisation is also kept in build/characterisation under a hash of all that it reads (its own sources, the corner's header and the cells it reaches), so the staircase's model at a corner takes the model bench's parameters there instead of simulating them again.
+
+At tt seed 1 the model bench took 8.1 minutes, and every fitted figure, the SNDR to 0.01 dB and the DNL and INL to 0.001 LSB came out as in CI's run (`signoff sim signoff/jorsa.toml model --corner tt`, extracted CDAC and switch). Run for run, the weight run's group steps at tt moved by at most 0.4 uV, the switch run's pedestals by at most 45 uV, and the first decisions of the offset runs at tt seeds 1 and 2 and at ss_cold did not change. The staircase's post script at tt, run again on CI's waveforms, reused the model bench's characterisation in 2 s and gave the same model codes.
