@@ -105,13 +105,18 @@ TRIAL_TRACK = 25.0
 DECISION_FROM, DECISION_TO = 6.25, 12.4
 DECISION_READ = 45.0
 COARSE_STEP = 4e-3
-COARSE_LEVELS = [COARSE_STEP * (k + 0.5) for k in range(-8, 8)]
 FINE_POINTS = 16
+
+# The thresholds of CI's sign-off run lay between -11.5 and 9.25 mV over the corners and the
+# 20 tt seeds, so the coarse run spans 16 mV either side, and a wide run out to 32 mV
+# follows only where it does not bracket the threshold
+COARSE_LEVELS = [COARSE_STEP * (k + 0.5) for k in range(-4, 4)]
+WIDE_LEVELS = [COARSE_STEP * (k + 0.5) for k in range(-8, 8)]
 
 # The first decision after start-up came out 1 at a level that the coarse run had decided 0
 # (tt, 0 V), so every run starts with an unused trial well below the range, and each trial
 # then follows one at a lower level, as in the coarse run.
-PRIME = COARSE_LEVELS[0] - 2 * COARSE_STEP
+PRIME = WIDE_LEVELS[0] - 2 * COARSE_STEP
 
 
 class CharacterisationError(Exception):
@@ -479,6 +484,19 @@ def fine_threshold(levels, found):
     return threshold(levels, found)[0]
 
 
+def search_threshold(decide):
+    """The first decision's threshold: a coarse run, a wide one if that does not bracket it, then a fine run.
+
+    decide(levels, stage) gives the decisions of one run at rising levels.
+    """
+    for stage, levels in (("coarse", COARSE_LEVELS), ("wide", WIDE_LEVELS)):
+        found = decide(levels, stage)
+        if len(set(found)) > 1:
+            break
+    fine = fine_levels(threshold(levels, found)[1])
+    return fine_threshold(fine, decide(fine, "fine"))
+
+
 def model_offset(difference, params):
     """The model's comparator offset that puts its first decision where the transistors' turns.
 
@@ -762,15 +780,12 @@ def characterise(folder, header, netlist, kit_cells, vdd, vref, temperature):
 
     # First-decision threshold in the converter itself, so that a mismatch seed's model
     # has that seed's comparator and switches
-    found = {}
-    levels = {"coarse": COARSE_LEVELS}
-    for stage in ("coarse", "fine"):
-        log = run_ngspice(offset_deck(header, netlist, kit_cells, vdd, levels[stage]), f"offset_{stage}", folder)
-        names = [f"decision_{k}" for k in range(len(levels[stage]))]
-        found[stage] = decisions(read_measures(log, names), len(names), vdd)
-        if stage == "coarse":
-            levels["fine"] = fine_levels(threshold(levels["coarse"], found["coarse"])[1])
-    difference = fine_threshold(levels["fine"], found["fine"])
+    def decide(levels, stage):
+        log = run_ngspice(offset_deck(header, netlist, kit_cells, vdd, levels), f"offset_{stage}", folder)
+        names = [f"decision_{k}" for k in range(len(levels))]
+        return decisions(read_measures(log, names), len(names), vdd)
+
+    difference = search_threshold(decide)
     offset = model_offset(difference, params)
 
     # Comparator noise, on the project's own block bench

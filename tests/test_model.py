@@ -324,10 +324,29 @@ def test_fine_threshold_takes_the_end_that_decided_otherwise():
         characterise.fine_threshold(levels, [0, 1, 0, 1])
 
 
+@pytest.mark.parametrize("offset, runs", [(-11.5e-3, ["coarse", "fine"]), (9.3e-3, ["coarse", "fine"]),
+                                          (-20.7e-3, ["coarse", "wide", "fine"]), (25.1e-3, ["coarse", "wide", "fine"])])
+def test_threshold_search_runs_wide_only_outside_the_coarse_range(offset, runs):
+    called = []
+
+    def decide(levels, stage):
+        called.append(stage)
+        return [int(level > offset) for level in levels]
+
+    step = characterise.COARSE_STEP / characterise.FINE_POINTS
+    assert characterise.search_threshold(decide) == pytest.approx(offset, abs=step / 2 + 1e-9)
+    assert called == runs
+
+
+def test_threshold_search_fails_beyond_the_wide_range():
+    with pytest.raises(characterise.CharacterisationError, match="bracket"):
+        characterise.search_threshold(lambda levels, stage: [int(level > 40e-3) for level in levels])
+
+
 def test_the_first_trial_is_the_unused_prime():
     _, _, plus, minus = characterise.trial_points([1e-3, 2e-3], 1.2)
     assert [round(p - m, 6) for (_, p), (_, m) in zip(plus[1:], minus[1:])] == [characterise.PRIME, 1e-3, 2e-3]
-    assert characterise.PRIME < characterise.COARSE_LEVELS[0]
+    assert characterise.PRIME < characterise.WIDE_LEVELS[0] < characterise.COARSE_LEVELS[0]
 
 
 @pytest.mark.parametrize("plus, minus", [(1e-3, 0.0), (0.0, 1e-3)])

@@ -126,4 +126,4 @@ A first repair shortened xrelief to 60/0.13 um. It halved the leak, to 44 nA a s
 
 CI stopped at its two-hour limit while the converter's sign-off run was still going. By then the run had spent about 9.5 core-hours on 23 characterisations for the model rows (three corners and 20 seeds at tt, about 25 minutes each with eight runs at once), and each corner's staircase was characterising its netlist a second time for the model agreement row. Every transient of the characterisation printed on a 50 ps grid, and ngspice caps the time step at the print step unless a maximum is given, so the long quiet stretches between edges were walked in 50 ps steps. The runs now print on the same grid and step at most 0.5 ns, as the converter benches do. A characterisation is also kept in build/characterisation under a hash of all that it reads (its own sources, the corner's header and the cells it reaches), so the staircase's model at a corner takes the model bench's parameters there instead of simulating them again.
 
-At tt seed 1 the model bench took 8.1 minutes, and every fitted figure, the SNDR to 0.01 dB and the DNL and INL to 0.001 LSB came out as in CI's run (`signoff sim signoff/jorsa.toml model --corner tt`, extracted CDAC and switch). Run for run, the weight run's group steps at tt moved by at most 0.4 uV, the switch run's pedestals by at most 45 uV, and the first decisions of the offset runs at tt seeds 1 and 2 and at ss_cold did not change. The staircase's post script at tt, run again on CI's waveforms, reused the model bench's characterisation in 2 s and gave the same model codes.
+At tt seed 1 the model bench took 8.1 minutes, and every fitted figure, the SNDR to 0.01 dB and the DNL and INL to 0.001 LSB came out as in CI's run (`signoff sim signoff/jorsa.toml model --corner tt`, extracted CDAC and switch). Run for run, the weight run's group steps at tt moved by at most 0.4 uV, the switch run's pedestals by at most 45 uV, and the first decisions of the offset runs at tt seeds 1 and 2 and at ss_cold did not change. The staircase's post script at tt, run again on CI's waveforms, reused the model bench's characterisation in 2 s and gave the same model codes. The offset's coarse run now spans 16 mV either side of zero in 8 trials, where it spanned 32 mV in 16, and the wide run follows only if the coarse one does not bracket the threshold. At tt seeds 1, 2, 8, 10 and 19 and at ss_cold, whose thresholds in CI's run lay between -11.5 and 9.25 mV, the narrow run decided every level as the wide one had and gave the same bracket.
