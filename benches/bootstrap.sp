@@ -46,11 +46,11 @@ tran 50p 4.12u
 * The run holds and tracks at both ends of the absolute maximum input.
 * Taken from the raw time points, which resolve the 100 ps peaks at the
 * hold edge better than the 50 ps grid below.
-set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbottom xdischarge xconnect xinput xrelease xstart xfollow xpreset xwelltrack xwellhold )
-set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate xdut.relief in xdut.switch_well )
-set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate xdut.sample_bar xdut.gate xdut.bottom_on )
-set sources = ( vss vdd vss vdd vss vdd in vdd vss vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom vdd xdut.switch_well vss )
-set bulks = ( vss vdd vss vdd vss vdd xdut.switch_well xdut.boost_top vss vss xdut.boost_top vss vdd vss vss vdd xdut.switch_well vss )
+set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbottom xrelief xdischarge xconnect xinput xrelease xstart xfollow xpreset xwelltrack xwellhold )
+set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate xdut.relief in xdut.switch_well )
+set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate xdut.sample_bar xdut.gate xdut.bottom_on )
+set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom vdd xdut.switch_well vss )
+set bulks = ( vss vdd vss vdd vss vdd xdut.switch_well xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss vdd xdut.switch_well vss )
 
 * waived: gate to bulk of the NMOS on the boosted gate while their channels are on
 * xinput and xfollow take the boosted gate over a bulk at VSS. While a
@@ -62,7 +62,7 @@ let max_gate_v = 0
 let max_terminal_v = 0
 let checked = 0
 let n = 1
-while n <= 18
+while n <= 19
   unlet drain gate source bulk vgs vgd vds vgb vdb vsb oxide worst
   let drain = v($drains[$&n])
   let gate = v($gates[$&n])
@@ -106,37 +106,14 @@ while n <= 18
   let checked = checked + 1 + 0 * (vgs + vgd + vds + vgb + vdb + vsb)
   let n = n + 1
 end
-if checked < 18
-  echo Error: stress taken on only $&checked of 18 devices
+if checked < 19
+  echo Error: stress taken on only $&checked of 19 devices
 end
+let relief_vds_v = vecmax(abs(v(xdut.gate) - v(xdut.relief)))
+print relief_vds_v
 print max_gate_v
 print max_terminal_v
 print waived_gate_bulk_v
-
-* thick-oxide stress relief
-* xrelief is an sg13_hv device, held to the kit's own limits for it: 3.0 V
-* from the gate to any terminal and from drain to source, 1.6 V across
-* either junction.
-let relief_drain = v(xdut.gate)
-let relief_gate = v(vdd)
-let relief_source = v(xdut.relief)
-let relief_bulk = v(xdut.relief)
-let relief_vgs = vecmax(abs(relief_gate - relief_source))
-let relief_vgd = vecmax(abs(relief_gate - relief_drain))
-let relief_vds = vecmax(abs(relief_drain - relief_source))
-let relief_vgb = vecmax(abs(relief_gate - relief_bulk))
-let relief_vdb = vecmax(abs(relief_drain - relief_bulk))
-let relief_vsb = vecmax(abs(relief_source - relief_bulk))
-echo stress xrelief vgs $&relief_vgs vgd $&relief_vgd vds $&relief_vds vgb $&relief_vgb vdb $&relief_vdb vsb $&relief_vsb
-let relief_headroom = vector(6)
-let relief_headroom[0] = 3.0 - relief_vgs
-let relief_headroom[1] = 3.0 - relief_vgd
-let relief_headroom[2] = 3.0 - relief_vds
-let relief_headroom[3] = 3.0 - relief_vgb
-let relief_headroom[4] = 1.6 - relief_vdb
-let relief_headroom[5] = 1.6 - relief_vsb
-let relief_headroom_v = vecmin(relief_headroom)
-print relief_headroom_v
 
 linearize v(out) v(in) v(in_source) v(xdut.gate)
 let step = 50p

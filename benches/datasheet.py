@@ -572,7 +572,7 @@ The project adds rows of its own for the blocks and the logic:
 
 DOUT clears as soon as EN falls, because every register is held in reset while EN is low. A controller must therefore capture DOUT while DONE is high. A DOUT of 0 read after EN has fallen is the reset value, not a reading of negative full scale.
 
-INP and INN each have an absolute maximum of {ABSOLUTE_MINIMUM:g} to {ABSOLUTE_MAXIMUM:g} V, at any supply from 1.08 to 1.32 V and any temperature from -40 to 85 C. Within it every terminal pair of the bootstrapped switch's thin-oxide devices stays at or below 1.55 V, 50 mV inside the 1.6 V that the kit's sg13_lv devices allow, the thick-oxide stress-relief device stays 50 mV inside the kit's limits for sg13_hv, and the bootstrap rows hold those figures. An input beyond it can overstress the switch's stress-relief device at the hold edge."""
+INP and INN each have an absolute maximum of {ABSOLUTE_MINIMUM:g} to {ABSOLUTE_MAXIMUM:g} V, at any supply from 1.08 to 1.32 V and any temperature from -40 to 85 C. Within it every terminal pair of the bootstrapped switch stays at or below 1.55 V, 50 mV inside the 1.6 V that the kit's sg13_lv devices allow, and the bootstrap rows hold that figure. An input beyond it can overstress the switch's stress-relief device at the hold edge."""
 
     def timing(self):
         corners = self.records["corners"]
@@ -685,7 +685,7 @@ With EN low and CLK running the macro draws the currents below (powerdown bench,
                         key=lambda value: CORNERS.index(value.corner))
         if not cmdrop:
             raise DatasheetError(f"{shown(corners.folder)} holds no cm_drop row: run `{corners.target}`")
-        boot = {corner: corners.figures("bootstrap", corner, ["ron_ohm", "relief_headroom_v", "max_terminal_v", "waived_gate_bulk_v"])
+        boot = {corner: corners.figures("bootstrap", corner, ["ron_ohm", "relief_vds_v", "max_terminal_v", "waived_gate_bulk_v"])
                 for corner in CORNERS}
         model_dnl = [value for value in self.records["model_mc"].values if value.row == "dnl" and value.sample is not None]
 
@@ -706,7 +706,7 @@ With EN low and CLK running the macro draws the currents below (powerdown bench,
         drops = ", ".join(f"{number(value.value)} mV at {value.corner}" for value in cmdrop)
         rons = ", ".join(f"{number(boot[corner]['ron_ohm'])} ohm at {corner}" for corner in CORNERS)
         terminal = max(CORNERS, key=lambda corner: boot[corner]["max_terminal_v"])
-        relief = min(CORNERS, key=lambda corner: boot[corner]["relief_headroom_v"])
+        relief = max(CORNERS, key=lambda corner: boot[corner]["relief_vds_v"])
         waived = max(boot[corner]["waived_gate_bulk_v"] for corner in CORNERS)
         dnl_text = ""
         if model_dnl:
@@ -737,7 +737,7 @@ The unit is a cap_cmim of 2 x 2 um, and every unit is its own instance so that e
 
 ### Sampling switch and bootstrap
 
-Each side has one bootstrapped NMOS switch, 20 um wide at minimum length (longer lv devices have a lower threshold and leak more in hold), with a 1.7 pF cap_cmim boot capacitor. The switch sits in an isolated p-well, which a small NMOS on the boosted gate ties to the input in track and another pulls to VSS once the gate has fallen, so the falling gate never stands far above a grounded bulk. The kit's sg13_lv cards allow 1.6 V across every terminal pair, so the gate is pulled down through a 60 um thick-oxide (sg13_hv) stress-relief NMOS in an isolated p-well tied to its own source, and a small PMOS holds that source at VDD in track. The on-resistance over inputs of 0 to {self.vref:g} V is {rons} (extracted), against the project's {self.limit('bootstrap_ron').removeprefix('at most ')}. The largest voltage across any terminal pair is {number(boot[terminal]['max_terminal_v'])} V at {terminal}, and the relief device's smallest margin to the kit's hv limits is {number(boot[relief]['relief_headroom_v'])} V at {relief}. Gate to bulk of the two NMOS whose boosted gates sit over a bulk at VSS is waived while their channels are on, because the inverted channel, not the bulk, then faces the gate. That waived figure reaches {number(waived)} V (extracted).
+Each side has one bootstrapped NMOS switch, 20 um wide at minimum length (longer lv devices have a lower threshold and leak more in hold), with a 1.7 pF cap_cmim boot capacitor. The switch sits in an isolated p-well, which a small NMOS on the boosted gate ties to the input in track and another pulls to VSS once the gate has fallen, so the falling gate never stands far above a grounded bulk. The kit's sg13_lv cards allow 1.6 V across every terminal pair, so the gate is pulled down through a 60 um stress-relief NMOS in an isolated p-well tied to its own source, and a small PMOS holds that source at VDD in track. The on-resistance over inputs of 0 to {self.vref:g} V is {rons} (extracted), against the project's {self.limit('bootstrap_ron').removeprefix('at most ')}. The largest voltage across any terminal pair is {number(boot[terminal]['max_terminal_v'])} V at {terminal}, and the relief device's drain-source peak {number(boot[relief]['relief_vds_v'])} V at {relief}. Gate to bulk of the two NMOS whose boosted gates sit over a bulk at VSS is waived while their channels are on, because the inverted channel, not the bulk, then faces the gate. That waived figure reaches {number(waived)} V (extracted).
 
 {run_line(self.records, "corners")}
 

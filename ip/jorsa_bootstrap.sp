@@ -68,12 +68,11 @@ xbottom boost_bottom bottom_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p a
 * At the hold edge xconnect still ties the gate to the boot capacitor, so
 * relief settles where xrelief carries the current of xdischarge, and
 * xrelief then holds the difference between the boosted gate and relief.
-* Thick oxide, because in hold its gate stands at VDD over a channel at VSS,
-* where thin oxide tunnels about 70 nA at ff_hot and 1.32 V. The hv threshold
-* lets relief fall lower, so its drain-source peak is higher than a thin
-* device's. 60 um at the hv minimum length keeps Ron and the gate's fall
-* close to the thin device's.
-xrelief gate VDD relief relief sg13_hv_nmos w=60u l=0.45u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* 60 um and 0.25 um long (lower VT) carry it a little above threshold,
+* which keeps xrelief near 1.5 V with the input at 1.25 V. Thin oxide,
+* although its gate tunnels in hold: an hv device's higher threshold lets
+* relief fall further and takes its drain junction past the kit's 1.6 V.
+xrelief gate VDD relief relief sg13_lv_nmos w=60u l=0.25u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 * 1.5 um sets how fast the gate falls, and with it the pedestal's spread
 * over the input (0.6 um doubles it). A wider device raises the stress on
 * xrelief.

@@ -49,7 +49,7 @@ VDD_WELL = [
     ("xlate2p", "pmos", 2, 0.13, 1, ("sample_late", "bottom_on", "VDD")),
     ("xpreset", "pmos", 1, 0.13, 1, ("sample_bar", "relief", "VDD")),
 ]
-RELIEF = [("xrelief", "nmosHV", 60, 0.45, 12, ("VDD", "gate", "relief"))]
+RELIEF = [("xrelief", "nmos", 60, 0.25, 12, ("VDD", "gate", "relief"))]
 BOOT = 34.0
 LATE_CAP = 5.0
 

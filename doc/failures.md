@@ -121,3 +121,16 @@ The model took its comparator offset from the comparator's own offset bench. At 
 On the final netlist the power-down current at ff_hot and 1.32 V is 2.020 uA, against the 2 uA limit. The runs that gave 1.892 uA used the routed logic with the earlier bootstrap. VDD now draws 0.231 uA, where it drew 0.102 uA before, and the whole increase comes from the widened stress-relief device. In hold its gate sits at VDD and its channel at VSS, through xdischarge, so gate tunnelling runs across 60 x 0.25 um of thin oxide on each side. A DC operating point of one bootstrap in hold (ff, 85 C, 1.32 V, input at 0.6 V) draws 92 nA from VDD with xrelief at 60/0.25 um, 32 nA at the earlier 8/0.25 um and 167 nA at 60/0.5 um, so the leak scales with the gate area. A longer xpreset changes it by only 4 nA. The repair must keep the relief device's stress margin and shrink its gate area or the voltage across that gate in power-down. The candidates are a thick-oxide relief device and a shorter channel, and each must be rerun through the bootstrap's stress rows at the corners and crossings.
 
 A first repair shortened xrelief to 60/0.13 um. It halved the leak, to 44 nA a side in the same operating point, but the stronger short channel let the relief node settle higher, and the relief device's drain-source peak rose to 1.565 V at ss_cold and 1.580 V at ss, -40 C and 1.32 V, over the 1.55 V row (`signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' ss_cold_high, extracted). That change was not kept.
+
+A second repair made xrelief a thick-oxide device, sg13_hv_nmos 60/0.45 um in the same isolated p-well. Thick oxide does not tunnel, and the same operating point fell from 92 to 22.5 nA a side. Power-down at ff_hot then read 1.552 uA at 1.08 V and 1.882 uA at 1.32 V, of which VDD drew 0.093 uA, DVDD 1.614 uA and VREF 0.175 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32`, extracted CDAC and switch, routed logic on transistors). The drawn device passed DRC and LVS (`signoff run signoff/bootstrap.toml`).
+
+The stress did not hold. The kit's hv model cards allow 3.0 V from the gate to any terminal and from drain to source, but only 1.6 V across either junction, as for sg13_lv. The relief device's bulk is its source, so its drain junction takes the whole drain-source voltage. No size can keep that within 1.55 V, because relief settles about a threshold below VDD and the hv threshold (0.63 to 0.77 V in the HV-NMOS table of the process specification, more when cold) is about twice what the limit leaves. At ss_cold the boosted gate stands near 2.25 V at the 1.25 V input maximum, so relief would have to stay above 0.7 V. At 240 um the peak at ss, -40 C and 1.32 V came down only to 1.64 V (schematic), and the boost fell by 8 %. The thin-oxide devices, Ron and the gate's fall held, as the table shows for the 60 um device (`signoff sim signoff/jorsa.toml bootstrap` and the crossings' ss_cold_high, extracted). The fall is the time from SAMPLE at half VDD to the gate at half VDD with a 0 V input, and to the gate at 1.6 V with a 1.2 V input.
+
+| Corner | Drain-source peak, thin / thick (V) | Ron (ohm) | Pedestal spread (mV) | Gate fall at 0 V and 1.2 V (ns) |
+|---|---|---|---|---|
+| tt | 1.402 / 1.804 | 40.0 / 37.9 | 9.28 / 10.96 | 0.26, 0.24 / 0.27, 0.32 |
+| ss_cold | 1.485 / 1.866 | 52.4 / 48.2 | 8.62 / 10.39 | 0.38, 0.38 / 0.44, 0.51 |
+| ff_hot | 1.299 / 1.738 | 38.8 / 36.9 | 10.16 / 11.73 | 0.22, 0.18 / 0.20, 0.24 |
+| ss_cold_high | 1.501 / 1.898 | 32.1 / 30.5 | 9.19 / 10.58 | 0.25, 0.25 / 0.26, 0.30 |
+
+The change was not kept. The process specification rates the HV-NMOS for 3.3 V from gate to source at lengths of 0.6 um and more, with a drain breakdown above 5.3 V and 12 V across its n+ to p-well junction, far above the 1.6 V junction limit of the hv cards. The rows keep the cards' value until the kit's own figures agree. The thick-oxide trial in "Stress-relief device above the kit's 1.6 V" above was judged on the 3.0 V drain-source limit alone, and its 2.04 V was over the same 1.6 V junction limit.
