@@ -122,7 +122,7 @@ On the final netlist the power-down current at ff_hot and 1.32 V is 2.020 uA, ag
 
 A first repair shortened xrelief to 60/0.13 um. It halved the leak, to 44 nA a side in the same operating point, but the stronger short channel let the relief node settle higher, and the relief device's drain-source peak rose to 1.565 V at ss_cold and 1.580 V at ss, -40 C and 1.32 V, over the 1.55 V row (`signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' ss_cold_high, extracted). That change was not kept.
 
-A second repair made xrelief a thick-oxide device, sg13_hv_nmos 60/0.45 um in the same isolated p-well. Thick oxide does not tunnel, and the same operating point fell from 92 to 22.5 nA a side. Power-down at ff_hot then read 1.552 uA at 1.08 V and 1.882 uA at 1.32 V, of which VDD drew 0.093 uA, DVDD 1.614 uA and VREF 0.175 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32`, extracted CDAC and switch, routed logic on transistors). The drawn device passed DRC and LVS (`signoff run signoff/bootstrap.toml`).
+A second repair made xrelief a thick-oxide device, sg13_hv_nmos 60/0.45 um in the same isolated p-well. Thick oxide does not tunnel, and the same operating point fell from 92 to 22.5 nA a side. Power-down at ff_hot then read 1.552 uA at 1.08 V and 1.882 uA at 1.32 V, of which VDD drew 0.093 uA, DVDD 1.614 uA and VREF 0.175 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32`, extracted CDAC and switch, routed logic on transistors). The drawn device passed DRC and LVS (`signoff run signoff/bootstrap.toml`). With it the CM drop read 72.7 mV at tt and the converter woke at ff_hot in 205.8 ns with its first code 0 LSB off (cmdrop and wakeup benches, extracted CDAC and switch).
 
 The stress did not hold. The kit's hv model cards allow 3.0 V from the gate to any terminal and from drain to source, but only 1.6 V across either junction, as for sg13_lv. The relief device's bulk is its source, so its drain junction takes the whole drain-source voltage. No size can keep that within 1.55 V, because relief settles about a threshold below VDD and the hv threshold (0.63 to 0.77 V in the HV-NMOS table of the process specification, more when cold) is about twice what the limit leaves. At ss_cold the boosted gate stands near 2.25 V at the 1.25 V input maximum, so relief would have to stay above 0.7 V. At 240 um the peak at ss, -40 C and 1.32 V came down only to 1.64 V (schematic), and the boost fell by 8 %. The thin-oxide devices, Ron and the gate's fall held, as the table shows for the 60 um device (`signoff sim signoff/jorsa.toml bootstrap` and the crossings' ss_cold_high, extracted). The fall is the time from SAMPLE at half VDD to the gate at half VDD with a 0 V input, and to the gate at 1.6 V with a 1.2 V input.
 
