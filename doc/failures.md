@@ -134,3 +134,9 @@ The stress did not hold. The kit's hv model cards allow 3.0 V from the gate to a
 | ss_cold_high | 1.501 / 1.898 | 32.1 / 30.5 | 9.19 / 10.58 | 0.25, 0.25 / 0.26, 0.30 |
 
 The change was not kept. The process specification rates the HV-NMOS for 3.3 V from gate to source at lengths of 0.6 um and more, with a drain breakdown above 5.3 V and 12 V across its n+ to p-well junction, far above the 1.6 V junction limit of the hv cards. The rows keep the cards' value until the kit's own figures agree. The thick-oxide trial in "Stress-relief device above the kit's 1.6 V" above was judged on the 3.0 V drain-source limit alone, and its 2.04 V was over the same 1.6 V junction limit.
+
+## Sign-off run longer than CI allows
+
+CI stopped at its two-hour limit while the converter's sign-off run was still going. By then the run had spent about 9.5 core-hours on 23 characterisations for the model rows (three corners and 20 seeds at tt, about 25 minutes each with eight runs at once), and each corner's staircase was characterising its netlist a second time for the model agreement row. Every transient of the characterisation printed on a 50 ps grid, and ngspice caps the time step at the print step unless a maximum is given, so the long quiet stretches between edges were walked in 50 ps steps. The runs now print on the same grid and step at most 0.5 ns, as the converter benches do. A characterisation is also kept in build/characterisation under a hash of all that it reads (its own sources, the corner's header and the cells it reaches), so the staircase's model at a corner takes the model bench's parameters there instead of simulating them again.
+
+At tt seed 1 the model bench took 8.1 minutes, and every fitted figure, the SNDR to 0.01 dB and the DNL and INL to 0.001 LSB came out as in CI's run (`signoff sim signoff/jorsa.toml model --corner tt`, extracted CDAC and switch). Run for run, the weight run's group steps at tt moved by at most 0.4 uV, the switch run's pedestals by at most 45 uV, and the first decisions of the offset runs at tt seeds 1 and 2 and at ss_cold did not change. The staircase's post script at tt, run again on CI's waveforms, reused the model bench's characterisation in 2 s and gave the same model codes.
