@@ -68,15 +68,18 @@ xbottom boost_bottom bottom_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p a
 * At the hold edge xconnect still ties the gate to the boot capacitor, so
 * relief settles where xrelief carries the current of xdischarge, and
 * xrelief then holds the difference between the boosted gate and relief.
-* 60 um and 0.25 um long (lower VT) carry it a little above threshold,
-* which keeps xrelief near 1.5 V with the input at 1.25 V. Thin oxide,
-* although its gate tunnels in hold: an hv device's higher threshold lets
-* relief fall further and takes its drain junction past the kit's 1.6 V.
-xrelief gate VDD relief relief sg13_lv_nmos w=60u l=0.25u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-* 1.5 um sets how fast the gate falls, and with it the pedestal's spread
-* over the input (0.6 um doubles it). A wider device raises the stress on
-* xrelief.
-xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* Thin oxide, although its gate tunnels in hold: an hv device's higher
+* threshold lets relief fall further and takes its drain junction past the
+* kit's 1.6 V. The tunnelling grows with the gate's area, so 40 um is the
+* narrowest that keeps the peak inside its row at ss, -40 C and 1.32 V.
+* The peak rises as xrelief narrows even at the same current per um,
+* because a smaller device lets relief fall faster than the gate and adds
+* less load to the boosted gate. 0.25 um long for its lower VT.
+xrelief gate VDD relief relief sg13_lv_nmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* 1 um sets how fast the gate falls, and with it the pedestal's spread over
+* the input. On the 40 um xrelief, 0.8 um widens the spread by a seventh and
+* 1 um raises the peak by only 8 mV.
+xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Holds relief at VDD in track, so xrelief is off then and the charge of
 * relief's wide well comes from VDD, not from the boot capacitor.
 xpreset relief sample_bar VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

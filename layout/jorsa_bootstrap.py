@@ -35,7 +35,7 @@ BOTTOM_ROW = [
     ("xinvn", "nmos", 1, 0.13, 1, ("SAMPLE", "sample_bar", "VSS")),
     ("xlate1n", "nmos", 0.5, 0.5, 1, ("sample_bar", "sample_late", "VSS")),
     ("xlate2n", "nmos", 1, 0.13, 1, ("sample_late", "bottom_on", "VSS")),
-    ("xdischarge", "nmos", 1.5, 0.13, 1, ("sample_bar", "relief", "VSS")),
+    ("xdischarge", "nmos", 1, 0.13, 1, ("sample_bar", "relief", "VSS")),
     ("xwellhold", "nmos", 1, 0.13, 1, ("bottom_on", "switch_well", "VSS")),
 ]
 BOOST_WELL = [
@@ -49,7 +49,7 @@ VDD_WELL = [
     ("xlate2p", "pmos", 2, 0.13, 1, ("sample_late", "bottom_on", "VDD")),
     ("xpreset", "pmos", 1, 0.13, 1, ("sample_bar", "relief", "VDD")),
 ]
-RELIEF = [("xrelief", "nmos", 60, 0.25, 12, ("VDD", "gate", "relief"))]
+RELIEF = [("xrelief", "nmos", 40, 0.25, 8, ("VDD", "gate", "relief"))]
 BOOT = 34.0
 LATE_CAP = 5.0
 
