@@ -77,8 +77,8 @@ xbottom boost_bottom bottom_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p a
 * less load to the boosted gate. 0.25 um long for its lower VT.
 xrelief gate VDD relief relief sg13_lv_nmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * 1 um sets how fast the gate falls, and with it the pedestal's spread over
-* the input. On the 40 um xrelief, 0.8 um widens the spread by a seventh and
-* 1 um raises the peak by only 8 mV.
+* the input. On the 40 um xrelief, 0.8 um would lower the peak by 8 mV but
+* widen the spread by a seventh.
 xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Holds relief at VDD in track, so xrelief is off then and the charge of
 * relief's wide well comes from VDD, not from the boot capacitor.

@@ -135,6 +135,17 @@ The stress did not hold. The kit's hv model cards allow 3.0 V from the gate to a
 
 The change was not kept. The process specification rates the HV-NMOS for 3.3 V from gate to source at lengths of 0.6 um and more, with a drain breakdown above 5.3 V and 12 V across its n+ to p-well junction, far above the 1.6 V junction limit of the hv cards. The rows keep the cards' value until the kit's own figures agree. The thick-oxide trial in "Stress-relief device above the kit's 1.6 V" above was judged on the 3.0 V drain-source limit alone, and its 2.04 V was over the same 1.6 V junction limit.
 
+A third repair narrowed the thin-oxide device and its pull-down together. The idea was that relief settles where xrelief carries xdischarge's current, so the same current per um of xrelief should give the same drain-source peak at a smaller gate. It does not. On the schematic at ss, -40 C and 1.32 V the peak rose from 1.535 V at 60 um with a 1.5 um xdischarge to 1.579, 1.597 and 1.616 V at 36, 30 and 24 um with xdischarge at 0.9, 0.75 and 0.6 um. The narrower device lets relief fall faster than the gate and loads the boosted gate less, which raises the boost by up to 43 mV. Narrowing xdischarge further helps little (1.585 V at 30 um with 0.5 um) and slows the gate, which widens the pedestal's spread. A 5 x 5 um MIM from relief to VSS took the 30 um device down to 1.580 V, but it slowed the gate further as well. Of the sizes run, 40/0.25 um with a 1 um xdischarge is the narrowest that meets the row on the extracted switch, and it is kept. At 44 and 48 um (xdischarge 1.1 and 1.2 um) the pedestal's spread would grow less, by 1.0 and 0.7 mV instead of 1.4 mV on the schematic at ss, -40 C and 1.32 V, but each side would leak 5 and 10 nA more in hold, which leaves too little of the power-down margin. The same operating point in hold reads 68 nA a side against 92 nA, so the macro should draw about 48 nA less in power-down.
+
+| Corner | Drain-source peak, 60 / 40 um (V) | Ron (ohm) | Pedestal spread (mV) | Gate fall at 0 V and 1.2 V (ns) |
+|---|---|---|---|---|
+| tt | 1.402 / 1.445 | 40.0 / 38.4 | 9.28 / 10.98 | 0.26, 0.24 / 0.31, 0.32 |
+| ss_cold | 1.485 / 1.525 | 52.4 / 49.3 | 8.62 / 9.97 | 0.38, 0.38 / 0.45, 0.51 |
+| ff_hot | 1.299 / 1.354 | 38.8 / 37.5 | 10.16 / 12.50 | 0.22, 0.18 / 0.25, 0.24 |
+| ss_cold_high | 1.501 / 1.542 | 32.1 / 30.9 | 9.19 / 10.69 | 0.25, 0.25 / 0.29, 0.33 |
+
+The 40 um figures come from `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' bootstrap run, extracted. Every other crossing corner stays below 1.51 V, and the largest Ron is 55.5 ohm at ss, 85 C and 1.08 V. Over 20 mismatch seeds at ss, -40 C and 1.32 V the peak reads 1.538 to 1.545 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high --samples 20`, extracted).
+
 ## Sign-off run longer than CI allows
 
 CI stopped at its two-hour limit while the converter's sign-off run was still going. By then the run had spent about 9.5 core-hours on 23 characterisations for the model rows (three corners and 20 seeds at tt, about 25 minutes each with eight runs at once), and each corner's staircase was characterising its netlist a second time for the model agreement row. Every transient of the characterisation printed on a 50 ps grid, and ngspice caps the time step at the print step unless a maximum is given, so the long quiet stretches between edges were walked in 50 ps steps. The runs now print on the same grid and step at most 0.5 ns, as the converter benches do. A characterisation is also kept in build/characterisation under a hash of all that it reads (its own sources, the corner's header and the cells it reaches), so the staircase's model at a corner takes the model bench's parameters there instead of simulating them again.
