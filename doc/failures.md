@@ -144,9 +144,9 @@ A third repair narrowed the thin-oxide device and its pull-down together. The id
 | ff_hot | 1.299 / 1.354 | 38.8 / 37.5 | 10.16 / 12.50 | 0.22, 0.18 / 0.25, 0.24 |
 | ss_cold_high | 1.501 / 1.542 | 32.1 / 30.9 | 9.19 / 10.69 | 0.25, 0.25 / 0.29, 0.33 |
 
-The 40 um figures come from `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' bootstrap run, extracted. Every other crossing corner stays below 1.51 V, and the largest Ron is 55.5 ohm at ss, 85 C and 1.08 V. Over 20 mismatch seeds at ss, -40 C and 1.32 V the peak reads 1.538 to 1.545 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high --samples 20`, extracted).
+The 60 um figures are those of the table above, and the 40 um figures come from `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' bootstrap run, extracted. Every other crossing corner stays below 1.51 V, and the largest Ron is 55.5 ohm at ss, 85 C and 1.08 V. Over 20 mismatch seeds at ss, -40 C and 1.32 V the peak reads 1.538 to 1.545 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high --samples 20`, extracted).
 
-With the 40 um device the power-down current at ff_hot reads 1.580 uA at 1.08 V and 1.974 uA at 1.32 V, which meets the 2 uA row. At 1.32 V VDD draws 0.185 uA (0.231 uA with the 60 um device), DVDD 1.614 uA and VREF 0.175 uA, and the routed logic alone 1.345 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32 -j 2`, extracted CDAC and switch, routed logic on transistors). The drawn device passes DRC and LVS (`signoff run signoff/bootstrap.toml`), where the drawn switch's Ron reads 49.3 ohm at ss_cold. CMDROP_PLACEHOLDER
+With the 40 um device the power-down current at ff_hot reads 1.580 uA at 1.08 V and 1.974 uA at 1.32 V, which meets the 2 uA row. At 1.32 V VDD draws 0.185 uA (0.231 uA with the 60 um device), DVDD 1.614 uA and VREF 0.175 uA, and the routed logic alone 1.345 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32 -j 2`, extracted CDAC and switch, routed logic on transistors). The drawn device passes DRC and LVS (`signoff run signoff/bootstrap.toml`), where the drawn switch's Ron reads 49.3 ohm at ss_cold. The CM drop reads 72.7 mV at tt (`signoff sim signoff/jorsa.toml cmdrop --corner tt`, extracted CDAC and switch), as with the 60 um device.
 
 ## Sign-off run longer than CI allows
 
