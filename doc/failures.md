@@ -122,6 +122,32 @@ On the final netlist the power-down current at ff_hot and 1.32 V is 2.020 uA, ag
 
 A first repair shortened xrelief to 60/0.13 um. It halved the leak, to 44 nA a side in the same operating point, but the stronger short channel let the relief node settle higher, and the relief device's drain-source peak rose to 1.565 V at ss_cold and 1.580 V at ss, -40 C and 1.32 V, over the 1.55 V row (`signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' ss_cold_high, extracted). That change was not kept.
 
+A second repair made xrelief a thick-oxide device, sg13_hv_nmos 60/0.45 um in the same isolated p-well. Thick oxide does not tunnel, and the same operating point fell from 92 to 22.5 nA a side. Power-down at ff_hot then read 1.552 uA at 1.08 V and 1.882 uA at 1.32 V, of which VDD drew 0.093 uA, DVDD 1.614 uA and VREF 0.175 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32`, extracted CDAC and switch, routed logic on transistors). The drawn device passed DRC and LVS (`signoff run signoff/bootstrap.toml`). With it the CM drop read 72.7 mV at tt and the converter woke at ff_hot in 205.8 ns with its first code 0 LSB off (cmdrop and wakeup benches, extracted CDAC and switch).
+
+The stress did not hold. The kit's hv model cards allow 3.0 V from the gate to any terminal and from drain to source, but only 1.6 V across either junction, as for sg13_lv. The relief device's bulk is its source, so its drain junction takes the whole drain-source voltage. No size can keep that within 1.55 V, because relief settles about a threshold below VDD and the hv threshold (0.63 to 0.77 V in the HV-NMOS table of the process specification, more when cold) is about twice what the limit leaves. At ss_cold the boosted gate stands near 2.25 V at the 1.25 V input maximum, so relief would have to stay above 0.7 V. At 240 um the peak at ss, -40 C and 1.32 V came down only to 1.64 V (schematic), and the boost fell by 8 %. The thin-oxide devices, Ron and the gate's fall held, as the table shows for the 60 um device (`signoff sim signoff/jorsa.toml bootstrap` and the crossings' ss_cold_high, extracted). The fall is the time from SAMPLE at half VDD to the gate at half VDD with a 0 V input, and to the gate at 1.6 V with a 1.2 V input.
+
+| Corner | Drain-source peak, thin / thick (V) | Ron (ohm) | Pedestal spread (mV) | Gate fall at 0 V and 1.2 V (ns) |
+|---|---|---|---|---|
+| tt | 1.402 / 1.804 | 40.0 / 37.9 | 9.28 / 10.96 | 0.26, 0.24 / 0.27, 0.32 |
+| ss_cold | 1.485 / 1.866 | 52.4 / 48.2 | 8.62 / 10.39 | 0.38, 0.38 / 0.44, 0.51 |
+| ff_hot | 1.299 / 1.738 | 38.8 / 36.9 | 10.16 / 11.73 | 0.22, 0.18 / 0.20, 0.24 |
+| ss_cold_high | 1.501 / 1.898 | 32.1 / 30.5 | 9.19 / 10.58 | 0.25, 0.25 / 0.26, 0.30 |
+
+The change was not kept. The process specification rates the HV-NMOS for 3.3 V from gate to source at lengths of 0.6 um and more, with a drain breakdown above 5.3 V and 12 V across its n+ to p-well junction, far above the 1.6 V junction limit of the hv cards. The rows keep the cards' value until the kit's own figures agree. The thick-oxide trial in "Stress-relief device above the kit's 1.6 V" above was judged on the 3.0 V drain-source limit alone, and its 2.04 V was over the same 1.6 V junction limit.
+
+A third repair narrowed the thin-oxide device and its pull-down together. The idea was that relief settles where xrelief carries xdischarge's current, so the same current per um of xrelief should give the same drain-source peak at a smaller gate. It does not. On the schematic at ss, -40 C and 1.32 V the peak rose from 1.535 V at 60 um with a 1.5 um xdischarge to 1.579, 1.597 and 1.616 V at 36, 30 and 24 um with xdischarge at 0.9, 0.75 and 0.6 um. The narrower device lets relief fall faster than the gate and loads the boosted gate less, which raises the boost by up to 43 mV. Narrowing xdischarge further helps little (1.585 V at 30 um with 0.5 um) and slows the gate, which widens the pedestal's spread. A 5 x 5 um MIM from relief to VSS took the 30 um device down to 1.580 V, but it slowed the gate further as well. Of the sizes run, 40/0.25 um with a 1 um xdischarge is the narrowest that meets the row on the extracted switch, and it is kept. At 44 and 48 um (xdischarge 1.1 and 1.2 um) the pedestal's spread would grow less, by 1.0 and 0.7 mV instead of 1.4 mV on the schematic at ss, -40 C and 1.32 V, but each side would leak 5 and 10 nA more in hold, which leaves too little of the power-down margin. The same operating point in hold reads 68 nA a side against 92 nA, so the macro should draw about 48 nA less in power-down.
+
+| Corner | Drain-source peak, 60 / 40 um (V) | Ron (ohm) | Pedestal spread (mV) | Gate fall at 0 V and 1.2 V (ns) |
+|---|---|---|---|---|
+| tt | 1.402 / 1.445 | 40.0 / 38.4 | 9.28 / 10.98 | 0.26, 0.24 / 0.31, 0.32 |
+| ss_cold | 1.485 / 1.525 | 52.4 / 49.3 | 8.62 / 9.97 | 0.38, 0.38 / 0.45, 0.51 |
+| ff_hot | 1.299 / 1.354 | 38.8 / 37.5 | 10.16 / 12.50 | 0.22, 0.18 / 0.25, 0.24 |
+| ss_cold_high | 1.501 / 1.542 | 32.1 / 30.9 | 9.19 / 10.69 | 0.25, 0.25 / 0.29, 0.33 |
+
+The 60 um figures are those of the table above, and the 40 um figures come from `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` and the crossings' bootstrap run, extracted. Every other crossing corner stays below 1.51 V, and the largest Ron is 55.5 ohm at ss, 85 C and 1.08 V. Over 20 mismatch seeds at ss, -40 C and 1.32 V the peak reads 1.538 to 1.545 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high --samples 20`, extracted).
+
+With the 40 um device the power-down current at ff_hot reads 1.580 uA at 1.08 V and 1.974 uA at 1.32 V, which meets the 2 uA row. At 1.32 V VDD draws 0.185 uA (0.231 uA with the 60 um device), DVDD 1.614 uA and VREF 0.175 uA, and the routed logic alone 1.345 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32 -j 2`, extracted CDAC and switch, routed logic on transistors). The drawn device passes DRC and LVS (`signoff run signoff/bootstrap.toml`), where the drawn switch's Ron reads 49.3 ohm at ss_cold. The CM drop reads 72.7 mV at tt (`signoff sim signoff/jorsa.toml cmdrop --corner tt`, extracted CDAC and switch), as with the 60 um device.
+
 ## Sign-off run longer than CI allows
 
 CI stopped at its two-hour limit while the converter's sign-off run was still going. By then the run had spent about 9.5 core-hours on 23 characterisations for the model rows (three corners and 20 seeds at tt, about 25 minutes each with eight runs at once), and each corner's staircase was characterising its netlist a second time for the model agreement row. Every transient of the characterisation printed on a 50 ps grid, and ngspice caps the time step at the print step unless a maximum is given, so the long quiet stretches between edges were walked in 50 ps steps. The runs now print on the same grid and step at most 0.5 ns, as the converter benches do. A characterisation is also kept in build/characterisation under a hash of all that it reads (its own sources, the corner's header and the cells it reaches), so the staircase's model at a corner takes the model bench's parameters there instead of simulating them again.
