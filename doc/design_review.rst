@@ -102,13 +102,13 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - The clock gate (CLK AND EN) is a dont-touch kit cell in the mapping and the clock, with cmpclk behind it, is defined on its output. flow/check_clock_gate.py counts the cells on the raw CLK, and run_flow.sh prints clk_loads and fails unless the gate is the only one. ``make flow`` writes the routed netlist (tree, dummy loads, tie cells and each net's routed capacitance) as SPICE on the kit's cells, and the powerdown and power benches simulate it. With the tree behind the gate the routed logic still read 2.37 uA at ff_hot and 1.32 V, so its ports are left unbuffered and the tree is built from buf_1 (171 cells instead of 203).
      - ``make flow``; ``powerdown`` at every corner and both supplies (``signoff sim signoff/jorsa.toml powerdown --corner ff_hot``, which sets 1.08 and 1.32 V itself, and ``--corner ss_cold,tt,ff_hot --at vdd=1.2``); ``power --corner tt``; tests/test_check_clock_gate.py.
-     - clk_loads 1 (6 before). Power-down current 1.550 and 1.892 uA at ff_hot (1.08 and 1.32 V), 0.0035, 0.036 and 1.704 uA at ss_cold, tt and ff_hot at 1.2 V, routed logic on transistors with the CDAC extracted. Slack 0.611 ns set-up and 0.121 ns hold. Power 0.283 mW at tt (0.313 mW before), of which OpenSTA gives the logic 0.221 mW; the same logic simulated on transistors draws 0.132 mW. Those runs used the routed logic with the earlier bootstrap. On the final netlist, with the switch of R15 drawn, CI's sign-off run gives 0.034 and 0.073 uA at tt, 0.0031 and 0.0093 uA at ss_cold and 1.594 and 2.020 uA at ff_hot (1.08 and 1.32 V), so the row is missed at ff_hot and 1.32 V by gate tunnelling in the widened relief devices (doc/failures.md). It stands in signoff/pending.
+     - clk_loads 1 (6 before). Power-down current 1.550 and 1.892 uA at ff_hot (1.08 and 1.32 V), 0.0035, 0.036 and 1.704 uA at ss_cold, tt and ff_hot at 1.2 V, routed logic on transistors with the CDAC extracted. Slack 0.611 ns set-up and 0.121 ns hold. Power 0.283 mW at tt (0.313 mW before), of which OpenSTA gives the logic 0.221 mW; the same logic simulated on transistors draws 0.132 mW. Those runs used the routed logic with the earlier bootstrap. On the final netlist, with the switch of R15 drawn, CI's sign-off run gives 0.034 and 0.073 uA at tt, 0.0031 and 0.0093 uA at ss_cold and 1.594 and 2.020 uA at ff_hot (1.08 and 1.32 V), so the row was missed at ff_hot and 1.32 V by gate tunnelling in the widened relief devices (doc/failures.md). After three recorded attempts xrelief is narrowed to 40 um, and the row is met: 1.580 and 1.974 uA at ff_hot, 1.08 and 1.32 V (``signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32``, switch and CDAC extracted).
    * - R15
      - With the input at 1.25 V the stress-relief device's drain-source voltage reached 1.643 V at ss, -40 C and 1.32 V, over the kit's 1.6 V for sg13_lv, and the sampling switch's falling gate passed the input plus 0.4 V over its grounded bulk (1.56 to 1.61 V on the extracted switch at every corner). The stress rows held no margin, and the bootstrap bench drove the input only from 0 to 1.2 V.
      - high
-     - The switch sits in an isolated p-well of its own, tied to IN in track by xwelltrack and taken to VSS from bottom_on by xwellhold, and is narrowed from 30 to 20 um. xrelief is 60/0.25 um, with xpreset holding the relief node at VDD in track, xdischarge 1.5 um and the boot capacitor 34 x 34 um. The bench drives the input from -0.05 to 1.25 V, the absolute maximum that the datasheet states, and the three stress rows hold 1.55 V.
+     - The switch sits in an isolated p-well of its own, tied to IN in track by xwelltrack and taken to VSS from bottom_on by xwellhold, and is narrowed from 30 to 20 um. xrelief is 40/0.25 um, with xpreset holding the relief node at VDD in track, xdischarge 1 um and the boot capacitor 34 x 34 um. xrelief was first 60 um wide, and was narrowed to cut its gate tunnelling in power-down (the third attempt in doc/failures.md). The bench drives the input from -0.05 to 1.25 V, the absolute maximum that the datasheet states, and the three stress rows hold 1.55 V.
      - ``bootstrap`` bench at tt, ss_cold and ff_hot (``signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot -j 1``), at the crossings (``signoff sim crossings/jorsa_crossings.toml bootstrap --corner ...``) and over 20 seeds at ss_cold_high (``--samples 20``), switch extracted; ``signoff run signoff/bootstrap.toml``.
-     - Worst terminal pair 1.402 V at tt, 1.485 V at ss_cold and 1.430 V at ff_hot; 1.501 V at ss_cold_high, 1.436 V at ff_cold_high, 1.463 V at ss_cold_bcs, 1.398 V at ss_hot_low, 1.311 V at ff_hot_low and 1.430 V at ff_hot_wcs; 1.498 to 1.502 V over the 20 seeds at ss_cold_high. Ron 40.0, 52.4 and 38.8 ohm at tt, ss_cold and ff_hot (before 35.8, 53.6 and 30.6 ohm on the schematic). bootstrap.toml: DRC and LVS clean and switch_ron 52.4 ohm at ss_cold, SIGNOFF PASS.
+     - Worst terminal pair 1.402 V at tt, 1.485 V at ss_cold and 1.430 V at ff_hot; 1.501 V at ss_cold_high, 1.436 V at ff_cold_high, 1.463 V at ss_cold_bcs, 1.398 V at ss_hot_low, 1.311 V at ff_hot_low and 1.430 V at ff_hot_wcs; 1.498 to 1.502 V over the 20 seeds at ss_cold_high. Ron 40.0, 52.4 and 38.8 ohm at tt, ss_cold and ff_hot (before 35.8, 53.6 and 30.6 ohm on the schematic). bootstrap.toml: DRC and LVS clean and switch_ron 52.4 ohm at ss_cold, SIGNOFF PASS. With xrelief narrowed to 40 um the relief device peaks at 1.445, 1.525 and 1.354 V at tt, ss_cold and ff_hot, 1.542 V at ss_cold_high and 1.538 to 1.545 V over the 20 seeds there, Ron is 38.4, 49.3 and 37.5 ohm, and every other crossing corner stays at or below 1.507 V (the same commands).
    * - R16
      - The wake rows could not see a stale sample: the input was the same before and after each power-down, and the parked plates return the floating top plates to the sampled input, so a first conversion that never tracked still read 0 LSB.
      - medium

@@ -24,7 +24,7 @@ The input is sampled on the top plates. The first decision needs no switching. E
 
 | Block | File | Notes |
 |---|---|---|
-| Bootstrapped switch | `ip/jorsa_bootstrap.sp`, `layout/jorsa_bootstrap.py` | one per side, 20 um switch in an isolated p-well that follows the input in track, 1.7 pF MIM boot capacitor, 60 um stress-relief device in an isolated p-well of its own; drawn by a klayout.db script and simulated extracted |
+| Bootstrapped switch | `ip/jorsa_bootstrap.sp`, `layout/jorsa_bootstrap.py` | one per side, 20 um switch in an isolated p-well that follows the input in track, 1.7 pF MIM boot capacitor, 40 um stress-relief device in an isolated p-well of its own; drawn by a klayout.db script and simulated extracted |
 | CDAC | `ip/jorsa_cdac.sp`, `layout/jorsa_cdac.py` | both sides, 2 x 512 unit cap_cmim, each its own instance; schematic typed out by `ip/gen_cdac.py`, drawn by a klayout.db script and simulated extracted |
 | Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
 | Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS pair of 5/0.4 um, SR latch |
@@ -65,15 +65,15 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 | Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 59.77 dB | | | extracted, `signoff sim signoff/jorsa.toml sine --corner tt` |
 | Comparator common-mode drop | at most 120 mV | 72.7 mV | 72.8 mV | 72.7 mV | extracted, CI (cmdrop) |
 | Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0640 + 0.2211 = 0.285 mW | | | extracted and OpenSTA, CI (power) |
-| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.034 / 0.073 uA | 0.0031 / 0.0093 uA | 1.594 / 2.020 uA, not met | extracted CDAC and switch, routed logic on transistors, CI (powerdown) |
+| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.034 / 0.073 uA | 0.0031 / 0.0093 uA | 1.580 / 1.974 uA | extracted CDAC and switch, routed logic on transistors; tt and ss_cold from CI (powerdown) with the 60 um relief device, ff_hot from `signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32` with the 40 um one |
 | First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, CI (wakeup) |
 | First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | the same wakeup runs |
 | Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.027 V | 0.025 V | 0.043 V | the same wakeup runs |
 | Cells on the raw CLK, routed logic | exactly 1 | 1 | | | routed layout, `make flow` |
-| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 40.0 ohm | 52.4 ohm | 38.8 ohm | extracted, `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot -j 1` |
-| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.402 V | 1.485 V | 1.299 V | the same bootstrap runs |
-| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.402 V | 1.485 V | 1.430 V | the same bootstrap runs; 1.501 V at ss, -40 C and 1.32 V (`crossings/jorsa_crossings.toml`, ss_cold_high), 1.498 to 1.502 V over 20 seeds there |
-| Ron of the drawn switch alone | at most 60 ohm | | 52.4 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
+| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 38.4 ohm | 49.3 ohm | 37.5 ohm | extracted, `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot -j 1` |
+| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.354 V | the same bootstrap runs; 1.542 V at ss, -40 C and 1.32 V (`crossings/jorsa_crossings.toml`, ss_cold_high), 1.538 to 1.545 V over 20 seeds there |
+| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.431 V | the same bootstrap runs; 1.542 V at ss_cold_high, 1.538 to 1.545 V over 20 seeds there |
+| Ron of the drawn switch alone | at most 60 ohm | | 49.3 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
 | Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.611 and 0.121 ns | | | routed layout, `make flow` |
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
@@ -81,9 +81,9 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 
 The comparator's rows (noise, offset over 20 seeds, decision time) were last recorded in doc/corners.md; the comparator is unchanged, and CI runs them again at every corner. CI gave the same noise, 0.267, 0.170 and 0.371 mV rms at tt, ss_cold and ff_hot.
 
-The power is 285 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 64 uW. In power-down at ff_hot and 1.32 V the macro draws 2.020 uA and misses the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, and VDD 0.231 uA, of which about 0.13 uA is gate tunnelling in the two widened stress-relief devices (doc/failures.md). The row stands in `signoff/pending` until it is repaired.
+The power is 285 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 64 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, where the model's sndr_fs10 falls to 48.5 dB at tt through the switch's on-resistance of 3.1 kohm at the top of the input range (`signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy, switch as schematic). The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: the power-down current at ff_hot and 1.32 V, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the isolated wells' junctions, which neither the netlist reader nor the extraction holds.
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, where the model's sndr_fs10 falls to 48.5 dB at tt through the switch's on-resistance of 3.1 kohm at the top of the input range (`signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy, switch as schematic). The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the isolated wells' junctions, which neither the netlist reader nor the extraction holds.
 
 ## Setup and tests
 
