@@ -148,6 +148,8 @@ The 60 um figures are those of the table above, and the 40 um figures come from 
 
 With the 40 um device the power-down current at ff_hot reads 1.580 uA at 1.08 V and 1.974 uA at 1.32 V, which meets the 2 uA row. At 1.32 V VDD draws 0.185 uA (0.231 uA with the 60 um device), DVDD 1.614 uA and VREF 0.175 uA, and the routed logic alone 1.345 uA (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32 -j 2`, extracted CDAC and switch, routed logic on transistors). The drawn device passes DRC and LVS (`signoff run signoff/bootstrap.toml`), where the drawn switch's Ron reads 49.3 ohm at ss_cold. The CM drop reads 72.7 mV at tt (`signoff sim signoff/jorsa.toml cmdrop --corner tt`, extracted CDAC and switch), as with the 60 um device.
 
+The slower fall of the gate costs linearity. On the model bench (`signoff sim signoff/jorsa.toml model --corner tt` and `--corner ff_hot`, extracted CDAC and switch) the SFDR near Nyquist fell from 70.5 to 67.2 dB at tt and from 67.3 to 64.5 dB at ff_hot, under that stretch row's 66 dB, and the SNDR near fs/10 from 59.8 to 59.3 dB at tt and from 59.3 to 58.7 dB at ff_hot, with the model's pedestal spread at 10.4 and 11.5 mV. The binding rows still hold, so the 40 um device is kept, and the SFDR item at ff_hot is open again.
+
 ## Sign-off run longer than CI allows
 
 CI stopped at its two-hour limit while the converter's sign-off run was still going. By then the run had spent about 9.5 core-hours on 23 characterisations for the model rows (three corners and 20 seeds at tt, about 25 minutes each with eight runs at once), and each corner's staircase was characterising its netlist a second time for the model agreement row. Every transient of the characterisation printed on a 50 ps grid, and ngspice caps the time step at the print step unless a maximum is given, so the long quiet stretches between edges were walked in 50 ps steps. The runs now print on the same grid and step at most 0.5 ns, as the converter benches do. A characterisation is also kept in build/characterisation under a hash of all that it reads (its own sources, the corner's header and the cells it reaches), so the staircase's model at a corner takes the model bench's parameters there instead of simulating them again.
