@@ -132,7 +132,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - medium
      - The pedestal has a 200 ns slot of its own with no test current. An ideal switch brings each plate to its input and opens 100 ns before the hold edge, so the lift left by the on-resistance slot cannot carry over, and the real switch alone then tracks and holds. The characterisation stops if a plate is more than 50 uV from its input just before the hold edge.
      - ``test_no_test_current_flows_in_a_pedestal_slot``, ``test_a_plate_off_its_input_at_the_hold_edge_fails``, ``test_the_ideal_precharge_is_open_while_the_real_switch_alone_holds_the_plate`` and ``test_a_2_kohm_switch_gives_no_pedestal`` (a 2 kohm resistor for each switch, tests/cases/synthetic_frontend.sp); the boot-capacitor fault (tests/faults/boot_capacitor_tenth.patch) through ``signoff run``.
-     - The 2 kohm case reads 0 within 0.1 mV. The healthy pedestals at tt moved by at most 10 uV. With the fault the plate is within 40 uV of its input at the hold edge, the fitted on-resistance is 3.1 kohm at 1.2 V, and sndr_fs10 falls to 48.5 dB at tt (model bench on a patched copy, switch as schematic before it was drawn).
+     - The 2 kohm case reads 0 within 0.1 mV. The healthy pedestals at tt moved by at most 10 uV. With the fault the plate is within 40 uV of its input at the hold edge, the fitted on-resistance is 3.1 kohm at 1.2 V, and sndr_fs10 falls to 48.5 dB at tt (model bench on a patched copy, switch as schematic before it was drawn). On the drawn switch with the 40 um relief device, CI's fault run catches it at ss_cold, where the fitted on-resistance is 2.9 kohm and sndr_fs10 49.6 dB, while at tt and ff_hot the on-resistance is 320 and 137 ohm and sndr_fs10 59.9 and 58.5 dB.
    * - R20
      - The model took its comparator offset from the comparator's own offset bench. At a mismatch seed that deck draws another comparator than the converter's, so at 14 of 20 seeds the model's offset was more than 1 LSB from the transistors' staircase, and the DNL row judged a model that was not the converter at that seed.
      - medium

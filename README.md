@@ -50,29 +50,29 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
 
-`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` runs it, whose run folders hold every corner's figures.
+`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 95d42e1, with the 40 um stress-relief devices, whose run folders hold every corner's figures.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.80 dB | 59.74 dB | 59.29 dB | model, CI (model) |
-| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.435 LSB (seed 3) | | | model, CI (model, 20 seeds at tt) |
-| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.484 LSB (seed 3) | | | model, CI (model, 20 seeds at tt) |
-| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 70.5 dB | 68.1 dB | 67.3 dB | model, CI (model) |
-| SNDR and SFDR near Nyquist, 65536 points | reported | 59.85 / 70.4 dB | 59.76 / 68.4 dB | 59.26 / 67.7 dB | model, `signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 2` on the merge of the drawn switch with the model repairs, before the pedestal slot's ideal precharge |
-| Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | | 1 LSB | model and extracted, `signoff sim signoff/jorsa.toml staircase --corner tt` and `--corner ff_hot` |
-| Staircase code error, 32 levels | at most 1.5 LSB | 0.648 LSB | | 0.641 LSB | extracted, the same staircase runs |
-| Gain error, untrimmed, transistors | reported | -1.687 % | | -1.803 % | the same staircase runs (-1.90 and -1.95 % before the switch was drawn) |
-| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 59.77 dB | | | extracted, `signoff sim signoff/jorsa.toml sine --corner tt` |
-| Comparator common-mode drop | at most 120 mV | 72.7 mV | 72.8 mV | 72.7 mV | extracted, CI (cmdrop) |
-| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0640 + 0.2211 = 0.285 mW | | | extracted and OpenSTA, CI (power) |
-| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.034 / 0.073 uA | 0.0031 / 0.0093 uA | 1.580 / 1.974 uA | extracted CDAC and switch, routed logic on transistors; tt and ss_cold from CI (powerdown) with the 60 um relief device, ff_hot from `signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32` with the 40 um one |
+| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.35 dB | 59.45 dB | 58.71 dB | model, CI (model) |
+| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.461 LSB (seed 10) | | | model, CI (model, 20 seeds at tt) |
+| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.493 LSB (seed 10) | | | model, CI (model, 20 seeds at tt) |
+| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 67.2 dB | 66.4 dB | 64.5 dB, not met | model, CI (model); 70.5, 68.1 and 67.3 dB with the 60 um relief devices |
+| SNDR and SFDR near Nyquist, 65536 points | reported | 59.85 / 70.4 dB | 59.76 / 68.4 dB | 59.26 / 67.7 dB | model, `signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 2` on the merge of the drawn switch with the model repairs, before the pedestal slot's ideal precharge and with the 60 um relief devices |
+| Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted, CI (staircase) |
+| Staircase code error, 32 levels | at most 1.5 LSB | 0.596 LSB | 0.518 LSB | 0.596 LSB | extracted, the same staircase runs |
+| Gain error, untrimmed, transistors | reported | -1.624 % | -1.565 % | -1.624 % | the same staircase runs (-1.90, -1.80 and -1.95 % before the switch was drawn) |
+| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 62.71 dB | | | extracted, CI (sine) |
+| Comparator common-mode drop | at most 120 mV | 72.71 mV | 72.79 mV | 72.66 mV | extracted, CI (cmdrop) |
+| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0633 + 0.2211 = 0.284 mW | | | extracted and OpenSTA, CI (power) |
+| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.032 / 0.065 uA | 0.0027 / 0.0080 uA | 1.580 / 1.974 uA | extracted CDAC and switch, routed logic on transistors, CI (powerdown) |
 | First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, CI (wakeup) |
-| First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | the same wakeup runs |
-| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.027 V | 0.025 V | 0.043 V | the same wakeup runs |
+| First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | the same wakeup runs |
+| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.028 V | 0.025 V | 0.043 V | the same wakeup runs |
 | Cells on the raw CLK, routed logic | exactly 1 | 1 | | | routed layout, `make flow` |
-| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 38.4 ohm | 49.3 ohm | 37.5 ohm | extracted, `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot -j 1` |
-| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.354 V | the same bootstrap runs; 1.542 V at ss, -40 C and 1.32 V (`crossings/jorsa_crossings.toml`, ss_cold_high), 1.538 to 1.545 V over 20 seeds there |
-| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.431 V | the same bootstrap runs; 1.542 V at ss_cold_high, 1.538 to 1.545 V over 20 seeds there |
+| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 38.4 ohm | 49.3 ohm | 37.5 ohm | extracted, CI (bootstrap) |
+| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.354 V | the same bootstrap runs; 1.542 V at ss, -40 C and 1.32 V and 1.538 to 1.545 V over 20 seeds there (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high`, extracted) |
+| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.431 V | the same bootstrap runs; the same crossing and seeds as the relief device |
 | Ron of the drawn switch alone | at most 60 ohm | | 49.3 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
 | Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.611 and 0.121 ns | | | routed layout, `make flow` |
@@ -81,9 +81,9 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 
 The comparator's rows (noise, offset over 20 seeds, decision time) were last recorded in doc/corners.md; the comparator is unchanged, and CI runs them again at every corner. CI gave the same noise, 0.267, 0.170 and 0.371 mV rms at tt, ss_cold and ff_hot.
 
-The power is 285 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 64 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
+The power is 284 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 63 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, where the model's sndr_fs10 falls to 48.5 dB at tt through the switch's on-resistance of 3.1 kohm at the top of the input range (`signoff sim signoff/jorsa.toml model --corner tt --samples 0` on a patched copy, switch as schematic). The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the isolated wells' junctions, which neither the netlist reader nor the extraction holds.
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, where the model's sndr_fs10 falls to 49.6 dB at ss_cold through the switch's on-resistance of 2.9 kohm at the top of the input range (CI's fault run, switch extracted). At tt and ff_hot the drawn switch with the narrower relief device still boosts well enough, at 320 and 137 ohm, and sndr_fs10 stays at 59.9 and 58.5 dB there. The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the isolated wells' junctions, which neither the netlist reader nor the extraction holds.
 
 ## Setup and tests
 
