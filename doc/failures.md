@@ -155,3 +155,25 @@ The slower fall of the gate costs linearity. On the model bench (`signoff sim si
 CI stopped at its two-hour limit while the converter's sign-off run was still going. By then the run had spent about 9.5 core-hours on 23 characterisations for the model rows (three corners and 20 seeds at tt, about 25 minutes each with eight runs at once), and each corner's staircase was characterising its netlist a second time for the model agreement row. Every transient of the characterisation printed on a 50 ps grid, and ngspice caps the time step at the print step unless a maximum is given, so the long quiet stretches between edges were walked in 50 ps steps. The runs now print on the same grid and step at most 0.5 ns, as the converter benches do. A characterisation is also kept in build/characterisation under a hash of all that it reads (its own sources, the corner's header and the cells it reaches), so the staircase's model at a corner takes the model bench's parameters there instead of simulating them again.
 
 At tt seed 1 the model bench took 8.1 minutes, and every fitted figure, the SNDR to 0.01 dB and the DNL and INL to 0.001 LSB came out as in CI's run (`signoff sim signoff/jorsa.toml model --corner tt`, extracted CDAC and switch). Run for run, the weight run's group steps at tt moved by at most 0.4 uV, the switch run's pedestals by at most 45 uV, and the first decisions of the offset runs at tt seeds 1 and 2 and at ss_cold did not change. The staircase's post script at tt, run again on CI's waveforms, reused the model bench's characterisation in 2 s and gave the same model codes. The offset's coarse run now spans 16 mV either side of zero in 8 trials, where it spanned 32 mV in 16, and the wide run follows only if the coarse one does not bracket the threshold. At tt seeds 1, 2, 8, 10 and 19 and at ss_cold, whose thresholds in CI's run lay between -11.5 and 9.25 mV, the narrow run decided every level as the wide one had and gave the same bracket.
+
+## Staircase at ss_cold outran its time-out in CI
+
+In CI's run of commit 232b0cc the staircase at ss_cold had not finished after its 40 minutes, so the staircase and model agreement rows gave no value there and the sign-off failed. On this machine the same run had taken 39 minutes under CI's load. The whole-converter decks with the logic in d_cosim step far more finely than their waveforms need. ngspice cuts trtol, the factor on its truncation-error estimate, from 7 to 1 in any deck that holds an XSPICE 'A' device, and with abstol at 1 pA about a third of the Newton iterations only tightened currents of a few picoamperes. The first 0.62 us of the staircase at ss_cold took 218 s, 50360 iterations and 9323 steps (ngspice's rusage, one thread, six such runs at once on the eight cores).
+
+The d_cosim decks (staircase, sine, CM drop, wake) now set trtol to 2 through ngspice's xtrtol and abstol to 100 pA, in benches/waves.inc. The same 0.62 us took 100 s, 29407 iterations and 7432 steps. These runs were CI's own decks of 95d42e1 with only the two settings changed, each run by ngspice alone on one thread; the figures they are compared with are CI's. Every one of the staircase's 32 codes at tt, ss_cold and ff_hot and of the sine's 32 codes at tt came out as in CI's run, the sine at the same 62.71 dB; DONE moved by at most 9 ps and the top plates before each DONE by at most 24 uV. The CM drop moved by at most 4 uV at every corner, and the wake bench gave the same first-code times within 14 ps, the same first-code errors (0, 0 and 1 LSB) and the lowest top plate within 0.2 mV. Each whole staircase took about 20 minutes with eight such runs at once, where CI's took 29, 39 and 27 minutes at tt, ss_cold and ff_hot.
+
+Looser settings were tried and not kept:
+
+| Settings | Result |
+|---|---|
+| abstol 100 pA, trtol 1 | same staircase codes at tt and ss_cold; the first 0.62 us took 168 s |
+| abstol 100 pA, trtol 3 | same staircase codes at every corner, same CM drop and wake figures, but the sine at tt stopped on "timestep too small" at 2.382 us, at the internal gate node of the thick-oxide decoupling device on VDD |
+| abstol 100 pA, trtol 3, xmu 0.4 | the sine ran through, but one of its 32 codes moved by 1 (62.05 against 62.71 dB) |
+| abstol 100 pA, trtol 7 | "timestep too small" at the same node in the staircase at tt (1.607 us) and ss_cold |
+| abstol 100 pA, charge tolerance 0.1 pC | "timestep too small" in the staircase at ss_cold, and one code changed at tt |
+| abstol 100 pA, charge tolerance 1 pC | ten of the staircase's codes changed at tt |
+| gear integration | 27 % more iterations than trapezoidal |
+
+The power and power-down benches hold no 'A' device, so ngspice keeps its trtol of 7 there, and they keep abstol at 1 pA: the power-down row reads currents of a few nanoamperes at ss_cold. The power bench at tt with abstol at 100 pA gave the same powers within 0.02 % but took 28.6 minutes against CI's 32, so it was left as it was.
+
+The model's first-decision runs, which take the comparator's offset from the converter's own netlist, were also tried at ngspice's default reltol of 1e-3 in place of 1e-4. CI's 47 offset runs of 95d42e1 (coarse, fine and one wide run over the three corners and the 20 tt seeds) ran again with only that setting changed, in about 40 % less time. In 45 of them every level was decided alike, but in the fine runs of tt seeds 16 and 18 one decision next to the threshold turned, which moves that seed's offset by one fine step of 0.29 mV. That is as large as the step the fine run resolves, so the offset runs stay at 1e-4.
