@@ -50,7 +50,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
 
-`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 95d42e1, with the 40 um stress-relief devices, whose run folders hold every corner's figures.
+`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 947b9c9, with the 40 um stress-relief devices and the d_cosim decks at trtol 2, whose run folders hold every corner's figures.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
@@ -66,9 +66,9 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 | Comparator common-mode drop | at most 120 mV | 72.71 mV | 72.79 mV | 72.66 mV | extracted, CI (cmdrop) |
 | Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0633 + 0.2211 = 0.284 mW | | | extracted and OpenSTA, CI (power) |
 | Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.032 / 0.065 uA | 0.0027 / 0.0080 uA | 1.580 / 1.974 uA | extracted CDAC and switch, routed logic on transistors, CI (powerdown) |
-| First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, CI (wakeup) |
+| First code after EN rises | at most 400 ns | 205.8 ns | 205.8 ns | 205.8 ns | extracted, CI (wakeup) |
 | First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | the same wakeup runs |
-| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.028 V | 0.025 V | 0.043 V | the same wakeup runs |
+| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.028 V | 0.026 V | 0.043 V | the same wakeup runs |
 | Cells on the raw CLK, routed logic | exactly 1 | 1 | | | routed layout, `make flow` |
 | Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 38.4 ohm | 49.3 ohm | 37.5 ohm | extracted, CI (bootstrap) |
 | Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.354 V | the same bootstrap runs; 1.542 V at ss, -40 C and 1.32 V and 1.538 to 1.545 V over 20 seeds there (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high`, extracted) |

@@ -177,3 +177,9 @@ Looser settings were tried and not kept:
 The power and power-down benches hold no 'A' device, so ngspice keeps its trtol of 7 there, and they keep abstol at 1 pA: the power-down row reads currents of a few nanoamperes at ss_cold. The power bench at tt with abstol at 100 pA gave the same powers within 0.02 % but took 28.6 minutes against CI's 32, so it was left as it was.
 
 The model's first-decision runs, which take the comparator's offset from the converter's own netlist, were also tried at ngspice's default reltol of 1e-3 in place of 1e-4. CI's 47 offset runs of 95d42e1 (coarse, fine and one wide run over the three corners and the 20 tt seeds) ran again with only that setting changed, in about 40 % less time. In 45 of them every level was decided alike, but in the fine runs of tt seeds 16 and 18 one decision next to the threshold turned, which moves that seed's offset by one fine step of 0.29 mV. That is as large as the step the fine run resolves, so the offset runs stay at 1e-4.
+
+## CI's wall time against its 40 minutes
+
+`.ci/run` is meant to finish within 40 minutes on 8 cores. Three attempts are recorded above. The first cut the characterisation's steps and reused its parameters in the staircase ("Sign-off run longer than CI allows"); `.ci/run` on a clean clone of 95d42e1 then took 5428 s. The second stepped the d_cosim decks at trtol 2 and abstol 100 pA ("Staircase at ss_cold outran its time-out in CI"); on a clean clone of 947b9c9 it took 5237 s, of which signoff/jorsa.toml took 5021 s: 3502 s of benches, where the staircases now took 19 to 21 minutes against 27 to 39, and 1519 s of planted faults. The third ran the offset's first decisions at reltol 1e-3, and was not kept because it moved two seeds' offsets by a fine step.
+
+The rest is the work that the locked rows ask for. signoff starts the benches in the order of the rows, eight at a time. The model rows come first and need 23 characterisations, one for each corner and tt seed, since each seed's model takes its weights and offset from that seed's netlist; at 7 to 10 minutes each on one core they fill the eight cores for about 23 minutes. The power bench, one run of the routed logic on transistors that takes about 32 minutes, can only start after them, so the benches end no earlier than about 55 minutes in. The planted faults run after the benches, and the boot-capacitor fault's three characterisations of the faulty switch take another 15 to 25 minutes. Forty minutes would need fewer characterisations or a shorter power window than the rows and the specification's power figure ask for, so the item stays open with its best figure.
