@@ -120,7 +120,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 - The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which simulates the blocks at the bench's corner and seed on the netlist that sign-off hands it: the switches, extracted CDAC and comparator together for Ron, pedestal, leakage and the top plate's voltage-dependent capacitance, the converter's own top level with the logic's outputs driven by the bench for the group weights at the decision instant and for the input at which the first decision turns (the offset), and the comparator's `.noise` estimate on the noise bench's own deck. Each characterisation is kept in build/characterisation under a hash of its sources, the corner's header and the cells it reaches, so the staircase's model agreement at a corner reuses the model bench's parameters. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
 - The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
-- ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE 'A' device, so the decks with the logic in d_cosim (staircase, sine, CM drop, wake) set it to 2 through `xtrtol`, and abstol to 100 pA, in `benches/waves.inc`. On CI's decks of 95d42e1 the staircase at every corner and the sine at tt gave the same codes, and the CM drop and wake figures agreed, in about half the time; trtol 3 and 7 stopped on "timestep too small" (see the design failures).
+- ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE 'A' device, so the decks with the logic in d_cosim (staircase, sine, CM drop, wake) set it to 2 through `xtrtol`, and abstol to 100 pA, in `benches/waves.inc`. On CI's decks of 95d42e1 (extracted CDAC and switch) the staircase at every corner and the sine at tt gave the same codes, and the CM drop and wake figures agreed; in CI's run of 947b9c9 the staircases took 19 to 21 minutes, against 27 to 39 in that of 95d42e1. trtol 3 and 7 stopped on "timestep too small" (see the design failures).
 - The top plates float while EN is low, so the converter fixture starts them at the common mode with an initial condition, and starts the comparator's SR latch in one state.
 - ngspice devices are silent in a transient, so the comparator noise is an estimate from `.noise` at the integration-phase bias, weighted over the integration window.
 

@@ -158,9 +158,9 @@ At tt seed 1 the model bench took 8.1 minutes, and every fitted figure, the SNDR
 
 ## Staircase at ss_cold outran its time-out in CI
 
-In CI's run of commit 232b0cc the staircase at ss_cold had not finished after its 40 minutes, so the staircase and model agreement rows gave no value there and the sign-off failed. On this machine the same run had taken 39 minutes under CI's load. The whole-converter decks with the logic in d_cosim step far more finely than their waveforms need. ngspice cuts trtol, the factor on its truncation-error estimate, from 7 to 1 in any deck that holds an XSPICE 'A' device, and with abstol at 1 pA about a third of the Newton iterations only tightened currents of a few picoamperes. The first 0.62 us of the staircase at ss_cold took 218 s, 50360 iterations and 9323 steps (ngspice's rusage, one thread, six such runs at once on the eight cores).
+In CI's run of commit 232b0cc the staircase at ss_cold had not finished after its 40 minutes, so the staircase and model agreement rows gave no value there and the sign-off failed. On this machine the same run had taken 39 minutes under CI's load. The whole-converter decks with the logic in d_cosim step far more finely than their waveforms need. ngspice cuts trtol, the factor on its truncation-error estimate, from 7 to 1 in any deck that holds an XSPICE 'A' device, and abstol at 1 pA holds every device's current to a picoampere; abstol at 100 pA alone cut the Newton iterations of the run below by 28 %. The first 0.62 us of the staircase at ss_cold took 218 s, 50360 iterations and 9323 steps (ngspice's rusage, one thread, six such runs at once on the eight cores).
 
-The d_cosim decks (staircase, sine, CM drop, wake) now set trtol to 2 through ngspice's xtrtol and abstol to 100 pA, in benches/waves.inc. The same 0.62 us took 100 s, 29407 iterations and 7432 steps. These runs were CI's own decks of 95d42e1 with only the two settings changed, each run by ngspice alone on one thread; the figures they are compared with are CI's. Every one of the staircase's 32 codes at tt, ss_cold and ff_hot and of the sine's 32 codes at tt came out as in CI's run, the sine at the same 62.71 dB; DONE moved by at most 9 ps and the top plates before each DONE by at most 24 uV. The CM drop moved by at most 4 uV at every corner, and the wake bench gave the same first-code times within 14 ps, the same first-code errors (0, 0 and 1 LSB) and the lowest top plate within 0.2 mV. Each whole staircase took about 20 minutes with eight such runs at once, where CI's took 29, 39 and 27 minutes at tt, ss_cold and ff_hot.
+The d_cosim decks (staircase, sine, CM drop, wake) now set trtol to 2 through ngspice's xtrtol and abstol to 100 pA, in benches/waves.inc. The same 0.62 us took 100 s, 29407 iterations and 7432 steps, with four such runs at once. These runs were CI's own decks of 95d42e1 with only the two settings changed, each run by ngspice alone on one thread; the figures they are compared with are CI's. Every one of the staircase's 32 codes at tt, ss_cold and ff_hot and of the sine's 32 codes at tt came out as in CI's run, the sine at the same 62.71 dB; DONE moved by at most 9 ps and the top plates before each DONE by at most 24 uV. The CM drop moved by at most 4 uV at every corner, and the wake bench gave the same first-code times within 14 ps, the same first-code errors (0, 0 and 1 LSB) and the lowest top plate within 0.2 mV. Each whole staircase took about 20 minutes with eight such runs at once, where CI's took 29, 39 and 27 minutes at tt, ss_cold and ff_hot.
 
 Looser settings were tried and not kept:
 
@@ -171,10 +171,10 @@ Looser settings were tried and not kept:
 | abstol 100 pA, trtol 3, xmu 0.4 | the sine ran through, but one of its 32 codes moved by 1 (62.05 against 62.71 dB) |
 | abstol 100 pA, trtol 7 | "timestep too small" at the same node in the staircase at tt (1.607 us) and ss_cold |
 | abstol 100 pA, charge tolerance 0.1 pC | "timestep too small" in the staircase at ss_cold, and one code changed at tt |
-| abstol 100 pA, charge tolerance 1 pC | ten of the staircase's codes changed at tt |
-| gear integration | 27 % more iterations than trapezoidal |
+| abstol 100 pA, charge tolerance 1 pC | "timestep too small" in the staircase at ss_cold, and ten of its codes changed at tt |
+| gear integration, abstol 1 pA | 27 % more iterations than trapezoidal over the same 0.62 us |
 
-The power and power-down benches hold no 'A' device, so ngspice keeps its trtol of 7 there, and they keep abstol at 1 pA: the power-down row reads currents of a few nanoamperes at ss_cold. The power bench at tt with abstol at 100 pA gave the same powers within 0.02 % but took 28.6 minutes against CI's 32, so it was left as it was.
+The power and power-down benches hold no 'A' device, so ngspice keeps its trtol of 7 there, and they keep abstol at 1 pA: the power-down row reads currents of a few nanoamperes at ss_cold. The power bench at tt with abstol at 100 pA gave the same powers within 0.02 % but took 28.6 minutes with seven other runs at once, against 32 in CI's run, so it was left as it was.
 
 The model's first-decision runs, which take the comparator's offset from the converter's own netlist, were also tried at ngspice's default reltol of 1e-3 in place of 1e-4. CI's 47 offset runs of 95d42e1 (coarse, fine and one wide run over the three corners and the 20 tt seeds) ran again with only that setting changed, in about 40 % less time. In 45 of them every level was decided alike, but in the fine runs of tt seeds 16 and 18 one decision next to the threshold turned, which moves that seed's offset by one fine step of 0.29 mV. That is as large as the step the fine run resolves, so the offset runs stay at 1e-4.
 
