@@ -194,13 +194,14 @@ def cm_drop_mv(table, vdd, lead=0.2e-9):
     return worst
 
 
-def supply_dip_mv(table, vdd, before=1e-9):
+def supply_dip_mv(table, vdd, before=1e-9, dvdd=None):
     """Largest fall of the analog VDD below its nominal level within the last nanosecond before each sampling
-    edge (SAMPLE falling) and each decision (CMPCLK rising)."""
+    edge (SAMPLE falling) and each decision (CMPCLK rising). SAMPLE and CMPCLK swing to DVDD."""
     time = column(table, "time")
     supply = column(table, "vdda")
-    edges = np.concatenate([crossings(time, column(table, "sample"), vdd / 2, False),
-                            crossings(time, column(table, "cmpclk"), vdd / 2, True)])
+    logic = vdd if dvdd is None else dvdd
+    edges = np.concatenate([crossings(time, column(table, "sample"), logic / 2, False),
+                            crossings(time, column(table, "cmpclk"), logic / 2, True)])
     edges = edges[edges - before >= time[0]]
     if not len(edges):
         raise MeasureError("no sampling edge or decision to look before")
@@ -286,6 +287,8 @@ def main(argv=None):
     parser.add_argument("figure", choices=("staircase", "sine", "cmdrop", "wakeup"))
     parser.add_argument("--waves", default=None, help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--dvdd", type=float, default=None, help="logic supply, the swing of DONE, DOUT, SAMPLE "
+                        "and CMPCLK (default: $SIGNOFF_DVDD)")
     parser.add_argument("--vref", type=float, default=None, help="reference (default: $SIGNOFF_VREF)")
     parser.add_argument("--cycles", type=int, default=3, help="sine cycles in the record")
     parser.add_argument("--model", action="store_true", help="staircase: also characterise and run the model")
@@ -294,6 +297,7 @@ def main(argv=None):
     try:
         waves = args.waves or Path(os.environ["SIGNOFF_DIR"]) / WAVES
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        dvdd = args.dvdd if args.dvdd is not None else float(os.environ["SIGNOFF_DVDD"])
         vref = args.vref if args.vref is not None else float(os.environ["SIGNOFF_VREF"])
     except KeyError as missing:
         print(f"error: {missing} is not set and no option gives it", file=sys.stderr)
@@ -301,23 +305,23 @@ def main(argv=None):
     try:
         table = read_table(waves)
         if args.figure == "staircase":
-            done, found = codes(table, vdd)
-            _, inputs = sampled_inputs(table, vdd, done)
+            done, found = codes(table, dvdd)
+            _, inputs = sampled_inputs(table, dvdd, done)
             figures = staircase(inputs, found, 2 * vref / CODES)
             figures["levels"] = len(found)
-            figures["vdd_dip_mv"] = supply_dip_mv(table, vdd)
+            figures["vdd_dip_mv"] = supply_dip_mv(table, vdd, dvdd=dvdd)
             if args.model:
                 folder = Path(os.environ.get("SIGNOFF_DIR", Path(waves).parent)) / "model"
                 model_figures, model = model_staircase(inputs, found, 2 * vref / CODES, folder)
                 figures.update(model_figures)
                 print("model codes: " + " ".join(str(code) for code in model))
         elif args.figure == "sine":
-            _, found = codes(table, vdd)
+            _, found = codes(table, dvdd)
             figures = {"sndr_db": sndr_db(found, args.cycles), "samples": len(found)}
         elif args.figure == "cmdrop":
-            figures = {"cm_drop_mv": cm_drop_mv(table, vdd)}
+            figures = {"cm_drop_mv": cm_drop_mv(table, dvdd)}
         else:
-            figures = wake(table, vdd)
+            figures = wake(table, dvdd)
         figures.update(log_figures(args.log or Path(waves).parent / "run.log"))
         if args.figure in ("staircase", "sine"):
             print("codes: " + " ".join(str(code) for code in found))

@@ -9,7 +9,7 @@ vinp sinp 0 pwl(0 {vcm+(970-511.5)*lsb/2} 150n {vcm+(970-511.5)*lsb/2} 152n {vcm
 + 350n {vcm+(50-511.5)*lsb/2} 352n {vcm+(515-511.5)*lsb/2})
 vinn sinn 0 pwl(0 {vcm-(970-511.5)*lsb/2} 150n {vcm-(970-511.5)*lsb/2} 152n {vcm-(50-511.5)*lsb/2}
 + 350n {vcm-(50-511.5)*lsb/2} 352n {vcm-(515-511.5)*lsb/2})
-ven EN 0 pwl(0 0 20n 0 20.1n {vdd})
+ven EN 0 pwl(0 0 20n 0 20.1n {dvdd})
 
 .tran 0.5n 0.66u
 .end

@@ -2,7 +2,7 @@
 * EN, the input sources, the run length and the view of the logic.
 
 .include ../ip/jorsa_adc.sp
-.param vdd=1.2 vref=1.2
+.param vdd=1.2 vref=1.2 dvdd=1.2
 .param vcm={vref/2} lsb={2*vref/1024}
 
 * supplies through the bench's 1 ohm and 1 nH
@@ -12,7 +12,7 @@ lvdd vdd_wire VDD 1n
 vvref vref_source 0 {vref}
 rvref vref_source vref_wire 1
 lvref vref_wire VREF 1n
-vdvdd dvdd_source 0 {vdd}
+vdvdd dvdd_source 0 {dvdd}
 rdvdd dvdd_source dvdd_wire 1
 ldvdd dvdd_wire DVDD 1n
 
@@ -24,7 +24,7 @@ ldvdd dvdd_wire DVDD 1n
 * powerdown deck at ss_cold spent 35 times longer factoring than at tt and timed out.
 
 * 80 MHz clock, rising edges at multiples of 12.5 ns
-vclk CLK 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
+vclk CLK 0 pulse(0 {dvdd} 0 100p 100p 6.15n 12.5n)
 
 * input through 200 ohm per side
 rinp sinp INP 200

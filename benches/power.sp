@@ -10,7 +10,7 @@ Jorsa whole converter: supply power at 5 MS/s over 6 conversions of a -1 dBFS si
 .param amplitude={vref*10**(-1/20)}
 vinp sinp 0 sin({vcm} {amplitude/2} 468.75k 0 0 17)
 vinn sinn 0 sin({vcm} {-amplitude/2} 468.75k 0 0 17)
-ven EN 0 pwl(0 0 20n 0 20.1n {vdd})
+ven EN 0 pwl(0 0 20n 0 20.1n {dvdd})
 
 .save i(vvdd) i(vvref) i(vdvdd) v(vdd_source) v(vref_source) v(dvdd_source)
 + i(v.xadc.xlogic.vlogic) v(DVDD)

@@ -2,6 +2,8 @@ Jorsa top level in power-down: EN low, CLK running, supply currents from a trans
 
 * The logic is the flow's routed netlist on transistors, clock tree and tie cells included,
 * so DVDD carries its leakage and whatever the running CLK reaches ahead of the gate.
+* The row sweeps vdd at each corner and DVDD stays at the corner's dvdd, so at ff_hot the
+* 1.08 V case runs the logic at 1.32 V and at ss_cold the 1.32 V case runs it at 1.08 V.
 
 .include converter.inc
 .include ../build/flow/jorsa_logic.sp

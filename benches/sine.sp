@@ -8,7 +8,7 @@ Jorsa whole converter: 32 samples of a -1 dBFS sine over 3 cycles, near fs/10
 .param amplitude={vref*10**(-1/20)}
 vinp sinp 0 sin({vcm} {amplitude/2} 468.75k 0 0 17)
 vinn sinn 0 sin({vcm} {-amplitude/2} 468.75k 0 0 17)
-ven EN 0 pwl(0 0 20n 0 20.1n {vdd})
+ven EN 0 pwl(0 0 20n 0 20.1n {dvdd})
 
 .tran 0.5n 6.47u
 .end

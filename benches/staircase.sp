@@ -5,7 +5,7 @@ Jorsa whole converter: 32-level DC staircase from code 50 to code 970
 .include staircase_input.inc
 .include waves.inc
 
-ven EN 0 pwl(0 0 20n 0 20.1n {vdd})
+ven EN 0 pwl(0 0 20n 0 20.1n {dvdd})
 
 .tran 0.5n 6.47u
 .end

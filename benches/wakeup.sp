@@ -12,8 +12,8 @@ vinn sinn 0 pwl(0 {hin} 700n {hin} 702n {lon} 6450n {lon} 6452n {hin})
 
 * EN falls in cycle 8 of a conversion, stays low 5 us and then 1 us, and rises 0.9 ns
 * and 7.0 ns into a CLK period; each stretch holds at least three codes
-ven EN 0 pwl(0 0 20n 0 20.1n {vdd} 553.3n {vdd} 553.4n 0 5563.3n 0 5563.4n {vdd}
-+ 6303.3n {vdd} 6303.4n 0 7306.9n 0 7307n {vdd})
+ven EN 0 pwl(0 0 20n 0 20.1n {dvdd} 553.3n {dvdd} 553.4n 0 5563.3n 0 5563.4n {dvdd}
++ 6303.3n {dvdd} 6303.4n 0 7306.9n 0 7307n {dvdd})
 
 .tran 0.5n 7.96u
 .end

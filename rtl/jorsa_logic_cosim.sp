@@ -17,6 +17,6 @@ aout [done_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dou
 + SAMPLE CMPCLK DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0] jorsa_out_bridge
 .model jorsa_sar_cosim d_cosim simulation="$ROOT/build/cosim/jorsa_cosim.so" delay=10p
-.model jorsa_in_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model jorsa_out_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model jorsa_in_bridge adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p
+.model jorsa_out_bridge dac_bridge out_low=0 out_high={dvdd} t_rise=50p t_fall=50p
 .ends jorsa_logic

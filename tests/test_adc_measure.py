@@ -242,7 +242,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
-    assert measure.main(["staircase", "--waves", str(tmp_path / "none.txt"), "--vdd", "1.2", "--vref", "1.2"]) == 1
+    assert measure.main(["staircase", "--waves", str(tmp_path / "none.txt"), "--vdd", "1.2", "--dvdd", "1.2", "--vref", "1.2"]) == 1
     assert "missing" in capsys.readouterr().err
 
 
@@ -289,3 +289,14 @@ def test_xspice_behind_without_its_times_fails(tmp_path):
     figures = measure.log_figures(tmp_path / "run.log")
     assert figures["xspice_behind_count"] == 2
     assert figures["xspice_behind_max_ps"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_logic_edges_read_at_half_dvdd(tmp_path, capsys):
+    # The logic pins swing to DVDD; an analog VDD far above it must not move the thresholds.
+    found = [100, 900, 512, 300, 700, 50, 1000, 600]
+    path = conversions_record(found, [0.0] * len(found)).write(tmp_path / "waves.txt")
+    (tmp_path / "run.log").write_text("")
+    arguments = ["sine", "--waves", str(path), "--vref", "1.2", "--cycles", "3"]
+    assert measure.main(arguments + ["--vdd", "2.6", "--dvdd", str(VDD)]) == 0
+    assert "samples = 8" in capsys.readouterr().out
+    assert measure.main(arguments + ["--vdd", str(VDD), "--dvdd", "2.6"]) == 1
