@@ -127,6 +127,17 @@ def sndr_db(found, cycles):
     return float(10 * math.log10(signal / rest))
 
 
+def sfdr_db(found, cycles):
+    """Signal bin against the largest other bin, by the model's own spectrum."""
+    sys.path.insert(0, str(MODEL))
+    import analysis
+
+    try:
+        return analysis.sfdr_db(found, cycles)
+    except analysis.AnalysisError as problem:
+        raise MeasureError(str(problem)) from None
+
+
 def deck_header(deck, header):
     """The corner's models and parameters, as sign-off wrote them at the top of a plain deck's run.
 
@@ -317,7 +328,8 @@ def main(argv=None):
                 print("model codes: " + " ".join(str(code) for code in model))
         elif args.figure == "sine":
             _, found = codes(table, dvdd)
-            figures = {"sndr_db": sndr_db(found, args.cycles), "samples": len(found)}
+            figures = {"sndr_db": sndr_db(found, args.cycles), "sfdr_db": sfdr_db(found, args.cycles),
+                       "samples": len(found)}
         elif args.figure == "cmdrop":
             figures = {"cm_drop_mv": cm_drop_mv(table, dvdd)}
         else:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Converter power at 5 MS/s: the power deck's supplies less the logic, plus the routed logic from OpenSTA."""
+"""Converter power at 5 MS/s: the power deck's supplies plus the routed logic from OpenSTA."""
 
+import argparse
 import math
 import os
 import re
@@ -12,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "build" / "flow"
 ROUTED = FLOW / "results" / "ihp-sg13g2" / "jorsa_sar" / "base" / "6_final.odb"
 SCOPE = "jorsa_bench_tb.adc.sar"
-SUPPLIES = ("vdd_mw", "vref_mw", "dvdd_total_mw", "dvdd_logic_mw")
+SUPPLIES = ("vdd_mw", "vref_mw", "dvdd_mw")
+ROUTED_SUPPLIES = SUPPLIES + ("dvdd_logic_mw",)
 LOGIC = ("logic_internal_mw", "logic_switching_mw", "logic_leakage_mw", "logic_mw")
 
 
@@ -40,17 +42,23 @@ def read_figures(text, names, source):
 
 
 def totals(supplies, logic):
-    # The deck runs the routed logic on transistors and reads its share of DVDD apart.
-    # The rest of DVDD is the kit cells between the logic and the analog, which count
-    # with the analog. The logic itself comes from OpenSTA, and the simulated logic is
-    # printed beside it.
-    kit_cells = supplies["dvdd_total_mw"] - supplies["dvdd_logic_mw"]
+    """Analog power from the deck, whose logic in d_cosim draws nothing, so DVDD feeds only the kit cells."""
+    analog = supplies["vdd_mw"] + supplies["vref_mw"] + supplies["dvdd_mw"]
+    return {"analog_mw": analog, "logic_mw": logic["logic_mw"], "total_mw": analog + logic["logic_mw"]}
+
+
+def routed(supplies, logic):
+    """The routed logic on transistors beside OpenSTA's figure for it, from the record's deck.
+
+    That deck reads the logic's own share of DVDD apart, and the rest of DVDD is the kit cells.
+    """
+    kit_cells = supplies["dvdd_mw"] - supplies["dvdd_logic_mw"]
     if kit_cells < 0:
         raise PowerError(f"the logic draws {supplies['dvdd_logic_mw']:g} mW, more than DVDD's "
-                         f"{supplies['dvdd_total_mw']:g} mW")
+                         f"{supplies['dvdd_mw']:g} mW")
     analog = supplies["vdd_mw"] + supplies["vref_mw"] + kit_cells
-    return {"dvdd_mw": kit_cells, "analog_mw": analog, "logic_mw": logic["logic_mw"],
-            "total_mw": analog + logic["logic_mw"], "simulated_logic_mw": supplies["dvdd_logic_mw"]}
+    return {"kit_cells_mw": kit_cells, "analog_mw": analog, "simulated_logic_mw": supplies["dvdd_logic_mw"],
+            "logic_mw": logic["logic_mw"], "simulated_total_mw": analog + supplies["dvdd_logic_mw"]}
 
 
 def run(command, log, what):
@@ -76,7 +84,11 @@ def logic_power(folder):
     return read_figures(text, LOGIC, log)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--routed", action="store_true",
+                        help="the record's deck, with the routed logic on transistors")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError:
@@ -86,10 +98,10 @@ def main():
         log = folder / "run.log"
         if not log.is_file():
             raise PowerError(f"{log} is missing")
-        supplies = read_figures(log.read_text(errors="replace"), SUPPLIES, log)
+        supplies = read_figures(log.read_text(errors="replace"), ROUTED_SUPPLIES if args.routed else SUPPLIES, log)
         logic = logic_power(folder)
         figures = {name: logic[name] for name in LOGIC[:3]}
-        figures.update(totals(supplies, logic))
+        figures.update(routed(supplies, logic) if args.routed else totals(supplies, logic))
     except PowerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

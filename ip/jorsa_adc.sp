@@ -83,23 +83,32 @@ xdrvn DN8 DP8 DN7 DP7 DN6 DP6 DN5 DN4 DN3 DN2 DN1 DN0
 * Thick oxide only: thin-oxide gates on VREF would leak about 0.5 nA/um2. Short 2 um fingers keep
 * the channel's series resistance near 20 ohm. Gate capacitance 4.2 fF/um2 (1.2 V, typical);
 * the MIM above each device adds 1.5 fF/um2, about 46 pF in all.
-xdref1 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdref2 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdref3 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdref4 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xcref1 VREF VSS cap_cmim w=45u l=45u
-xcref2 VREF VSS cap_cmim w=45u l=45u
-xcref3 VREF VSS cap_cmim w=45u l=45u
-xcref4 VREF VSS cap_cmim w=45u l=45u
+xdecvref1 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdecvref2 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdecvref3 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdecvref4 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xmimvref1 VREF VSS cap_cmim w=45u l=45u
+xmimvref2 VREF VSS cap_cmim w=45u l=45u
+xmimvref3 VREF VSS cap_cmim w=45u l=45u
+xmimvref4 VREF VSS cap_cmim w=45u l=45u
 
 * analog supply decoupling
 * The comparator, the bootstraps' charging devices, sample_bar and the level shifters' inputs
 * draw a few hundred fC at each clock edge. About 23 pF (half the reference's) keeps each
 * step under 20 mV; thick oxide only, as on VREF.
-xdvdd1 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdvdd2 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xcvdd1 VDD VSS cap_cmim w=45u l=45u
-xcvdd2 VDD VSS cap_cmim w=45u l=45u
+xdecvdd1 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdecvdd2 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xmimvdd1 VDD VSS cap_cmim w=45u l=45u
+xmimvdd2 VDD VSS cap_cmim w=45u l=45u
+
+* logic supply decoupling
+* The logic's clock edges draw about 1.5 pC each through the bench's 1 nH, and with nothing but
+* the kit cells on DVDD it rang near 16 GHz at every edge. About 23 pF, as on VDD, holds each
+* edge near 65 mV; thick oxide only, because DVDD stays up in power-down.
+xdecdvdd1 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdecdvdd2 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xmimdvdd1 DVDD DVSS cap_cmim w=45u l=45u
+xmimdvdd2 DVDD DVSS cap_cmim w=45u l=45u
 
 * wire loads, estimated
 cwtopp TOPP VSS 15f

@@ -129,6 +129,18 @@ def test_sndr_of_an_ideal_quantizer():
         measure.sndr_db(found, 20)
 
 
+def test_sfdr_finds_a_planted_third_harmonic():
+    samples, cycles = 64, 31
+    index = np.arange(samples)
+    signal = 400 * np.sin(2 * math.pi * cycles * index / samples)
+    # the third harmonic of bin 31 folds to bin 29; 4 LSB against 400 is 40 dB down
+    spur = 4 * np.sin(2 * math.pi * 3 * cycles * index / samples + 0.4)
+    assert measure.sfdr_db(signal + spur + 512, cycles) == pytest.approx(40.0, abs=0.05)
+    assert measure.sfdr_db(signal + 2 * spur + 512, cycles) == pytest.approx(34.0, abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(signal + 512, 32)
+
+
 def test_cm_drop_picks_the_worst_conversion_in_either_order(tmp_path):
     for drops in ((0.07, 0.03), (0.03, 0.07)):
         extra_times, top = [], []
@@ -293,10 +305,10 @@ def test_xspice_behind_without_its_times_fails(tmp_path):
 
 def test_logic_edges_read_at_half_dvdd(tmp_path, capsys):
     # The logic pins swing to DVDD; an analog VDD far above it must not move the thresholds.
-    found = [100, 900, 512, 300, 700, 50, 1000, 600]
+    found = [int(512 + 400 * math.sin(2 * math.pi * 3 * index / 16 + 0.3)) for index in range(16)]
     path = conversions_record(found, [0.0] * len(found)).write(tmp_path / "waves.txt")
     (tmp_path / "run.log").write_text("")
     arguments = ["sine", "--waves", str(path), "--vref", "1.2", "--cycles", "3"]
     assert measure.main(arguments + ["--vdd", "2.6", "--dvdd", str(VDD)]) == 0
-    assert "samples = 8" in capsys.readouterr().out
+    assert "samples = 16" in capsys.readouterr().out
     assert measure.main(arguments + ["--vdd", str(VDD), "--dvdd", "2.6"]) == 1

@@ -11,9 +11,10 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 window_start_ns = 225
 vdd_mw = 0.0125
 vref_mw = 0.0300
-dvdd_total_mw = 0.2575
-dvdd_logic_mw = 0.2500
+dvdd_mw = 0.0075
 """
+
+ROUTED_LOG = RUN_LOG.replace("dvdd_mw = 0.0075", "dvdd_mw = 0.2575") + "dvdd_logic_mw = 0.2500\n"
 
 LOGIC_LOG = """vcd_annotated_pins = 34
 logic_internal_mw = 0.200000
@@ -24,23 +25,32 @@ logic_mw = 0.250000
 
 
 def test_known_figures_give_the_known_total():
-    # OpenSTA's logic differs from the simulated one, so a swap of the two shows
     supplies = power.read_figures(RUN_LOG, power.SUPPLIES, "run.log")
     logic = power.read_figures(LOGIC_LOG.replace("0.250000", "0.180000"), power.LOGIC, "logic_power.log")
     figures = power.totals(supplies, logic)
-    assert figures["dvdd_mw"] == pytest.approx(0.0075)
     assert figures["analog_mw"] == pytest.approx(0.05)
     assert figures["logic_mw"] == pytest.approx(0.18)
     assert figures["total_mw"] == pytest.approx(0.23)
+
+
+def test_routed_record_puts_the_simulated_logic_beside_openstas():
+    # OpenSTA's logic differs from the simulated one, so a swap of the two shows
+    supplies = power.read_figures(ROUTED_LOG, power.ROUTED_SUPPLIES, "run.log")
+    logic = power.read_figures(LOGIC_LOG.replace("0.250000", "0.180000"), power.LOGIC, "logic_power.log")
+    figures = power.routed(supplies, logic)
+    assert figures["kit_cells_mw"] == pytest.approx(0.0075)
+    assert figures["analog_mw"] == pytest.approx(0.05)
     assert figures["simulated_logic_mw"] == pytest.approx(0.25)
+    assert figures["logic_mw"] == pytest.approx(0.18)
+    assert figures["simulated_total_mw"] == pytest.approx(0.30)
 
 
 def test_logic_above_its_own_supply_fails():
-    supplies = power.read_figures(RUN_LOG.replace("dvdd_logic_mw = 0.2500", "dvdd_logic_mw = 0.2600"),
-                                  power.SUPPLIES, "run.log")
+    supplies = power.read_figures(ROUTED_LOG.replace("dvdd_logic_mw = 0.2500", "dvdd_logic_mw = 0.2600"),
+                                  power.ROUTED_SUPPLIES, "run.log")
     logic = power.read_figures(LOGIC_LOG, power.LOGIC, "logic_power.log")
     with pytest.raises(power.PowerError, match="more than DVDD"):
-        power.totals(supplies, logic)
+        power.routed(supplies, logic)
 
 
 def test_echoed_commands_are_not_figures():
@@ -63,8 +73,8 @@ def test_garbled_figure_fails(value):
 
 
 def test_negative_power_fails():
-    text = RUN_LOG.replace("dvdd_total_mw = 0.2575", "dvdd_total_mw = -0.2575")
-    with pytest.raises(power.PowerError, match="negative dvdd_total_mw"):
+    text = RUN_LOG.replace("dvdd_mw = 0.0075", "dvdd_mw = -0.0075")
+    with pytest.raises(power.PowerError, match="negative dvdd_mw"):
         power.read_figures(text, power.SUPPLIES, "run.log")
 
 
@@ -83,20 +93,27 @@ def test_no_routed_logic_asks_for_the_flow(tmp_path, monkeypatch):
 def test_post_fails_without_the_deck_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(RUN_LOG.replace("vdd_mw = 0.0125\n", ""))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert power.main() == 1
+    assert power.main([]) == 1
     captured = capsys.readouterr()
     assert "no vdd_mw" in captured.err
     assert "total_mw" not in captured.out
 
 
-def test_post_prints_the_total_and_the_simulated_logic_beside_it(tmp_path, monkeypatch, capsys):
+def test_routed_post_needs_the_logics_share(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert power.main(["--routed"]) == 1
+    assert "no dvdd_logic_mw" in capsys.readouterr().err
+
+
+def test_post_prints_the_total_with_openstas_logic(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(RUN_LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(power, "logic_power",
                         lambda folder: power.read_figures(LOGIC_LOG.replace("0.250000", "0.180000"),
                                                           power.LOGIC, "logic_power.log"))
-    assert power.main() == 0
-    names = ["total_mw", "logic_mw", "simulated_logic_mw", "logic_internal_mw"]
+    assert power.main([]) == 0
+    names = ["total_mw", "logic_mw", "analog_mw", "logic_internal_mw"]
     printed = power.read_figures(capsys.readouterr().out, names, "post")
     assert printed == {"total_mw": pytest.approx(0.23), "logic_mw": pytest.approx(0.18),
-                       "simulated_logic_mw": pytest.approx(0.25), "logic_internal_mw": pytest.approx(0.2)}
+                       "analog_mw": pytest.approx(0.05), "logic_internal_mw": pytest.approx(0.2)}
