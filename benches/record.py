@@ -13,7 +13,10 @@ DOCUMENT = ROOT / "doc" / "corners.md"
 CONFIG = "signoff/jorsa.toml"
 CROSSINGS = "crossings/jorsa_crossings.toml"
 MODEL_RECORDS = "model/records.toml"
+RECORDS = "benches/records.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# the corner where the staircase once stopped at a seed, and the slowest drivers
+MC_CORNER = "ss_cold"
 CONVERTER = ["staircase", "sine", "cmdrop", "wakeup", "powerdown", "power", "bootstrap", "comparator", "comparator_noise", "comparator_offset", "flow", "logic"]
 BLOCKS = ["bootstrap", "comparator", "comparator_noise", "powerdown"]
 CROSSING_CORNERS = ["ss_cold", "ss_hot_low", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs", "ss_cold_high", "ff_cold_high"]
@@ -80,10 +83,12 @@ def figures_of(log):
     return figures
 
 
-def simulate(config, benches, corners, jobs, out, samples=None):
+def simulate(config, benches, corners, jobs, out, samples=None, at=None):
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs)]
     if samples:
         command += ["--samples", str(samples)]
+    if at:
+        command += ["--at", at]
     shown = " ".join(command)
     if LOG:
         shown, text = from_log(LOG, shown)
@@ -176,6 +181,16 @@ CROSSING_NOTE = (
     "so at ff_hot_low it repeats the ff_hot runs.")
 
 
+ROUTED_NOTE = (
+    "The power bench of sign-off runs the logic in d_cosim and takes its power from OpenSTA. Here the routed "
+    "logic runs on transistors, and the logic's own DVDD power (simulated_logic_mw) is read apart from the kit "
+    "cells', beside OpenSTA's figure (logic_mw).")
+
+NYQUIST_NOTE = (
+    "64 conversions of a -1 dBFS sine over 31 cycles (2.42 MHz) on transistors, CDAC and switch extracted, "
+    "to set beside the model's SFDR near Nyquist at the same corner.")
+
+
 def figures_at_corners(title, config, benches, corners, jobs, out, note=""):
     """A section with a table for each bench at each corner, and the rows as judged in that run."""
     shown, text = simulate(config, benches, corners, jobs, out)
@@ -204,9 +219,9 @@ def seeds_table(folder, seeds, names, log="post.log", corner="tt"):
 
 
 def mc(jobs, seeds):
-    shown, text = simulate(CONFIG, ["staircase"], ["tt"], jobs, "build/record/mc", samples=seeds)
+    shown, text = simulate(CONFIG, ["staircase"], [MC_CORNER], jobs, "build/record/mc", samples=seeds)
     names = ["code_error_lsb", "offset_lsb", "gain_error_pct", "model_difference_lsb", "model_offset_lsb", "model_gain_error_pct"]
-    rows, values = seeds_table(ROOT / "build/record/mc/spec/staircase", seeds, names)
+    rows, values = seeds_table(ROOT / "build/record/mc/spec/staircase", seeds, names, corner=MC_CORNER)
     ran = len(values[names[0]])
     spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
     body = [f"`{shown}`", "", "Each seed's model is characterised on that seed's netlist and converts the same sampled inputs "
@@ -214,6 +229,20 @@ def mc(jobs, seeds):
             rows, "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
     body += ["", "Rows as judged in that run:", ""] + [f"- {name}: {status}, {judged}" for name, status, judged in parse_rows(text)]
     write_section("Mismatch, whole converter", "\n".join(body))
+
+
+def powerdown_mismatch(jobs, seeds):
+    """The power-down current at the fast corner and the high supply over the fixed seeds."""
+    shown, text = simulate(CONFIG, ["powerdown"], ["ff_hot"], jobs, "build/record/powerdown_mc", samples=seeds,
+                           at="vdd=1.32")
+    names = ["vdd_current_ua", "dvdd_current_ua", "logic_current_ua", "vref_current_ua", "supply_current_ua"]
+    rows, values = seeds_table(ROOT / "build/record/powerdown_mc/spec/powerdown", seeds, names, log="run.log",
+                               corner="ff_hot")
+    ran = len(values[names[0]])
+    spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
+    body = [f"`{shown}`", "", "Currents in uA with EN low and CLK running, the routed logic on transistors.", "",
+            rows, "", f"{ran} of {seeds} seeds ran through. Range over those: {spans or 'none'}."]
+    write_section("Mismatch, power-down", "\n".join(body))
 
 
 def unit_mismatch(jobs):
@@ -259,6 +288,10 @@ def main(argv=None):
     try:
         if args.record == "corners":
             figures_at_corners("Corners", CONFIG, CONVERTER, CORNERS, args.jobs, "build/record/corners")
+            figures_at_corners("Power, routed logic on transistors", RECORDS, ["power_routed"], ["tt"], args.jobs,
+                               "build/record/power_routed", ROUTED_NOTE)
+            figures_at_corners("Sine near Nyquist, transistors", RECORDS, ["sine_nyquist"], ["ff_hot"], args.jobs,
+                               "build/record/sine_nyquist", NYQUIST_NOTE)
         elif args.record == "crossings":
             figures_at_corners("Crossings", CROSSINGS, BLOCKS, CROSSING_CORNERS, args.jobs, "build/record/crossings",
                                CROSSING_NOTE)
@@ -267,6 +300,7 @@ def main(argv=None):
         else:
             unit_mismatch(args.jobs)
             mc(args.jobs, args.seeds)
+            powerdown_mismatch(args.jobs, args.seeds)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

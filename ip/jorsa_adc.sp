@@ -102,9 +102,9 @@ xmimvdd1 VDD VSS cap_cmim w=45u l=45u
 xmimvdd2 VDD VSS cap_cmim w=45u l=45u
 
 * logic supply decoupling
-* The logic's clock edges draw about 1.5 pC each through the bench's 1 nH, and with nothing but
-* the kit cells on DVDD it rang near 16 GHz at every edge. About 23 pF, as on VDD, holds each
-* edge near 65 mV; thick oxide only, because DVDD stays up in power-down.
+* The logic's clock edges come through the bench's 1 nH, and with nothing on DVDD but the cells
+* it swung 46 mV down and 81 mV up at tt. About 23 pF, as on VDD, keeps it within 25 mV; thick
+* oxide only, because DVDD stays up in power-down.
 xdecdvdd1 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
 xdecdvdd2 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
 xmimdvdd1 DVDD DVSS cap_cmim w=45u l=45u

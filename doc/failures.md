@@ -183,3 +183,9 @@ The model's first-decision runs, which take the comparator's offset from the con
 `.ci/run` is meant to finish within 40 minutes on 8 cores. Three attempts are recorded above. The first cut the characterisation's steps and reused its parameters in the staircase ("Sign-off run longer than CI allows"); `.ci/run` on a clean clone of 95d42e1 then took 5428 s. The second stepped the d_cosim decks at trtol 2 and abstol 100 pA ("Staircase at ss_cold outran its time-out in CI"); on a clean clone of 947b9c9 it took 5237 s, of which signoff/jorsa.toml took 5021 s: 3502 s of benches, where the staircases now took 19 to 21 minutes against 27 to 39, and 1519 s of planted faults. The third ran the offset's first decisions at reltol 1e-3, and was not kept because it moved two seeds' offsets by a fine step.
 
 The rest is the work that the locked rows ask for. signoff starts the benches in the order of the rows, eight at a time. The model rows come first and need 23 characterisations, one for each corner and tt seed, since each seed's model takes its weights and offset from that seed's netlist; at 7 to 10 minutes each on one core they fill the eight cores for about 23 minutes. The power bench, one run of the routed logic on transistors that takes about 32 minutes, can only start after them, so the benches end no earlier than about 55 minutes in. The planted faults run after the benches, and the boot-capacitor fault's three characterisations of the faulty switch take another 15 to 25 minutes. Forty minutes would need fewer characterisations or a shorter power window than the rows and the specification's power figure ask for, so the item stays open with its best figure.
+
+## DVDD rang at every logic edge, and a decoupling gate node stopped the staircase at a seed
+
+DVDD had no decoupling on chip, because the logic gets no thin-oxide decap cells. In the converter decks the logic runs in d_cosim and draws nothing, so only the kit cells between the logic and the analog blocks hang on DVDD behind the bench's 1 ohm and 1 nH. Every edge of SAMPLE, CMPCLK or a decision rang DVDD near 16 GHz by 15 to 25 mV (a 0.15 us cut of the CM drop deck at tt, v(DVDD) read every point). With the routed logic on transistors on DVDD (a 0.35 us cut of the power deck at tt), DVDD swung from 1.154 to 1.281 V. The ringing also set the converter decks' steps: with the inductor's 1 nH shrunk to 1 pH in DVDD's feed alone, a 0.3 us cut of the same deck took 8277 Newton iterations against 11669, while shrinking VREF's or VDD's did little (11687 and 10720). DVDD now carries about 23 pF of thick-oxide MOS with cap_cmim above it, as VDD does (xdecdvdd1, xdecdvdd2, xmimdvdd1, xmimdvdd2 in ip/jorsa_adc.sp). The same cut of the power deck then held DVDD between 1.178 and 1.217 V, and the cut of the CM drop deck took 8385 iterations.
+
+The staircase at ss_cold and fixed seed 2 had stopped at 3.170 us with "Timestep too small" at the internal gate node of the VDD decoupling device (then xdvdd2, now xdecvdd2). That node sits behind the PSP model's gate resistance of well under an ohm, on about 8 pF of gate, so it is very stiff for trapezoidal steps. The same deck with DVDD decoupled ran through 3.3 us (153251 iterations to 3.17 us before, 119396 to 3.3 us after, ngspice's rusage). Whether every seed now finishes is shown by the staircase over 20 seeds at ss_cold (make mc), not by this one run.
