@@ -1,5 +1,6 @@
 Jorsa bootstrapped sampling switch: boosted Ron, device stress, tracking error
 
+.include ../ip/jorsa_sampler.sp
 .param vdd=1.2
 .options method=gear reltol=1e-4
 
@@ -31,7 +32,7 @@ rinput in_source in 200
 * staircase track window
 itest 0 out dc 0 pulse(0 100u 980n 100p 100p 11.9n 200n)
 
-xdut in out sample vdd vss jorsa_bootstrap
+xdut in out sample vdd vss jorsa_sampler
 
 * top plate
 * A plain capacitor stands for the CDAC here: 3.24 pF of array and 60 fF
@@ -47,10 +48,10 @@ tran 50p 4.12u
 * Taken from the raw time points, which resolve the 100 ps peaks at the
 * hold edge better than the 50 ps grid below.
 set devices = ( xinvn xinvp xlate1n xlate1p xlate2n xlate2p xswitch xcharge xbottom xrelief xdischarge xconnect xinput xrelease xstart xfollow xpreset xwelltrack xwellhold )
-set drains = ( xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.bottom_on xdut.bottom_on out xdut.boost_top xdut.boost_bottom xdut.gate xdut.relief xdut.gate xdut.boost_bottom xdut.pass_gate xdut.pass_gate xdut.pass_gate xdut.relief in xdut.switch_well )
-set gates = ( sample sample xdut.sample_bar xdut.sample_bar xdut.sample_late xdut.sample_late xdut.gate xdut.gate xdut.bottom_on vdd xdut.sample_bar xdut.pass_gate xdut.gate sample sample xdut.gate xdut.sample_bar xdut.gate xdut.bottom_on )
-set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.boost_top in vdd xdut.boost_bottom xdut.boost_bottom vdd xdut.switch_well vss )
-set bulks = ( vss vdd vss vdd vss vdd xdut.switch_well xdut.boost_top vss xdut.relief vss xdut.boost_top vss vdd vss vss vdd xdut.switch_well vss )
+set drains = ( xdut.xbootstrap.sample_bar xdut.xbootstrap.sample_bar xdut.xbootstrap.sample_late xdut.xbootstrap.sample_late xdut.xbootstrap.bottom_on xdut.xbootstrap.bottom_on out xdut.xbootstrap.boost_top xdut.xbootstrap.boost_bottom xdut.xbootstrap.gate xdut.relief xdut.xbootstrap.gate xdut.xbootstrap.boost_bottom xdut.xbootstrap.pass_gate xdut.xbootstrap.pass_gate xdut.xbootstrap.pass_gate xdut.relief in xdut.switch_well )
+set gates = ( sample sample xdut.xbootstrap.sample_bar xdut.xbootstrap.sample_bar xdut.xbootstrap.sample_late xdut.xbootstrap.sample_late xdut.xbootstrap.gate xdut.xbootstrap.gate xdut.xbootstrap.bottom_on vdd xdut.xbootstrap.sample_bar xdut.xbootstrap.pass_gate xdut.xbootstrap.gate sample sample xdut.xbootstrap.gate xdut.xbootstrap.sample_bar xdut.xbootstrap.gate xdut.xbootstrap.bottom_on )
+set sources = ( vss vdd vss vdd vss vdd in vdd vss xdut.relief vss xdut.xbootstrap.boost_top in vdd xdut.xbootstrap.boost_bottom xdut.xbootstrap.boost_bottom vdd xdut.switch_well vss )
+set bulks = ( vss vdd vss vdd vss vdd xdut.switch_well xdut.xbootstrap.boost_top vss xdut.relief vss xdut.xbootstrap.boost_top vss vdd vss vss vdd xdut.switch_well vss )
 
 * waived: gate to bulk of the NMOS on the boosted gate while their channels are on
 * xinput and xfollow take the boosted gate over a bulk at VSS. While a
@@ -74,7 +75,7 @@ while n <= 19
   let vgb = vecmax(abs(gate - bulk))
   let vdb = vecmax(abs(drain - bulk))
   let vsb = vecmax(abs(source - bulk))
-  if $gates[$&n] eq xdut.gate
+  if $gates[$&n] eq xdut.xbootstrap.gate
     if $bulks[$&n] eq vss
       unlet channel_low channel_on boosted
       let channel_low = (drain + source - abs(drain - source)) / 2
@@ -109,13 +110,13 @@ end
 if checked < 19
   echo Error: stress taken on only $&checked of 19 devices
 end
-let relief_vds_v = vecmax(abs(v(xdut.gate) - v(xdut.relief)))
+let relief_vds_v = vecmax(abs(v(xdut.xbootstrap.gate) - v(xdut.relief)))
 print relief_vds_v
 print max_gate_v
 print max_terminal_v
 print waived_gate_bulk_v
 
-linearize v(out) v(in) v(in_source) v(xdut.gate)
+linearize v(out) v(in) v(in_source) v(xdut.xbootstrap.gate)
 let step = 50p
 
 * boosted Ron over the staircase
@@ -158,8 +159,8 @@ let track_error_mv = 500 * (fall_error + rise_error + abs(fall_error - rise_erro
 print track_error_mv
 
 * gate drive in track, at 0 V and 1.2 V
-let boost_low = v(xdut.gate)[fall_end] - v(in)[fall_end]
-let boost_high = v(xdut.gate)[rise_end] - v(in)[rise_end]
+let boost_low = v(xdut.xbootstrap.gate)[fall_end] - v(in)[fall_end]
+let boost_high = v(xdut.xbootstrap.gate)[rise_end] - v(in)[rise_end]
 let boost_v = (boost_low + boost_high - abs(boost_low - boost_high)) / 2
 print boost_v
 

@@ -13,6 +13,8 @@
 * array to the switch and comparator, bottom-plate nets about 40 um from driver to array, and
 * logic nets about 50 um. Wiring inside the array and the switches comes from their extraction.
 
+.include jorsa_sampler.sp
+
 .subckt jorsa_adc INP INN CLK EN DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE VDD VREF VSS
 + DVDD DVSS
 
@@ -60,9 +62,9 @@ xbdone DONE done_l DVDD DVSS sg13g2_buf_2
 xbcmp CMPBUF CMPOUT DVDD DVSS sg13g2_buf_1
 xbcmpb CMPBUFB CMPOUTB DVDD DVSS sg13g2_buf_1
 
-* sampling switches
-xbsp INP TOPP SAMPLE VDD VSS jorsa_bootstrap
-xbsn INN TOPN SAMPLE VDD VSS jorsa_bootstrap
+* sampling switches, with their isolated wells' junctions
+xbsp INP TOPP SAMPLE VDD VSS jorsa_sampler
+xbsn INN TOPN SAMPLE VDD VSS jorsa_sampler
 
 * comparator
 xcmp TOPP TOPN CMPCLK CMPOUT CMPOUTB VDD VSS jorsa_comparator

@@ -1,6 +1,6 @@
 * Bootstrapped top-plate sampling switch, one per side of the CDAC
 
-.subckt jorsa_bootstrap IN OUT SAMPLE VDD VSS
+.subckt jorsa_bootstrap IN OUT SAMPLE VDD VSS SWITCH_WELL RELIEF
 
 * Junction areas: 0.34 um of diffusion beyond an outer gate and 0.38 um
 * between two fingers, perimeters around the whole strip. With an even
@@ -30,17 +30,18 @@ xlate2p bottom_on sample_late VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad
 * 20 um is enough with the well on the input, and less width means less
 * injected charge and less drain junction for the falling well to couple
 * onto the held plate. OUT takes the five inner drain strips.
-xswitch OUT gate IN switch_well sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+xswitch OUT gate IN SWITCH_WELL sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * well of the sampling switch
 * The switch sits in an isolated p-well that follows the input in track, so
 * the falling gate never stands more than the boost above its bulk. With the
 * bulk at VSS the gate passes VIN + 0.4 V over a depleted channel, 1.65 V at
 * a 1.25 V input. xwellhold takes the well to VSS only from bottom_on, after
-* the gate has fallen, and before the input can move in hold. As with
-* relief's well, the well's own junctions are not in this netlist.
-xwelltrack IN gate switch_well switch_well sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwellhold switch_well bottom_on VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the gate has fallen, and before the input can move in hold. The well is a
+* port, because its junctions to the ring and the substrate hang on it in
+* jorsa_sampler, where Magic need not extract them.
+xwelltrack IN gate SWITCH_WELL SWITCH_WELL sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwellhold SWITCH_WELL bottom_on VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boot capacitor
 * 1.7 pF: the wide xrelief adds its drain to the boosted gate, and the
@@ -62,9 +63,8 @@ xbottom boost_bottom bottom_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p a
 * Gate at VDD, so xdischarge never sees the boosted gate. Its p-well is
 * isolated and tied to relief, which takes away the body effect and keeps
 * the boosted gate off a junction to the substrate. The well sits inside
-* an n-type ring at VDD in the layout. Its junctions are left out here
-* because the sign-off netlist reader has no isolbox device. Without them
-* relief falls faster, so the stress below is about 35 mV pessimistic.
+* an n-type ring at VDD in the layout, and its junctions are in
+* jorsa_sampler, as for the switch's well.
 * At the hold edge xconnect still ties the gate to the boot capacitor, so
 * relief settles where xrelief carries the current of xdischarge, and
 * xrelief then holds the difference between the boosted gate and relief.
@@ -75,14 +75,14 @@ xbottom boost_bottom bottom_on VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p a
 * The peak rises as xrelief narrows even at the same current per um,
 * because a smaller device lets relief fall faster than the gate and adds
 * less load to the boosted gate. 0.25 um long for its lower VT.
-xrelief gate VDD relief relief sg13_lv_nmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xrelief gate VDD RELIEF RELIEF sg13_lv_nmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * 1 um sets how fast the gate falls, and with it the pedestal's spread over
 * the input. On the 40 um xrelief, 0.8 um would lower the peak by 8 mV but
 * widen the spread by a seventh.
-xdischarge relief sample_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdischarge RELIEF sample_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Holds relief at VDD in track, so xrelief is off then and the charge of
 * relief's wide well comes from VDD, not from the boot capacitor.
-xpreset relief sample_bar VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpreset RELIEF sample_bar VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * track: capacitor across gate and input
 * Only 2 um. The gate still settles in 1 to 2 ns, and a wider device drags

@@ -15,9 +15,9 @@ LAYERS = {
 TEXT = 25
 
 # channel buses on Metal3, bottom to top
-NETS = ["VSS", "IN", "switch_well", "OUT", "boost_bottom", "boost_top", "pass_gate", "SAMPLE",
-        "sample_bar", "sample_late", "bottom_on", "relief", "VDD", "gate"]
-PORTS = ["IN", "OUT", "SAMPLE", "VDD", "VSS"]
+NETS = ["VSS", "IN", "SWITCH_WELL", "OUT", "boost_bottom", "boost_top", "pass_gate", "SAMPLE",
+        "sample_bar", "sample_late", "bottom_on", "RELIEF", "VDD", "gate"]
+PORTS = ["IN", "OUT", "SAMPLE", "VDD", "VSS", "SWITCH_WELL", "RELIEF"]
 BUS_PITCH = 0.7
 DEVICE_GAP = 1.4
 
@@ -25,7 +25,7 @@ DEVICE_GAP = 1.4
 # With an even finger count the strips toward the channel are the inner ones.
 SWITCH_WELL = [
     ("xswitch", "nmos", 20, 0.13, 10, ("gate", "OUT", "IN")),
-    ("xwelltrack", "nmos", 1, 0.13, 1, ("gate", "IN", "switch_well")),
+    ("xwelltrack", "nmos", 1, 0.13, 1, ("gate", "IN", "SWITCH_WELL")),
 ]
 BOTTOM_ROW = [
     ("xinput", "nmos", 4, 0.13, 2, ("gate", "boost_bottom", "IN")),
@@ -35,8 +35,8 @@ BOTTOM_ROW = [
     ("xinvn", "nmos", 1, 0.13, 1, ("SAMPLE", "sample_bar", "VSS")),
     ("xlate1n", "nmos", 0.5, 0.5, 1, ("sample_bar", "sample_late", "VSS")),
     ("xlate2n", "nmos", 1, 0.13, 1, ("sample_late", "bottom_on", "VSS")),
-    ("xdischarge", "nmos", 1, 0.13, 1, ("sample_bar", "relief", "VSS")),
-    ("xwellhold", "nmos", 1, 0.13, 1, ("bottom_on", "switch_well", "VSS")),
+    ("xdischarge", "nmos", 1, 0.13, 1, ("sample_bar", "RELIEF", "VSS")),
+    ("xwellhold", "nmos", 1, 0.13, 1, ("bottom_on", "SWITCH_WELL", "VSS")),
 ]
 BOOST_WELL = [
     ("xcharge", "pmos", 2, 0.13, 1, ("gate", "VDD", "boost_top")),
@@ -47,9 +47,9 @@ VDD_WELL = [
     ("xinvp", "pmos", 2, 0.13, 1, ("SAMPLE", "sample_bar", "VDD")),
     ("xlate1p", "pmos", 1, 0.5, 1, ("sample_bar", "sample_late", "VDD")),
     ("xlate2p", "pmos", 2, 0.13, 1, ("sample_late", "bottom_on", "VDD")),
-    ("xpreset", "pmos", 1, 0.13, 1, ("sample_bar", "relief", "VDD")),
+    ("xpreset", "pmos", 1, 0.13, 1, ("sample_bar", "RELIEF", "VDD")),
 ]
-RELIEF = [("xrelief", "nmos", 40, 0.25, 8, ("VDD", "gate", "relief"))]
+RELIEF = [("xrelief", "nmos", 40, 0.25, 8, ("VDD", "gate", "RELIEF"))]
 BOOT = 34.0
 LATE_CAP = 5.0
 
@@ -192,7 +192,8 @@ def row(drawing, router, devices, x, base, facing, rail_net, kind):
 def isolated(drawing, router, devices, inside_left, base, facing, tie):
     """Devices in an isolated p-well on a tie at tie, inside the kit's n-type ring at VDD.
 
-    Returns the right end of the ring and the well's outer size.
+    Returns the right end of the ring and the isolbox's outer l and w, which jorsa_sampler's
+    junction models take.
     """
     x = inside_left + 1.4
     for device in devices:
@@ -211,7 +212,7 @@ def isolated(drawing, router, devices, inside_left, base, facing, tie):
     drawing.pcell("isolbox", {"w": f"{well_w:g}u", "l": f"{well_l:g}u", "cont_ring": "O"},
                   db.DCplxTrans(1, 0, False, inside_left, bottom))
     router.pin("VDD", inside_left - 0.54, bottom + 1.0)
-    return inside_left + inside[0] + ring, (well_w, well_l)
+    return inside_left + inside[0] + ring, (well_l, well_w)
 
 
 def capacitor(drawing, router, side, x, y, top_net, bottom_net, tab_y):
@@ -253,7 +254,7 @@ def draw():
     channel_top = router.bus_y[NETS[-1]] + 0.8
 
     # sampling switch in its isolated p-well, on a tie at switch_well
-    switch_right, _ = isolated(drawing, router, SWITCH_WELL, 0.0, 0.0, 1, "switch_well")
+    switch_right, switch_well = isolated(drawing, router, SWITCH_WELL, 0.0, 0.0, 1, "SWITCH_WELL")
 
     # other NMOS below the channel, on a substrate tie at VSS
     left, right, rail_y = row(drawing, router, BOTTOM_ROW, switch_right + 3.5, 0.0, 1, "VSS", "p")
@@ -269,7 +270,7 @@ def draw():
     # xrelief in its isolated p-well, on a tie at relief
     inside_left = boost_right + 4.0
     relief_base = channel_top + 0.6 + RELIEF[0][2] / RELIEF[0][4] + 1.6
-    relief_right, well = isolated(drawing, router, RELIEF, inside_left, relief_base, -1, "relief")
+    relief_right, relief_well = isolated(drawing, router, RELIEF, inside_left, relief_base, -1, "RELIEF")
 
     # the other PMOS in one well at VDD
     vdd_left, vdd_right, vdd_rail = row(drawing, router, VDD_WELL, relief_right + 3.5, base, -1, "VDD", "n")
@@ -285,7 +286,7 @@ def draw():
               {"sample_late": channel + 1.5, "VSS": channel - 1.0})
 
     router.buses()
-    return drawing, well
+    return drawing, {"SWITCH_WELL": switch_well, "RELIEF": relief_well}
 
 
 def write(drawing, path):
@@ -296,6 +297,7 @@ def write(drawing, path):
 
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/jorsa_bootstrap.gds")
-    made, well = draw()
+    made, wells = draw()
     write(made, target)
-    print(f"jorsa_bootstrap: relief well w={well[0]:g}u l={well[1]:g}u")
+    for net, (length, width) in wells.items():
+        print(f"jorsa_bootstrap: isolbox on {net} l={length:g}u w={width:g}u")

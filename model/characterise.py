@@ -263,6 +263,10 @@ def top_plate_wiring():
     return float(found[1]) * 1e-15
 
 
+# The switch with its wells' junctions, as the top level holds it
+SAMPLER = ROOT / "ip/jorsa_sampler.sp"
+
+
 def switch_deck(header, netlist, kit_cells, vdd, vref):
     """Both switches, the CDAC, the comparator and the top plates' wire load, with the bench stepping the array."""
     ports = " ".join([f"bottom_p_{g}" for g in GROUPS] + [f"bottom_n_{g}" for g in GROUPS])
@@ -273,6 +277,7 @@ def switch_deck(header, netlist, kit_cells, vdd, vref):
         f".include {header}",
         f".include {netlist}",
     ] + ([f".include {kit_cells}"] if kit_cells else []) + [
+        f".include {SAMPLER}",
         ".options method=gear reltol=1e-4 klu",
         "",
         f"vsupply vdd 0 {vdd}",
@@ -283,8 +288,8 @@ def switch_deck(header, netlist, kit_cells, vdd, vref):
         f"vinputn in_n_source 0 {pwl(switch_input_points(), end)}",
         "rinputp in_p_source in_p 200",
         "rinputn in_n_source in_n 200",
-        "xswitchp in_p topp sample vdd 0 jorsa_bootstrap",
-        "xswitchn in_n topn sample vdd 0 jorsa_bootstrap",
+        "xswitchp in_p topp sample vdd 0 jorsa_sampler",
+        "xswitchn in_n topn sample vdd 0 jorsa_sampler",
         f"xcdac topp topn {ports} vref 0 jorsa_cdac",
         "xcomparator topp topn 0 compout compoutb vdd 0 jorsa_comparator",
         "xloadp compbuf compout vdd 0 sg13g2_buf_1",
@@ -706,7 +711,7 @@ def write_parameters(path, params):
 
 # Files whose text sets what the characterisation simulates, besides the corner and the cells
 SOURCES = [Path(__file__), ROOT / "benches/cdac_weights.py", ROOT / "benches/converter.inc",
-           ROOT / "ip/jorsa_adc.sp", ROOT / "benches/comparator_noise.sp"]
+           ROOT / "ip/jorsa_adc.sp", SAMPLER, ROOT / "benches/comparator_noise.sp"]
 CELLS = ("jorsa_bootstrap", "jorsa_cdac", "jorsa_comparator", "jorsa_drivers")
 SUBCKT = re.compile(r"(?ims)^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*")
 

@@ -1,8 +1,14 @@
 * Synthetic front end: a 2 kohm resistor for each sampling switch, ideal parts elsewhere
 
-.subckt jorsa_bootstrap IN OUT SAMPLE VDD VSS
+.subckt jorsa_bootstrap IN OUT SAMPLE VDD VSS SWITCH_WELL RELIEF
 rswitch IN OUT 2k
 .ends jorsa_bootstrap
+
+* The wells' junctions of jorsa_sampler come from the kit's diode library, which this
+* case runs without: an open stands in.
+.subckt isolbox ISOSUB NWELL BN l=3u w=3u
+risolbox ISOSUB BN 1e15
+.ends isolbox
 
 * 1 fF units
 .subckt jorsa_cdac TOPP TOPN P128A P128B P64A P64B P32A P32B P32 P16 P8 P4 P2 P1
