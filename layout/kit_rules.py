@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+ACTIV, PSD, NWELL, NBULAY = (1, 0), (14, 0), (31, 0), (32, 0)
 TIE_REACH = 20.0
 
 # layer, GDS number, wider than, run above, space (um)
@@ -35,28 +35,54 @@ def circle(radius, dbu, points=64):
                                 round(radius / dbu * math.sin(2 * math.pi * k / points))) for k in range(points)])
 
 
-def tie_reach(layout, cell):
-    """(N+ areas outside wells, the farthest distance of any part of them from a p+ tie or None, passed)."""
-    activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
-    nplus = (activ - psd) - nwell
-    ties = (activ & psd) - nwell
-    if nplus.is_empty():
-        return 0, None, True
+def farthest_from(nplus, ties, dbu):
+    """The farthest distance of any part of nplus from ties, or inf beyond ten times the reach."""
     if ties.is_empty():
-        return nplus.count(), math.inf, False
+        return math.inf
 
     def reached(radius):
-        return (nplus - ties.minkowski_sum(circle(radius, layout.dbu))).is_empty()
+        return (nplus - ties.minkowski_sum(circle(radius, dbu))).is_empty()
 
     near, far = 0.0, TIE_REACH
     if not reached(far):
         near, far = far, 10 * far
         if not reached(far):
-            return nplus.count(), math.inf, False
+            return math.inf
     while far - near > 0.01:
         middle = (near + far) / 2
         near, far = (near, middle) if reached(middle) else (middle, far)
-    return nplus.count(), far, far <= TIE_REACH
+    return far
+
+
+def tie_reach(layout, cell):
+    """(N+ areas in the substrate, the farthest distance of any part of them from a substrate tie or None, passed).
+
+    A p+ tap inside an isolated p-well (under nBuLay) sits on that well's own net, so it ties no substrate.
+    """
+    activ, psd, nwell, buried = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL, NBULAY))
+    nplus = (activ - psd) - nwell - buried
+    ties = (activ & psd) - nwell - buried
+    if nplus.is_empty():
+        return 0, None, True
+    farthest = farthest_from(nplus, ties, layout.dbu)
+    return nplus.count(), farthest, farthest <= TIE_REACH
+
+
+def well_tie_reach(layout, cell):
+    """(isolated p-wells holding N+, the farthest part of that N+ from a tap in its own well or None, passed)."""
+    activ, psd, nwell, buried = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL, NBULAY))
+    nplus = (activ - psd) - nwell
+    taps = (activ & psd) - nwell
+    wells, worst = 0, None
+    for polygon in buried.each():
+        well = db.Region(polygon)
+        inside = nplus & well
+        if inside.is_empty():
+            continue
+        wells += 1
+        farthest = farthest_from(inside, taps & well, layout.dbu)
+        worst = farthest if worst is None else max(worst, farthest)
+    return wells, worst, worst is None or worst <= TIE_REACH
 
 
 def wide_spacing(metal, wider, run, space, dbu):
@@ -92,6 +118,13 @@ def check(path, top_name=None):
     else:
         shown = "no substrate tie" if math.isinf(farthest) else f"{farthest:.2f} um"
         print(f"LU.b: {count} N+ areas outside wells, farthest part from a substrate tie {shown} "
+              f"(at most {TIE_REACH:g} um){'' if ok else '  VIOLATION'}")
+    passed &= ok
+
+    wells, farthest, ok = well_tie_reach(layout, cell)
+    if wells:
+        shown = "no tap in a well" if math.isinf(farthest) else f"{farthest:.2f} um"
+        print(f"LU.b: N+ in {wells} isolated p-wells, farthest part from a tap in its own well {shown} "
               f"(at most {TIE_REACH:g} um){'' if ok else '  VIOLATION'}")
     passed &= ok
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout/kit_rules.py"
 
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+ACTIV, PSD, NWELL, NBULAY = (1, 0), (14, 0), (31, 0), (32, 0)
 METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
 
 
@@ -143,6 +143,39 @@ def test_nplus_in_a_well_is_not_judged(tmp_path):
 def test_nplus_without_any_tie_fails(tmp_path):
     code, text = measure(tmp_path, [(ACTIV, 0, 0, 1, 1)])
     assert code == 1 and "no substrate tie" in text, text
+
+
+# taps in isolated p-wells
+
+def isolated_well(x1, y1, x2, y2):
+    """The buried layer of an isolated p-well with its n-type ring, as the kit's isolbox draws it."""
+    return [(NBULAY, x1, y1, x2, y2), (NWELL, x1, y1, x2, y1 + 1), (NWELL, x1, y2 - 1, x2, y2),
+            (NWELL, x1, y1, x1 + 1, y2), (NWELL, x2 - 1, y1, x2, y2)]
+
+
+def test_a_tap_in_an_isolated_well_ties_no_substrate(tmp_path):
+    nplus = [(ACTIV, 10, 0, 11, 1)]
+    code, text = measure(tmp_path, tie_at_origin() + nplus)
+    assert code == 0, text
+    assert abs(farthest(text) - 10.0) < 0.1
+
+    code, text = measure(tmp_path, tie_at_origin() + isolated_well(-3, -3, 4, 4) + nplus)
+    assert code == 1 and "no substrate tie" in text, text
+
+
+def test_nplus_in_an_isolated_well_needs_a_tap_in_that_well(tmp_path):
+    well = isolated_well(-3, -3, 30, 4)
+    code, text = measure(tmp_path, tie_at_origin() + well + [(ACTIV, 18, 0, 19, 1)])
+    assert code == 0, text
+    found = re.search(r"farthest part from a tap in its own well ([\d.]+) um", text)
+    assert found and abs(float(found[1]) - 18.0) < 0.1, text
+
+    code, text = measure(tmp_path, tie_at_origin() + well + [(ACTIV, 24, 0, 25, 1)])
+    assert code == 1 and "VIOLATION" in text, text
+
+    outside = [(ACTIV, -10, 0, -9, 1), (PSD, -10.1, -0.1, -8.9, 1.1)]
+    code, text = measure(tmp_path, outside + well + [(ACTIV, 18, 0, 19, 1)])
+    assert code == 1 and "no tap in a well" in text, text
 
 
 # inputs that cannot be read
