@@ -16,7 +16,8 @@ MODEL_RECORDS = "model/records.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CONVERTER = ["staircase", "sine", "cmdrop", "wakeup", "powerdown", "power", "bootstrap", "comparator", "comparator_noise", "comparator_offset", "flow", "logic"]
 BLOCKS = ["bootstrap", "comparator", "comparator_noise", "powerdown"]
-CROSSING_CORNERS = ["ss_cold", "ss_hot_low", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs", "ss_cold_high", "ff_cold_high"]
+CROSSING_CORNERS = ["ss_cold", "ss_hot_low", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs", "ss_cold_high", "ff_cold_high",
+                    "ss_cold_dvdd_high", "ss_cold_dvdd_low", "ff_hot_dvdd_high", "ff_hot_dvdd_low"]
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<point>[^:]+?)(?P<mismatch> mismatch)?: (?P<rest>.*)$")
 VALUE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
