@@ -25,6 +25,7 @@ The input is sampled on the top plates. The first decision needs no switching. E
 | Block | File | Notes |
 |---|---|---|
 | Bootstrapped switch | `ip/jorsa_bootstrap.sp`, `layout/jorsa_bootstrap.py` | one per side, 20 um switch in an isolated p-well that follows the input in track, 1.7 pF MIM boot capacitor, 40 um stress-relief device in an isolated p-well of its own; drawn by a klayout.db script and simulated extracted |
+| Switch with its wells | `ip/jorsa_sampler.sp` | the drawn switch with the kit's isolbox junctions on its two isolated wells, at the drawn sizes, since Magic extracts no isolbox; the top level, the bootstrap bench and the model use it |
 | CDAC | `ip/jorsa_cdac.sp`, `layout/jorsa_cdac.py` | both sides, 2 x 512 unit cap_cmim, each its own instance; schematic typed out by `ip/gen_cdac.py`, drawn by a klayout.db script and simulated extracted |
 | Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
 | Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS pair of 5/0.4 um, SR latch |
@@ -50,14 +51,14 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
 
-`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 947b9c9, with the 40 um stress-relief devices and the d_cosim decks at trtol 2, whose run folders hold every corner's figures.
+`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 947b9c9, with the 40 um stress-relief devices and the d_cosim decks at trtol 2, whose run folders hold every corner's figures. That run predates the isolated wells' junctions and the bootstrap bench's converter drive, so the bootstrap and model rows below were run again on this netlist, and the other converter benches were not.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.35 dB | 59.45 dB | 58.71 dB | model, CI (model) |
-| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.461 LSB (seed 10) | | | model, CI (model, 20 seeds at tt) |
-| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.493 LSB (seed 10) | | | model, CI (model, 20 seeds at tt) |
-| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 67.2 dB | 66.4 dB | 64.5 dB, not met | model, CI (model); 70.5, 68.1 and 67.3 dB with the 60 um relief devices |
+| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.32 dB | 59.16 dB | 58.43 dB | model, `signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot --samples 0` (59.35, 59.45 and 58.71 dB in CI, without the wells' junctions) |
+| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.461 LSB (seed 10) | | | model, CI (model, 20 seeds at tt), without the wells' junctions |
+| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.493 LSB (seed 10) | | | model, CI (model, 20 seeds at tt), without the wells' junctions |
+| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 66.8 dB | 65.7 dB, not met | 63.2 dB, not met | model, the same model runs; 67.2, 66.4 and 64.5 dB in CI without the wells' junctions, and 70.5, 68.1 and 67.3 dB with the 60 um relief devices |
 | SNDR and SFDR near Nyquist, 65536 points | reported | 59.85 / 70.4 dB | 59.76 / 68.4 dB | 59.26 / 67.7 dB | model, `signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 2` on the merge of the drawn switch with the model repairs, before the pedestal slot's ideal precharge and with the 60 um relief devices |
 | Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted, CI (staircase) |
 | Staircase code error, 32 levels | at most 1.5 LSB | 0.596 LSB | 0.518 LSB | 0.596 LSB | extracted, the same staircase runs |
@@ -70,20 +71,29 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 | First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | the same wakeup runs |
 | Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.028 V | 0.026 V | 0.043 V | the same wakeup runs |
 | Cells on the raw CLK, routed logic | exactly 1 | 1 | | | routed layout, `make flow` |
-| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 38.4 ohm | 49.3 ohm | 37.5 ohm | extracted, CI (bootstrap) |
-| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.354 V | the same bootstrap runs; 1.542 V at ss, -40 C and 1.32 V and 1.538 to 1.545 V over 20 seeds there (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high`, extracted) |
-| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.445 V | 1.525 V | 1.431 V | the same bootstrap runs; the same crossing and seeds as the relief device |
-| Ron of the drawn switch alone | at most 60 ohm | | 49.3 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
+| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 39.6 ohm | 51.2 ohm | 38.5 ohm | extracted, both sides driven as in the converter, `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` |
+| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.303 V | the same bootstrap runs; 1.518 V at ss, -40 C and 1.32 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high`, extracted). The whole converter reads 1.502 and 1.524 V at ss_cold and at that crossing (`signoff sim crossings/jorsa_crossings.toml converter_stress --corner ss_cold,ss_cold_high`, extracted). The 20 seeds there (1.538 to 1.545 V) were run without the wells' junctions |
+| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.431 V | the same bootstrap runs and crossing as the relief device |
+| Ron of the drawn switch alone | at most 60 ohm | | 51.2 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
 | Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.611 and 0.121 ns | | | routed layout, `make flow` |
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
 | Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
 
+DVDD, and with it SAMPLE, has the same range as VDD, and four crossings set the two at opposite ends both ways round, at ss, -40 C and at ff, 85 C (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_dvdd_high,ss_cold_dvdd_low,ff_hot_dvdd_high,ff_hot_dvdd_low`, extracted). Every bootstrap row holds at all four.
+
+| Crossing | VDD / DVDD (V) | Relief peak (V) | Largest terminal pair (V) | Largest gate voltage (V) | Ron (ohm) |
+|---|---|---|---|---|---|
+| ss_cold_dvdd_high | 1.08 / 1.32 | 1.506 | 1.506 | 1.415 | 51.1 |
+| ss_cold_dvdd_low | 1.32 / 1.08 | 1.516 | 1.516 | 1.379 | 31.7 |
+| ff_hot_dvdd_high | 1.08 / 1.32 | 1.287 | 1.391 | 1.391 | 51.5 |
+| ff_hot_dvdd_low | 1.32 / 1.08 | 1.300 | 1.407 | 1.407 | 38.5 |
+
 The comparator's rows (noise, offset over 20 seeds, decision time) were last recorded in doc/corners.md; the comparator is unchanged, and CI runs them again at every corner. CI gave the same noise, 0.267, 0.170 and 0.371 mV rms at tt, ss_cold and ff_hot.
 
 The power is 284 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 63 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, where the model's sndr_fs10 falls to 49.6 dB at ss_cold through the switch's on-resistance of 2.9 kohm at the top of the input range (CI's fault run, switch extracted). At tt and ff_hot the drawn switch with the narrower relief device still boosts well enough, at 320 and 137 ohm, and sndr_fs10 stays at 59.9 and 58.5 dB there. The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the isolated wells' junctions, which neither the netlist reader nor the extraction holds.
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). It used to be caught by the model's sndr_fs10 at ss_cold, but with the wells' junctions the characterisation stops on the faulty switch there, because its plate stays 140 uV off the input before the hold edge. The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the stretch row's SFDR near Nyquist at ss_cold and ff_hot.
 
 ## Setup and tests
 

@@ -82,7 +82,7 @@ The wakeup bench kept the input the same before and after each power-down, and t
 
 With the input driven to its absolute maximum of 1.25 V the relief device's drain-source peak reached 1.608 V at ss_cold, 0.32 ns after SAMPLE falls, where the datasheet asks for 1.55 V at most. At the hold edge xconnect still ties the gate to the boot capacitor, so the relief node settles where xrelief carries xdischarge's current, and xrelief then holds the boosted gate minus that level. Tying xdischarge to sample_late would only delay that balance, and a second relief device in series with its gate also at VDD cannot lift its source above VDD minus a threshold, so neither helps. The balance was moved instead. xrelief went from 8 to 60 um, which carries the current closer to threshold, and a 1 um PMOS (xpreset) now holds the relief node at VDD in track, so the wide device's source is charged from VDD rather than from the boot capacitor. The speed of the gate's fall sets the pedestal's spread over the input, and on the 60 um device xdischarge went from 1 to 1.5 um (at 0.6 um the spread doubles). The boot capacitor grew from 26 to 34 um a side to give back the boost that the wider drain takes from the gate. Peaks and Ron after the change are in the datasheet's bootstrap rows.
 
-The kit's isolbox model, which the schematic used for the isolated well, had to go. The sign-off netlist reader has no isolbox device, so LVS stopped on the schematic, and Magic does not extract one either. The well is drawn, and xrelief's body is its tie, but the well's junctions are now in neither the schematic nor the extraction. Without them the relief node falls faster, which made the peak 35 mV higher on the schematic at ss_cold with 1.32 V (1.537 V against 1.502 V), so the figures err on the safe side.
+The kit's isolbox model, which the schematic used for the isolated well, had to go. The sign-off netlist reader has no isolbox device, so LVS stopped on the schematic, and Magic does not extract one either. The well is drawn, and xrelief's body is its tie, but the well's junctions are now in neither the schematic nor the extraction. Without them the relief node falls faster, which made the peak 35 mV higher on the schematic at ss_cold with 1.32 V (1.537 V against 1.502 V), so the figures err on the safe side. The junctions came back one level above the drawn switch ("Isolated wells without their junctions" below).
 
 The extracted switch first gave 60.4 ohm at ss_cold with a 32 um boot capacitor, against 54.9 ohm on the schematic. The wiring adds 18 fF to the gate and 12 fF to boost_top, which cost 2 % of the boost. Putting the isolated well next to xcharge and xconnect shortened the gate's bus but changed little, and the 34 um capacitor brought the extracted Ron to 57.2 ohm.
 
@@ -90,7 +90,7 @@ The extracted switch first gave 60.4 ohm at ss_cold with a 32 um boot capacitor,
 
 With its bulk at VSS, the sampling switch's falling gate passes VIN + 0.4 V at the hold edge, where the bench starts counting gate-to-bulk voltage because the channel is no longer inverted. At the 1.25 V absolute maximum that is 1.65 V, and the extracted switch read 1.56 to 1.61 V over the corners and crossings whatever the bootstrap's sizes. The switch now sits in an isolated p-well of its own. A 1 um NMOS on the boosted gate (xwelltrack) ties the well to IN in track, and another (xwellhold) pulls it to VSS from bottom_on, once the gate has fallen and before the input can move in hold. The highest terminal pair is now the relief device's drain-source voltage, 1.50 V at ss, -40 C and 1.32 V.
 
-Without body effect the switch's Ron at ss_cold fell from 57 to 34 ohm, so the switch was narrowed from 30 to 20 um (52 ohm). A narrower switch injects less charge, and the falling well couples less onto the held plate through the drain junction. That coupling adds a pedestal that is close to linear in the input, so it mostly moves the gain. Over the lock's corners the pedestal's spread across the input was 7.7 to 9.7 mV before the change and is 8.6 to 10.2 mV after it. As with the relief well, the switch well's junctions are in neither the schematic nor the extraction, which leaves out its load on the input and on xwellhold.
+Without body effect the switch's Ron at ss_cold fell from 57 to 34 ohm, so the switch was narrowed from 30 to 20 um (52 ohm). A narrower switch injects less charge, and the falling well couples less onto the held plate through the drain junction. That coupling adds a pedestal that is close to linear in the input, so it mostly moves the gain. Over the lock's corners the pedestal's spread across the input was 7.7 to 9.7 mV before the change and is 8.6 to 10.2 mV after it. As with the relief well, the switch well's junctions were then in neither the schematic nor the extraction, which left out their load on the input and on xwellhold.
 
 ## Drawn switch: isolated well and top-plate tab
 
@@ -183,3 +183,49 @@ The model's first-decision runs, which take the comparator's offset from the con
 `.ci/run` is meant to finish within 40 minutes on 8 cores. Three attempts are recorded above. The first cut the characterisation's steps and reused its parameters in the staircase ("Sign-off run longer than CI allows"); `.ci/run` on a clean clone of 95d42e1 then took 5428 s. The second stepped the d_cosim decks at trtol 2 and abstol 100 pA ("Staircase at ss_cold outran its time-out in CI"); on a clean clone of 947b9c9 it took 5237 s, of which signoff/jorsa.toml took 5021 s: 3502 s of benches, where the staircases now took 19 to 21 minutes against 27 to 39, and 1519 s of planted faults. The third ran the offset's first decisions at reltol 1e-3, and was not kept because it moved two seeds' offsets by a fine step.
 
 The rest is the work that the locked rows ask for. signoff starts the benches in the order of the rows, eight at a time. The model rows come first and need 23 characterisations, one for each corner and tt seed, since each seed's model takes its weights and offset from that seed's netlist; at 7 to 10 minutes each on one core they fill the eight cores for about 23 minutes. The power bench, one run of the routed logic on transistors that takes about 32 minutes, can only start after them, so the benches end no earlier than about 55 minutes in. The planted faults run after the benches, and the boot-capacitor fault's three characterisations of the faulty switch take another 15 to 25 minutes. Forty minutes would need fewer characterisations or a shorter power window than the rows and the specification's power figure ask for, so the item stays open with its best figure.
+
+## Isolated wells without their junctions
+
+The isolated p-wells of the sampling switch and of the relief device had no junctions in any simulated netlist. The open row blamed the sign-off netlist reader, but the reader knows the kit's isolbox, which sits in the diode library that every header loads. What the tool cannot do is extract an isolbox with Magic, so it refuses a drawn cell whose schematic holds one. jorsa_bootstrap now brings both wells out as ports (SWITCH_WELL and RELIEF, labelled on their Metal3 buses), and the new wrapper jorsa_sampler hangs an isolbox on each, ring at VDD and substrate at VSS. Its l and w are those of the isolbox PCells that the layout script draws and prints, 13.3 x 8.5 um for the switch's well and 11 x 11.5 um for the relief device's. The top level, the bootstrap bench and the model's switch run all use the wrapper, and the drawn switch still passes DRC and LVS (`signoff run signoff/bootstrap.toml`).
+
+The junctions slow the relief node, so the relief peak falls by 19 to 50 mV. They also load the switch's well, which follows the input in track and falls with xwellhold at the hold edge, and the pedestal's spread over the input grows by 1.2 to 1.5 mV. The table gives the bootstrap bench as it stood then, one switch on a buf_2, before and after (`signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot -j 2` and the crossings' ss_cold_high, extracted).
+
+| Corner | Relief peak (V) | Largest terminal pair (V) | Ron (ohm) | Pedestal spread (mV) |
+|---|---|---|---|---|
+| tt | 1.445 / 1.410 | 1.445 / 1.410 | 38.4 / 39.6 | 10.98 / 12.29 |
+| ss_cold | 1.525 / 1.506 | 1.525 / 1.506 | 49.3 / 51.2 | 9.97 / 11.20 |
+| ff_hot | 1.354 / 1.304 | 1.431 / 1.420 | 37.5 / 38.5 | 12.50 / 14.03 |
+| ss_cold_high | 1.542 / 1.520 | 1.542 / 1.520 | 30.9 / 31.7 | 10.69 / 11.86 |
+
+The model takes the larger pedestal spread and loses about 1 dB of SFDR (`signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot --samples 0`, extracted CDAC and switch, 8192 points).
+
+| Corner | Pedestal spread in the model (mV) | SNDR near fs/10 (dB) | SFDR near fs/10 (dB) | SNDR near Nyquist (dB) | SFDR near Nyquist (dB) |
+|---|---|---|---|---|---|
+| tt | 10.41 / 11.63 | 59.35 / 59.32 | 67.50 / 66.66 | 59.33 / 59.35 | 67.18 / 66.78 |
+| ss_cold | 8.74 / 9.86 | 59.45 / 59.16 | 66.19 / 65.43 | 59.51 / 59.25 | 66.40 / 65.67 |
+| ff_hot | 11.54 / 13.12 | 58.71 / 58.43 | 65.70 / 64.70 | 58.56 / 57.97 | 64.53 / 63.17 |
+
+The binding rows still hold. The stretch row's SFDR near Nyquist, already missed at ff_hot, is now missed at ss_cold as well.
+
+## Stress judged on another drive than the converter's
+
+The bootstrap bench drove one switch from a buf_2 on VDD, while in the converter one buf_4 on DVDD drives both switches and 10 fF of wire. Read in the converter itself, with both inputs at their absolute maximum, the relief peak at ss, -40 C and 1.32 V was 1.552 V on the P side and 1.550 V on the N side, over the 1.55 V rows, where the bench read 1.542 V. The bench now drives two switches as the converter does. SAMPLE comes from a buf_4 on DVDD at the corner's dvdd with 10 fF of wire, and the N input is 1.2 V less the P input, so each side tracks 1.25 V while the other tracks -0.05 V, and then the other way round. Each side's relief peak is printed, and the rows take the larger. The bench steps at most 0.5 ns, as the converter benches do, and takes 25 to 28 s of one core a corner against 39 to 40 s for the old single switch (ngspice alone on the runs' decks, on a shared machine).
+
+The converter's figures come from benches/converter_stress.sp, four conversions of the whole converter with the logic in d_cosim and the CDAC and switch extracted, run by hand (`signoff sim crossings/jorsa_crossings.toml converter_stress --corner ss_cold,ss_cold_high`). The same deck with Gear steps of at most 50 ps and reltol 1e-4 read 1.551 and 1.549 V at the crossing without the wells, so the trapezoidal steps are not the cause. The bench figures below come from `signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold,ss_cold_high`, extracted, and each pair gives the P and N sides.
+
+| Relief peak (V) | ss_cold | ss, -40 C, 1.32 V |
+|---|---|---|
+| Old bench, without the wells | 1.525 | 1.542 |
+| New bench, without the wells | 1.523 / 1.523 | 1.549 / 1.549 |
+| Converter, without the wells | 1.520 / 1.526 | 1.552 / 1.550 |
+| Old bench, with the wells | 1.506 | 1.520 |
+| New bench, with the wells | 1.506 / 1.506 | 1.518 / 1.518 |
+| Converter, with the wells | 1.502 / 1.498 | 1.524 / 1.520 |
+
+With the wells the converter holds the 1.55 V rows at both corners, with 26 mV to spare at the crossing. The bench still reads up to 6 mV below the converter there and 4 to 8 mV above it at ss_cold. A SAMPLE edge of 50 ps in place of 100 ps moved the bench's peak by 0.7 mV, and 23 pF on its VDD, as the top level's decoupling, by 0.1 mV, so neither accounts for the gap.
+
+The bench's VDD has no decoupling, and with two switches on its 1 ohm and 1 nH the supply rings at the hold edge. The largest gate voltage rose from 1.412 to 1.431 V at ff_hot, across xlate2p, and reads 1.403 V with 23 pF on VDD. That errs on the safe side, so the bench keeps the bare supply.
+
+## Boot-capacitor fault no longer reached the model
+
+The planted fault that draws the boot capacitor at a tenth of its size was caught by the model's sndr_fs10 at ss_cold. With the wells' junctions the characterisation stops on the faulty switch there, because its plate is still 140 uV from the 1.2 V input before the hold edge, against the 50 uV that the switch run accepts (`signoff sim signoff/jorsa.toml model --corner ss_cold --samples 0` on the patched copy). A run that stops is an error and catches nothing, so the fault now names bootstrap_ron, which it fails at every corner: 659, 3385 and 197 ohm at tt, ss_cold and ff_hot against 60 ohm (`signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). That bench takes about half a minute a corner, where the model took three characterisations of 8 to 17 minutes.
