@@ -52,10 +52,11 @@ cplaten out_n vss 3.3p
 
 .control
 set num_threads=1
-* Steps of at most 0.5 ns, as in the converter benches, in place of the 50 ps
-* print step, which took three times as long. The step control still resolves
-* the hold edge: the relief peaks read within 1 mV of a run held to 50 ps
-* steps, and Ron and the pedestals within 0.01 ohm and 0.01 mV.
+* Steps of at most 0.5 ns, as in the converter benches. ngspice would otherwise
+* cap the step at the 50 ps print step, which takes about three times as long.
+* The step control still resolves the hold edge: at ss_cold and at ss, -40 C
+* and 1.32 V the relief peaks read within 1 mV of a run held to 50 ps steps,
+* and Ron and the pedestals within 0.01 ohm and 0.01 mV.
 tran 50p 4.12u 0 0.5n
 
 * device stress over the whole run, on both sides
