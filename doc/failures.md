@@ -205,7 +205,7 @@ The model takes the larger pedestal spread and loses about 1 dB of SFDR (`signof
 | ss_cold | 8.74 / 9.86 | 59.45 / 59.16 | 66.19 / 65.43 | 59.51 / 59.25 | 66.40 / 65.67 |
 | ff_hot | 11.54 / 13.12 | 58.71 / 58.43 | 65.70 / 64.70 | 58.56 / 57.97 | 64.53 / 63.17 |
 
-The binding rows still hold. The stretch row's SFDR near Nyquist, already missed at ff_hot, is now missed at ss_cold as well.
+The binding rows still hold. The stretch row's SFDR near Nyquist, already missed at ff_hot, is now missed at ss_cold as well. The wells' junctions leak too little to show in power-down: at ff_hot and 1.32 V the macro draws 1.974 uA, VDD 0.185 uA of it, as before (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.32`, extracted CDAC and switch, routed logic on transistors).
 
 ## Stress judged on another drive than the converter's
 
