@@ -5,8 +5,8 @@ Jorsa comparator, input-referred offset by bisection
 .options method=gear reltol=1e-4
 
 * The offset is taken at 0.56 V, the middle of the common mode's fall over a conversion.
-* Each step of the search is a fresh transient of three evaluations at one differential
-* input, so no decision remembers the last one and hysteresis drops out.
+* Each step of the search is a fresh transient of one evaluation, read after CLK has fallen,
+* so no decision remembers the last one and hysteresis drops out.
 
 * supply
 vsupply supply 0 {vdd}
@@ -34,27 +34,39 @@ xloadn outbload outb vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 
-* The offset is where the decision turns, so the bracket's ends must decide apart.
-* 16 halvings of 100 mV leave 1.5 uV.
-let low = -0.05
-let high = 0.05
+* The offset is where the decision turns. 10 halvings of 102.4 mV leave 0.1 mV, and a bracket
+* end is tried only when the search has run into it, because it must decide apart.
+let bottom = -0.0512
+let top = 0.0512
+let low = bottom
+let high = top
+let halvings = 10
 let steps = 0
-while steps < 18
-  if steps = 0
-    let trial = low
+while steps <= halvings
+  let checking = 0
+  if steps < halvings
+    let trial = (low + high) / 2
   else
-    if steps = 1
-      let trial = high
+    if low = bottom
+      let checking = -1
+      let trial = bottom
     else
-      let trial = (low + high) / 2
+      if high = top
+        let checking = 1
+        let trial = top
+      else
+        break
+      end
     end
   end
+
+  * one evaluation, read while the SR latch holds it
   alterparam vdiff = $&trial
   reset
-  tran 20p 36n
+  tran 20p 10n
   let differenceout = -10
   let decided = v(out) - v(outb)
-  meas tran differenceout find decided at=35.8n > /dev/null
+  meas tran differenceout find decided at=9.8n > /dev/null
   if abs(differenceout) > 2
     echo "ERROR: decision at $&trial V not measured"
     quit 1
@@ -63,23 +75,24 @@ while steps < 18
     echo "ERROR: no decision at $&trial V (OUT - OUTB = $&differenceout V)"
     quit 1
   end
-  if steps = 0
+
+  if checking = -1
     if differenceout > 0
       echo "ERROR: the comparator decides high at the bottom of the bracket"
       quit 1
     end
-  else
-    if steps = 1
-      if differenceout < 0
-        echo "ERROR: the comparator decides low at the top of the bracket"
-        quit 1
-      end
+  end
+  if checking = 1
+    if differenceout < 0
+      echo "ERROR: the comparator decides low at the top of the bracket"
+      quit 1
+    end
+  end
+  if checking = 0
+    if differenceout > 0
+      let high = trial
     else
-      if differenceout > 0
-        let high = trial
-      else
-        let low = trial
-      end
+      let low = trial
     end
   end
   let steps = steps + 1

@@ -183,3 +183,51 @@ The model's first-decision runs, which take the comparator's offset from the con
 `.ci/run` is meant to finish within 40 minutes on 8 cores. Three attempts are recorded above. The first cut the characterisation's steps and reused its parameters in the staircase ("Sign-off run longer than CI allows"); `.ci/run` on a clean clone of 95d42e1 then took 5428 s. The second stepped the d_cosim decks at trtol 2 and abstol 100 pA ("Staircase at ss_cold outran its time-out in CI"); on a clean clone of 947b9c9 it took 5237 s, of which signoff/jorsa.toml took 5021 s: 3502 s of benches, where the staircases now took 19 to 21 minutes against 27 to 39, and 1519 s of planted faults. The third ran the offset's first decisions at reltol 1e-3, and was not kept because it moved two seeds' offsets by a fine step.
 
 The rest is the work that the locked rows ask for. signoff starts the benches in the order of the rows, eight at a time. The model rows come first and need 23 characterisations, one for each corner and tt seed, since each seed's model takes its weights and offset from that seed's netlist; at 7 to 10 minutes each on one core they fill the eight cores for about 23 minutes. The power bench, one run of the routed logic on transistors that takes about 32 minutes, can only start after them, so the benches end no earlier than about 55 minutes in. The planted faults run after the benches, and the boot-capacitor fault's three characterisations of the faulty switch take another 15 to 25 minutes. Forty minutes would need fewer characterisations or a shorter power window than the rows and the specification's power figure ask for, so the item stays open with its best figure.
+
+## Power-down run longer than its currents need
+
+The powerdown deck simulated 1.2 us and averaged the supply currents from 0.4 to 1.2 us, about 14 minutes a run at ff_hot in CI and 63 core-minutes over the row's six cases. To see how long the currents take to settle, a copy of the deck that also wrote the currents out was run at every corner and both supplies (`signoff sim` on that copy, `--corner ff_hot,tt,ss_cold --at vdd=1.08,1.32 -j 2`), and each current was averaged over single CLK periods. At ff_hot every current is within 0.03 % of its 0.4 to 1.2 us figure from the fifth period on. At tt DVDD falls slowly, from 1 % high at 100 ns to 0.3 % at 250 ns. At ss_cold DVDD is still falling at 1.2 us. A 300 ns run at ss_cold that saved every node showed why. The internal node of the clock gate (xclock_gate, an and2_1 with CLK on one input and EN low on the other) starts at 0.08 V from the operating point and is pumped up a little at every CLK high, to 0.36 V at 300 ns, and the DVDD current that charges it decays roughly as 1/t. The long run's own halves (0.4 to 0.8 us against 0.8 to 1.2 us) differ by 1.5 % in DVDD at ss_cold, and by 0.6 and 3.8 % in VREF, whose 0.13 nA there is only a few picoamperes above the numerical noise that the 46 pF of decoupling turns into current.
+
+The deck now runs 400 ns and averages the 16 CLK periods from 200 to 400 ns. The time step is capped at the 1 ns tstep in both runs, so the shorter run takes exactly the long run's time points (the 300 ns run above matched it point for point), and each new figure is the long run's own waveform over the shorter window. Every figure at tt and ff_hot moved by less than 0.25 %. At ss_cold DVDD reads 3.7 % (61 pA) high, on the safe side, because the clock gate's node is charging in both windows and the earlier one sees more of it.
+
+| Corner | VDD (V) | VDD (nA) | DVDD (nA) | VREF (nA) | Total (nA) |
+|---|---|---|---|---|---|
+| tt | 1.08 | 6.809 / 6.809 | 29.84 / 29.91 (+0.22 %) | 2.722 / 2.718 (-0.12 %) | 39.37 / 39.43 (+0.16 %) |
+| tt | 1.32 | 21.23 / 21.23 | 29.09 / 29.15 (+0.20 %) | 2.719 / 2.716 (-0.09 %) | 53.04 / 53.09 (+0.10 %) |
+| ss_cold | 1.08 | 0.9624 / 0.9624 | 1.649 / 1.710 (+3.71 %) | 0.1270 / 0.1258 (-0.98 %) | 2.738 / 2.798 (+2.19 %) |
+| ss_cold | 1.32 | 3.295 / 3.295 | 1.649 / 1.711 (+3.77 %) | 0.1257 / 0.1243 (-1.08 %) | 5.070 / 5.130 (+1.20 %) |
+| ff_hot | 1.08 | 98.15 / 98.15 | 2123 / 2123 | 175.0 / 175.0 (-0.01 %) | 2396 / 2396 |
+| ff_hot | 1.32 | 184.7 / 184.7 | 1614 / 1614 | 175.0 / 175.0 | 1974 / 1974 |
+
+Each cell gives the 1.2 us run and then the 400 ns run (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot,tt,ss_cold --at vdd=1.08,1.32`, extracted CDAC and switch, routed logic on transistors). A change is shown where it reaches 0.01 %.
+
+The CPU times below come from ngspice on one thread with the sign-off runs' own decks. At ff_hot and 1.32 V the 1.2 us run took 390 s alone and 417 s with the 1.08 V run beside it (which took 437 s). The 400 ns run takes 129 s alone and 139 s beside its 1.08 V partner (143 s). The row's six cases should therefore cost about a third of the 63 core-minutes they took in CI.
+
+Two traps of ngspice's meas came up on the way. A window that ends after the run is clipped to the run, and one that starts after it reads 0, both without an error, while a failed meas leaves an existing vector as it was. The deck now checks that the transient reached 400 ns, starts each average at 1 A, and stops with an error if any is still there.
+
+## Offset search finer than its row needs
+
+The comparator offset bench bisected with 18 fresh transients of 36 ns and three evaluations each, down to 1.5 uV against a 20 mV row, and CI runs it 60 times (18 core-minutes). It now halves a 102.4 mV bracket 10 times, to 0.1 mV, with one evaluation per transient that is read 1.55 ns after CLK falls, while the SR latch holds it. A bracket end is tried only when the search has run into it. Every trial still starts from its own operating point, so no decision remembers the last one. Over the 20 seeds at tt and at ss_cold every offset lies within 0.051 mV of the old bench's figure, inside the new resolution (`signoff sim signoff/jorsa.toml comparator_offset --corner tt,ss_cold --samples 20`, schematic, against the same command on the old deck). In the finer runs of "Comparator offset moves with the common mode" below, the first evaluation after the operating point turns within 9 uV of where the old bench's third one did. A run at tt seed 1 took 30.7 s of CPU alone and 31.5 s beside seed 2 (26.8 s), and now takes 9.1 s alone and 9.1 s beside seed 2 (6.5 s).
+
+## Comparator output cell at ff_hot with VDD at 1.08 V
+
+Since the corners' dvdd was set apart from vdd, the power-down row at ff_hot with VDD at 1.08 V runs the logic at 1.32 V and reads 2.396 uA, over the 2 uA limit, where it reads 1.974 uA with VDD at 1.32 V. All of the difference is in DVDD (509 nA). xbcmpb, the kit buf_1 on DVDD behind CMPOUTB, takes an input that is high at VDD, 0.24 V below its own supply, and its input PMOS is then partly on. On its own at ff and 85 C on 1.32 V, one sg13g2_buf_1 draws 514 nA with its input at 1.08 V, against 5.9 nA at 0 V and 5.1 nA at 1.32 V (operating point, schematic). The comparator's outputs need a level shift to DVDD, or another cell that tolerates an input below its supply, and that fix is not in yet.
+
+## Comparator offset moves with the common mode
+
+The model takes each seed's comparator offset at the first decision's common mode, about 0.595 V on the top plates, while the plain groups decide as low as about 0.52 V (0.51 V with injection and kickback). The offset bench's fixture was run at four common modes in one ngspice session per seed, so that all four share one mismatch draw, with the bench's single evaluation per trial and 14 halvings to 6.25 uV. Its figures at 0.56 V agree with the offset bench's own to within 9 uV.
+
+| Corner | Seed | Offset at 0.595 V (mV) | At 0.56 V | At 0.52 V | At 0.51 V | Shift, 0.595 to 0.51 V (mV) | Shift (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | -3.709 | -3.922 | -4.141 | -4.191 | -0.481 | -0.21 |
+| tt | 2 | 7.503 | 6.891 | 6.272 | 6.128 | -1.375 | -0.59 |
+| tt | 3 | -1.809 | -1.497 | -1.191 | -1.122 | +0.688 | +0.29 |
+| tt | 4 | -1.966 | -1.853 | -1.741 | -1.709 | +0.256 | +0.11 |
+| tt | 5 | -6.241 | -6.078 | -5.903 | -5.859 | +0.381 | +0.16 |
+| ss_cold | 1 | -4.141 | -4.341 | -4.541 | -4.584 | -0.444 | -0.19 |
+| ss_cold | 2 | 6.947 | 6.216 | 5.522 | 5.372 | -1.575 | -0.67 |
+| ss_cold | 3 | -1.541 | -1.184 | -0.866 | -0.797 | +0.744 | +0.32 |
+| ss_cold | 4 | -2.159 | -1.978 | -1.803 | -1.759 | +0.400 | +0.17 |
+| ss_cold | 5 | -5.497 | -5.347 | -5.184 | -5.147 | +0.350 | +0.15 |
+
+The offset is the differential input (INP minus INN) at which the decision turns. Seeds 2 and 3 move by more than 0.25 LSB (0.59 mV) at both corners, by up to 1.58 mV (0.67 LSB). The shifts share no common part and do not scale with the offset, so each seed has its own slope, from -8.8 to +18.5 mV/V here. A straight line through the 0.595 V and 0.51 V points meets the two middle points within 0.09 mV. The model therefore needs a common-mode coefficient for each seed, for example from the first decision's threshold found at two common modes in the converter's own netlist, applied at each decision's common mode. The model is not changed here.
