@@ -1,5 +1,5 @@
 Jorsa comparator, decision time and sign at 1 mV differential
-.param vdd=1.2
+.param vdd=1.2 dvdd=1.2
 .param vcm=0.51
 .param vdiff=1m
 .options method=gear reltol=1e-4
@@ -26,8 +26,10 @@ cinn inn 0 3.24p
 xdut inp inn clk out outb vdd 0 jorsa_comparator
 
 * next stage
-xloadp outload out vdd 0 sg13g2_buf_1
-xloadn outbload outb vdd 0 sg13g2_buf_1
+xshift out outb outshifted outbshifted dvdd 0 jorsa_comparator_shifter
+xloadp outload outshifted dvdd 0 sg13g2_buf_1
+xloadn outbload outbshifted dvdd 0 sg13g2_buf_1
+vlogic dvdd 0 {dvdd}
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 Jorsa comparator, input-referred noise estimated from .noise
-.param vdd=1.2
+.param vdd=1.2 dvdd=1.2
 .param vcm=0.51
 .param vdiff=1m
 .options method=gear reltol=1e-4
@@ -27,8 +27,10 @@ rinn innsource inn 200
 cinp inp 0 3.24p
 cinn inn 0 3.24p
 xdut inp inn clk out outb vdd 0 jorsa_comparator
-xloadp outload out vdd 0 sg13g2_buf_1
-xloadn outbload outb vdd 0 sg13g2_buf_1
+xshift out outb outshifted outbshifted dvdd 0 jorsa_comparator_shifter
+xloadp outload outshifted dvdd 0 sg13g2_buf_1
+xloadn outbload outbshifted dvdd 0 sg13g2_buf_1
+vlogic dvdd 0 {dvdd}
 
 * PMOS threshold replica
 * At 1 uA (0.1 uA per square) the source-gate drop of a latch-sized PMOS
@@ -54,8 +56,9 @@ cquietinn quietinn 0 3.24p
 
 * CLK held high, integration nodes held at their mid-integration voltages
 xquiet quietinp quietinn vddquiet quietout quietoutb vddquiet 0 jorsa_comparator
-xquietloadp quietoutload quietout vddquiet 0 sg13g2_buf_1
-xquietloadn quietoutbload quietoutb vddquiet 0 sg13g2_buf_1
+xquietshift quietout quietoutb quietoutshifted quietoutbshifted dvdd 0 jorsa_comparator_shifter
+xquietloadp quietoutload quietoutshifted dvdd 0 sg13g2_buf_1
+xquietloadn quietoutbload quietoutbshifted dvdd 0 sg13g2_buf_1
 vholdpairp xquiet.pairp 0 {vdd}
 vholdpairn xquiet.pairn 0 {vdd}
 vholdlatchp xquiet.latchp 0 {vdd}

@@ -1,5 +1,5 @@
 Jorsa comparator, input-referred offset by bisection
-.param vdd=1.2
+.param vdd=1.2 dvdd=1.2
 .param vcm=0.56
 .param vdiff=0
 .options method=gear reltol=1e-4
@@ -28,8 +28,10 @@ cinn inn 0 3.24p
 xdut inp inn clk out outb vdd 0 jorsa_comparator
 
 * next stage
-xloadp outload out vdd 0 sg13g2_buf_1
-xloadn outbload outb vdd 0 sg13g2_buf_1
+xshift out outb outshifted outbshifted dvdd 0 jorsa_comparator_shifter
+xloadp outload outshifted dvdd 0 sg13g2_buf_1
+xloadn outbload outbshifted dvdd 0 sg13g2_buf_1
+vlogic dvdd 0 {dvdd}
 
 .control
 set num_threads=1

@@ -59,8 +59,12 @@ xbdout0 DOUT0 dout0_l DVDD DVSS sg13g2_buf_2
 xbdone DONE done_l DVDD DVSS sg13g2_buf_2
 
 * comparator output cells
-xbcmp CMPBUF CMPOUT DVDD DVSS sg13g2_buf_1
-xbcmpb CMPBUFB CMPOUTB DVDD DVSS sg13g2_buf_1
+* The comparator's outputs swing to VDD, which may sit 0.24 V below DVDD, so they reach the
+* logic's cells through a level shifter (a buf_1 on DVDD with its input at VDD drew 0.5 uA in
+* power-down at ff_hot).
+xcmpshift CMPOUT CMPOUTB cmpout_shifted cmpoutb_shifted DVDD DVSS jorsa_comparator_shifter
+xbcmp CMPBUF cmpout_shifted DVDD DVSS sg13g2_buf_1
+xbcmpb CMPBUFB cmpoutb_shifted DVDD DVSS sg13g2_buf_1
 
 * sampling switches, with their isolated wells' junctions
 xbsp INP TOPP SAMPLE VDD VSS jorsa_sampler

@@ -263,7 +263,7 @@ The comparator offset bench bisected with 18 fresh transients of 36 ns and three
 
 ## Comparator output cell at ff_hot with VDD at 1.08 V
 
-Since the corners' dvdd was set apart from vdd, the power-down row at ff_hot with VDD at 1.08 V runs the logic at 1.32 V and reads 2.396 uA, over the 2 uA limit, where it reads 1.974 uA with VDD at 1.32 V. All of the difference is in DVDD (509 nA). xbcmpb, the kit buf_1 on DVDD behind CMPOUTB, takes an input that is high at VDD, 0.24 V below its own supply, and its input PMOS is then partly on. On its own at ff and 85 C on 1.32 V, one sg13g2_buf_1 draws 514 nA with its input at 1.08 V, against 5.9 nA at 0 V and 5.1 nA at 1.32 V (operating point, schematic). The comparator's outputs need a level shift to DVDD, or another cell that tolerates an input below its supply, and that fix is not in yet.
+Since the corners' dvdd was set apart from vdd, the power-down row at ff_hot with VDD at 1.08 V runs the logic at 1.32 V and reads 2.396 uA, over the 2 uA limit, where it reads 1.974 uA with VDD at 1.32 V. All of the difference is in DVDD (509 nA). xbcmpb, the kit buf_1 on DVDD behind CMPOUTB, takes an input that is high at VDD, 0.24 V below its own supply, and its input PMOS is then partly on. On its own at ff and 85 C on 1.32 V, one sg13g2_buf_1 draws 514 nA with its input at 1.08 V, against 5.9 nA at 0 V and 5.1 nA at 1.32 V (operating point, schematic). The comparator's outputs now reach DVDD through a level shifter of their own (ip/jorsa_comparator_shifter.sp): the two outputs pull down either side of a cross-coupled PMOS pair on DVDD, with no input inverter, so both outputs keep the same load. On its own it switches within 0.19 ns at ss, -40 C with VDD at 1.08 V and DVDD at 1.32 V, and with its two buffers it draws 15 nA at ff, 85 C (transient, schematic). The power-down row at ff_hot then reads 1.891 uA with VDD at 1.08 V and 1.978 uA at 1.32 V (`signoff sim signoff/jorsa.toml powerdown --corner ff_hot --at vdd=1.08,1.32`, CDAC and switch extracted, routed logic on transistors), and the comparator's noise and decision time are unchanged (0.267, 0.170 and 0.371 mV rms, and 1.10 ns at ss_cold, with the shifter as its next stage).
 
 ## Comparator offset moves with the common mode
 
