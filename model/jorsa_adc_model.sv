@@ -52,6 +52,8 @@ module jorsa_adc_model (
   real source_ohm = 200.0;
   real decision_ns = 0.5;
   real comparator_offset_v = 0.0;
+  real comparator_offset_cm_v = 0.6;
+  real comparator_offset_slope = 0.0;
   real comparator_noise_v = 0.0;
   real center_v = 0.6;
   real table_start_v = 0.0;
@@ -197,6 +199,8 @@ module jorsa_adc_model (
       else if (name == "source_ohm") source_ohm = value;
       else if (name == "decision_ns") decision_ns = value;
       else if (name == "comparator_offset_v") comparator_offset_v = value;
+      else if (name == "comparator_offset_cm_v") comparator_offset_cm_v = value;
+      else if (name == "comparator_offset_slope") comparator_offset_slope = value;
       else if (name == "comparator_noise_v") comparator_noise_v = value;
       else if (name == "center_v") center_v = value;
       else if (name == "table_start_v") table_start_v = value;
@@ -282,14 +286,19 @@ module jorsa_adc_model (
     end
 
   // Comparator
+  // The offset moves with the top plates' common mode, which the plain groups lower by
+  // about 70 mV over a conversion.
   always @(posedge cmpclk) begin
     real difference;
+    real threshold;
     #(decision_ns);
     leak(0);
     leak(1);
     difference = top[0] - top[1];
+    threshold = comparator_offset_v
+        + comparator_offset_slope * ((top[0] + top[1]) / 2.0 - comparator_offset_cm_v);
     if (noise_on) difference = difference + comparator_noise_v * gaussian();
-    cmp = difference > comparator_offset_v;
+    cmp = difference > threshold;
   end
 
   initial cmp = 1'b0;

@@ -181,6 +181,22 @@ def test_one_more_unit_in_a_group_moves_the_dnl_at_its_bit(model):
     assert all(abs(value) < 0.2 for code, value in zip(found, dnl) if code not in worst)
 
 
+@pytest.mark.parametrize("slope", [0.05, -0.05])
+def test_offset_that_falls_with_the_common_mode_only_raises_codes(model, slope):
+    # The first decision sits at the reference common mode; every later one sits lower, where a
+    # positive slope lowers the threshold, so any decision it changes turns to 1 and the code rises.
+    folder, binary = model
+    volts = (np.arange(200, 260) + 0.3 - 512) * LSB
+    ideal = run.levels(binary, ideal_parameters(folder), folder, volts)[:, 0]
+    moved_file = Path(folder) / "slope.txt"
+    moved_file.write_text(ideal_parameters(folder).read_text()
+                          + f"comparator_offset_cm_v 0.6\ncomparator_offset_slope {slope!r}\n")
+    moved = run.levels(binary, moved_file, folder, volts)[:, 0]
+    changed = moved != ideal
+    assert changed.any()
+    assert np.all(np.sign(moved[changed] - ideal[changed]) == np.sign(slope))
+
+
 def test_model_rejects_an_unknown_parameter(model):
     folder, binary = model
     bad = Path(folder) / "bad.txt"
