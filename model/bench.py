@@ -16,14 +16,12 @@ FULL_SCALE = 1.2
 RECORDS = {"fs10": 821, "nyquist": 4093}
 # The histogram's sine overdrives both ends by 3 %, past the gain error and offset
 OVERDRIVE = 1.03
-# The model bench and the staircase's model at one corner characterise the same cells once
-REUSE = Path(__file__).resolve().parent.parent / "build/characterisation"
 
 
 def characterise(folder):
     parameters = Path(folder) / "parameters.txt"
     result = subprocess.run([sys.executable, str(Path(__file__).parent / "characterise.py"), str(parameters),
-                             "--folder", str(folder), "--reuse", str(REUSE)], capture_output=True, text=True)
+                             "--folder", str(folder)], capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:
         raise run.ModelError(result.stderr.strip() or "characterisation failed")

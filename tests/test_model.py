@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -91,26 +92,38 @@ def test_histogram_that_misses_an_end_fails():
 
 # Characterisation fits
 
-def test_capacitance_fit_recovers_a_known_curve():
-    slope, curve, weights = -0.02, 0.01, {"128a": 0.245, "128b": 0.2455}
-    steps = []
-    for before in (0.4, 0.6, 0.9, 1.1):
-        for group, sign in (("128a", -1), ("128b", 1)):
-            target = characterise.charge(before - 0.6, slope, curve) + weights[group] * sign * 1.2
-            after = before
-            for _ in range(30):
-                after -= (characterise.charge(after - 0.6, slope, curve) - target) / (1 + slope * (after - 0.6) + curve * (after - 0.6) ** 2)
-            steps.append((group, before, after, sign * 1.2))
-    found, fitted_slope, fitted_curve, residual = characterise.fit_capacitance(steps)
-    assert fitted_slope == pytest.approx(slope, abs=1e-6)
-    assert fitted_curve == pytest.approx(curve, abs=1e-6)
-    assert found["128b"] == pytest.approx(0.2455, rel=1e-6)
+def test_plate_capacitance_fit_recovers_a_known_curve():
+    total, slope, curve = 3.5e-12, -7e-4, 2.5e-4
+    caps = [characterise.capacitance(level, total, slope, curve) for level in characterise.LEVELS]
+    found, fitted_slope, fitted_curve, residual = characterise.fit_plate_capacitance(characterise.LEVELS, caps)
+    assert found == pytest.approx(total, rel=1e-9)
+    assert fitted_slope == pytest.approx(slope, abs=1e-9)
+    assert fitted_curve == pytest.approx(curve, abs=1e-9)
     assert residual < 1e-9
 
 
-def test_capacitance_fit_needs_moving_steps():
+@pytest.mark.parametrize("caps", [[3.5e-12] * 6 + [0.0], [3.5e-12] * 6 + [math.nan], [3.5e-12] * 3])
+def test_plate_capacitance_fit_needs_every_level_positive(caps):
     with pytest.raises(characterise.CharacterisationError):
-        characterise.fit_capacitance([("128a", 0.6, 0.6, -1.2)] * 6)
+        characterise.fit_plate_capacitance(characterise.LEVELS[:len(caps)], caps)
+
+
+def settle(before, weight, step, slope, curve):
+    """The plate level after a group of the given weight steps, by charge conservation on the curve."""
+    target = characterise.charge(before - 0.6, slope, curve) + weight * step
+    after = before
+    for _ in range(30):
+        x = after - 0.6
+        after -= (characterise.charge(x, slope, curve) - target) / (1 + slope * x + curve * x ** 2)
+    return after
+
+
+@pytest.mark.parametrize("before, step", [(0.6, -1.2), (0.6, 1.2), (0.3, 1.2), (0.9, -1.2)])
+def test_a_weight_is_read_through_the_plate_curve(before, step):
+    slope, curve = -0.02, 0.01
+    after = settle(before, 0.2445, step, slope, curve)
+    assert characterise.group_weight(before, after, step, slope, curve) == pytest.approx(0.2445, rel=1e-9)
+    assert abs(characterise.group_weight(before, after, step, 0.0, 0.0) / 0.2445 - 1) > 1e-4
 
 
 def test_leak_fit_recovers_a_decade_slope():
@@ -127,11 +140,346 @@ def test_controls_move_the_groups_that_the_drivers_wire():
     assert characterise.moves("dn0") == [("n", "1", -1)]
 
 
-def test_missing_or_garbled_measures_fail():
+def test_missing_garbled_or_infinite_measures_fail():
     with pytest.raises(characterise.CharacterisationError, match="pedestal_3_p"):
-        characterise.read_measures("ron_0_p = 1.0\n", ["ron_0_p", "pedestal_3_p"])
+        characterise.read_measures("ramp_late_0_p = 1.0\n", ["ramp_late_0_p", "pedestal_3_p"])
+    with pytest.raises(characterise.CharacterisationError, match="garbled"):
+        characterise.read_measures("ramp_late_0_p = 1.0.0e\n", ["ramp_late_0_p"])
+    with pytest.raises(characterise.CharacterisationError, match="not a number"):
+        characterise.read_measures("ramp_late_0_p = nan\n", ["ramp_late_0_p"])
+
+
+def test_the_fixture_restates_the_corner_after_its_own_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.temp -40\n.param vdd=1.08\n.param vref=1.2\n.param dvdd=1.08\n")
+    lines = characterise.converter_fixture("title", header, tmp_path / "cells.spice", None, {}, [])
+    fixture = next(k for k, line in enumerate(lines) if line.endswith("benches/converter.inc"))
+    assert lines[fixture + 1:fixture + 4] == [".param vdd=1.08", ".param vref=1.2", ".param dvdd=1.08"]
+    header.write_text(".param vdd=1.08\n.param vref=1.2\n")
+    with pytest.raises(characterise.CharacterisationError, match="dvdd"):
+        characterise.converter_fixture("title", header, tmp_path / "cells.spice", None, {}, [])
+
+
+def test_the_logic_outputs_swing_to_dvdd():
+    assert max(value for _, value in characterise.control_points("dp3", 1.08)) == 1.08
+    assert max(value for _, value in characterise.sample_points(1.32)) == 1.32
+    assert max(value for _, value in characterise.clock_points(1.32)) == 1.32
+
+
+# Schedule of the transient run
+
+def value_at(corners, time):
+    """A PWL's value at a time, from its corners."""
+    return float(np.interp(time, [at for at, _ in corners], [value for _, value in corners]))
+
+
+def level_at(points, time):
+    """The level of a stepped source at a time, from the (time, new level) pairs that the decks turn into 100 ps edges."""
+    return [value for at, value in points if at <= time][-1]
+
+
+def test_quiet_time_is_the_shortest_gap_from_an_edge():
+    edges = [90.0, 110.0, 115.0, 135.0]
+    assert characterise.quiet_before(edges, [(114.5, None), (121.3, 115.0)]) == pytest.approx(4.5)
+    assert characterise.quiet_before(edges, [(145.0, None), (120.0, None)]) == pytest.approx(5.0)
+    assert characterise.quiet_before(edges, [(120.0, None), (145.0, None)]) == pytest.approx(5.0)
     with pytest.raises(characterise.CharacterisationError):
-        characterise.read_measures("ron_0_p = 1.0.0e\n", ["ron_0_p"])
+        characterise.quiet_before(edges, [(80.0, None)])
+
+
+def test_held_plate_readings_come_long_after_every_edge():
+    moved, sampling, readings = characterise.schedule()
+    assert len(moved) == 2 * len(characterise.CONTROLS)
+    assert len(readings) == 2 * len(characterise.LEVELS) + 3 * len(characterise.CONTROLS)
+    assert characterise.quiet_before(sorted(moved + sampling), readings) >= 30.0
+
+
+def test_a_pitch_that_reads_4_5_ns_after_a_return_edge_is_caught(monkeypatch):
+    monkeypatch.setattr(characterise, "WEIGHT_PITCH", 25.0)
+    moved, _, readings = characterise.schedule()
+    assert characterise.quiet_before(moved, readings) == pytest.approx(4.5)
+
+
+def test_each_step_returns_before_the_next_one():
+    for control, following in zip(characterise.CONTROLS, characterise.CONTROLS[1:]):
+        points = characterise.control_points(control, 1.2)
+        assert level_at(points, characterise.weight_step(control) + characterise.SETTLED) == 1.2
+        assert level_at(points, characterise.weight_step(following) - characterise.QUIET) == 0.0
+
+
+def test_the_input_ramps_onto_each_level_and_then_stays():
+    points = characterise.input_points()
+    for k, level in enumerate(characterise.LEVELS):
+        start = characterise.slot_start(k)
+        assert value_at(points, start + characterise.RAMP_FROM) == pytest.approx(characterise.ramp_start(k))
+        assert value_at(points, start + characterise.RAMP_TO) == pytest.approx(level)
+        for time in np.linspace(start + characterise.RAMP_TO, characterise.hold_edge(k) + characterise.PEDESTAL_AT + 1, 50):
+            assert value_at(points, time) == pytest.approx(level)
+    assert [characterise.ramp_start(k) > level for k, level in enumerate(characterise.LEVELS)] == [True] + [False] * 6
+    assert min(value for _, value in points) >= 0.0
+
+
+def closed(points, time):
+    return level_at(points, time) > 0.6
+
+
+def test_the_ideal_precharge_is_open_while_the_real_switch_alone_holds_the_plate():
+    points = characterise.precharge_points()
+    for k in range(len(characterise.LEVELS)):
+        hold = characterise.hold_edge(k)
+        assert closed(points, characterise.slot_start(k) + characterise.RAMP_TO + 1.0)
+        assert not closed(points, hold - characterise.PRECHARGE_LEAD + 0.2)
+    for name, time in characterise.probes().items():
+        assert not closed(points, time), name
+    assert characterise.PRECHARGE_LEAD >= 4 * characterise.TRIAL_TRACK
+
+
+def test_the_bench_holds_no_plate_at_a_reading_or_a_decision():
+    points = characterise.hold_points()
+    for name, time in characterise.probes().items():
+        assert not closed(points, time), name
+    assert closed(points, characterise.weight_start() + 1.0)
+    points = characterise.trial_hold_points()
+    clock = characterise.clock_points(1.2)
+    for k in range(characterise.trials()):
+        rise = characterise.trial_start(k) + characterise.TRIAL_TRACK + characterise.DECISION_FROM
+        assert closed(points, characterise.trial_start(k) + 1.0)
+        assert not closed(points, rise) and level_at(clock, rise + 1.0) == 1.2
+        assert level_at(clock, characterise.trial_read(k)) == 0.0
+
+
+def test_no_sampling_edge_falls_in_the_weight_steps():
+    moved, _, _ = characterise.schedule()
+    sampling = characterise.edges(characterise.sample_points(1.2))
+    assert max(sampling) < min(moved) - characterise.QUIET
+    assert characterise.steps_end() >= max(moved) + characterise.QUIET
+
+
+# Switch fits
+
+def switch_values(error=0.0, pedestal=1e-3, ron=40.0, capacitance=3.5e-12):
+    """Readings of plates that lag their ramping inputs by ron times their charging current."""
+    values = {}
+    for side in characterise.SIDES:
+        for k, level in enumerate(characterise.LEVELS):
+            start, slew = characterise.ramp_start(k), (level - characterise.ramp_start(k)) / 20e-9
+            for name, before_end in (("early", characterise.RAMP_READ + 0.5), ("late", 0.5)):
+                volts = level - slew * before_end * 1e-9
+                values[f"ramp_{name}_{k}_{side}_in"] = volts
+                values[f"ramp_{name}_{k}_{side}"] = volts - ron * capacitance * slew
+            values[f"settled_{k}_{side}_in"] = level
+            values[f"settled_{k}_{side}"] = level + error
+            values[f"pedestal_{k}_{side}"] = level + pedestal
+    return values
+
+
+def test_switch_fit_reads_ron_and_pedestal():
+    found = characterise.fit_switch(switch_values(pedestal=-2e-3), "n", 3.5e-12, 0.0, 0.0)
+    for k in range(len(characterise.LEVELS)):
+        assert found[f"ron_{k}_n"] == pytest.approx(40.0, rel=1e-6)
+        assert found[f"pedestal_{k}_n"] == pytest.approx(-2e-3, abs=1e-12)
+
+
+def test_ron_takes_the_plate_capacitance_at_its_level():
+    found = characterise.fit_switch(switch_values(), "p", 3.5e-12, 0.1, 0.0)
+    assert found["ron_6_p"] == pytest.approx(40.0 / (1 + 0.1 * (1.2 - 0.005 - 0.6)), rel=1e-3)
+    assert found["ron_0_p"] == pytest.approx(40.0 / (1 + 0.1 * (0.005 - 0.6)), rel=1e-3)
+
+
+@pytest.mark.parametrize("error", [60e-6, -60e-6])
+def test_a_plate_off_its_input_at_the_hold_edge_fails(error):
+    with pytest.raises(characterise.CharacterisationError, match="uV from its input"):
+        characterise.fit_switch(switch_values(error), "p", 3.5e-12, 0.0, 0.0)
+    characterise.fit_switch(switch_values(error * 40 / 60), "p", 3.5e-12, 0.0, 0.0)
+
+
+def test_an_input_that_did_not_ramp_fails():
+    values = switch_values()
+    values["ramp_early_3_p_in"] = values["ramp_late_3_p_in"]
+    with pytest.raises(characterise.CharacterisationError, match="ramped"):
+        characterise.fit_switch(values, "p", 3.5e-12, 0.0, 0.0)
+
+
+# First-decision threshold
+
+def bisect(offset):
+    """Trial levels and decisions of the search against a comparator that turns at offset, as the deck runs it."""
+    low, high = characterise.SEARCH
+    levels, found = [characterise.PRIME], [int(characterise.PRIME > offset)]
+    for _ in range(characterise.BISECTIONS):
+        level = (low + high) / 2
+        levels.append(level)
+        found.append(int(level > offset))
+        low, high = (low, level) if found[-1] else (level, high)
+    return levels, found
+
+
+@pytest.mark.parametrize("offset", [-31.7e-3, -11.5e-3, -0.2e-3, 0.0, 0.3e-3, 9.25e-3, 25.1e-3])
+def test_the_search_finds_the_threshold_within_a_quarter_step(offset):
+    levels, found = bisect(offset)
+    step = (characterise.SEARCH[1] - characterise.SEARCH[0]) / 2 ** characterise.BISECTIONS
+    assert step == pytest.approx(0.25e-3)
+    assert characterise.search_threshold(levels, found) == pytest.approx(offset, abs=step / 2 + 1e-9)
+
+
+@pytest.mark.parametrize("offset", [-40e-3, 33e-3])
+def test_a_search_that_never_turns_fails(offset):
+    with pytest.raises(characterise.CharacterisationError, match="outside"):
+        characterise.search_threshold(*bisect(offset))
+
+
+def test_a_trial_off_its_bracket_fails():
+    levels, found = bisect(1e-3)
+    levels[3] += 0.1e-3
+    with pytest.raises(characterise.CharacterisationError, match="trial 3"):
+        characterise.search_threshold(levels, found)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.search_threshold(levels[:-1], found[:-1])
+
+
+def test_no_trial_sits_at_zero():
+    reachable = {characterise.SEARCH[0] + (characterise.SEARCH[1] - characterise.SEARCH[0]) * k / 2 ** characterise.BISECTIONS
+                 for k in range(1, 2 ** characterise.BISECTIONS)}
+    assert min(abs(level) for level in reachable) == pytest.approx(0.125e-3)
+    assert characterise.PRIME < characterise.SEARCH[0]
+
+
+def test_a_decision_between_the_rails_fails():
+    assert characterise.decisions({"trial_0_cmp": 0.01, "trial_1_cmp": 1.07}, 2, 1.08) == [0, 1]
+    with pytest.raises(characterise.CharacterisationError, match="between the rails"):
+        characterise.decisions({"trial_0_cmp": 0.01, "trial_1_cmp": 0.6}, 2, 1.2)
+
+
+def test_the_deck_runs_one_stop_for_each_trial(tmp_path):
+    control = characterise.search_control(1.08)
+    assert sum(line.startswith("stop when") for line in control) == characterise.trials() - 1
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.08\n.param vref=1.2\n.param dvdd=1.08\n")
+    deck = characterise.decisions_deck(header, "cells.spice", None, 1.08)
+    assert f"stop when time > {characterise.trial_read(0):.2f}n" in deck.splitlines()
+    assert control.count("if trial_1_cmp > 0.54") == 1
+    assert "let plus = 0.6 + level / 2" in control and "let minus = 0.6 - level / 2" in control
+
+
+@pytest.mark.parametrize("plus, minus", [(1e-3, 0.0), (0.0, 1e-3)])
+def test_the_input_threshold_takes_away_the_pedestals_difference(plus, minus):
+    params = {f"pedestal_{k}_{side}": value for k in range(len(characterise.LEVELS)) for side, value in (("p", plus), ("n", minus))}
+    assert characterise.pedestal_difference(params, 2e-3) == pytest.approx(plus - minus)
+
+
+# Split halves
+
+def split_values(drift=0.0, bit=None, error=0.0):
+    """Weight-run readings of a mid-scale array whose plates both drift by drift while a step settles."""
+    values = {}
+    for control in characterise.CONTROLS:
+        for side in characterise.SIDES:
+            values[f"weight_before_{control}_{side}"] = characterise.CENTER
+            values[f"weight_after_{control}_{side}"] = characterise.CENTER + drift
+            values[f"weight_late_{control}_{side}"] = characterise.CENTER + drift
+        for side, group, sign in characterise.moves(control):
+            step = 1.2 * int(group.rstrip("ab")) / 512
+            if control == bit:
+                step *= 1 + error
+            values[f"weight_after_{control}_{side}"] += sign * step
+            values[f"weight_late_{control}_{side}"] += sign * step
+    return values
+
+
+def test_every_group_is_weighed_from_the_one_control_that_moves_it():
+    values = split_values(bit="dn6", error=1e-3)
+    for side in characterise.SIDES:
+        weights, late = characterise.fit_weights(values, side, 1.2, 0.0, 0.0)
+        assert len(weights) == len(characterise.GROUPS)
+        for k, group in enumerate(characterise.GROUPS):
+            moved = 1 + 1e-3 if (side, group) in (("n", "32a"), ("p", "32b")) else 1
+            assert weights[f"weight_{k}_{side}"] == pytest.approx(int(group.rstrip("ab")) / 512 * moved, rel=1e-9)
+
+
+def test_a_drift_common_to_both_plates_leaves_the_halves_alike():
+    assert characterise.differential_split_difference(split_values(drift=60e-6)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit, error", [("dp7", 2e-3), ("dn7", 2e-3), ("dp8", -2e-3)])
+def test_halves_that_differ_are_seen_in_either_order(bit, error):
+    found = characterise.differential_split_difference(split_values(bit=bit, error=error))
+    assert found == pytest.approx(2e-3, rel=0.01)
+
+
+# The decks in ngspice, on synthetic blocks with a known answer
+
+def pdk_setup(folder):
+    """A typical corner's header and an ngspice start-up file that loads the kit's compiled models."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+    if shutil.which("ngspice") is None or not pdk.is_dir():
+        pytest.fail("ngspice or the kit's models are not installed")
+    models = pdk / "models"
+    header = folder / "header.spice"
+    header.write_text("".join(f".lib {models}/corner{name}.lib {section}\n" for name, section in
+                              (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("CAP", "cap_typ"), ("RES", "res_typ")))
+                      + ".temp 25\n.param vdd=1.2\n.param vref=1.2\n.param dvdd=1.2\n")
+    start = folder / "init"
+    start.mkdir()
+    (start / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in sorted((pdk / "osdi").glob("*.osdi"))))
+    return header, start
+
+
+def test_synthetic_blocks_give_their_own_parameters(tmp_path, monkeypatch):
+    header, start = pdk_setup(tmp_path)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(start))
+    netlist = Path(__file__).resolve().parent / "cases/synthetic_frontend.sp"
+    kit = characterise.kit_include(netlist, "unused")
+    plates = characterise.read_measures(characterise.run_ngspice(characterise.plates_deck(header, netlist, kit), "plates", tmp_path),
+                                        characterise.plates_names())
+    values = characterise.read_measures(characterise.run_ngspice(characterise.steps_deck(header, netlist, kit, 1.2), "steps", tmp_path),
+                                        characterise.measure_names())
+    values.update(characterise.read_measures(characterise.run_ngspice(characterise.decisions_deck(header, netlist, kit, 1.2), "decisions",
+                                                                      tmp_path), characterise.trial_names()))
+    params, figures = characterise.fit(plates, values, 0.3, 1.2, 1.2, 25.0)
+
+    # 511 units and the dummy, the comparator's 10 fF and the top level's 15 fF of wire
+    total = 537e-15
+    for side in characterise.SIDES:
+        assert params[f"total_ff_{side}"] == pytest.approx(total * 1e15, rel=1e-4)
+        assert abs(params[f"slope_per_v_{side}"]) < 1e-6 and abs(params[f"curve_per_v2_{side}"]) < 1e-6
+        for k in range(len(characterise.LEVELS)):
+            assert params[f"pedestal_{k}_{side}"] == pytest.approx(0.0, abs=0.1e-3)
+            assert params[f"ron_{k}_{side}"] == pytest.approx(2000.0, rel=0.01)
+        for k, group in enumerate(characterise.GROUPS):
+            assert params[f"weight_{k}_{side}"] == pytest.approx(int(group.rstrip("ab")) * 1e-15 / total, rel=1e-4)
+    assert params["comparator_offset_v"] == pytest.approx(3.3e-3, abs=0.125e-3)
+    assert figures["fit_threshold_mv"] == pytest.approx(3.3, abs=0.125)
+
+
+def test_a_deck_that_ngspice_reports_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = "* a divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n{}\n.endc\n.end\n"
+    assert "v(b) = 5" in characterise.run_ngspice(deck.format(""), "good", tmp_path)
+    for wrong in ("alter vmissing dc = 1", "let x = v(missing)", "meas op y find v(b) at=1n"):
+        with pytest.raises(characterise.CharacterisationError, match="ngspice failed"):
+            characterise.run_ngspice(deck.format(wrong), "bad", tmp_path)
+
+
+# Command line
+
+def test_a_failed_run_stops_the_characterisation(tmp_path, monkeypatch):
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                        "PDK_ROOT": tmp_path, "SIGNOFF_VREF": "1.2", "SIGNOFF_DVDD": "1.2", "SIGNOFF_TEMP": "25"}.items():
+        monkeypatch.setenv(name, str(value))
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+
+    def failing(*_):
+        raise characterise.CharacterisationError("ngspice failed on converter")
+
+    monkeypatch.setattr(characterise, "characterise", failing)
+    monkeypatch.setattr(sys, "argv", ["characterise.py", str(tmp_path / "parameters.txt"), "--folder", str(tmp_path)])
+    with pytest.raises(SystemExit, match="ngspice failed on converter"):
+        characterise.main()
+    assert not (tmp_path / "parameters.txt").exists()
+    monkeypatch.delenv("SIGNOFF_DVDD")
+    with pytest.raises(SystemExit, match="SIGNOFF_DVDD"):
+        characterise.main()
 
 
 # The model's arithmetic, Verilated
@@ -189,317 +537,3 @@ def test_model_rejects_an_unknown_parameter(model):
         run.levels(binary, bad, folder, [0.0])
 
 
-# Probe schedules
-
-def test_quiet_time_is_the_shortest_gap_from_an_edge():
-    edges = [90.0, 110.0, 115.0, 135.0]
-    assert characterise.quiet_before(edges, [(114.5, None), (121.3, 115.0)]) == pytest.approx(4.5)
-    assert characterise.quiet_before(edges, [(145.0, None), (120.0, None)]) == pytest.approx(5.0)
-    assert characterise.quiet_before(edges, [(120.0, None), (145.0, None)]) == pytest.approx(5.0)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.quiet_before(edges, [(80.0, None)])
-
-
-def test_weight_readings_come_long_after_every_edge():
-    moved, sampling, readings = characterise.weight_schedule()
-    assert len(readings) == 3 * len(characterise.CONTROLS)
-    assert characterise.quiet_before(sorted(moved + sampling), readings) >= 30.0
-
-
-def test_switch_readings_come_long_after_every_bottom_plate_edge():
-    moved, readings = characterise.switch_schedule()
-    assert len(moved) == 4 * len(characterise.LEVELS)
-    assert characterise.quiet_before(moved, readings) >= 30.0
-
-
-def test_the_pitch_that_read_4_5_ns_after_a_return_edge_is_caught(monkeypatch):
-    monkeypatch.setattr(characterise, "WEIGHT_FIRST", 90.0)
-    monkeypatch.setattr(characterise, "WEIGHT_PITCH", 25.0)
-    moved, _, readings = characterise.weight_schedule()
-    assert characterise.quiet_before(moved, readings) == pytest.approx(4.5)
-    windows = dict(characterise.WINDOWS)
-    windows["second"] = (35.0, windows["second"][1])
-    monkeypatch.setattr(characterise, "WINDOWS", windows)
-    moved, readings = characterise.switch_schedule()
-    assert characterise.quiet_before(moved, readings) == pytest.approx(4.5)
-
-
-def test_no_test_current_flows_in_a_pedestal_slot():
-    points = characterise.test_current_points()
-    for k in range(len(characterise.LEVELS)):
-        start = characterise.hold_edge(k) - characterise.PEDESTAL_TRACK
-        end = characterise.hold_edge(k) + characterise.PEDESTAL_SLOT - characterise.PEDESTAL_TRACK
-        levels = [value for time, value in points if start - 1.0 <= time <= end]
-        current = [value for time, value in points if time < start][-1]
-        assert current == 0.0 and not any(levels)
-
-
-# Switch fits
-
-def switch_values(error=0.0, pedestal=1e-3):
-    values = {}
-    for side in characterise.SIDES:
-        for k, level in enumerate(characterise.LEVELS):
-            values[f"settled_{k}_{side}_in"] = level
-            values[f"settled_{k}_{side}"] = level + error
-            values[f"ron_before_{k}_{side}_in"] = level
-            values[f"ron_before_{k}_{side}"] = level
-            values[f"ron_during_{k}_{side}_in"] = level
-            values[f"ron_during_{k}_{side}"] = level + 40 * characterise.TEST_CURRENT
-            values[f"pedestal_{k}_{side}"] = level + pedestal
-    return values
-
-
-def test_switch_fit_reads_ron_and_pedestal():
-    found = characterise.fit_switch(switch_values(pedestal=-2e-3), "n")
-    assert found["ron_3_n"] == pytest.approx(40.0)
-    assert found["pedestal_6_n"] == pytest.approx(-2e-3)
-
-
-@pytest.mark.parametrize("error", [60e-6, -60e-6])
-def test_a_plate_off_its_input_at_the_hold_edge_fails(error):
-    with pytest.raises(characterise.CharacterisationError, match="uV from its input"):
-        characterise.fit_switch(switch_values(error), "p")
-    characterise.fit_switch(switch_values(error * 40 / 60), "p")
-
-
-def test_a_2_kohm_switch_gives_no_pedestal(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    header = tmp_path / "header.spice"
-    header.write_text("* no corner\n")
-    netlist = Path(__file__).resolve().parent / "cases/synthetic_frontend.sp"
-    deck = characterise.switch_deck(header, netlist, characterise.kit_include(netlist, "unused"), 1.2, 1.2)
-    values = characterise.read_measures(characterise.run_ngspice(deck, "switches", tmp_path), characterise.switch_measure_names())
-    for side in characterise.SIDES:
-        found = characterise.fit_switch(values, side)
-        for k in range(len(characterise.LEVELS)):
-            assert found[f"pedestal_{k}_{side}"] == pytest.approx(0.0, abs=0.1e-3)
-            assert found[f"ron_{k}_{side}"] == pytest.approx(2000.0, rel=0.01)
-
-
-# First-decision threshold
-
-def test_threshold_lies_between_the_decisions_that_differ():
-    levels = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
-    found, bracket = characterise.threshold(levels, [0, 0, 0, 1, 1])
-    assert found == pytest.approx(0.5e-3)
-    assert bracket == (0.0, 1e-3)
-    assert characterise.threshold(levels, [0, 1, 1, 1, 1])[0] == pytest.approx(-1.5e-3)
-
-
-@pytest.mark.parametrize("found", [[1, 1, 1, 0, 0], [0, 0, 0, 0, 0], [0, 1, 0, 1, 1]])
-def test_decisions_that_do_not_turn_once_fail(found):
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.threshold([-2e-3, -1e-3, 0.0, 1e-3, 2e-3], found)
-
-
-def test_a_decision_between_the_rails_fails():
-    assert characterise.decisions({"decision_0": 0.01, "decision_1": 1.19}, 2, 1.2) == [0, 1]
-    with pytest.raises(characterise.CharacterisationError, match="between the rails"):
-        characterise.decisions({"decision_0": 0.01, "decision_1": 0.6}, 2, 1.2)
-
-
-def test_fine_levels_split_the_bracket():
-    levels = characterise.fine_levels((1e-3, 5e-3))
-    assert len(levels) == characterise.FINE_POINTS + 2
-    assert levels[0] == 1e-3 and levels[-1] == 5e-3
-    assert levels[1] == pytest.approx(1e-3 + 0.5 * 4e-3 / characterise.FINE_POINTS)
-    assert levels[-2] == pytest.approx(5e-3 - 0.5 * 4e-3 / characterise.FINE_POINTS)
-    assert levels == sorted(levels)
-
-
-def test_no_trial_sits_at_zero():
-    assert min(abs(level) for level in characterise.COARSE_LEVELS) == pytest.approx(characterise.COARSE_STEP / 2)
-    bracket = characterise.threshold(characterise.COARSE_LEVELS, [int(level > 0) for level in characterise.COARSE_LEVELS])[1]
-    assert 0.0 not in characterise.fine_levels(bracket)
-
-
-def test_fine_threshold_takes_the_end_that_decided_otherwise():
-    levels = [0.0, 1e-3, 2e-3, 3e-3]
-    assert characterise.fine_threshold(levels, [0, 0, 1, 1]) == pytest.approx(1.5e-3)
-    assert characterise.fine_threshold(levels, [1, 1, 1, 1]) == 0.0
-    assert characterise.fine_threshold(levels, [0, 0, 0, 0]) == 3e-3
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.fine_threshold(levels, [0, 1, 0, 1])
-
-
-@pytest.mark.parametrize("offset, runs", [(-11.5e-3, ["coarse", "fine"]), (9.3e-3, ["coarse", "fine"]),
-                                          (-20.7e-3, ["coarse", "wide", "fine"]), (25.1e-3, ["coarse", "wide", "fine"])])
-def test_threshold_search_runs_wide_only_outside_the_coarse_range(offset, runs):
-    called = []
-
-    def decide(levels, stage):
-        called.append(stage)
-        return [int(level > offset) for level in levels]
-
-    step = characterise.COARSE_STEP / characterise.FINE_POINTS
-    assert characterise.search_threshold(decide) == pytest.approx(offset, abs=step / 2 + 1e-9)
-    assert called == runs
-
-
-def test_threshold_search_fails_beyond_the_wide_range():
-    with pytest.raises(characterise.CharacterisationError, match="bracket"):
-        characterise.search_threshold(lambda levels, stage: [int(level > 40e-3) for level in levels])
-
-
-def test_the_first_trial_is_the_unused_prime():
-    _, _, plus, minus = characterise.trial_points([1e-3, 2e-3], 1.2)
-    assert [round(p - m, 6) for (_, p), (_, m) in zip(plus[1:], minus[1:])] == [characterise.PRIME, 1e-3, 2e-3]
-    assert characterise.PRIME < characterise.WIDE_LEVELS[0] < characterise.COARSE_LEVELS[0]
-
-
-@pytest.mark.parametrize("plus, minus", [(1e-3, 0.0), (0.0, 1e-3)])
-def test_model_offset_adds_the_pedestals_difference(plus, minus):
-    params = {f"pedestal_{k}_{side}": value for k in range(len(characterise.LEVELS)) for side, value in (("p", plus), ("n", minus))}
-    assert characterise.model_offset(2e-3, params) == pytest.approx(2e-3 + plus - minus)
-
-
-# Split halves
-
-def split_values(drift=0.0, bit=None, error=0.0):
-    """Weight-run readings of a mid-scale array whose plates both drift by drift while a step settles."""
-    values = {}
-    for control in characterise.CONTROLS:
-        for side in characterise.SIDES:
-            values[f"weight_before_{control}_{side}"] = characterise.CENTER
-            values[f"weight_after_{control}_{side}"] = characterise.CENTER + drift
-        for side, group, sign in characterise.moves(control):
-            step = 1.2 * int(group.rstrip("ab")) / 512
-            if control == bit:
-                step *= 1 + error
-            values[f"weight_after_{control}_{side}"] += sign * step
-    return values
-
-
-def test_a_drift_common_to_both_plates_leaves_the_halves_alike():
-    assert characterise.differential_split_difference(split_values(drift=60e-6)) == pytest.approx(0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("bit, error", [("dp7", 2e-3), ("dn7", 2e-3), ("dp8", -2e-3)])
-def test_halves_that_differ_are_seen_in_either_order(bit, error):
-    found = characterise.differential_split_difference(split_values(bit=bit, error=error))
-    assert found == pytest.approx(2e-3, rel=0.01)
-
-
-def test_the_ideal_precharge_is_open_while_the_real_switch_alone_holds_the_plate():
-    points = characterise.precharge_points(1.2)
-
-    def closed(time):
-        return [value for at, value in points if at <= time][-1] > 0.6
-
-    for k in range(len(characterise.LEVELS)):
-        hold = characterise.hold_edge(k)
-        assert closed(hold - characterise.PEDESTAL_TRACK + 1.0)
-        assert not closed(hold - characterise.PRECHARGE_LEAD + 0.2)
-        assert not closed(characterise.ron_slot(k) + characterise.RON_DURING)
-    for name, time in characterise.switch_probes().items():
-        if not name.startswith("settled_"):
-            assert not closed(time), name
-    assert characterise.PRECHARGE_LEAD >= 4 * characterise.TRIAL_TRACK
-
-
-# Reuse of a characterisation
-
-BUFFER = """.subckt {name} X A VDD VSS
-XN0 X A VSS VSS sg13_lv_nmos w={width} l=130.00n
-XP0 X A VDD VDD sg13_lv_pmos w=1.12u l=130.00n
-{ends}
-"""
-
-
-def cells_netlist(shifter_width="1u", ends_names=True):
-    """A stand-in netlist of the converter's cells, the level shifter reached only through the drivers."""
-    text = "* The cells of a bench\n"
-    for cell in characterise.CELLS:
-        text += f".subckt {cell} A B\n"
-        if cell == "jorsa_drivers":
-            text += "xshift A B\n+ jorsa_level_shifter\n"
-        text += f"r1 A B 1k\n.ends{' ' + cell if ends_names else ''}\n"
-    text += f".subckt jorsa_level_shifter A B\nm1 A B 0 0 sg13_lv_nmos w={shifter_width} l=0.13u\n.ends\n"
-    for name in characterise.KIT_CELLS:
-        text += BUFFER.format(name=name, width="740n", ends=f".ends{' ' + name if ends_names else ''}")
-    return text
-
-
-def test_copies_of_a_cell_that_differ_in_comments_and_ends_share_a_key(tmp_path):
-    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
-    first.write_text(cells_netlist())
-    second.write_text("* another bench's copy\n" + cells_netlist(ends_names=False))
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib models.lib mos_tt\n")
-    corner = (1.2, 1.2, 25.0)
-    assert characterise.reuse_key(header, first, None, corner) == characterise.reuse_key(header, second, None, corner)
-
-
-@pytest.mark.parametrize("change", ["shifter", "corner", "header"])
-def test_a_changed_cell_corner_or_header_changes_the_key(tmp_path, change):
-    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
-    netlist.write_text(cells_netlist())
-    header.write_text(".lib models.lib mos_tt\n")
-    key = characterise.reuse_key(header, netlist, None, (1.2, 1.2, 25.0))
-    corner = (1.2, 1.2, 25.0)
-    if change == "shifter":
-        netlist.write_text(cells_netlist(shifter_width="2u"))
-    elif change == "corner":
-        corner = (1.32, 1.2, 85.0)
-    else:
-        header.write_text(".lib models.lib mos_tt_mismatch\n")
-    assert characterise.reuse_key(header, netlist, None, corner) != key
-
-
-def test_a_cell_in_neither_the_netlist_nor_the_kit_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells_netlist())
-    assert "jorsa_level_shifter" in "".join(characterise.used_cells(netlist, None))
-    netlist.write_text(cells_netlist().replace(".subckt jorsa_comparator", ".subckt jorsa_other"))
-    with pytest.raises(characterise.CharacterisationError, match="jorsa_comparator"):
-        characterise.used_cells(netlist, None)
-
-
-def reuse_run(tmp_path, monkeypatch, calls, corner="1.2", fail=False):
-    """characterise.py's main on the stand-in cells, with the block runs replaced by a counter."""
-    kit = tmp_path / "pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    kit.parent.mkdir(parents=True, exist_ok=True)
-    kit.write_text("".join(BUFFER.format(name=name, width="740n", ends=".ends") for name in characterise.KIT_CELLS))
-    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
-    netlist.write_text(cells_netlist().split(".subckt sg13g2_buf_1")[0])
-    header.write_text(".lib models.lib mos_tt\n")
-    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "PDK_ROOT": tmp_path / "pdk",
-                        "SIGNOFF_VDD": corner, "SIGNOFF_VREF": "1.2", "SIGNOFF_TEMP": "25"}.items():
-        monkeypatch.setenv(name, str(value))
-
-    def counted(folder, *_):
-        calls.append(folder)
-        if fail:
-            raise characterise.CharacterisationError("a block run failed")
-        return {"comparator_offset_v": 1e-3 * len(calls)}, f"fit_offset_mv = {len(calls)}\n"
-
-    monkeypatch.setattr(characterise, "characterise", counted)
-    folder = tmp_path / f"run{len(list(tmp_path.glob('run*')))}"
-    folder.mkdir()
-    monkeypatch.setattr(sys, "argv", ["characterise.py", str(folder / "parameters.txt"), "--folder", str(folder),
-                                      "--reuse", str(tmp_path / "reuse")])
-    characterise.main()
-    return (folder / "parameters.txt").read_text()
-
-
-def test_a_second_bench_on_the_same_cells_and_corner_reuses_the_parameters(tmp_path, monkeypatch, capsys):
-    calls = []
-    first = reuse_run(tmp_path, monkeypatch, calls)
-    second = reuse_run(tmp_path, monkeypatch, calls)
-    assert len(calls) == 1
-    assert first == second == "comparator_offset_v 0.001\n"
-    printed = capsys.readouterr().out
-    assert printed.count("fit_offset_mv = 1") == 2 and "characterisation reused from" in printed
-    reuse_run(tmp_path, monkeypatch, calls, corner="1.32")
-    assert len(calls) == 2
-
-
-def test_a_failed_characterisation_is_not_kept_for_reuse(tmp_path, monkeypatch):
-    calls = []
-    with pytest.raises(SystemExit, match="a block run failed"):
-        reuse_run(tmp_path, monkeypatch, calls, fail=True)
-    assert not [path for path in (tmp_path / "reuse").iterdir() if path.is_dir()]
-    reuse_run(tmp_path, monkeypatch, calls)
-    assert len(calls) == 2

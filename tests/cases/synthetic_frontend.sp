@@ -1,7 +1,9 @@
-* Synthetic front end: a 2 kohm resistor for each sampling switch, ideal parts elsewhere
+* Synthetic blocks for the converter fixture: a 2 kohm sampling switch, 1 fF units, ideal
+* drivers and a comparator whose threshold on its plates is 3.3 mV
 
 .subckt jorsa_bootstrap IN OUT SAMPLE VDD VSS
-rswitch IN OUT 2k
+sswitch IN OUT SAMPLE VSS synthetic_switch
+.model synthetic_switch sw vt=0.6 vh=0.05 ron=2k roff=1e15
 .ends jorsa_bootstrap
 
 * 1 fF units
@@ -35,11 +37,32 @@ cn1 TOPN N1 1f
 cndummy TOPN VSS 1f
 .ends jorsa_cdac
 
+* a halves and plain groups fall when their input rises, b halves rise
+.subckt jorsa_drivers D128A D128B D64A D64B D32A D32B D32 D16 D8 D4 D2 D1
++ B128A B128B B64A B64B B32A B32B B32 B16 B8 B4 B2 B1 VDD VREF VSS
+b128a B128A VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D128A) - 0.6)))
+b128b B128B VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D128B) - 0.6)))
+b64a B64A VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D64A) - 0.6)))
+b64b B64B VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D64B) - 0.6)))
+b32a B32A VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D32A) - 0.6)))
+b32b B32B VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D32B) - 0.6)))
+b32 B32 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D32) - 0.6)))
+b16 B16 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D16) - 0.6)))
+b8 B8 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D8) - 0.6)))
+b4 B4 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D4) - 0.6)))
+b2 B2 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D2) - 0.6)))
+b1 B1 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D1) - 0.6)))
+.ends jorsa_drivers
+
+* decides while CLK is high and holds the decision while it is low
 .subckt jorsa_comparator INP INN CLK OUT OUTB VDD VSS
 cinp INP VSS 10f
 cinn INN VSS 10f
-rout OUT VSS 1meg
-routb OUTB VSS 1meg
+bdecide decided VSS v = v(VDD) * (0.5 + 0.5 * tanh(1e5 * (v(INP) - v(INN) - 3.3m)))
+shold decided OUT CLK VSS synthetic_latch
+.model synthetic_latch sw vt=0.6 vh=0.05 ron=1k roff=1e15
+chold OUT VSS 10f
+bout OUTB VSS v = v(VDD) - v(OUT)
 .ends jorsa_comparator
 
 .subckt sg13g2_buf_1 X A VDD VSS
