@@ -32,12 +32,12 @@ BENCH_HIGH = 1.2
 # by more than 2 uV (tt, seed 15).
 PRINT_STEP, MAX_STEP = "50p", "10n"
 
-# The switch slots and the weight steps run at reltol 3e-4, which saves a quarter of their
-# time points against 1e-4 and moved no weight by more than 6e-5 of itself at ss_cold. At
-# ngspice's default of 1e-3 the weights moved by up to 3e-4 there and the model's SNDR by
-# 0.26 dB. The first decisions keep 1e-4: at 1e-3 a decision next to the threshold turned
-# at two of the 20 tt seeds.
-STEPS_RELTOL, DECISIONS_RELTOL = 3e-4, 1e-4
+# The transient runs take reltol 3e-4, which saves a quarter of their iterations against
+# 1e-4. It left every weight within 6e-5 of itself at ss_cold, and every first decision at
+# tt seeds 15, 16 and 18 and at ss_cold as it was. At ngspice's default of 1e-3 the
+# weights moved by up to 3e-4 at ss_cold and the model's SNDR by 0.26 dB, and a decision
+# next to the threshold had turned at two of the 20 tt seeds.
+TRANSIENT_RELTOL = 3e-4
 
 # Every reading of a held plate comes at least QUIET after the last bottom-plate edge. The
 # drivers and VREF keep settling for tens of nanoseconds after a step, and readings taken
@@ -390,7 +390,7 @@ def steps_deck(header, netlist, kit_cells, dvdd):
         "",
     ]
     lines = converter_fixture("Jorsa model characterisation: switch slots and weight steps in the converter, logic outputs from the bench",
-                              header, netlist, kit_cells, logic, sources, STEPS_RELTOL)
+                              header, netlist, kit_cells, logic, sources, TRANSIENT_RELTOL)
     control = [".control", "set num_threads=1", quiet_clock(dvdd), f"tran {PRINT_STEP} {end:.2f}n 0 {MAX_STEP}"]
     for name, time in probes().items():
         for side in SIDES:
@@ -419,7 +419,7 @@ def decisions_deck(header, netlist, kit_cells, dvdd):
         "",
     ]
     lines = converter_fixture("Jorsa model characterisation: first decisions in the converter, logic outputs from the bench",
-                              header, netlist, kit_cells, logic, sources, DECISIONS_RELTOL)
+                              header, netlist, kit_cells, logic, sources, TRANSIENT_RELTOL)
     control = [".control", "set num_threads=1", quiet_clock(dvdd), f"stop when time > {trial_read(0):.2f}n",
                f"tran {PRINT_STEP} {end:.2f}n 0 {MAX_STEP}"]
     control += search_control(dvdd) + ["delete all", "resume", "rusage all", ".endc", ".end", ""]
