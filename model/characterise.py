@@ -90,7 +90,6 @@ HOLD_CLOSED = 10.0
 # decision after start-up came out 1 at a level that later runs decided 0. The range is
 # offset by half the final step so that no trial sits at 0 V, where a nominal corner's
 # decision is decided by the simulator's residues.
-TRIAL_START = 10.0
 TRIAL = 50.0
 TRIAL_TRACK = 25.0
 DECISION_FROM, DECISION_TO = 6.25, 12.4
@@ -170,7 +169,7 @@ def steps_end():
 
 
 def trial_start(k):
-    return TRIAL_START + TRIAL * k
+    return steps_end() + TRIAL * k
 
 
 def trial_read(k):
@@ -181,7 +180,7 @@ def trials():
     return 1 + BISECTIONS
 
 
-def decisions_end():
+def run_end():
     return trial_start(trials())
 
 
@@ -229,18 +228,14 @@ def precharge_points():
 
 
 def hold_points():
-    return [(0.0, 0.0), (weight_start(), BENCH_HIGH), (weight_start() + HOLD_CLOSED, 0.0)]
-
-
-def trial_hold_points():
-    points = [(0.0, 0.0)]
+    points = [(0.0, 0.0), (weight_start(), BENCH_HIGH), (weight_start() + HOLD_CLOSED, 0.0)]
     for k in range(trials()):
         points += [(trial_start(k), BENCH_HIGH), (trial_start(k) + TRIAL_TRACK, 0.0)]
     return points
 
 
 def probes():
-    """Every reading of the steps run, by name."""
+    """Every fixed reading of the transient run, by name."""
     times = {}
     for k in range(len(LEVELS)):
         times[f"ramp_early_{k}"] = slot_start(k) + RAMP_TO - RAMP_READ - AHEAD
@@ -264,7 +259,7 @@ def measure_names():
 
 
 def schedule(dvdd=1.2):
-    """Bottom-plate and sampling edges of the steps run, and its readings of held plates, each with the edge it belongs to."""
+    """Bottom-plate and sampling edges of the transient run, and its readings of held plates, each with the edge it belongs to."""
     moved = sorted({time for control in CONTROLS for time in edges(control_points(control, dvdd))})
     sampling = edges(sample_points(dvdd)) + edges(precharge_points()) + edges(hold_points())
     readings = [(time, None) for name, time in probes().items() if name.startswith(("settled_", "weight_before_"))]
@@ -323,75 +318,75 @@ def converter_fixture(title, header, netlist, kit_cells, logic, sources, reltol=
     return lines + [".ends jorsa_logic", "", "ven EN 0 {dvdd}"] + sources
 
 
-def plates_deck(header, netlist, kit_cells):
-    """Operating points of the converter with its plates held by the bench: capacitance at each level, and leakage."""
-    sources = [
-        "vinp sinp 0 dc 0",
-        "vinn sinn 0 dc 0",
-        "vplatep xadc.topp 0 dc 0 ac 1",
-        "vplaten xadc.topn 0 dc 0 ac 1 90",
-        ".save i(vplatep) i(vplaten)",
-        "",
-    ]
-    lines = converter_fixture("Jorsa model characterisation: top plates held by the bench, AC and DC",
-                              header, netlist, kit_cells, {}, sources)
-    # Every operating point here fails plain Newton and ends in gmin stepping, so it starts
-    # there. The nodeset keeps the comparator's SR latch off its metastable point.
-    lines += [".options noopiter", ".nodeset v(xadc.cmpout)=0 v(xadc.cmpoutb)={vdd}"]
-    # The N plate is driven in quadrature with the P plate, so one AC run gives both: each
-    # side's total capacitance is the part of its current in quadrature with its own drive.
-    lines += [".control", "set num_threads=1"]
-    for k, level in enumerate(LEVELS):
-        lines += [f"alter vinp dc = {level}", f"alter vinn dc = {level}",
-                  f"alter vplatep dc = {level}", f"alter vplaten dc = {level}",
-                  f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                  f"let plate_{k}_p = -imag(i(vplatep)) / (2 * pi * {FREQUENCY:g})",
-                  f"let plate_{k}_n = real(i(vplaten)) / (2 * pi * {FREQUENCY:g})",
-                  f"print plate_{k}_p plate_{k}_n"]
-    lines += [f"alter vplatep dc = {LEAK_HELD}", f"alter vplaten dc = {LEAK_HELD}"]
-    for k, level in enumerate(LEAK_INPUTS):
-        lines += [f"alter vinp dc = {level}", f"alter vinn dc = {level}", "op",
-                  f"let leak_{k}_p = -i(vplatep)", f"let leak_{k}_n = -i(vplaten)", f"print leak_{k}_p leak_{k}_n"]
-    return "\n".join(lines + ["rusage all", ".endc", ".end", ""])
-
-
-def plates_names():
-    return [f"plate_{k}_{side}" for k in range(len(LEVELS)) for side in SIDES] \
-        + [f"leak_{k}_{side}" for k in range(len(LEAK_INPUTS)) for side in SIDES]
-
-
 BENCH_SWITCH = ".model ideal sw vt=0.6 vh=0.1 ron=10 roff=1e15"
 
-# CLK reaches only the stand-in logic, which ignores it, so its edges are moved past the
-# end of each run: every one otherwise costs about a hundred time points.
-def quiet_clock(dvdd):
-    return f"alter @vclk[pulse] = [ 0 {dvdd:g} 1 100p 100p 6.15n 12.5n ]"
 
+def converter_deck(header, netlist, kit_cells, dvdd):
+    """The converter's own top level with its plates held by the bench for AC and DC, then through one transient.
 
-def steps_deck(header, netlist, kit_cells, dvdd):
-    """The converter's own top level through the switch slots, then each logic output stepped once at mid-scale."""
-    end = steps_end()
-    logic = {"SAMPLE": pwl(sample_points(dvdd), end)}
+    The transient runs the switch slots, steps each logic output once at mid-scale and ends
+    with the first-decision search.
+    """
+    end = run_end()
+    logic = {"SAMPLE": pwl(sample_points(dvdd), end), "CMPCLK": pwl(clock_points(dvdd), end)}
     logic.update({control.upper(): pwl(control_points(control, dvdd), end) for control in CONTROLS})
+    start = ramp_start(0)
     sources = [
-        f"vinp sinp 0 {corners(input_points(), end)}",
-        f"vinn sinn 0 {corners(input_points(), end)}",
+        f"vinp sinp inputp {corners(input_points(), end)}",
+        f"vinn sinn inputn {corners(input_points(), end)}",
+        "vinputp inputp 0 dc 0",
+        "vinputn inputn 0 dc 0",
         f"vprecharge precharge 0 {pwl(precharge_points(), end)}",
         "sprechargep inp xadc.topp precharge 0 ideal",
         "sprechargen inn xadc.topn precharge 0 ideal",
         f"vhold hold 0 {pwl(hold_points(), end)}",
         "sholdp xadc.topp holdp hold 0 ideal",
         "sholdn xadc.topn holdn hold 0 ideal",
-        f"vholdp holdp 0 dc {CENTER}",
-        f"vholdn holdn 0 dc {CENTER}",
+        "rforcep xadc.topp holdp 1e15",
+        "rforcen xadc.topn holdn 1e15",
+        f"vholdp holdp 0 dc {CENTER} ac 1",
+        f"vholdn holdn 0 dc {CENTER} ac 1 90",
         BENCH_SWITCH,
-        ".options abstol=1e-10",
-        ".save v(xadc.topp) v(xadc.topn) v(inp) v(inn)",
+        ".save v(xadc.topp) v(xadc.topn) v(inp) v(inn) v(xadc.cmpbuf) i(vholdp) i(vholdn)",
+        # Every operating point here fails plain Newton and ends in gmin stepping, so it
+        # starts there. The nodeset keeps the comparator's SR latch off its metastable point.
+        ".options noopiter",
+        ".nodeset v(xadc.cmpout)=0 v(xadc.cmpoutb)={vdd}",
         "",
     ]
-    lines = converter_fixture("Jorsa model characterisation: switch slots and weight steps in the converter, logic outputs from the bench",
-                              header, netlist, kit_cells, logic, sources, TRANSIENT_RELTOL)
-    control = [".control", "set num_threads=1", quiet_clock(dvdd), f"tran {PRINT_STEP} {end:.2f}n 0 {MAX_STEP}"]
+    lines = converter_fixture("Jorsa model characterisation: the converter with its logic outputs from the bench",
+                              header, netlist, kit_cells, logic, sources)
+
+    # Plates held by the bench, at each level over an input at the same level, for the AC
+    # analyses. ngspice leaves a voltage-controlled switch open in an AC analysis, so the
+    # plates are held through resistors that are lowered for the operating points. The N
+    # plate is driven in quadrature with the P plate, so one AC run gives both: each side's
+    # capacitance is the part of its current in quadrature with its own drive.
+    control = [".control", "set num_threads=1", "alter rforcep = 10", "alter rforcen = 10"]
+    for k, level in enumerate(LEVELS):
+        control += [f"alter vinputp dc = {level - start:g}", f"alter vinputn dc = {level - start:g}",
+                    f"alter vholdp dc = {level}", f"alter vholdn dc = {level}",
+                    f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"let plate_{k}_p = -imag(i(vholdp)) / (2 * pi * {FREQUENCY:g})",
+                    f"let plate_{k}_n = real(i(vholdn)) / (2 * pi * {FREQUENCY:g})",
+                    f"print plate_{k}_p plate_{k}_n"]
+
+    # leakage of the open switches, plates high over low inputs
+    control += [f"alter vholdp dc = {LEAK_HELD}", f"alter vholdn dc = {LEAK_HELD}"]
+    for k, level in enumerate(LEAK_INPUTS):
+        control += [f"alter vinputp dc = {level - start:g}", f"alter vinputn dc = {level - start:g}", "op",
+                    f"let leak_{k}_p = -i(vholdp)", f"let leak_{k}_n = -i(vholdn)", f"print leak_{k}_p leak_{k}_n"]
+
+    # transient
+    # CLK reaches only the stand-in logic, which ignores it, so its edges are moved past
+    # the end of the run: every one otherwise costs about a hundred time points.
+    control += ["alter rforcep = 1e15", "alter rforcen = 1e15", "alter vinputp dc = 0", "alter vinputn dc = 0",
+                f"alter vholdp dc = {CENTER}", f"alter vholdn dc = {CENTER}",
+                f"option reltol={TRANSIENT_RELTOL:g} abstol=1e-10",
+                f"alter @vclk[pulse] = [ 0 {dvdd:g} 1 100p 100p 6.15n 12.5n ]",
+                f"stop when time > {trial_start(0) - QUIET / 2:.2f}n",
+                f"tran {PRINT_STEP} {end:.2f}n 0 {MAX_STEP}"]
+    control += search_control(dvdd) + ["delete all", "resume"]
     for name, time in probes().items():
         for side in SIDES:
             control.append(f"meas tran {name}_{side} find v(xadc.top{side}) at={time:.2f}n")
@@ -401,49 +396,29 @@ def steps_deck(header, netlist, kit_cells, dvdd):
     return "\n".join(lines + control)
 
 
-def decisions_deck(header, netlist, kit_cells, dvdd):
-    """The converter's own top level making first decisions on plates that the bench sets, in a bisection."""
-    end = decisions_end()
-    logic = {"CMPCLK": pwl(clock_points(dvdd), end)}
-    sources = [
-        f"vinp sinp 0 {CENTER}",
-        f"vinn sinn 0 {CENTER}",
-        f"vhold hold 0 {pwl(trial_hold_points(), end)}",
-        "sholdp xadc.topp holdp hold 0 ideal",
-        "sholdn xadc.topn holdn hold 0 ideal",
-        f"vholdp holdp 0 dc {CENTER + PRIME / 2:g}",
-        f"vholdn holdn 0 dc {CENTER - PRIME / 2:g}",
-        BENCH_SWITCH,
-        ".options abstol=1e-10",
-        ".save v(xadc.topp) v(xadc.topn) v(xadc.cmpbuf)",
-        "",
-    ]
-    lines = converter_fixture("Jorsa model characterisation: first decisions in the converter, logic outputs from the bench",
-                              header, netlist, kit_cells, logic, sources, TRANSIENT_RELTOL)
-    control = [".control", "set num_threads=1", quiet_clock(dvdd), f"stop when time > {trial_read(0):.2f}n",
-               f"tran {PRINT_STEP} {end:.2f}n 0 {MAX_STEP}"]
-    control += search_control(dvdd) + ["delete all", "resume", "rusage all", ".endc", ".end", ""]
-    return "\n".join(lines + control)
-
-
 def search_control(dvdd):
     """The bisection, run by ngspice between trials: each stop reads a decision and sets the next level.
 
-    The run is stopped after the first trial's reading when it starts.
+    The run is stopped ahead of the first trial when it starts.
     """
     lines = [f"let level = {PRIME}", f"let low = {SEARCH[0]}", f"let high = {SEARCH[1]}"]
     for k in range(trials()):
-        if k > 0:
-            lines += ["delete all", f"stop when time > {trial_read(k):.2f}n", "resume"]
-        lines += ["let comparator = v(xadc.cmpbuf)",
+        lines += [f"let plus = {CENTER} + level / 2", f"let minus = {CENTER} - level / 2",
+                  "alter vholdp dc = $&plus", "alter vholdn dc = $&minus",
+                  "delete all", f"stop when time > {trial_read(k):.2f}n", "resume",
+                  "let comparator = v(xadc.cmpbuf)",
                   f"let trial_{k}_level = level",
                   f"let trial_{k}_cmp = comparator[length(comparator) - 1]",
                   f"print trial_{k}_level trial_{k}_cmp"]
         if k > 0:
             lines += [f"if trial_{k}_cmp > {dvdd / 2:g}", "let high = level", "else", "let low = level", "end"]
-        lines += ["let level = (low + high) / 2", f"let plus = {CENTER} + level / 2", f"let minus = {CENTER} - level / 2",
-                  "alter vholdp dc = $&plus", "alter vholdn dc = $&minus"]
+        lines += ["let level = (low + high) / 2"]
     return lines
+
+
+def plates_names():
+    return [f"plate_{k}_{side}" for k in range(len(LEVELS)) for side in SIDES] \
+        + [f"leak_{k}_{side}" for k in range(len(LEAK_INPUTS)) for side in SIDES]
 
 
 def trial_names():
@@ -570,7 +545,7 @@ def capacitance(volts, total, slope, curve):
 
 
 def fit_switch(values, side, total, slope, curve):
-    """On-resistance and pedestal of one side over the input range, from the steps run's readings.
+    """On-resistance and pedestal of one side over the input range, from the transient run's readings.
 
     Over the end of each ramp the plate's whole charging current, its capacitance times
     its slew, flows through the switch, so the plate's lag behind the switch's input over
@@ -691,28 +666,27 @@ def characterise(folder, header, netlist, kit_cells, vref, dvdd, temperature):
         counts[name] = {"simulated_ns": simulated} | run_counts(log)
         return read_measures(log, names)
 
-    plates = simulate(plates_deck(header, netlist, kit_cells), "plates", plates_names(), 0.0)
-    values = simulate(steps_deck(header, netlist, kit_cells, dvdd), "steps", measure_names(), steps_end())
-    values.update(simulate(decisions_deck(header, netlist, kit_cells, dvdd), "decisions", trial_names(), decisions_end()))
+    values = simulate(converter_deck(header, netlist, kit_cells, dvdd), "converter",
+                      plates_names() + measure_names() + trial_names(), run_end())
     noise_deck = block_deck(ROOT / "benches/comparator_noise.sp", header, netlist, kit_cells)
     noise_deck = "rusage all\n.endc".join(noise_deck.rsplit(".endc", 1))
     noise = simulate(noise_deck, "noise", ["input_noise_mv"], 4.0)["input_noise_mv"]
-    params, figures = fit(plates, values, noise, vref, dvdd, temperature)
+    params, figures = fit(values, noise, vref, dvdd, temperature)
     return params, figures, counts
 
 
-def fit(plates, values, noise, vref, dvdd, temperature):
-    """The model's parameters and the fit's figures from the runs' readings."""
+def fit(values, noise, vref, dvdd, temperature):
+    """The model's parameters and the fit's figures from the converter run's readings and the comparator's noise."""
     params, figures = {}, {}
     for side in SIDES:
-        total, slope, curve, residual = fit_plate_capacitance(LEVELS, [plates[f"plate_{k}_{side}"] for k in range(len(LEVELS))])
+        total, slope, curve, residual = fit_plate_capacitance(LEVELS, [values[f"plate_{k}_{side}"] for k in range(len(LEVELS))])
         params.update(fit_switch(values, side, total, slope, curve))
         weights, late = fit_weights(values, side, vref, slope, curve)
         params.update(weights)
         params[f"total_ff_{side}"] = total * 1e15
         params[f"slope_per_v_{side}"] = slope
         params[f"curve_per_v2_{side}"] = curve
-        currents = [plates[f"leak_{k}_{side}"] for k in range(len(LEAK_INPUTS))]
+        currents = [values[f"leak_{k}_{side}"] for k in range(len(LEAK_INPUTS))]
         params[f"leak_a_{side}"], params[f"leak_decade_v_{side}"] = fit_leak(LEAK_INPUTS, currents)
 
         rons = [params[f"ron_{k}_{side}"] for k in range(len(LEVELS))]

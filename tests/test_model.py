@@ -239,7 +239,6 @@ def test_the_bench_holds_no_plate_at_a_reading_or_a_decision():
     for name, time in characterise.probes().items():
         assert not closed(points, time), name
     assert closed(points, characterise.weight_start() + 1.0)
-    points = characterise.trial_hold_points()
     clock = characterise.clock_points(1.2)
     for k in range(characterise.trials()):
         rise = characterise.trial_start(k) + characterise.TRIAL_TRACK + characterise.DECISION_FROM
@@ -350,15 +349,16 @@ def test_a_decision_between_the_rails_fails():
         characterise.decisions({"trial_0_cmp": 0.01, "trial_1_cmp": 0.6}, 2, 1.2)
 
 
-def test_the_deck_runs_one_stop_for_each_trial(tmp_path):
+def test_the_deck_stops_once_ahead_of_the_search_and_after_each_trial(tmp_path):
     control = characterise.search_control(1.08)
-    assert sum(line.startswith("stop when") for line in control) == characterise.trials() - 1
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.08\n.param vref=1.2\n.param dvdd=1.08\n")
-    deck = characterise.decisions_deck(header, "cells.spice", None, 1.08)
-    assert f"stop when time > {characterise.trial_read(0):.2f}n" in deck.splitlines()
+    assert sum(line.startswith("stop when") for line in control) == characterise.trials()
     assert control.count("if trial_1_cmp > 0.54") == 1
     assert "let plus = 0.6 + level / 2" in control and "let minus = 0.6 - level / 2" in control
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.08\n.param vref=1.2\n.param dvdd=1.08\n")
+    deck = characterise.converter_deck(header, "cells.spice", None, 1.08).splitlines()
+    first = deck.index(f"stop when time > {characterise.trial_start(0) - characterise.QUIET / 2:.2f}n")
+    assert deck[first + 1].startswith("tran ") and max(characterise.probes().values()) < characterise.trial_start(0)
 
 
 @pytest.mark.parametrize("plus, minus", [(1e-3, 0.0), (0.0, 1e-3)])
@@ -429,13 +429,10 @@ def test_synthetic_blocks_give_their_own_parameters(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(start))
     netlist = Path(__file__).resolve().parent / "cases/synthetic_frontend.sp"
     kit = characterise.kit_include(netlist, "unused")
-    plates = characterise.read_measures(characterise.run_ngspice(characterise.plates_deck(header, netlist, kit), "plates", tmp_path),
-                                        characterise.plates_names())
-    values = characterise.read_measures(characterise.run_ngspice(characterise.steps_deck(header, netlist, kit, 1.2), "steps", tmp_path),
-                                        characterise.measure_names())
-    values.update(characterise.read_measures(characterise.run_ngspice(characterise.decisions_deck(header, netlist, kit, 1.2), "decisions",
-                                                                      tmp_path), characterise.trial_names()))
-    params, figures = characterise.fit(plates, values, 0.3, 1.2, 1.2, 25.0)
+    names = characterise.plates_names() + characterise.measure_names() + characterise.trial_names()
+    values = characterise.read_measures(characterise.run_ngspice(characterise.converter_deck(header, netlist, kit, 1.2), "converter",
+                                                                 tmp_path), names)
+    params, figures = characterise.fit(values, 0.3, 1.2, 1.2, 25.0)
 
     # 511 units and the dummy, the comparator's 10 fF and the top level's 15 fF of wire
     total = 537e-15

@@ -183,3 +183,35 @@ The model's first-decision runs, which take the comparator's offset from the con
 `.ci/run` is meant to finish within 40 minutes on 8 cores. Three attempts are recorded above. The first cut the characterisation's steps and reused its parameters in the staircase ("Sign-off run longer than CI allows"); `.ci/run` on a clean clone of 95d42e1 then took 5428 s. The second stepped the d_cosim decks at trtol 2 and abstol 100 pA ("Staircase at ss_cold outran its time-out in CI"); on a clean clone of 947b9c9 it took 5237 s, of which signoff/jorsa.toml took 5021 s: 3502 s of benches, where the staircases now took 19 to 21 minutes against 27 to 39, and 1519 s of planted faults. The third ran the offset's first decisions at reltol 1e-3, and was not kept because it moved two seeds' offsets by a fine step.
 
 The rest is the work that the locked rows ask for. signoff starts the benches in the order of the rows, eight at a time. The model rows come first and need 23 characterisations, one for each corner and tt seed, since each seed's model takes its weights and offset from that seed's netlist; at 7 to 10 minutes each on one core they fill the eight cores for about 23 minutes. The power bench, one run of the routed logic on transistors that takes about 32 minutes, can only start after them, so the benches end no earlier than about 55 minutes in. The planted faults run after the benches, and the boot-capacitor fault's three characterisations of the faulty switch take another 15 to 25 minutes. Forty minutes would need fewer characterisations or a shorter power window than the rows and the specification's power figure ask for, so the item stays open with its best figure.
+
+## Characterisation's converter runs at the typical supplies
+
+The characterisation's whole-converter decks included the corner's header first and then `benches/converter.inc`, whose own `.param vdd=1.2 vref=1.2 dvdd=1.2` came later. ngspice keeps the last definition of a parameter, so at ss_cold and ff_hot the weight run and the first-decision runs drove VDD and DVDD at 1.2 V, while the switch run, which does not include the fixture, ran at the corner's supply. An operating point of the ss_cold weight deck read 1.2000 V on both. The decks now restate the header's parameters after the fixture, as signoff does for its own decks, and the same operating point reads 1.0800 V. The stand-in logic's sources also swing to the corner's DVDD now, where they swung to VDD. At ss_cold the weights at the right supply differ from those at 1.2 V by up to 1.4e-4 of themselves, the a and b halves of each split group in opposite directions, and the model's SNDR and SFDR move by at most 0.08 dB and its DNL and INL by at most 0.007 LSB (model bench at ss_cold, extracted CDAC and switch).
+
+## Characterisation longer than CI allows
+
+One characterisation took 9 to 15 core-minutes: a 3.5 us switch run, a 1.75 us weight run and 1.3 to 1.5 us of first-decision runs, the last two on the whole converter. Nearly all time points fall in the first nanosecond after an edge, in steps of a few picoseconds, about 130 for a SAMPLE or CMPCLK edge and 90 for a logic output. The fixture's 80 MHz clock, which reaches only the stand-in logic, added about 100 points at every edge: the first 600 ns of the weight run at tt took 2834 points with it and 1942 without. The first-decision runs cost about 600 points a trial, and the coarse and fine runs needed 27 trials.
+
+Every parameter now comes from the converter's own top level at the bench's corner and seed, in four runs.
+
+| Run | What it gives | Simulated | CPU at tt seed 15 |
+|---|---|---|---|
+| plates | AC and DC operating points with the plates held by the bench: capacitance at seven levels, leakage at three | none | 3.2 s |
+| steps | seven switch slots (on-resistance from a ramp, pedestal), then each logic output stepped once | 2.7 us | 47 s |
+| decisions | the first decision's threshold on the plates, by bisection in nine trials | 0.46 us | 21 s |
+| noise | the comparator noise bench's own deck | 4 ns and .noise | 2.2 s |
+
+These figures come from three characterisations at once on this machine beside other work. The clock's edges are moved past the end of each run, the step is capped at 10 ns in place of 0.5 ns, and the transients run at reltol 3e-4. The on-resistance is read from the plate's lag behind a slow ramp onto each level inside its pedestal slot, where the old run gave it slots of its own with a test current. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
+
+These shortcuts were tried and not kept:
+
+| Change | Result |
+|---|---|
+| Weight steps left to accumulate along two conversion paths, with no return between them | 45 % fewer time points in the weight steps, but the 64 and 32 halves moved by up to 0.13 % at tt seed 15, and the model's DNL by 0.08 LSB. The drivers' settling at the decision instant depends on which plates are high |
+| reltol 1e-3 for the switch slots and weight steps | half the time points of 1e-4, but at ss_cold the weights moved by up to 3e-4 of themselves and the model's SNDR near fs/10 by 0.26 dB |
+| Returns of the logic outputs ramped over 5 ns | 5 % fewer time points and 14 % more iterations |
+| CMPCLK falling over 3 ns in the trials | the same number of time points |
+
+## Pedestal taken outside the converter
+
+The switch run took the pedestal from a deck of the two switches, the array and the comparator, with the bottom plates on ideal sources, SAMPLE from a buf_4 on an ideal VDD, and the comparator's clock tied low. In the converter the pedestal is smaller at the top of the input range: at tt the switch deck gave -3.23 and -13.64 mV at 0 and 1.2 V, and the converter's own top level gives -3.11 and -12.52 mV. The transistor staircase's own conversions at tt hold their top plates, 6 ns after each hold edge, within 30 uV rms and 70 uV at most of the converter's table, against 0.50 mV rms and 1.04 mV at most of the switch deck's (`signoff sim signoff/jorsa.toml staircase --corner tt`, 32 conversions from codes 50 to 970, extracted CDAC and switch). On the same staircase, the model converted 29 of 32 levels to the transistors' codes with the converter's pedestals and 24 with the switch deck's. At a mismatch seed the switch deck also drew other devices than the converter, so the pedestal's shape over the input was another draw. The pedestal now comes from slots in the converter's own top level. The pedestal's spread fell from 10.3 to 9.4 mV at tt seed 15 and from 8.7 to 7.8 mV at ss_cold, and with it the model's SFDR near fs/10 rose by 0.7 and 0.9 dB there; with only the pedestal tables swapped at ss_cold, the SFDR near fs/10 moves from 66.19 to 67.10 dB, against 67.11 dB with the whole new characterisation (model bench).
