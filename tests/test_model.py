@@ -396,6 +396,15 @@ def test_every_group_is_weighed_from_the_one_control_that_moves_it():
             assert weights[f"weight_{k}_{side}"] == pytest.approx(int(group.rstrip("ab")) / 512 * moved, rel=1e-9)
 
 
+@pytest.mark.parametrize("first, last", [(0.6001, 0.5998), (0.5998, 0.6001)])
+def test_the_spread_before_the_steps_is_seen_in_either_order(first, last):
+    values = split_values()
+    values[f"weight_before_{characterise.CONTROLS[0]}_p"] = first
+    values[f"weight_before_{characterise.CONTROLS[-1]}_p"] = last
+    assert characterise.before_spread(values, "p") == pytest.approx(0.3e-3)
+    assert characterise.before_spread(values, "n") == 0.0
+
+
 def test_a_drift_common_to_both_plates_leaves_the_halves_alike():
     assert characterise.differential_split_difference(split_values(drift=60e-6)) == pytest.approx(0.0, abs=1e-9)
 
@@ -444,6 +453,8 @@ def test_synthetic_blocks_give_their_own_parameters(tmp_path, monkeypatch):
             assert params[f"ron_{k}_{side}"] == pytest.approx(2000.0, rel=0.01)
         for k, group in enumerate(characterise.GROUPS):
             assert params[f"weight_{k}_{side}"] == pytest.approx(int(group.rstrip("ab")) * 1e-15 / total, rel=1e-4)
+        for k, low in enumerate(characterise.LEAK_INPUTS):
+            assert values[f"leak_{k}_{side}"] == pytest.approx((characterise.LEAK_HELD - low) / 1e9, rel=0.01)
     assert params["comparator_offset_v"] == pytest.approx(3.3e-3, abs=0.125e-3)
     assert figures["fit_threshold_mv"] == pytest.approx(3.3, abs=0.125)
 

@@ -1,8 +1,9 @@
-* Synthetic blocks for the converter fixture: a 2 kohm sampling switch, 1 fF units, ideal
-* drivers and a comparator whose threshold on its plates is 3.3 mV
+* Synthetic blocks for the converter fixture: a 2 kohm sampling switch that leaks through
+* 1 Gohm, 1 fF units, ideal drivers and a comparator whose threshold on its plates is 3.3 mV
 
 .subckt jorsa_bootstrap IN OUT SAMPLE VDD VSS
 sswitch IN OUT SAMPLE VSS synthetic_switch
+rleak IN OUT 1g
 .model synthetic_switch sw vt=0.6 vh=0.05 ron=2k roff=1e15
 .ends jorsa_bootstrap
 

@@ -190,28 +190,27 @@ The characterisation's whole-converter decks included the corner's header first 
 
 ## Characterisation longer than CI allows
 
-One characterisation took 9 to 15 core-minutes: a 3.5 us switch run, a 1.75 us weight run and 1.3 to 1.5 us of first-decision runs, the last two on the whole converter. Nearly all time points fall in the first nanosecond after an edge, in steps of a few picoseconds, about 130 for a SAMPLE or CMPCLK edge and 90 for a logic output. The fixture's 80 MHz clock, which reaches only the stand-in logic, added about 100 points at every edge: the first 600 ns of the weight run at tt took 2834 points with it and 1942 without. The first-decision runs cost about 600 points a trial, and the coarse and fine runs needed 27 trials.
+One characterisation took 9 to 15 core-minutes: a 3.5 us switch run, a 1.75 us weight run and 1.3 to 1.5 us of first-decision runs, the last two on the whole converter. Nearly all time points fall in the first nanosecond after an edge, in steps of a few picoseconds, about 130 for a SAMPLE or CMPCLK edge and 90 for a logic output. The fixture's 80 MHz clock, which reaches only the stand-in logic, added about 100 points at every edge: the first 600 ns of the weight run at tt took 2834 points with it and 1942 without. The first-decision runs cost about 600 points a trial, and the coarse and fine runs took 28 trials.
 
-Every parameter now comes from the converter's own top level at the bench's corner and seed, in four runs.
+Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient of 3.15 us then runs seven switch slots, each reading the on-resistance from the plate's lag behind a slow ramp onto its level and then the pedestal, steps each logic output once at mid-scale, and ends with a bisection of nine trials for the comparator's threshold on its plates, where the old runs needed 28. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
 
-| Run | What it gives | Simulated | CPU at tt seed 15 |
+| Corner | Converter run: CPU, time points, iterations | Noise deck: CPU | Characterisation alone / with three at once |
 |---|---|---|---|
-| plates | AC and DC operating points with the plates held by the bench: capacitance at seven levels, leakage at three | none | 3.2 s |
-| steps | seven switch slots (on-resistance from a ramp, pedestal), then each logic output stepped once | 2.7 us | 47 s |
-| decisions | the first decision's threshold on the plates, by bisection in nine trials | 0.46 us | 21 s |
-| noise | the comparator noise bench's own deck | 4 ns and .noise | 2.2 s |
+| tt, seed 15 | 74.5 s, 7214, 28729 | 2.3 s | 76.8 s / 80.4 s |
+| ss_cold | 69.9 s, 6852, 28006 | 2.4 s | with three at once 72.3 s |
+| ff_hot | 74.9 s, 7725, 30176 | 2.9 s | with three at once 77.8 s |
 
-These figures come from three characterisations at once on this machine beside other work. The clock's edges are moved past the end of each run, the step is capped at 10 ns in place of 0.5 ns, and the transients run at reltol 3e-4. The on-resistance is read from the plate's lag behind a slow ramp onto each level inside its pedestal slot, where the old run gave it slots of its own with a test current. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
+These are the CPU times of the ngspice processes on this machine while other work kept four to eight of its eight cores busy, so the time alone is an upper bound. The whole model bench, with its three Verilator records, took 80 to 84 s of CPU at tt.
 
 These shortcuts were tried and not kept:
 
 | Change | Result |
 |---|---|
-| Weight steps left to accumulate along two conversion paths, with no return between them | 45 % fewer time points in the weight steps, but the 64 and 32 halves moved by up to 0.13 % at tt seed 15, and the model's DNL by 0.08 LSB. The drivers' settling at the decision instant depends on which plates are high |
+| Weight steps left to accumulate along two conversion paths, with no return between them | half the time points of the weight steps, but the 64 and 32 halves moved by up to 0.13 % at tt seed 15, and the model's DNL by 0.08 LSB. The drivers' settling at the decision instant depends on which plates are high |
 | reltol 1e-3 for the switch slots and weight steps | half the time points of 1e-4, but at ss_cold the weights moved by up to 3e-4 of themselves and the model's SNDR near fs/10 by 0.26 dB |
 | Returns of the logic outputs ramped over 5 ns | 5 % fewer time points and 14 % more iterations |
 | CMPCLK falling over 3 ns in the trials | the same number of time points |
 
 ## Pedestal taken outside the converter
 
-The switch run took the pedestal from a deck of the two switches, the array and the comparator, with the bottom plates on ideal sources, SAMPLE from a buf_4 on an ideal VDD, and the comparator's clock tied low. In the converter the pedestal is smaller at the top of the input range: at tt the switch deck gave -3.23 and -13.64 mV at 0 and 1.2 V, and the converter's own top level gives -3.11 and -12.52 mV. The transistor staircase's own conversions at tt hold their top plates, 6 ns after each hold edge, within 30 uV rms and 70 uV at most of the converter's table, against 0.50 mV rms and 1.04 mV at most of the switch deck's (`signoff sim signoff/jorsa.toml staircase --corner tt`, 32 conversions from codes 50 to 970, extracted CDAC and switch). On the same staircase, the model converted 29 of 32 levels to the transistors' codes with the converter's pedestals and 24 with the switch deck's. At a mismatch seed the switch deck also drew other devices than the converter, so the pedestal's shape over the input was another draw. The pedestal now comes from slots in the converter's own top level. The pedestal's spread fell from 10.3 to 9.4 mV at tt seed 15 and from 8.7 to 7.8 mV at ss_cold, and with it the model's SFDR near fs/10 rose by 0.7 and 0.9 dB there; with only the pedestal tables swapped at ss_cold, the SFDR near fs/10 moves from 66.19 to 67.10 dB, against 67.11 dB with the whole new characterisation (model bench).
+The switch run took the pedestal from a deck of the two switches, the array and the comparator, with the bottom plates on ideal sources, SAMPLE from a buf_4 on an ideal VDD, and the comparator's clock tied low. In the converter the pedestal is smaller at the top of the input range: at tt the switch deck gave -3.23 and -13.64 mV at 0 and 1.2 V, and the converter's own top level gives -3.10 and -12.51 mV. The transistor staircase's own conversions at tt hold their top plates, 6 ns after each hold edge, within 30 uV rms and 70 uV at most of the converter's table, against 0.50 mV rms and 1.04 mV at most of the switch deck's (`signoff sim signoff/jorsa.toml staircase --corner tt`, 32 conversions from codes 50 to 970, extracted CDAC and switch). On the same staircase, the model converted 29 of 32 levels to the transistors' codes with the converter's pedestals and 24 with the switch deck's. At a mismatch seed the switch deck also drew other devices than the converter, so the pedestal's shape over the input was another draw. The pedestal now comes from slots in the converter's own top level. The pedestal's spread fell from 10.3 to 9.4 mV at tt seed 15 and from 8.7 to 7.8 mV at ss_cold, and the model's SFDR near fs/10 rose from 69.40 to 70.10 dB and from 66.19 to 67.21 dB. Put back into the new parameters, the switch deck's pedestals alone take it to 69.48 and 66.08 dB (model bench).
