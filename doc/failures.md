@@ -192,15 +192,15 @@ The characterisation's whole-converter decks included the corner's header first 
 
 One characterisation took 9 to 15 core-minutes: a 3.5 us switch run, a 1.75 us weight run and 1.3 to 1.5 us of first-decision runs, the last two on the whole converter. Nearly all time points fall in the first nanosecond after an edge, in steps of a few picoseconds, about 130 for a SAMPLE or CMPCLK edge and 90 for a logic output. The fixture's 80 MHz clock, which reaches only the stand-in logic, added about 100 points at every edge: the first 600 ns of the weight run at tt took 2834 points with it and 1942 without. The first-decision runs cost about 600 points a trial, and the coarse and fine runs took 28 trials.
 
-Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient of 3.15 us then runs seven switch slots, each reading the on-resistance from the plate's lag behind a slow ramp onto its level and then the pedestal, steps each logic output once at mid-scale, and ends with a bisection of nine trials for the comparator's threshold on its plates, where the old runs needed 28. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
+Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient of 3.15 us then runs seven switch slots, each reading the on-resistance from the plate's lag behind a slow ramp onto its level and then the pedestal, steps each logic output once at mid-scale, and ends with a bisection of nine trials for the comparator's threshold on its plates. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
 
-| Corner | Converter run: CPU, time points, iterations | Noise deck: CPU | Characterisation alone / with three at once |
-|---|---|---|---|
-| tt, seed 15 | 74.5 s, 7214, 28729 | 2.3 s | 76.8 s / 80.4 s |
-| ss_cold | 69.9 s, 6852, 28006 | 2.4 s | with three at once 72.3 s |
-| ff_hot | 74.9 s, 7725, 30176 | 2.9 s | with three at once 77.8 s |
+| Corner | Converter run alone | With three at once | Time points | Iterations | Noise deck |
+|---|---|---|---|---|---|
+| tt, seed 15 | 74.5 and 86.8 s | 78.0 s | 7214 | 28729 | 2.3 to 3.6 s |
+| ss_cold | 84.4 s | 69.9 s | 6852 | 28006 | 2.4 to 3.0 s |
+| ff_hot | 73.6 s | 74.9 s | 7725 | 30176 | 2.4 to 2.9 s |
 
-These are the CPU times of the ngspice processes on this machine while other work kept four to eight of its eight cores busy, so the time alone is an upper bound. The whole model bench, with its three Verilator records, took 80 to 84 s of CPU at tt.
+These are the CPU times of the ngspice processes on this machine while other work kept four to eight of its eight cores busy, which moved the time of one iteration between 2.4 and 3.0 ms whether the characterisations ran alone or three at once. The whole model bench, with its three Verilator records, took 80 to 94 s of CPU. The old characterisation at tt seed 15 took 300 s of wall time on the same machine beside one other: 20 s for the switch run, 75 s for the weight run and 203 s for the first-decision runs.
 
 These shortcuts were tried and not kept:
 
