@@ -47,24 +47,33 @@ AHEAD = 0.5
 
 # Times in ns from the start of each transient run
 
-# Switch slots, one a level. SAMPLE rises with the input RAMP_SPAN short of the level, and
-# the input then ramps onto it. The plate's lag behind its input over the ramp's last
-# RAMP_READ gives the on-resistance, as the current that charges the plate flows through
-# the switch alone. An ideal switch then brings the plate to its input and opens
-# PRECHARGE_LEAD before the hold edge, so only the real switch holds the plate there. A
-# weak switch would otherwise carry its lag into the pedestal: with the boot capacitor at
-# a tenth, the plate stayed 189 mV above a 1.2 V input after 200 ns of tracking. Each
-# track follows RECHARGE of hold, so that the boot capacitor starts it recharged, as in a
-# conversion. The lowest level is ramped onto from above, to keep the input off VSS.
+# Switch slots, one a level. Each starts with a Ron track of its own, the input already at
+# the level and the plate still at the level below, as a conversion's track starts away
+# from the input, and a test current that lifts the plate above its input. A switch with
+# its boot capacitor at a tenth boosts slowly: 28 ns into such a track its plate was still
+# 98 mV below a 1.2 V input at ss_cold, and that took the model's SNDR below the row. One
+# long track through all the levels read the same switch at 407 ohm against 2.9 kohm and
+# missed the fault.
+TEST_CURRENT = 100e-6
 SLOT_START = 10.0
-RAMP_FROM, RAMP_TO = 10.0, 30.0
-RAMP_SPAN = 0.1
-RAMP_READ = 10.0
-PRECHARGE_CLOSED = 10.0
-PRECHARGE_LEAD = 100.0
-SWITCH_TRACK = RAMP_TO + PRECHARGE_CLOSED + PRECHARGE_LEAD
+INPUT_LEAD = 30.0
+RON_TRACK = 50.0
+RON_BEFORE, RON_DURING = 28.0, 41.0
+CURRENT_FROM, CURRENT_TO = 30.0, 42.0
+
+# A pedestal track follows, without the test current. An ideal switch holds the plate at
+# its input for the first PRECHARGE_CLOSED of the track and opens PRECHARGE_LEAD before the
+# hold edge, so only the real switch holds the plate there. A weak switch would otherwise
+# carry the lift of the Ron track into the pedestal: with the boot capacitor at a tenth,
+# the plate was still 189 mV above a 1.2 V input after 200 ns. The ideal switch stays
+# closed while the boosted gate settles: opened after 10 ns, it left that faulty plate
+# 71 uV above a 1.2 V input at the hold edge (ss_cold). Every track follows RECHARGE of
+# hold, so that the boot capacitor starts it recharged, as in a conversion.
 RECHARGE = 90.0
-SWITCH_PITCH = SWITCH_TRACK + RECHARGE
+PRECHARGE_CLOSED = 100.0
+PRECHARGE_LEAD = 100.0
+PEDESTAL_TRACK = PRECHARGE_CLOSED + PRECHARGE_LEAD
+SLOT_PITCH = RON_TRACK + RECHARGE + PEDESTAL_TRACK + RECHARGE
 PEDESTAL_AT = 6.0
 
 # A plate that has not reached its input before the hold edge would put its tracking error
@@ -138,17 +147,16 @@ def edges(points):
 
 # Schedule
 
-def slot_start(k):
-    return SLOT_START + SWITCH_PITCH * k
+def ron_slot(k):
+    return SLOT_START + SLOT_PITCH * k
+
+
+def track_start(k):
+    return ron_slot(k) + RON_TRACK + RECHARGE
 
 
 def hold_edge(k):
-    return slot_start(k) + SWITCH_TRACK
-
-
-def ramp_start(k):
-    """The input level at which slot k's ramp begins."""
-    return LEVELS[k] + (RAMP_SPAN if k == 0 else -RAMP_SPAN)
+    return track_start(k) + PEDESTAL_TRACK
 
 
 # While CMPCLK is low the comparator's tail is off, and a plate lifted above its earlier
@@ -187,7 +195,7 @@ def run_end():
 def sample_points(dvdd):
     points = [(0.0, 0.0)]
     for k in range(len(LEVELS)):
-        points += [(slot_start(k), dvdd), (hold_edge(k), 0.0)]
+        points += [(ron_slot(k), dvdd), (ron_slot(k) + RON_TRACK, 0.0), (track_start(k), dvdd), (hold_edge(k), 0.0)]
     return points
 
 
@@ -204,26 +212,23 @@ def control_points(control, dvdd):
 
 
 def input_points():
-    """Corners of the input's PWL: a step to each ramp's start with the sampling edge, then the ramp onto the level."""
-    points = [(0.0, ramp_start(0))]
-    for k, level in enumerate(LEVELS):
-        start = slot_start(k)
-        if k > 0:
-            points += [(start, LEVELS[k - 1]), (start + 0.1, ramp_start(k))]
-        points += [(start + RAMP_FROM, ramp_start(k)), (start + RAMP_TO, level)]
-    return points + [(weight_start(), LEVELS[-1]), (weight_start() + 0.1, CENTER)]
+    points = [(0.0, LEVELS[0])]
+    for k in range(1, len(LEVELS)):
+        points.append((ron_slot(k) - INPUT_LEAD, LEVELS[k]))
+    return points + [(weight_start(), CENTER)]
 
 
-def corners(points, end):
-    """A PWL source through the given corners, held to end."""
-    return "pwl(" + " ".join(f"{time:.2f}n {value:g}" for time, value in points) + f" {end:.2f}n {points[-1][1]:g})"
+def test_current_points():
+    points = [(0.0, 0.0)]
+    for k in range(len(LEVELS)):
+        points += [(ron_slot(k) + CURRENT_FROM, TEST_CURRENT), (ron_slot(k) + CURRENT_TO, 0.0)]
+    return points
 
 
 def precharge_points():
     points = [(0.0, 0.0)]
     for k in range(len(LEVELS)):
-        closed = slot_start(k) + RAMP_TO
-        points += [(closed, BENCH_HIGH), (closed + PRECHARGE_CLOSED, 0.0)]
+        points += [(track_start(k), BENCH_HIGH), (track_start(k) + PRECHARGE_CLOSED, 0.0)]
     return points
 
 
@@ -238,8 +243,8 @@ def probes():
     """Every fixed reading of the transient run, by name."""
     times = {}
     for k in range(len(LEVELS)):
-        times[f"ramp_early_{k}"] = slot_start(k) + RAMP_TO - RAMP_READ - AHEAD
-        times[f"ramp_late_{k}"] = slot_start(k) + RAMP_TO - AHEAD
+        times[f"ron_before_{k}"] = ron_slot(k) + RON_BEFORE
+        times[f"ron_during_{k}"] = ron_slot(k) + RON_DURING
         times[f"settled_{k}"] = hold_edge(k) - AHEAD
         times[f"pedestal_{k}"] = hold_edge(k) + PEDESTAL_AT
     for control in CONTROLS:
@@ -250,7 +255,7 @@ def probes():
 
 
 def reads_input(name):
-    return name.startswith(("ramp_", "settled_"))
+    return name.startswith(("ron_", "settled_"))
 
 
 def measure_names():
@@ -330,10 +335,12 @@ def converter_deck(header, netlist, kit_cells, dvdd):
     end = run_end()
     logic = {"SAMPLE": pwl(sample_points(dvdd), end), "CMPCLK": pwl(clock_points(dvdd), end)}
     logic.update({control.upper(): pwl(control_points(control, dvdd), end) for control in CONTROLS})
-    start = ramp_start(0)
+    start = LEVELS[0]
     sources = [
-        f"vinp sinp inputp {corners(input_points(), end)}",
-        f"vinn sinn inputn {corners(input_points(), end)}",
+        f"vinp sinp inputp {pwl(input_points(), end)}",
+        f"vinn sinn inputn {pwl(input_points(), end)}",
+        f"itestp 0 xadc.topp {pwl(test_current_points(), end)}",
+        f"itestn 0 xadc.topn {pwl(test_current_points(), end)}",
         "vinputp inputp 0 dc 0",
         "vinputn inputn 0 dc 0",
         f"vprecharge precharge 0 {pwl(precharge_points(), end)}",
@@ -538,34 +545,17 @@ def fit_leak(lows, currents, floor=1e-12):
     return float(10 ** intercept), float(decade)
 
 
-def capacitance(volts, total, slope, curve):
-    """Total top-plate capacitance in F at a plate level."""
-    x = volts - CENTER
-    return total * (1 + slope * x + curve * x ** 2)
-
-
-def fit_switch(values, side, total, slope, curve):
-    """On-resistance and pedestal of one side over the input range, from the transient run's readings.
-
-    Over the end of each ramp the plate's whole charging current, its capacitance times
-    its slew, flows through the switch, so the plate's lag behind the switch's input over
-    that current is the on-resistance. The slew is the input's: a switch too weak to
-    follow then reads high rather than failing the fit.
-    """
+def fit_switch(values, side):
+    """On-resistance and pedestal of one side over the input range, from the transient run's readings."""
     params = {}
     for k, level in enumerate(LEVELS):
         error = values[f"settled_{k}_{side}"] - values[f"settled_{k}_{side}_in"]
         if abs(error) > SETTLED_LIMIT:
             raise CharacterisationError(f"the {side} plate is {error * 1e6:.1f} uV from its input before the hold edge "
                                         f"at {level} V, so the pedestal there would hold a tracking error")
-        late = values[f"ramp_late_{k}_{side}"]
-        slew = (values[f"ramp_late_{k}_{side}_in"] - values[f"ramp_early_{k}_{side}_in"]) / (RAMP_READ * 1e-9)
-        expected = (level - ramp_start(k)) / ((RAMP_TO - RAMP_FROM) * 1e-9)
-        if not 0.5 < slew / expected < 1.5:
-            raise CharacterisationError(f"the {side} input ramped onto {level} V at {slew * 1e-6:.3g} V/us "
-                                        f"where the schedule gives {expected * 1e-6:.3g}")
-        current = capacitance(late, total, slope, curve) * slew
-        params[f"ron_{k}_{side}"] = (values[f"ramp_late_{k}_{side}_in"] - late) / current
+        before = values[f"ron_before_{k}_{side}"] - values[f"ron_before_{k}_{side}_in"]
+        during = values[f"ron_during_{k}_{side}"] - values[f"ron_during_{k}_{side}_in"]
+        params[f"ron_{k}_{side}"] = (during - before) / TEST_CURRENT
         params[f"pedestal_{k}_{side}"] = values[f"pedestal_{k}_{side}"] - level
     return params
 
@@ -680,7 +670,7 @@ def fit(values, noise, vref, dvdd, temperature):
     params, figures = {}, {}
     for side in SIDES:
         total, slope, curve, residual = fit_plate_capacitance(LEVELS, [values[f"plate_{k}_{side}"] for k in range(len(LEVELS))])
-        params.update(fit_switch(values, side, total, slope, curve))
+        params.update(fit_switch(values, side))
         weights, late = fit_weights(values, side, vref, slope, curve)
         params.update(weights)
         params[f"total_ff_{side}"] = total * 1e15

@@ -94,7 +94,7 @@ def test_histogram_that_misses_an_end_fails():
 
 def test_plate_capacitance_fit_recovers_a_known_curve():
     total, slope, curve = 3.5e-12, -7e-4, 2.5e-4
-    caps = [characterise.capacitance(level, total, slope, curve) for level in characterise.LEVELS]
+    caps = [total * (1 + slope * (level - 0.6) + curve * (level - 0.6) ** 2) for level in characterise.LEVELS]
     found, fitted_slope, fitted_curve, residual = characterise.fit_plate_capacitance(characterise.LEVELS, caps)
     assert found == pytest.approx(total, rel=1e-9)
     assert fitted_slope == pytest.approx(slope, abs=1e-9)
@@ -207,16 +207,22 @@ def test_each_step_returns_before_the_next_one():
         assert level_at(points, characterise.weight_step(following) - characterise.QUIET) == 0.0
 
 
-def test_the_input_ramps_onto_each_level_and_then_stays():
+def test_the_input_stays_at_its_level_from_the_precharge_past_the_pedestal_reading():
     points = characterise.input_points()
     for k, level in enumerate(characterise.LEVELS):
-        start = characterise.slot_start(k)
-        assert value_at(points, start + characterise.RAMP_FROM) == pytest.approx(characterise.ramp_start(k))
-        assert value_at(points, start + characterise.RAMP_TO) == pytest.approx(level)
-        for time in np.linspace(start + characterise.RAMP_TO, characterise.hold_edge(k) + characterise.PEDESTAL_AT + 1, 50):
-            assert value_at(points, time) == pytest.approx(level)
-    assert [characterise.ramp_start(k) > level for k, level in enumerate(characterise.LEVELS)] == [True] + [False] * 6
-    assert min(value for _, value in points) >= 0.0
+        for time in np.linspace(characterise.track_start(k) + 0.2, characterise.hold_edge(k) + characterise.PEDESTAL_AT + 1, 50):
+            assert level_at(points, time) == level
+        assert level_at(points, characterise.ron_slot(k) + characterise.RON_BEFORE) == level
+
+
+def test_no_test_current_flows_in_a_pedestal_slot():
+    points = characterise.test_current_points()
+    for k in range(len(characterise.LEVELS)):
+        start, end = characterise.track_start(k) - 1.0, characterise.hold_edge(k) + characterise.RECHARGE
+        assert level_at(points, start) == 0.0 and not [value for time, value in points if start <= time <= end]
+        assert characterise.ron_slot(k) + characterise.CURRENT_TO < characterise.ron_slot(k) + characterise.RON_TRACK < start
+        assert level_at(points, characterise.ron_slot(k) + characterise.RON_DURING) == characterise.TEST_CURRENT
+        assert level_at(points, characterise.ron_slot(k) + characterise.RON_BEFORE) == 0.0
 
 
 def closed(points, time):
@@ -227,7 +233,7 @@ def test_the_ideal_precharge_is_open_while_the_real_switch_alone_holds_the_plate
     points = characterise.precharge_points()
     for k in range(len(characterise.LEVELS)):
         hold = characterise.hold_edge(k)
-        assert closed(points, characterise.slot_start(k) + characterise.RAMP_TO + 1.0)
+        assert closed(points, characterise.track_start(k) + 1.0)
         assert not closed(points, hold - characterise.PRECHARGE_LEAD + 0.2)
     for name, time in characterise.probes().items():
         assert not closed(points, time), name
@@ -256,47 +262,32 @@ def test_no_sampling_edge_falls_in_the_weight_steps():
 
 # Switch fits
 
-def switch_values(error=0.0, pedestal=1e-3, ron=40.0, capacitance=3.5e-12):
-    """Readings of plates that lag their ramping inputs by ron times their charging current."""
+def switch_values(error=0.0, pedestal=1e-3):
     values = {}
     for side in characterise.SIDES:
         for k, level in enumerate(characterise.LEVELS):
-            start, slew = characterise.ramp_start(k), (level - characterise.ramp_start(k)) / 20e-9
-            for name, before_end in (("early", characterise.RAMP_READ + 0.5), ("late", 0.5)):
-                volts = level - slew * before_end * 1e-9
-                values[f"ramp_{name}_{k}_{side}_in"] = volts
-                values[f"ramp_{name}_{k}_{side}"] = volts - ron * capacitance * slew
             values[f"settled_{k}_{side}_in"] = level
             values[f"settled_{k}_{side}"] = level + error
+            values[f"ron_before_{k}_{side}_in"] = level
+            values[f"ron_before_{k}_{side}"] = level
+            values[f"ron_during_{k}_{side}_in"] = level + 200 * characterise.TEST_CURRENT
+            values[f"ron_during_{k}_{side}"] = level + (200 + 40) * characterise.TEST_CURRENT
             values[f"pedestal_{k}_{side}"] = level + pedestal
     return values
 
 
 def test_switch_fit_reads_ron_and_pedestal():
-    found = characterise.fit_switch(switch_values(pedestal=-2e-3), "n", 3.5e-12, 0.0, 0.0)
+    found = characterise.fit_switch(switch_values(pedestal=-2e-3), "n")
     for k in range(len(characterise.LEVELS)):
-        assert found[f"ron_{k}_n"] == pytest.approx(40.0, rel=1e-6)
+        assert found[f"ron_{k}_n"] == pytest.approx(40.0)
         assert found[f"pedestal_{k}_n"] == pytest.approx(-2e-3, abs=1e-12)
-
-
-def test_ron_takes_the_plate_capacitance_at_its_level():
-    found = characterise.fit_switch(switch_values(), "p", 3.5e-12, 0.1, 0.0)
-    assert found["ron_6_p"] == pytest.approx(40.0 / (1 + 0.1 * (1.2 - 0.005 - 0.6)), rel=1e-3)
-    assert found["ron_0_p"] == pytest.approx(40.0 / (1 + 0.1 * (0.005 - 0.6)), rel=1e-3)
 
 
 @pytest.mark.parametrize("error", [60e-6, -60e-6])
 def test_a_plate_off_its_input_at_the_hold_edge_fails(error):
     with pytest.raises(characterise.CharacterisationError, match="uV from its input"):
-        characterise.fit_switch(switch_values(error), "p", 3.5e-12, 0.0, 0.0)
-    characterise.fit_switch(switch_values(error * 40 / 60), "p", 3.5e-12, 0.0, 0.0)
-
-
-def test_an_input_that_did_not_ramp_fails():
-    values = switch_values()
-    values["ramp_early_3_p_in"] = values["ramp_late_3_p_in"]
-    with pytest.raises(characterise.CharacterisationError, match="ramped"):
-        characterise.fit_switch(values, "p", 3.5e-12, 0.0, 0.0)
+        characterise.fit_switch(switch_values(error), "p")
+    characterise.fit_switch(switch_values(error * 40 / 60), "p")
 
 
 # First-decision threshold

@@ -192,7 +192,7 @@ The characterisation's whole-converter decks included the corner's header first 
 
 One characterisation took 9 to 15 core-minutes: a 3.5 us switch run, a 1.75 us weight run and 1.3 to 1.5 us of first-decision runs, the last two on the whole converter. Nearly all time points fall in the first nanosecond after an edge, in steps of a few picoseconds, about 130 for a SAMPLE or CMPCLK edge and 90 for a logic output. The fixture's 80 MHz clock, which reaches only the stand-in logic, added about 100 points at every edge: the first 600 ns of the weight run at tt took 2834 points with it and 1942 without. The first-decision runs cost about 600 points a trial, and the coarse and fine runs took 28 trials.
 
-Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient of 3.15 us then runs seven switch slots, each reading the on-resistance from the plate's lag behind a slow ramp onto its level and then the pedestal, steps each logic output once at mid-scale, and ends with a bisection of nine trials for the comparator's threshold on its plates. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
+Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient then gives each of seven input levels a short track with the earlier 100 uA test current for the on-resistance and a track without it for the pedestal, steps each logic output once at mid-scale, and ends with a bisection of nine trials for the comparator's threshold on its plates. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
 
 | Corner | Converter run alone | With three at once | Time points | Iterations | Noise deck |
 |---|---|---|---|---|---|
@@ -210,6 +210,8 @@ These shortcuts were tried and not kept:
 | reltol 1e-3 for the switch slots and weight steps | half the time points of 1e-4, but at ss_cold the weights moved by up to 3e-4 of themselves and the model's SNDR near fs/10 by 0.26 dB |
 | Returns of the logic outputs ramped over 5 ns | 5 % fewer time points and 14 % more iterations |
 | CMPCLK falling over 3 ns in the trials | the same number of time points |
+| The on-resistance from the plate's lag behind a 7 ns ramp onto each level, in the pedestal tracks, with no test current | about a tenth fewer time points, but the ramp charges the plate from below once the switch is on. With the boot capacitor at a tenth the switch read 1.4 kohm at 1.2 V and ss_cold, and the model's SNDR near fs/10 there, 56.7 dB, no longer caught that planted fault |
+| The on-resistance from one track through all seven levels, with the test current | 12 fewer SAMPLE edges, but a switch that has been on for a while no longer shows a slow boost. With the boot capacitor at a tenth it read 407 ohm at 1.2 V and ss_cold, against 2.9 kohm in a track of its own, where 28 ns after the sampling edge the plate was still 98 mV below its input, and the model's SNDR there was 60.0 dB |
 
 ## Pedestal taken outside the converter
 
