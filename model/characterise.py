@@ -48,8 +48,8 @@ AHEAD = 0.5
 # Times in ns from the start of each transient run
 
 # Switch slots, one a level. Each starts with a Ron track of its own, the input already at
-# the level and the plate still at the level below, as a conversion's track starts away
-# from the input, and a test current that lifts the plate above its input. A switch with
+# the level and the plate still where the slot before left it, as a conversion's track
+# starts away from the input, and a test current that lifts the plate above its input. A switch with
 # its boot capacitor at a tenth boosts slowly: 28 ns into such a track its plate was still
 # 98 mV below a 1.2 V input at ss_cold, and that took the model's SNDR below the row. One
 # long track through all the levels read the same switch at 407 ohm against 2.9 kohm and

@@ -210,6 +210,7 @@ These shortcuts were tried and not kept:
 | reltol 1e-3 for the switch slots and weight steps | half the time points of 1e-4, but at ss_cold the weights moved by up to 3e-4 of themselves and the model's SNDR near fs/10 by 0.26 dB |
 | Returns of the logic outputs ramped over 5 ns | 5 % fewer time points and 14 % more iterations |
 | CMPCLK falling over 3 ns in the trials | the same number of time points |
+| The switch slots in a run of their own at ngspice's default reltol | 10 % fewer iterations in all, but at ss_cold the pedestals moved by up to 34 uV and the on-resistance by 1.6 %, and the model's SFDR near fs/10 by 0.18 dB |
 | The on-resistance from the plate's lag behind a 7 ns ramp onto each level, in the pedestal tracks, with no test current | about a tenth fewer time points, but the ramp charges the plate from below once the switch is on. With the boot capacitor at a tenth the switch read 1.4 kohm at 1.2 V and ss_cold, and the model's SNDR near fs/10 there, 56.7 dB, no longer caught that planted fault |
 | The on-resistance from one track through all seven levels, with the test current | 12 fewer SAMPLE edges, but a switch that has been on for a while no longer shows a slow boost. With the boot capacitor at a tenth it read 407 ohm at 1.2 V and ss_cold, against 2.9 kohm in a track of its own, where 28 ns after the sampling edge the plate was still 98 mV below its input, and the model's SNDR there was 60.0 dB |
 
