@@ -53,7 +53,10 @@ AHEAD = 0.5
 # its boot capacitor at a tenth boosts slowly: 28 ns into such a track its plate was still
 # 98 mV below a 1.2 V input at ss_cold, and that took the model's SNDR below the row. One
 # long track through all the levels read the same switch at 407 ohm against 2.9 kohm and
-# missed the fault.
+# missed the fault. Every other level has a Ron track, and the levels between take the
+# geometric mean of their neighbours: over the healthy switch's nearly straight table that
+# is within 0.01 ohm, and over the faulty switch's steep one within 16 %.
+RON_LEVELS = (0, 2, 4, 6)
 TEST_CURRENT = 100e-6
 SLOT_START = 10.0
 INPUT_LEAD = 30.0
@@ -73,7 +76,6 @@ RECHARGE = 90.0
 PRECHARGE_CLOSED = 100.0
 PRECHARGE_LEAD = 100.0
 PEDESTAL_TRACK = PRECHARGE_CLOSED + PRECHARGE_LEAD
-SLOT_PITCH = RON_TRACK + RECHARGE + PEDESTAL_TRACK + RECHARGE
 PEDESTAL_AT = 6.0
 
 # A plate that has not reached its input before the hold edge would put its tracking error
@@ -96,16 +98,18 @@ HOLD_CLOSED = 10.0
 # trial holds the plates at CENTER plus and minus half its level for TRIAL_TRACK, then
 # CMPCLK rises and falls as the logic times it after a hold edge. A bisection splits the
 # search range in BISECTIONS trials, after an unused trial well below the range: the first
-# decision after start-up came out 1 at a level that later runs decided 0. The range is
-# offset by half the final step so that no trial sits at 0 V, where a nominal corner's
-# decision is decided by the simulator's residues.
+# decision after start-up came out 1 at a level that later runs decided 0. The thresholds
+# of CI's sign-off run lay between -11.5 and 9.25 mV over the corners and the 20 tt seeds,
+# so the range spans 16 mV either side, and a threshold outside it stops the
+# characterisation. The range is offset by half the final step so that no trial sits at
+# 0 V, where a nominal corner's decision is decided by the simulator's residues.
 TRIAL = 50.0
 TRIAL_TRACK = 25.0
 DECISION_FROM, DECISION_TO = 6.25, 12.4
 DECISION_READ = 45.0
-BISECTIONS = 8
-SEARCH = (-32.125e-3, 31.875e-3)
-PRIME = -48e-3
+BISECTIONS = 7
+SEARCH = (-16.125e-3, 15.875e-3)
+PRIME = -24e-3
 
 
 class CharacterisationError(Exception):
@@ -147,12 +151,19 @@ def edges(points):
 
 # Schedule
 
+def slot_start(k):
+    ron_tracks = len([level for level in RON_LEVELS if level < k])
+    return SLOT_START + (RON_TRACK + RECHARGE) * ron_tracks + (PEDESTAL_TRACK + RECHARGE) * k
+
+
 def ron_slot(k):
-    return SLOT_START + SLOT_PITCH * k
+    if k not in RON_LEVELS:
+        raise CharacterisationError(f"level {k} has no Ron track")
+    return slot_start(k)
 
 
 def track_start(k):
-    return ron_slot(k) + RON_TRACK + RECHARGE
+    return slot_start(k) + (RON_TRACK + RECHARGE if k in RON_LEVELS else 0.0)
 
 
 def hold_edge(k):
@@ -195,7 +206,9 @@ def run_end():
 def sample_points(dvdd):
     points = [(0.0, 0.0)]
     for k in range(len(LEVELS)):
-        points += [(ron_slot(k), dvdd), (ron_slot(k) + RON_TRACK, 0.0), (track_start(k), dvdd), (hold_edge(k), 0.0)]
+        if k in RON_LEVELS:
+            points += [(ron_slot(k), dvdd), (ron_slot(k) + RON_TRACK, 0.0)]
+        points += [(track_start(k), dvdd), (hold_edge(k), 0.0)]
     return points
 
 
@@ -214,13 +227,13 @@ def control_points(control, dvdd):
 def input_points():
     points = [(0.0, LEVELS[0])]
     for k in range(1, len(LEVELS)):
-        points.append((ron_slot(k) - INPUT_LEAD, LEVELS[k]))
+        points.append((slot_start(k) - INPUT_LEAD, LEVELS[k]))
     return points + [(weight_start(), CENTER)]
 
 
 def test_current_points():
     points = [(0.0, 0.0)]
-    for k in range(len(LEVELS)):
+    for k in RON_LEVELS:
         points += [(ron_slot(k) + CURRENT_FROM, TEST_CURRENT), (ron_slot(k) + CURRENT_TO, 0.0)]
     return points
 
@@ -242,9 +255,10 @@ def hold_points():
 def probes():
     """Every fixed reading of the transient run, by name."""
     times = {}
-    for k in range(len(LEVELS)):
+    for k in RON_LEVELS:
         times[f"ron_before_{k}"] = ron_slot(k) + RON_BEFORE
         times[f"ron_during_{k}"] = ron_slot(k) + RON_DURING
+    for k in range(len(LEVELS)):
         times[f"settled_{k}"] = hold_edge(k) - AHEAD
         times[f"pedestal_{k}"] = hold_edge(k) + PEDESTAL_AT
     for control in CONTROLS:
@@ -553,10 +567,16 @@ def fit_switch(values, side):
         if abs(error) > SETTLED_LIMIT:
             raise CharacterisationError(f"the {side} plate is {error * 1e6:.1f} uV from its input before the hold edge "
                                         f"at {level} V, so the pedestal there would hold a tracking error")
+        params[f"pedestal_{k}_{side}"] = values[f"pedestal_{k}_{side}"] - level
+    ron = {}
+    for k in RON_LEVELS:
         before = values[f"ron_before_{k}_{side}"] - values[f"ron_before_{k}_{side}_in"]
         during = values[f"ron_during_{k}_{side}"] - values[f"ron_during_{k}_{side}_in"]
-        params[f"ron_{k}_{side}"] = (during - before) / TEST_CURRENT
-        params[f"pedestal_{k}_{side}"] = values[f"pedestal_{k}_{side}"] - level
+        ron[k] = (during - before) / TEST_CURRENT
+        if ron[k] <= 0:
+            raise CharacterisationError(f"the {side} switch read {ron[k]:.3g} ohm at {LEVELS[k]} V")
+    for k in range(len(LEVELS)):
+        params[f"ron_{k}_{side}"] = ron[k] if k in ron else math.sqrt(ron[k - 1] * ron[k + 1])
     return params
 
 

@@ -212,7 +212,7 @@ def test_the_input_stays_at_its_level_from_the_precharge_past_the_pedestal_readi
     for k, level in enumerate(characterise.LEVELS):
         for time in np.linspace(characterise.track_start(k) + 0.2, characterise.hold_edge(k) + characterise.PEDESTAL_AT + 1, 50):
             assert level_at(points, time) == level
-        assert level_at(points, characterise.ron_slot(k) + characterise.RON_BEFORE) == level
+        assert level_at(points, characterise.slot_start(k) + 1.0) == level
 
 
 def test_no_test_current_flows_in_a_pedestal_slot():
@@ -220,7 +220,9 @@ def test_no_test_current_flows_in_a_pedestal_slot():
     for k in range(len(characterise.LEVELS)):
         start, end = characterise.track_start(k) - 1.0, characterise.hold_edge(k) + characterise.RECHARGE
         assert level_at(points, start) == 0.0 and not [value for time, value in points if start <= time <= end]
-        assert characterise.ron_slot(k) + characterise.CURRENT_TO < characterise.ron_slot(k) + characterise.RON_TRACK < start
+    for k in characterise.RON_LEVELS:
+        assert characterise.ron_slot(k) + characterise.CURRENT_TO < characterise.ron_slot(k) + characterise.RON_TRACK
+        assert characterise.ron_slot(k) + characterise.RON_TRACK + characterise.RECHARGE == characterise.track_start(k)
         assert level_at(points, characterise.ron_slot(k) + characterise.RON_DURING) == characterise.TEST_CURRENT
         assert level_at(points, characterise.ron_slot(k) + characterise.RON_BEFORE) == 0.0
 
@@ -262,17 +264,19 @@ def test_no_sampling_edge_falls_in_the_weight_steps():
 
 # Switch fits
 
-def switch_values(error=0.0, pedestal=1e-3):
+def switch_values(error=0.0, pedestal=1e-3, ron=(40.0, 40.0, 40.0, 40.0)):
     values = {}
     for side in characterise.SIDES:
         for k, level in enumerate(characterise.LEVELS):
             values[f"settled_{k}_{side}_in"] = level
             values[f"settled_{k}_{side}"] = level + error
+            values[f"pedestal_{k}_{side}"] = level + pedestal
+        for k, resistance in zip(characterise.RON_LEVELS, ron):
+            level = characterise.LEVELS[k]
             values[f"ron_before_{k}_{side}_in"] = level
             values[f"ron_before_{k}_{side}"] = level
             values[f"ron_during_{k}_{side}_in"] = level + 200 * characterise.TEST_CURRENT
-            values[f"ron_during_{k}_{side}"] = level + (200 + 40) * characterise.TEST_CURRENT
-            values[f"pedestal_{k}_{side}"] = level + pedestal
+            values[f"ron_during_{k}_{side}"] = level + (200 + resistance) * characterise.TEST_CURRENT
     return values
 
 
@@ -281,6 +285,16 @@ def test_switch_fit_reads_ron_and_pedestal():
     for k in range(len(characterise.LEVELS)):
         assert found[f"ron_{k}_n"] == pytest.approx(40.0)
         assert found[f"pedestal_{k}_n"] == pytest.approx(-2e-3, abs=1e-12)
+
+
+def test_ron_between_the_tracks_is_the_geometric_mean():
+    found = characterise.fit_switch(switch_values(ron=(30.0, 40.0, 90.0, 1000.0)), "p")
+    assert [round(found[f"ron_{k}_p"], 6) for k in range(7)] == [30.0, round(1200 ** 0.5, 6), 40.0, 60.0, 90.0, 300.0, 1000.0]
+
+
+def test_a_ron_that_is_not_positive_fails():
+    with pytest.raises(characterise.CharacterisationError, match="ohm"):
+        characterise.fit_switch(switch_values(ron=(40.0, -1.0, 40.0, 40.0)), "p")
 
 
 @pytest.mark.parametrize("error", [60e-6, -60e-6])
@@ -304,7 +318,7 @@ def bisect(offset):
     return levels, found
 
 
-@pytest.mark.parametrize("offset", [-31.7e-3, -11.5e-3, -0.2e-3, 0.0, 0.3e-3, 9.25e-3, 25.1e-3])
+@pytest.mark.parametrize("offset", [-15.7e-3, -11.5e-3, -0.2e-3, 0.0, 0.3e-3, 9.25e-3, 15.6e-3])
 def test_the_search_finds_the_threshold_within_a_quarter_step(offset):
     levels, found = bisect(offset)
     step = (characterise.SEARCH[1] - characterise.SEARCH[0]) / 2 ** characterise.BISECTIONS
@@ -312,7 +326,7 @@ def test_the_search_finds_the_threshold_within_a_quarter_step(offset):
     assert characterise.search_threshold(levels, found) == pytest.approx(offset, abs=step / 2 + 1e-9)
 
 
-@pytest.mark.parametrize("offset", [-40e-3, 33e-3])
+@pytest.mark.parametrize("offset", [-20e-3, 16.1e-3])
 def test_a_search_that_never_turns_fails(offset):
     with pytest.raises(characterise.CharacterisationError, match="outside"):
         characterise.search_threshold(*bisect(offset))

@@ -156,7 +156,7 @@ While EN is low every register is held in reset, both sampling switches are open
 
 The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog model of the converter around the same SAR logic as the macro, and Verilator runs it. While SAMPLE is high each top plate follows its input through the 200 ohm source and the switch, whose on-resistance is a table over the input. At the hold edge the plate takes the switch's pedestal and, with noise on, its kT/C noise, and while held it leaks through the open switch. Every move of the bottom plates shifts the top plate by charge conservation on the measured group weights and a top-plate capacitance that depends on its voltage. The comparator decides on the difference of the top plates, with its offset and, with noise on, its noise.
 
-`model/characterise.py` fits these parameters at each corner and seed on the converter's own top level, with the CDAC and switch extracted and the logic's outputs driven by sources on DVDD, so that a mismatch seed draws the same devices as the staircase deck. With the top plates held by the bench, AC analyses give each plate's capacitance at 7 levels from 0 to 1.2 V, and DC operating points with a plate at 1 V over a low input give the open switch's leakage. One transient then gives each level two tracks. In the first, which starts with the plate still at the level below, a test current of 100 uA that lifts the plate above its input gives the on-resistance. In the second, without the test current, an ideal switch holds the plate at its input for 100 ns, and the real switch alone then holds it for 100 ns. The plate must be within 50 uV of its input just before the hold edge, and 6 ns after that edge it gives the pedestal. The same run then steps each logic output once at mid-scale and reads the group weights 6.3 ns after the step, when a conversion's comparator starts to decide, so they carry whatever settling the drivers and VREF leave. Every reading of a held plate comes at least 40 ns after the last bottom-plate edge. The run ends with a bisection that finds, to 0.25 mV, the difference of the top plates at which the comparator's first decision turns, which is the model's offset as it stands. The noise comes from the comparator's noise bench. The table comes from the records of the earlier characterisation, which took the on-resistance, pedestal, leakage and capacitance from a deck of the switches, array and comparator alone. The fit at each corner (model):
+`model/characterise.py` fits these parameters at each corner and seed on the converter's own top level, with the CDAC and switch extracted and the logic's outputs driven by sources on DVDD, so that a mismatch seed draws the same devices as the staircase deck. With the top plates held by the bench, AC analyses give each plate's capacitance at 7 levels from 0 to 1.2 V, and DC operating points with a plate at 1 V over a low input give the open switch's leakage. One transient then gives every other level a track that starts with the plate still where the level before left it, and a test current of 100 uA that lifts the plate above its input gives the on-resistance there. The levels between take the geometric mean of their neighbours. Every level then has a track without the test current, in which an ideal switch holds the plate at its input for 100 ns, and the real switch alone then holds it for 100 ns. The plate must be within 50 uV of its input just before the hold edge, and 6 ns after that edge it gives the pedestal. The same run then steps each logic output once at mid-scale and reads the group weights 6.3 ns after the step, when a conversion's comparator starts to decide, so they carry whatever settling the drivers and VREF leave. Every reading of a held plate comes at least 40 ns after the last bottom-plate edge. The run ends with a bisection that finds, to 0.25 mV, the difference of the top plates at which the comparator's first decision turns, which is the model's offset as it stands. The noise comes from the comparator's noise bench. The table comes from the records of the earlier characterisation, which took the on-resistance, pedestal, leakage and capacitance from a deck of the switches, array and comparator alone. The fit at each corner (model):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
