@@ -192,15 +192,15 @@ The characterisation's whole-converter decks included the corner's header first 
 
 One characterisation took 9 to 15 core-minutes: a 3.5 us switch run, a 1.75 us weight run and 1.3 to 1.5 us of first-decision runs, the last two on the whole converter. Nearly all time points fall in the first nanosecond after an edge, in steps of a few picoseconds, about 130 for a SAMPLE or CMPCLK edge and 90 for a logic output. The fixture's 80 MHz clock, which reaches only the stand-in logic, added about 100 points at every edge: the first 600 ns of the weight run at tt took 2834 points with it and 1942 without. The first-decision runs cost about 600 points a trial, and the coarse and fine runs took 28 trials.
 
-Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient then gives four of the seven input levels a short track with the earlier 100 uA test current for the on-resistance, and every level a track without it for the pedestal, steps each logic output once at mid-scale, and ends with a bisection of eight trials for the comparator's threshold on its plates. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone.
+Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient then gives four of the seven input levels a short track with the earlier 100 uA test current for the on-resistance, and every level a track without it for the pedestal, steps each logic output once at mid-scale, and ends with a bisection of eight trials for the comparator's threshold on its plates. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone. The planted switch with a tenth of its boot capacitor still takes the model's SNDR near fs/10 at ss_cold to 50.7 dB, where the old characterisation's figures give 49.6 dB (`signoff sim signoff/jorsa.toml model --corner ss_cold --samples 0` on the patched netlist).
 
-| Corner | Converter run alone | With three at once | Time points | Iterations | Noise deck |
+| Corner | Iterations | Time points | Converter run alone | With three at once | Noise deck |
 |---|---|---|---|---|---|
-| tt, seed 15 | 74.5 and 86.8 s | 78.0 s | 7214 | 28729 | 2.3 to 3.6 s |
-| ss_cold | 84.4 s | 69.9 s | 6852 | 28006 | 2.4 to 3.0 s |
-| ff_hot | 73.6 s | 74.9 s | 7725 | 30176 | 2.4 to 2.9 s |
+| tt, seed 15 | 32081 | 8119 | 72.7 s | 73.5 s | 2.5 to 3.4 s |
+| ss_cold | 31070 | 7692 | 73.4 s | 81.3 s | 2.9 to 3.0 s |
+| ff_hot | 33707 | 8677 | 93.2 s | 78.3 and 80.7 s | 2.5 to 4.0 s |
 
-These are the CPU times of the ngspice processes on this machine while other work kept four to eight of its eight cores busy, which moved the time of one iteration between 2.4 and 3.0 ms whether the characterisations ran alone or three at once. The whole model bench, with its three Verilator records, took 80 to 94 s of CPU. The old characterisation at tt seed 15 took 300 s of wall time on the same machine beside one other: 20 s for the switch run, 75 s for the weight run and 203 s for the first-decision runs.
+These are the CPU times of the ngspice processes, each run once, on this machine beside other work, which moved the time of one iteration between 2.2 and 2.8 ms whether the characterisations ran alone or three at once. The simulated time is 4.08 us. The whole model bench, with its three Verilator records, took 80 to 100 s of CPU. The old characterisation at tt seed 15 took 300 s of wall time on the same machine beside one other: 20 s for the switch run, 75 s for the weight run and 203 s for the first-decision runs.
 
 These shortcuts were tried and not kept:
 
@@ -212,8 +212,8 @@ These shortcuts were tried and not kept:
 | CMPCLK falling over 3 ns in the trials | the same number of time points |
 | The switch slots in a run of their own at ngspice's default reltol | 10 % fewer iterations in all, but at ss_cold the pedestals moved by up to 34 uV and the on-resistance by 1.6 %, and the model's SFDR near fs/10 by 0.18 dB |
 | The on-resistance from the plate's lag behind a 7 ns ramp onto each level, in the pedestal tracks, with no test current | about a tenth fewer time points, but the ramp charges the plate from below once the switch is on. With the boot capacitor at a tenth the switch read 1.4 kohm at 1.2 V and ss_cold, and the model's SNDR near fs/10 there, 56.7 dB, no longer caught that planted fault |
-| The on-resistance from one track through all seven levels, with the test current | 12 fewer SAMPLE edges, but a switch that has been on for a while no longer shows a slow boost. With the boot capacitor at a tenth it read 407 ohm at 1.2 V and ss_cold, against 2.9 kohm in a track of its own, where 28 ns after the sampling edge the plate was still 98 mV below its input, and the model's SNDR there was 60.0 dB |
+| The on-resistance from one track through all seven levels, with the test current | fewer SAMPLE edges, but a switch that has been on for a while no longer shows a slow boost. With the boot capacitor at a tenth it read 407 ohm at 1.2 V and ss_cold, against 2.9 kohm in a track of its own, where 28 ns after the sampling edge the plate was still 98 mV below its input, and the model's SNDR there was 60.0 dB |
 
 ## Pedestal taken outside the converter
 
-The switch run took the pedestal from a deck of the two switches, the array and the comparator, with the bottom plates on ideal sources, SAMPLE from a buf_4 on an ideal VDD, and the comparator's clock tied low. In the converter the pedestal is smaller at the top of the input range: at tt the switch deck gave -3.23 and -13.64 mV at 0 and 1.2 V, and the converter's own top level gives -3.10 and -12.51 mV. The transistor staircase's own conversions at tt hold their top plates, 6 ns after each hold edge, within 30 uV rms and 70 uV at most of the converter's table, against 0.50 mV rms and 1.04 mV at most of the switch deck's (`signoff sim signoff/jorsa.toml staircase --corner tt`, 32 conversions from codes 50 to 970, extracted CDAC and switch). On the same staircase, the model converted 29 of 32 levels to the transistors' codes with the converter's pedestals and 24 with the switch deck's. At a mismatch seed the switch deck also drew other devices than the converter, so the pedestal's shape over the input was another draw. The pedestal now comes from slots in the converter's own top level. The pedestal's spread fell from 10.3 to 9.4 mV at tt seed 15 and from 8.7 to 7.8 mV at ss_cold, and the model's SFDR near fs/10 rose from 69.40 to 70.10 dB and from 66.19 to 67.21 dB. Put back into the new parameters, the switch deck's pedestals alone take it to 69.48 and 66.08 dB (model bench).
+The switch run took the pedestal from a deck of the two switches, the array and the comparator, with the bottom plates on ideal sources, SAMPLE from a buf_4 on an ideal VDD, and the comparator's clock tied low. In the converter the pedestal is smaller at the top of the input range: at tt the switch deck gave -3.23 and -13.64 mV at 0 and 1.2 V, and the converter's own top level gives -3.10 and -12.46 mV. The transistor staircase's own conversions at tt hold their top plates, 6 ns after each hold edge, within 26 uV rms and 68 uV at most of the converter's table, against 0.50 mV rms and 1.04 mV at most of the switch deck's (`signoff sim signoff/jorsa.toml staircase --corner tt`, 32 conversions from codes 50 to 970, extracted CDAC and switch). On the same staircase, the model converted 29 of 32 levels to the transistors' codes with the converter's pedestals and 24 with the switch deck's. At a mismatch seed the switch deck also drew other devices than the converter, so the pedestal's shape over the input was another draw. The pedestal now comes from slots in the converter's own top level. The pedestal's spread fell from 10.3 to 9.3 mV at tt seed 15 and from 8.7 to 7.8 mV at ss_cold, and the model's SFDR near fs/10 rose from 69.40 to 70.13 dB and from 66.19 to 67.35 dB. Put back into the new parameters, the switch deck's pedestals alone take it to 69.49 and 66.04 dB (model bench).
