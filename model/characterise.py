@@ -49,13 +49,14 @@ AHEAD = 0.5
 
 # Switch slots, one a level. Each starts with a Ron track of its own, the input already at
 # the level and the plate still where the slot before left it, as a conversion's track
-# starts away from the input, and a test current that lifts the plate above its input. A switch with
-# its boot capacitor at a tenth boosts slowly: 28 ns into such a track its plate was still
-# 98 mV below a 1.2 V input at ss_cold, and that took the model's SNDR below the row. One
-# long track through all the levels read the same switch at 407 ohm against 2.9 kohm and
-# missed the fault. Every other level has a Ron track, and the levels between take the
-# geometric mean of their neighbours: over the healthy switch's nearly straight table that
-# is within 0.01 ohm, and over the faulty switch's steep one within 16 %.
+# starts away from the input, and a test current that lifts the plate above its input. A
+# switch with its boot capacitor at a tenth boosts slowly: 28 ns into such a track its
+# plate was still 98 mV below a 1.2 V input at ss_cold, and that took the model's SNDR
+# below the row. One long track through all the levels read the same switch at 407 ohm
+# against 2.9 kohm and missed the fault. Every other level has a Ron track, and the levels
+# between take the geometric mean of their neighbours: over the healthy switch's nearly
+# straight table that is within 0.01 ohm, and over the faulty switch's steep one within
+# 16 %.
 RON_LEVELS = (0, 2, 4, 6)
 TEST_CURRENT = 100e-6
 SLOT_START = 10.0

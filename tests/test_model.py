@@ -168,11 +168,6 @@ def test_the_logic_outputs_swing_to_dvdd():
 
 # Schedule of the transient run
 
-def value_at(corners, time):
-    """A PWL's value at a time, from its corners."""
-    return float(np.interp(time, [at for at, _ in corners], [value for _, value in corners]))
-
-
 def level_at(points, time):
     """The level of a stepped source at a time, from the (time, new level) pairs that the decks turn into 100 ps edges."""
     return [value for at, value in points if at <= time][-1]
