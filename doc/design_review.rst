@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, from the specification and the plan alone: concrete cases were worked through it on paper, with no simulation, and gave the faults below. A second reading of the plan added case S1, a review of the first landing (the netlists, benches and waveforms of the first whole converter) added cases R7 to R13, and a review of the built specification added cases R14 to R23. Each case is kept here with its fix and the test or run that covers it. Results name the run that made them; "not run yet" means the test does not exist yet.
+The plan was reviewed before any design work, from the specification and the plan alone: concrete cases were worked through it on paper, with no simulation, and gave the faults below. A second reading of the plan added case S1, a review of the first landing (the netlists, benches and waveforms of the first whole converter) added cases R7 to R13, a review of the built specification added cases R14 to R23, a review of the plan beyond the specification added R24 to R27, and a review of the drawn switch and of the cost of sign-off added R28 to R37. Each case is kept here with its fix and the test or run that covers it. Results name the run that made them; "not run yet" means the test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,63 @@ The plan was reviewed before any design work, from the specification and the pla
      - Every converter bench's measurement counts those lines in the run's log and prints their number (xspice_behind_count) and the largest gap (xspice_behind_max_ps); a line without its two times fails the measurement.
      - tests/test_adc_measure.py; every converter bench.
      - Pass (``make test``). The wakeup runs at tt, ss_cold and ff_hot printed xspice_behind_count 0 (``signoff sim signoff/jorsa.toml wakeup``).
+   * - R24
+     - Eight channels, the next channel selected while the present one converts. The open sampling switch then faces the next channel's input and the held plate droops by up to 0.8 LSB a side by the last decision, a 1.7 LSB spread against the 0.5 LSB crosstalk target.
+     - high
+     - The converted channel stays connected until its last decision; its select falls on the rising edge of cycle 14 and the next rises on the falling edge.
+     - Crosstalk bench of the eight-channel macro at ff_hot, with the next channel at either rail.
+     - Not run yet: the eight-channel macro is not built.
+   * - R25
+     - Gated logic supply, EN rising after a long power-down. Isolation cells released by EN pass the core's outputs while its rail still ramps, and a runt on DP8 or DONE moves a floating top plate or hands out a false code.
+     - high
+     - Isolation enable and the core's reset clear from EN and a delayed EN on the always-on DVDD, the delay longer than the header's turn-on at ss_cold.
+     - Wake bench with the header, the gated rail and the mapped core on transistors.
+     - Not run yet: the gated logic supply is not built.
+   * - R26
+     - Clock gates per group cost about as much as the flip-flops' clocks that they save, which leaves the logic near 150 to 200 uW.
+     - medium
+     - Fewer clocked sinks: the mask decoded from the counter, decisions in latches, DOUT behind one gate.
+     - Power bench with gate-level activity.
+     - Not run yet: the logic is unchanged.
+   * - R27
+     - Drawing the switch and comparator would drop the inter-block wire estimates with them, which moves the gain by about 2 LSB near code 970 and the model with it.
+     - medium
+     - The inter-block estimates stay until a top level is drawn; only the share inside a drawn block leaves.
+     - gain_error_pct and the fitted top-plate capacitance recorded before and after each block lands.
+     - The estimates stay in ip/jorsa_adc.sp; the comparator and drivers are not drawn yet.
+   * - R28
+     - The isolated p-wells of the sampling switch and the relief device have no junctions in any simulated netlist, although the kit's isolbox is in every header's diode library. About 60 to 97 fF of p-well junction is missing from each well.
+     - medium
+     - jorsa_bootstrap brings both wells out as ports (SWITCH_WELL, RELIEF), labelled on metal, and the wrapper jorsa_sampler (ip/jorsa_sampler.sp) hangs the kit's isolbox on each at the drawn sizes (13.3 x 8.5 um and 11 x 11.5 um). The top level, the bootstrap bench and the model's characterisation use the wrapper. Magic still extracts no isolbox, which is why the junctions sit one level above the drawn cell.
+     - Bootstrap bench and model bench at tt, ss_cold and ff_hot before and after (design failures, "Isolated wells without their junctions").
+     - Pedestal spread 10.98 to 12.29 mV at tt, 9.97 to 11.20 mV at ss_cold and 12.50 to 14.03 mV at ff_hot; relief peak 1.445 to 1.410, 1.525 to 1.506 and 1.354 to 1.304 V; Ron 38.4 to 39.6, 49.3 to 51.2 and 37.5 to 38.5 ohm; model SFDR near Nyquist 67.18 to 66.78, 66.40 to 65.67 and 64.53 to 63.17 dB, SNDR near fs/10 59.35 to 59.32, 59.45 to 59.16 and 58.71 to 58.43 dB (extracted CDAC and switch, the bench with one switch on a buf_2 as it then stood). The open row isolated_well_junction left signoff/pending.
+   * - R30
+     - layout/kit_rules.py counted the p+ taps inside the isolated wells as substrate ties for LU.b.
+     - low
+     - Taps under nBuLay no longer count as substrate ties, and N+ inside an isolated well must reach a tap of that same well.
+     - tests/test_kit_rules.py: a tap inside an isolated well that must not count, the same tap outside, which must.
+     - Pass (``make test``); the old script fails both new tests. ``make layout`` passes on the CDAC and the switch.
+   * - R31
+     - The stress rows came from a bench that drove one switch from a buf_2 on VDD. In the converter a buf_4 on DVDD drives both switches and 10 fF, and there the relief device peaked at 1.552 V (P) and 1.550 V (N) at ss, -40 C, 1.32 V, over the 1.55 V rows.
+     - medium
+     - The bootstrap bench drives both switches as the converter does, each input at its absolute maximum in turn, and the wells' junctions of R28 slow the relief node.
+     - benches/converter_stress.sp (four conversions of the whole converter at each input's absolute maximum) at ss_cold and ss_cold_high, recorded, beside the bootstrap bench at the same corners.
+     - With the wells, in the converter 1.502 V (P) and 1.498 V (N) at ss_cold and 1.524 and 1.520 V at ss, -40 C, 1.32 V; the bench reads 1.506 and 1.518 V there (``signoff sim crossings/jorsa_crossings.toml converter_stress`` and ``bootstrap --corner ss_cold,ss_cold_high``, extracted). Both sides hold 1.55 V.
+   * - R32
+     - DVDD was never simulated apart from VDD, though it is a pin of its own with the same range.
+     - low
+     - Every corner carries dvdd; the fixture feeds DVDD, CLK and EN from it, and the logic's bridges and the measurement read logic levels at half of it. The powerdown row sweeps vdd at each corner with DVDD at the corner's dvdd, which puts VDD at 1.08 V under DVDD at 1.32 V at ff_hot. That case showed the comparator's outputs at VDD driving a buf_1 on DVDD partly on (2.396 uA against 2 uA), and the outputs now reach DVDD through a level shifter of their own (ip/jorsa_comparator_shifter.sp).
+     - Four crossings with DVDD at one end of the range and VDD at the other, both ways, at ss, -40 C and ff, 85 C (crossings/jorsa_crossings.toml), for the bootstrap and wakeup benches; the powerdown row at ff_hot.
+     - Bootstrap: relief peak at most 1.516 V, Ron at most 51.5 ohm, every row held (``signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_dvdd_high,ss_cold_dvdd_low,ff_hot_dvdd_high,ff_hot_dvdd_low``, extracted). Wakeup: first code 205.76 to 205.86 ns, at most 1 LSB from the settled code, lowest top plate 0.026 V (``signoff sim crossings/jorsa_crossings.toml wakeup`` at the same corners, extracted, before the comparator's level shifter went in). Power-down at ff_hot with the shifter: 1.891 uA at VDD 1.08 V and 1.978 uA at 1.32 V.
+   * - R33
+     - The model took the comparator offset at the first decision's common mode only, while the plain groups decide up to about 80 mV lower.
+     - low
+     - Five seeds measured at four common modes each in one session; the shift reached 0.67 LSB, so the model's offset now follows the top plates' common mode with a slope for each seed, from the first decision's threshold at two input common modes in the converter's own netlist.
+     - Offset bench's fixture at 0.595, 0.56, 0.52 and 0.51 V, seeds 1 to 5 at tt and ss_cold (design failures, "Comparator offset moves with the common mode"); ``test_offset_that_falls_with_the_common_mode_only_raises_codes``.
+     - Shifts from 0.595 to 0.51 V between -1.575 and +0.744 mV (-0.67 to +0.32 LSB); seeds 2 and 3 move by more than 0.25 LSB at both corners.
+   * - R36
+     - Power-down at ff_hot and 1.32 V with mismatch: 1.974 uA on the nominal netlist, and over 2 uA at most seeds.
+     - high
+     - The gated logic supply of the next work cuts the logic's leakage out. Until then the miss is listed in signoff/pending.
+     - powerdown bench over the 20 fixed seeds at ff_hot and 1.32 V (``make mc``).
+     - 1.993 to 2.041 uA, 18 of 20 seeds over 2 uA, worst seed 12 (``signoff sim signoff/jorsa.toml powerdown --corner ff_hot -j 3 --samples 20 --at vdd=1.32``, CDAC and switch extracted with the wells, routed logic on transistors). The nominal netlist reads 1.978 uA.
