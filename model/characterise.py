@@ -112,6 +112,13 @@ BISECTIONS = 7
 SEARCH = (-16.125e-3, 15.875e-3)
 PRIME = -24e-3
 
+# The offset moves with the plates' common mode, by up to 1.6 mV between the first decision
+# and the plain groups' lowest at five seeds, so a second bisection finds the threshold again
+# at LOW_CENTER, within LOW_SPAN of the first, and the model takes the slope between the two.
+LOW_CENTER = 0.52
+LOW_BISECTIONS = 5
+LOW_SPAN = 4e-3
+
 
 class CharacterisationError(Exception):
     pass
@@ -197,7 +204,7 @@ def trial_read(k):
 
 
 def trials():
-    return 1 + BISECTIONS
+    return 1 + BISECTIONS + LOW_BISECTIONS
 
 
 def run_end():
@@ -425,7 +432,10 @@ def search_control(dvdd):
     """
     lines = [f"let level = {PRIME}", f"let low = {SEARCH[0]}", f"let high = {SEARCH[1]}"]
     for k in range(trials()):
-        lines += [f"let plus = {CENTER} + level / 2", f"let minus = {CENTER} - level / 2",
+        center = CENTER if k <= BISECTIONS else LOW_CENTER
+        if k == BISECTIONS + 1:
+            lines += [f"let low = level - {LOW_SPAN}", f"let high = level + {LOW_SPAN}"]
+        lines += [f"let plus = {center} + level / 2", f"let minus = {center} - level / 2",
                   "alter vholdp dc = $&plus", "alter vholdn dc = $&minus",
                   "delete all", f"stop when time > {trial_read(k):.2f}n", "resume",
                   "let comparator = v(xadc.cmpbuf)",
@@ -633,27 +643,35 @@ def decisions(values, count, dvdd):
     return found
 
 
-def search_threshold(levels, found):
-    """The first decision's threshold from the bisection's trials, the unused first one left out.
+def bisection(levels, found, bracket, first=0):
+    """The threshold that a bisection's trials bracket, numbered from first.
 
     Each trial must sit in the middle of the bracket that the decisions before it left, and
     the threshold is the middle of the last bracket. A search whose bracket kept one of its
     ends has not seen the threshold inside the range.
     """
+    low, high = bracket
+    for k, (level, decided) in enumerate(zip(levels, found), start=first):
+        if abs(level - (low + high) / 2) > 1e-9:
+            raise CharacterisationError(f"trial {k} sat at {level * 1e3:.4f} mV, off the middle of its bracket")
+        if decided:
+            high = level
+        else:
+            low = level
+    if low == bracket[0] or high == bracket[1]:
+        raise CharacterisationError(f"every decision fell on one side, so the threshold lies outside "
+                                    f"{bracket[0] * 1e3:.3f} to {bracket[1] * 1e3:.3f} mV")
+    return (low + high) / 2
+
+
+def search_threshold(levels, found):
+    """(threshold at CENTER, threshold at LOW_CENTER) from every trial, the unused first one left out."""
     if len(levels) != len(found) or len(levels) != trials():
         raise CharacterisationError(f"{len(levels)} trial levels and {len(found)} decisions, where {trials()} were run")
-    low, high = SEARCH
-    for k in range(1, len(levels)):
-        if abs(levels[k] - (low + high) / 2) > 1e-9:
-            raise CharacterisationError(f"trial {k} sat at {levels[k] * 1e3:.4f} mV, off the middle of its bracket")
-        if found[k]:
-            high = levels[k]
-        else:
-            low = levels[k]
-    if low == SEARCH[0] or high == SEARCH[1]:
-        raise CharacterisationError(f"every decision fell on one side, so the threshold lies outside "
-                                    f"{SEARCH[0] * 1e3:.3f} to {SEARCH[1] * 1e3:.3f} mV")
-    return (low + high) / 2
+    split = 1 + BISECTIONS
+    offset = bisection(levels[1:split], found[1:split], SEARCH, first=1)
+    low = bisection(levels[split:], found[split:], (offset - LOW_SPAN, offset + LOW_SPAN), first=split)
+    return offset, low
 
 
 def pedestal_difference(params, difference):
@@ -715,8 +733,11 @@ def fit(values, noise, vref, dvdd, temperature):
     # The model adds each side's pedestal before it compares, and the bench sets the plates
     # themselves, so the comparator's threshold on its plates is the model's offset as it is
     levels = [values[f"trial_{k}_level"] for k in range(trials())]
-    offset = search_threshold(levels, decisions(values, trials(), dvdd))
+    offset, low = search_threshold(levels, decisions(values, trials(), dvdd))
+    slope = (low - offset) / (LOW_CENTER - CENTER)
     figures["fit_offset_mv"] = offset * 1e3
+    figures["fit_offset_low_mode_mv"] = low * 1e3
+    figures["fit_offset_slope_mv_per_v"] = slope * 1e3
     figures["fit_threshold_mv"] = (offset - pedestal_difference(params, offset)) * 1e3
     figures["fit_noise_mv"] = noise
 
@@ -728,6 +749,8 @@ def fit(values, noise, vref, dvdd, temperature):
         "table_step_v": LEVELS[1] - LEVELS[0],
         "table_levels": len(LEVELS),
         "comparator_offset_v": offset,
+        "comparator_offset_cm_v": CENTER,
+        "comparator_offset_slope": slope,
         "comparator_noise_v": noise * 1e-3,
     })
     return params, figures

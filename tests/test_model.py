@@ -301,15 +301,21 @@ def test_a_plate_off_its_input_at_the_hold_edge_fails(error):
 
 # First-decision threshold
 
-def bisect(offset):
-    """Trial levels and decisions of the search against a comparator that turns at offset, as the deck runs it."""
+def bisect(offset, low_offset=None):
+    """Trial levels and decisions of both searches against a comparator that turns at offset at CENTER
+    and at low_offset at LOW_CENTER, as the deck runs them."""
+    low_offset = offset if low_offset is None else low_offset
     low, high = characterise.SEARCH
     levels, found = [characterise.PRIME], [int(characterise.PRIME > offset)]
-    for _ in range(characterise.BISECTIONS):
-        level = (low + high) / 2
-        levels.append(level)
-        found.append(int(level > offset))
-        low, high = (low, level) if found[-1] else (level, high)
+    for count, turn in ((characterise.BISECTIONS, offset), (characterise.LOW_BISECTIONS, low_offset)):
+        if turn is low_offset and count == characterise.LOW_BISECTIONS:
+            middle = (low + high) / 2
+            low, high = middle - characterise.LOW_SPAN, middle + characterise.LOW_SPAN
+        for _ in range(count):
+            level = (low + high) / 2
+            levels.append(level)
+            found.append(int(level > turn))
+            low, high = (low, level) if found[-1] else (level, high)
     return levels, found
 
 
@@ -318,7 +324,20 @@ def test_the_search_finds_the_threshold_within_a_quarter_step(offset):
     levels, found = bisect(offset)
     step = (characterise.SEARCH[1] - characterise.SEARCH[0]) / 2 ** characterise.BISECTIONS
     assert step == pytest.approx(0.25e-3)
-    assert characterise.search_threshold(levels, found) == pytest.approx(offset, abs=step / 2 + 1e-9)
+    assert characterise.search_threshold(levels, found)[0] == pytest.approx(offset, abs=step / 2 + 1e-9)
+
+
+@pytest.mark.parametrize("shift", [-1.6e-3, -0.4e-3, 0.7e-3, 3.5e-3])
+def test_the_second_search_finds_the_threshold_at_the_low_common_mode(shift):
+    offset = 2.3e-3
+    found_offset, found_low = characterise.search_threshold(*bisect(offset, offset + shift))
+    assert found_low - found_offset == pytest.approx(shift, abs=0.25e-3 + 1e-9)
+
+
+@pytest.mark.parametrize("shift", [-4.2e-3, 4.2e-3])
+def test_a_low_mode_threshold_beyond_its_span_fails(shift):
+    with pytest.raises(characterise.CharacterisationError, match="outside"):
+        characterise.search_threshold(*bisect(1e-3, 1e-3 + shift))
 
 
 @pytest.mark.parametrize("offset", [-20e-3, 16.1e-3])
@@ -354,6 +373,7 @@ def test_the_deck_stops_once_ahead_of_the_search_and_after_each_trial(tmp_path):
     assert sum(line.startswith("stop when") for line in control) == characterise.trials()
     assert control.count("if trial_1_cmp > 0.54") == 1
     assert "let plus = 0.6 + level / 2" in control and "let minus = 0.6 - level / 2" in control
+    assert "let plus = 0.52 + level / 2" in control and "let minus = 0.52 - level / 2" in control
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.08\n.param vref=1.2\n.param dvdd=1.08\n")
     deck = characterise.converter_deck(header, "cells.spice", None, 1.08).splitlines()
@@ -456,6 +476,8 @@ def test_synthetic_blocks_give_their_own_parameters(tmp_path, monkeypatch):
         for k, low in enumerate(characterise.LEAK_INPUTS):
             assert values[f"leak_{k}_{side}"] == pytest.approx((characterise.LEAK_HELD - low) / 1e9, rel=0.01)
     assert params["comparator_offset_v"] == pytest.approx(3.3e-3, abs=0.125e-3)
+    # the synthetic comparator's threshold does not move with the common mode
+    assert abs(params["comparator_offset_slope"]) < 0.3e-3 / (characterise.CENTER - characterise.LOW_CENTER)
     assert figures["fit_threshold_mv"] == pytest.approx(3.3, abs=0.125)
 
 
