@@ -27,6 +27,7 @@ module jorsa_model_tb;
 
   real vcm = 0.6;
   real amplitude = 1.0;
+  real phase_degrees = 0.0;
   real frequency_hz;
   real differential;
   real levels[$];
@@ -48,6 +49,7 @@ module jorsa_model_tb;
   initial begin
     void'($value$plusargs("vcm=%f", vcm));
     void'($value$plusargs("amplitude=%f", amplitude));
+    void'($value$plusargs("phase=%f", phase_degrees));
     void'($value$plusargs("points=%d", points));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("repeats=%d", repeats));
@@ -91,7 +93,7 @@ module jorsa_model_tb;
     @(posedge clk);
     fork
       forever begin
-        drive(amplitude * $sin(2.0 * PI * frequency_hz * $realtime * 1e-9));
+        drive(amplitude * $sin(2.0 * PI * frequency_hz * $realtime * 1e-9 + phase_degrees * PI / 180.0));
         #(adc.sample ? PERIOD_NS / 8 : PERIOD_NS / 2);
       end
       begin
