@@ -217,3 +217,9 @@ The plan was reviewed before any design work, from the specification and the pla
      - The gated logic supply of the next work cuts the logic's leakage out. Until then the miss is listed in signoff/pending.
      - powerdown bench over the 20 fixed seeds at ff_hot and 1.32 V (``make mc``).
      - 1.993 to 2.041 uA, 18 of 20 seeds over 2 uA, worst seed 12 (``signoff sim signoff/jorsa.toml powerdown --corner ff_hot -j 3 --samples 20 --at vdd=1.32``, CDAC and switch extracted with the wells, routed logic on transistors). The nominal netlist reads 1.978 uA.
+   * - R35
+     - The model's SFDR near Nyquist at ff_hot was never set beside the transistors'. Without the wells, 64 samples at 31/64 fs gave 66.9 dB on transistors against the model's 64.5 dB.
+     - medium
+     - The same comparison on the final netlist, with the wells of R28, and a like-for-like check of the model on the transistors' own samples: the model's testbench starts its sine at a given phase, so it converts the same 64 inputs as the transistor deck.
+     - benches/sine_nyquist.sp (64 conversions of a -1 dBFS sine over 31 cycles, recorded by ``make corners``) and the model at ff_hot.
+     - Transistors: SNDR 57.37 dB, SFDR 61.33 dB, the third harmonic the largest spur (``signoff sim benches/records.toml sine_nyquist --corner ff_hot``, CDAC and switch extracted with the wells, before the comparator's level shifter went in). Model at ff_hot, 8192 points: SFDR 64.93 dB. The model, started at the deck's phase (11.8 degrees in its own time) with its noise off, converts the same 64 samples within 1 LSB of the transistors at every sample, and its own 64-point SFDR reads 63.42, 64.51 and 66.10 dB at 11.7, 11.8 and 11.9 degrees, so a 64-sample record cannot decide 1 dB. A fit of the transistors' held plates at the first decision against the model's pedestal and tracking leaves a sampling instant that moves with the input (64 ps/V^2), which alone puts the third harmonic near -71 dBc. Neither view is shown wrong at that level; the stretch row keeps its pending line with the transistors' 61.3 dB beside the model's figures.

@@ -32,12 +32,12 @@ BENCH_HIGH = 1.2
 # by more than 2 uV (tt, seed 15).
 PRINT_STEP, MAX_STEP = "50p", "10n"
 
-# The transient runs take reltol 3e-4, which saves a quarter of their iterations against
-# 1e-4. It left every weight within 6e-5 of itself at ss_cold, and every first decision at
-# tt seeds 15, 16 and 18 and at ss_cold as it was. At ngspice's default of 1e-3 the
-# weights moved by up to 3e-4 at ss_cold and the model's SNDR by 0.26 dB, and a decision
-# next to the threshold had turned at two of the 20 tt seeds.
-TRANSIENT_RELTOL = 3e-4
+# The transient runs at reltol 1e-4. At 3e-4, a quarter fewer iterations, the run stopped
+# on "timestep too small" in the middle of a comparator decision at two of the 60 seeds of
+# make model (tt seed 20, ff_hot seed 12), and both ran through at 1e-4. At ngspice's
+# default of 1e-3 the weights moved by up to 3e-4 at ss_cold and the model's SNDR by
+# 0.26 dB, and a decision next to the threshold had turned at two of the 20 tt seeds.
+TRANSIENT_RELTOL = 1e-4
 
 # Every reading of a held plate comes at least QUIET after the last bottom-plate edge. The
 # drivers and VREF keep settling for tens of nanoseconds after a step, and readings taken
@@ -100,17 +100,17 @@ HOLD_CLOSED = 10.0
 # CMPCLK rises and falls as the logic times it after a hold edge. A bisection splits the
 # search range in BISECTIONS trials, after an unused trial well below the range: the first
 # decision after start-up came out 1 at a level that later runs decided 0. The thresholds
-# of CI's sign-off run lay between -11.5 and 9.25 mV over the corners and the 20 tt seeds,
-# so the range spans 16 mV either side, and a threshold outside it stops the
-# characterisation. The range is offset by half the final step so that no trial sits at
-# 0 V, where a nominal corner's decision is decided by the simulator's residues.
+# of make model reach past 16 mV at ff_hot, and the offset row holds 20 mV, so the range
+# spans 32 mV either side, and a threshold outside it stops the characterisation. The
+# range is offset by half the final step so that no trial sits at 0 V, where a nominal
+# corner's decision is decided by the simulator's residues.
 TRIAL = 50.0
 TRIAL_TRACK = 25.0
 DECISION_FROM, DECISION_TO = 6.25, 12.4
 DECISION_READ = 45.0
-BISECTIONS = 7
-SEARCH = (-16.125e-3, 15.875e-3)
-PRIME = -24e-3
+BISECTIONS = 8
+SEARCH = (-32.125e-3, 31.875e-3)
+PRIME = -40e-3
 
 # The offset moves with the plates' common mode, by up to 1.6 mV between the first decision
 # and the plain groups' lowest at five seeds, so a second bisection finds the threshold again

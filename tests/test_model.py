@@ -319,7 +319,7 @@ def bisect(offset, low_offset=None):
     return levels, found
 
 
-@pytest.mark.parametrize("offset", [-15.7e-3, -11.5e-3, -0.2e-3, 0.0, 0.3e-3, 9.25e-3, 15.6e-3])
+@pytest.mark.parametrize("offset", [-31.7e-3, -17.2e-3, -0.2e-3, 0.0, 0.3e-3, 9.25e-3, 31.6e-3])
 def test_the_search_finds_the_threshold_within_a_quarter_step(offset):
     levels, found = bisect(offset)
     step = (characterise.SEARCH[1] - characterise.SEARCH[0]) / 2 ** characterise.BISECTIONS
@@ -340,7 +340,7 @@ def test_a_low_mode_threshold_beyond_its_span_fails(shift):
         characterise.search_threshold(*bisect(1e-3, 1e-3 + shift))
 
 
-@pytest.mark.parametrize("offset", [-20e-3, 16.1e-3])
+@pytest.mark.parametrize("offset", [-33e-3, 32.1e-3])
 def test_a_search_that_never_turns_fails(offset):
     with pytest.raises(characterise.CharacterisationError, match="outside"):
         characterise.search_threshold(*bisect(offset))
