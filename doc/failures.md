@@ -291,7 +291,7 @@ The characterisation's whole-converter decks included the corner's header first 
 
 One characterisation took 9 to 15 core-minutes: a 3.5 us switch run, a 1.75 us weight run and 1.3 to 1.5 us of first-decision runs, the last two on the whole converter. Nearly all time points fall in the first nanosecond after an edge, in steps of a few picoseconds, about 130 for a SAMPLE or CMPCLK edge and 90 for a logic output. The fixture's 80 MHz clock, which reaches only the stand-in logic, added about 100 points at every edge: the first 600 ns of the weight run at tt took 2834 points with it and 1942 without. The first-decision runs cost about 600 points a trial, and the coarse and fine runs took 28 trials.
 
-Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient then gives four of the seven input levels a short track with the earlier 100 uA test current for the on-resistance, and every level a track without it for the pedestal, steps each logic output once at mid-scale, and ends with a bisection of eight trials for the comparator's threshold on its plates. The clock's edges are moved past the end of the run, the step is capped at 10 ns in place of 0.5 ns, and the transient runs at reltol 3e-4. Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone. The planted switch with a tenth of its boot capacitor still takes the model's SNDR near fs/10 at ss_cold to 50.7 dB, where the old characterisation's figures give 49.6 dB (`signoff sim signoff/jorsa.toml model --corner ss_cold --samples 0` on the patched netlist).
+Every parameter now comes from the converter's own top level at the bench's corner and seed, in one ngspice run, and the noise from the comparator noise bench's own deck. The run first holds the top plates from the bench for AC operating points at seven levels, which give the plates' capacitance, and DC ones at three low inputs, which give the open switches' leakage. One transient then gives four of the seven input levels a short track with the earlier 100 uA test current for the on-resistance, and every level a track without it for the pedestal, steps each logic output once at mid-scale, and ends with a bisection of eight trials for the comparator's threshold on its plates. The clock's edges are moved past the end of the run, and the step is capped at 10 ns in place of 0.5 ns. The transient first ran at reltol 3e-4 and now runs at 1e-4 ("Characterisation stopped at two seeds of make model" below). Each bench characterises at its own corner and seed, so the reuse in build/characterisation, against the rule that benches share no results, is gone. The planted switch with a tenth of its boot capacitor still takes the model's SNDR near fs/10 at ss_cold to 50.7 dB, where the old characterisation's figures give 49.6 dB (`signoff sim signoff/jorsa.toml model --corner ss_cold --samples 0` on the patched netlist).
 
 | Corner | Iterations | Time points | Converter run alone | With three at once | Noise deck |
 |---|---|---|---|---|---|
@@ -316,3 +316,7 @@ These shortcuts were tried and not kept:
 ## Pedestal taken outside the converter
 
 The switch run took the pedestal from a deck of the two switches, the array and the comparator, with the bottom plates on ideal sources, SAMPLE from a buf_4 on an ideal VDD, and the comparator's clock tied low. In the converter the pedestal is smaller at the top of the input range: at tt the switch deck gave -3.23 and -13.64 mV at 0 and 1.2 V, and the converter's own top level gives -3.10 and -12.46 mV. The transistor staircase's own conversions at tt hold their top plates, 6 ns after each hold edge, within 26 uV rms and 68 uV at most of the converter's table, against 0.50 mV rms and 1.04 mV at most of the switch deck's (`signoff sim signoff/jorsa.toml staircase --corner tt`, 32 conversions from codes 50 to 970, extracted CDAC and switch). On the same staircase, the model converted 29 of 32 levels to the transistors' codes with the converter's pedestals and 24 with the switch deck's. At a mismatch seed the switch deck also drew other devices than the converter, so the pedestal's shape over the input was another draw. The pedestal now comes from slots in the converter's own top level. The pedestal's spread fell from 10.3 to 9.3 mV at tt seed 15 and from 8.7 to 7.8 mV at ss_cold, and the model's SFDR near fs/10 rose from 69.40 to 70.13 dB and from 66.19 to 67.35 dB. Put back into the new parameters, the switch deck's pedestals alone take it to 69.49 and 66.04 dB (model bench).
+
+## Characterisation stopped at two seeds of make model
+
+The first make model on the final netlist (20 fixed seeds at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 7 --samples 20`) lost three of its 60 seeds. At tt seed 20 and ff_hot seed 12 the characterisation's transient stopped on "Timestep too small" about 0.5 ns into a comparator decision of the offset search (at 4.210 and 4.060 us, the failing node named as the input source's branch and as the switch well's isolbox diode). Both decks ran through with the whole transient at reltol 1e-4 in place of 3e-4, at a third more CPU (85 s against 64 s). Setting 1e-4 only for the search, after the first stop, did not help, so the whole transient now runs at 1e-4. At ff_hot seed 18 the comparator's threshold lay outside the search's 16 mV either side, so the search now spans 32 mV, past the offset row's 20 mV, in one more bisection with the same 0.25 mV step.
