@@ -24,9 +24,12 @@ xintegratep pairp VSS cap_cmim w=2.5u l=2.5u
 xintegraten pairn VSS cap_cmim w=2.5u l=2.5u
 
 * regenerative latch, latchp falls when INP is higher
-* Minimum length for regeneration speed
-xlatchnp latchp latchn pairp VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xlatchnn latchn latchp pairn VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* The NMOS pair is 0.26 um long: their mismatch reaches the input through the pair's gain,
+* which changes with the common mode, and at 0.13 um it moved the offset by up to 1.4 mV
+* over a conversion, enough to add 0.4 LSB of DNL at some seeds.
+xlatchnp latchp latchn pairp VSS sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xlatchnn latchn latchp pairn VSS sg13_lv_nmos w=3u l=0.26u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* minimum length for regeneration speed
 xlatchpp latchp latchn VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xlatchpn latchn latchp VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 

@@ -284,7 +284,7 @@ Rows as judged in that run:
 
 ## Model, long records
 
-`signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 7`
+`signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 8`
 
 65536-point FFTs near fs/10 and near Nyquist at -1 dBFS, and DNL and INL from a 524288-sample sine histogram, each on the model characterised at that corner.
 
@@ -292,41 +292,41 @@ Rows as judged in that run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fit_ron_max_ohm_p | 39.62 | 51.12 | 38.44 |
-| fit_pedestal_spread_mv_p | 10.41 | 8.753 | 12.06 |
+| fit_ron_max_ohm_p | 39.56 | 51.11 | 38.44 |
+| fit_pedestal_spread_mv_p | 10.39 | 8.753 | 12.07 |
 | fit_total_ff_p | 3548 | 3854 | 3241 |
 | fit_slope_per_v_p | -0.0006602 | -0.0005778 | -0.0007465 |
 | fit_capacitance_residual_ppm_p | 8.484 | 6.087 | 15.23 |
-| fit_before_spread_uv_p | 8.1 | 10.6 | 158.5 |
-| fit_split_difference_pct_p | 0.1027 | 0.3388 | 0.02337 |
-| fit_late_split_difference_pct_p | 0.002444 | 0.002242 | 0.02228 |
-| fit_ron_max_ohm_n | 39.62 | 51.12 | 38.44 |
-| fit_pedestal_spread_mv_n | 10.41 | 8.753 | 12.06 |
+| fit_before_spread_uv_p | 8.7 | 8.9 | 157.6 |
+| fit_split_difference_pct_p | 0.1065 | 0.3447 | 0.02337 |
+| fit_late_split_difference_pct_p | 0.002547 | 0.002208 | 0.02255 |
+| fit_ron_max_ohm_n | 39.56 | 51.11 | 38.44 |
+| fit_pedestal_spread_mv_n | 10.39 | 8.753 | 12.07 |
 | fit_total_ff_n | 3548 | 3854 | 3241 |
 | fit_slope_per_v_n | -0.0006482 | -0.0005779 | -0.0008263 |
 | fit_capacitance_residual_ppm_n | 8.726 | 6.107 | 10.27 |
-| fit_before_spread_uv_n | 7.5 | 11 | 159 |
-| fit_split_difference_pct_n | 0.1023 | 0.3387 | 0.02328 |
-| fit_late_split_difference_pct_n | 0.002263 | 0.002211 | 0.02218 |
-| fit_differential_split_pct | 0.0001364 | 0.0001361 | 0.0003418 |
+| fit_before_spread_uv_n | 7.8 | 8.6 | 158.5 |
+| fit_split_difference_pct_n | 0.1064 | 0.3449 | 0.02328 |
+| fit_late_split_difference_pct_n | 0.002229 | 0.002211 | 0.02259 |
+| fit_differential_split_pct | 3.41e-05 | 0.0001361 | 0.000376 |
 | fit_offset_mv | 0 | 0 | 0 |
 | fit_offset_low_mode_mv | 0.125 | -0.125 | -0.125 |
 | fit_offset_slope_mv_per_v | -1.562 | 1.563 | 1.563 |
-| fit_threshold_mv | 0 | 0.0001 | 0 |
+| fit_threshold_mv | 0 | 0 | 0 |
 | fit_noise_mv | 0.2669 | 0.1697 | 0.3714 |
-| sndr_db | 59.21 | 59.42 | 58.81 |
-| sfdr_db | 66.64 | 66.12 | 65.92 |
-| sndr_nyquist_db | 59.23 | 59.44 | 58.58 |
-| sfdr_nyquist_db | 66.65 | 66.14 | 65.03 |
-| enob | 9.71 | 9.745 | 9.643 |
+| sndr_db | 59.24 | 59.42 | 58.79 |
+| sfdr_db | 66.81 | 66.11 | 65.84 |
+| sndr_nyquist_db | 59.25 | 59.43 | 58.57 |
+| sfdr_nyquist_db | 66.83 | 66.13 | 64.96 |
+| enob | 9.714 | 9.744 | 9.64 |
 | dnl_lsb | 0.2818 | 0.3431 | 0.2647 |
-| inl_lsb | 0.3196 | 0.3514 | 0.3677 |
+| inl_lsb | 0.3135 | 0.3513 | 0.3712 |
 
 Rows as judged in that run:
 
 ## Model, mismatch
 
-`signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 7 --samples 20`
+`signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 8 --samples 20`
 
 8192-point FFTs and a 65536-sample histogram, as the sign-off rows take them, each seed's model characterised on that seed's netlist at that corner.
 
@@ -334,86 +334,86 @@ Rows as judged in that run:
 
 | Seed | sndr_db | sfdr_nyquist_db | dnl_lsb | inl_lsb | fit_offset_mv |
 |---|---|---|---|---|---|
-| 1 | 59.33 | 67.07 | 0.6408 | 0.6649 | -3.75 |
-| 2 | 58.88 | 65.54 | 0.3589 | 0.4844 | 0.5 |
-| 3 | 59.73 | 68.5 | 0.3331 | 0.3539 | -2.5 |
-| 4 | 58.76 | 65.25 | 0.4356 | 0.5206 | 1.25 |
-| 5 | 59.37 | 67.28 | 0.5128 | 0.5762 | -3.5 |
-| 6 | 59.74 | 69.46 | 0.3074 | 0.3575 | 5.25 |
-| 7 | 58.95 | 66.08 | 0.7948 | 0.6513 | -1.5 |
-| 8 | 59.31 | 67.13 | 0.256 | 0.4085 | -2.75 |
-| 9 | 59.07 | 66.08 | 0.2789 | 0.442 | 3.75 |
-| 10 | 59.38 | 67.23 | 0.2048 | 0.3461 | -4.5 |
-| 11 | 59.02 | 66.62 | 0.8974 | 0.8023 | 8.5 |
-| 12 | 59.21 | 66.82 | 0.4954 | 0.5744 | 5.25 |
-| 13 | 59.25 | 66.69 | 0.4357 | 0.391 | -0.75 |
-| 14 | 59.24 | 67 | 0.564 | 0.5893 | -1.75 |
-| 15 | 59 | 65.85 | 0.5896 | 0.5459 | -5.75 |
-| 16 | 59.54 | 68.62 | 0.5383 | 0.6118 | 8.75 |
-| 17 | 58.88 | 65.86 | 0.4099 | 0.4703 | 5.25 |
-| 18 | 59.57 | 68.25 | 0.564 | 0.6219 | -15.5 |
-| 19 | 59.15 | 66.8 | 0.3844 | 0.4445 | -4.75 |
-| 20 | failed: no sndr_db, sfdr_nyquist_db, dnl_lsb, inl_lsb, fit_offset_mv in its command.log | | | | |
+| 1 | 59.36 | 67.24 | 0.5895 | 0.4975 | -3.5 |
+| 2 | 58.9 | 65.65 | 0.3589 | 0.4847 | 0.5 |
+| 3 | 59.75 | 68.73 | 0.3331 | 0.3488 | -2.5 |
+| 4 | 58.81 | 65.57 | 0.4356 | 0.5208 | 1.25 |
+| 5 | 59.41 | 67.34 | 0.4615 | 0.455 | -3.25 |
+| 6 | 59.77 | 69.67 | 0.3074 | 0.3512 | 5.25 |
+| 7 | 59.01 | 66.1 | 0.6665 | 0.5808 | -1.25 |
+| 8 | 59.35 | 67.43 | 0.256 | 0.4087 | -2.75 |
+| 9 | 59.12 | 66.31 | 0.2788 | 0.4423 | 3.75 |
+| 10 | 59.41 | 67.35 | 0.2048 | 0.3482 | -4.5 |
+| 11 | 59.08 | 66.48 | 0.6923 | 0.7089 | 8.25 |
+| 12 | 59.27 | 66.86 | 0.3588 | 0.4364 | 5 |
+| 13 | 59.25 | 66.72 | 0.4357 | 0.3923 | -0.75 |
+| 14 | 59.29 | 67.21 | 0.487 | 0.4681 | -1.5 |
+| 15 | 59.02 | 65.95 | 0.5896 | 0.5442 | -5.75 |
+| 16 | 59.63 | 68.78 | 0.5126 | 0.5201 | 8.5 |
+| 17 | 58.91 | 65.93 | 0.299 | 0.463 | 5 |
+| 18 | 59.57 | 68.27 | 0.564 | 0.6224 | -15.5 |
+| 19 | 59.17 | 66.86 | 0.3844 | 0.4461 | -4.75 |
+| 20 | 58.05 | 63.58 | 0.8718 | 0.6863 | -7.5 |
 
-19 of 20 seeds ran through. Range over those: sndr_db 58.76 to 59.74, sfdr_nyquist_db 65.25 to 69.46, dnl_lsb 0.2048 to 0.8974, inl_lsb 0.3461 to 0.8023, fit_offset_mv -15.5 to 8.75.
+20 of 20 seeds ran through. Range over those: sndr_db 58.05 to 59.77, sfdr_nyquist_db 63.58 to 69.67, dnl_lsb 0.2048 to 0.8718, inl_lsb 0.3482 to 0.7089, fit_offset_mv -15.5 to 8.5.
 
 ### ss_cold
 
 | Seed | sndr_db | sfdr_nyquist_db | dnl_lsb | inl_lsb | fit_offset_mv |
 |---|---|---|---|---|---|
-| 1 | 59.41 | 66.71 | 0.6154 | 0.5343 | -2.5 |
-| 2 | 58.62 | 64.59 | 0.3594 | 0.53 | 0.75 |
-| 3 | 59.74 | 67.73 | 0.3848 | 0.3523 | -2.75 |
-| 4 | 58.65 | 64.28 | 0.5898 | 0.5497 | 2.5 |
-| 5 | 59.29 | 66.14 | 0.5644 | 0.6076 | -3.5 |
-| 6 | 59.77 | 68.15 | 0.2822 | 0.3774 | 5.75 |
-| 7 | 59.05 | 65.7 | 0.7693 | 0.5629 | -1.5 |
-| 8 | 59.51 | 66.52 | 0.3847 | 0.3724 | -2.75 |
-| 9 | 59.19 | 65.97 | 0.3077 | 0.4618 | 3 |
-| 10 | 59.46 | 66.62 | 0.2566 | 0.3942 | -4 |
-| 11 | 59.04 | 65.62 | 0.795 | 0.7279 | 7.25 |
-| 12 | 59.41 | 66.36 | 0.5387 | 0.6016 | 5 |
-| 13 | 59.37 | 66.05 | 0.4874 | 0.4991 | -0.5 |
-| 14 | 59.39 | 66.71 | 0.6412 | 0.5821 | -1 |
-| 15 | 58.72 | 64.19 | 0.6667 | 0.6561 | -5.25 |
-| 16 | 59.69 | 68.44 | 0.6924 | 0.6647 | 9.5 |
-| 17 | 59.15 | 65.81 | 0.5128 | 0.5559 | 5.25 |
-| 18 | 59.72 | 67.5 | 0.5899 | 0.5819 | -15 |
-| 19 | 59.24 | 66.4 | 0.4617 | 0.4438 | -4.5 |
-| 20 | 58.02 | 63.24 | 0.8719 | 0.8428 | -6.75 |
+| 1 | 59.42 | 66.67 | 0.6154 | 0.5313 | -2.5 |
+| 2 | 58.65 | 64.67 | 0.3594 | 0.5293 | 0.75 |
+| 3 | 59.79 | 67.8 | 0.3079 | 0.3447 | -3 |
+| 4 | 58.64 | 64.25 | 0.5898 | 0.5395 | 2.5 |
+| 5 | 59.27 | 66.13 | 0.5644 | 0.6316 | -3.5 |
+| 6 | 59.79 | 68.18 | 0.2822 | 0.3775 | 5.75 |
+| 7 | 59.04 | 65.66 | 0.7693 | 0.5637 | -1.5 |
+| 8 | 59.51 | 66.47 | 0.3847 | 0.3705 | -2.75 |
+| 9 | 59.19 | 65.95 | 0.3077 | 0.462 | 3 |
+| 10 | 59.48 | 66.72 | 0.2566 | 0.3942 | -4 |
+| 11 | 59.05 | 65.69 | 0.795 | 0.7279 | 7.25 |
+| 12 | 59.41 | 66.34 | 0.5387 | 0.5998 | 5 |
+| 13 | 59.38 | 66.07 | 0.4874 | 0.4993 | -0.5 |
+| 14 | 59.41 | 66.76 | 0.6412 | 0.5798 | -1 |
+| 15 | 58.72 | 64.18 | 0.6667 | 0.656 | -5.25 |
+| 16 | 59.79 | 68.41 | 0.6924 | 0.617 | 9.25 |
+| 17 | 59.15 | 65.81 | 0.4872 | 0.5551 | 5.25 |
+| 18 | 59.72 | 67.46 | 0.5899 | 0.5804 | -15 |
+| 19 | 59.24 | 66.43 | 0.4617 | 0.4422 | -4.5 |
+| 20 | 58.03 | 63.22 | 0.8719 | 0.8426 | -6.75 |
 
-20 of 20 seeds ran through. Range over those: sndr_db 58.02 to 59.77, sfdr_nyquist_db 63.24 to 68.44, dnl_lsb 0.2566 to 0.8719, inl_lsb 0.3523 to 0.8428, fit_offset_mv -15 to 9.5.
+20 of 20 seeds ran through. Range over those: sndr_db 58.03 to 59.79, sfdr_nyquist_db 63.22 to 68.41, dnl_lsb 0.2566 to 0.8719, inl_lsb 0.3447 to 0.8426, fit_offset_mv -15 to 9.25.
 
 ### ff_hot
 
 | Seed | sndr_db | sfdr_nyquist_db | dnl_lsb | inl_lsb | fit_offset_mv |
 |---|---|---|---|---|---|
-| 1 | 58.72 | 65.42 | 0.6403 | 0.6459 | -5 |
-| 2 | 58.48 | 64.14 | 0.4863 | 0.4835 | -0.25 |
-| 3 | 59.19 | 66.59 | 0.4256 | 0.3682 | -2 |
-| 4 | 58.27 | 64.02 | 0.4861 | 0.6006 | -0.25 |
-| 5 | 58.85 | 65.63 | 0.4477 | 0.4542 | -2.75 |
-| 6 | 59.17 | 66.99 | 0.4511 | 0.4199 | 4.5 |
-| 7 | 58.24 | 64.22 | 0.6915 | 0.5784 | -1.25 |
-| 8 | 58.72 | 65.01 | 0.4587 | 0.4101 | -2.75 |
-| 9 | 58.46 | 64.12 | 0.4523 | 0.4548 | 5.25 |
-| 10 | 58.83 | 65.48 | 0.4089 | 0.4244 | -5.5 |
-| 11 | 58.63 | 65.15 | 0.757 | 0.755 | 9.75 |
-| 12 | failed: no sndr_db, sfdr_nyquist_db, dnl_lsb, inl_lsb, fit_offset_mv in its command.log | | | | |
-| 13 | 58.88 | 65.1 | 0.4348 | 0.4109 | -0.25 |
-| 14 | 58.52 | 64.59 | 0.5815 | 0.6092 | -2.25 |
-| 15 | 58.58 | 64.59 | 0.6402 | 0.5454 | -6.25 |
-| 16 | 58.96 | 66.42 | 0.5333 | 0.5717 | 7 |
-| 17 | 58.32 | 63.89 | 0.3061 | 0.4787 | 4.5 |
-| 18 | failed: no sndr_db, sfdr_nyquist_db, dnl_lsb, inl_lsb, fit_offset_mv in its command.log | | | | |
-| 19 | 58.67 | 65.06 | 0.4346 | 0.453 | -4.75 |
-| 20 | 57.62 | 62.23 | 0.7944 | 0.7452 | -8.5 |
+| 1 | 58.67 | 65.24 | 0.6403 | 0.6452 | -5 |
+| 2 | 58.43 | 63.88 | 0.4863 | 0.5089 | -0.25 |
+| 3 | 59.18 | 66.48 | 0.4371 | 0.3686 | -2 |
+| 4 | 58.23 | 63.92 | 0.4861 | 0.5998 | -0.25 |
+| 5 | 58.82 | 65.42 | 0.4477 | 0.4503 | -2.75 |
+| 6 | 59.13 | 66.85 | 0.4399 | 0.425 | 4.5 |
+| 7 | 58.22 | 64.05 | 0.6915 | 0.5783 | -1.25 |
+| 8 | 58.7 | 64.92 | 0.4588 | 0.424 | -2.75 |
+| 9 | 58.44 | 64.03 | 0.4411 | 0.4557 | 5.25 |
+| 10 | 58.81 | 65.29 | 0.4089 | 0.4329 | -5.5 |
+| 11 | 58.6 | 64.99 | 0.757 | 0.7599 | 9.75 |
+| 12 | 58.76 | 65.03 | 0.4289 | 0.5123 | 4.75 |
+| 13 | 58.84 | 64.9 | 0.4348 | 0.4207 | -0.25 |
+| 14 | 58.5 | 64.52 | 0.5815 | 0.6107 | -2.25 |
+| 15 | 58.58 | 64.42 | 0.5374 | 0.4811 | -6 |
+| 16 | 58.95 | 66.25 | 0.477 | 0.5396 | 6.75 |
+| 17 | 58.3 | 63.86 | 0.3061 | 0.4775 | 4.5 |
+| 18 | 58.91 | 66.01 | 0.4605 | 0.5187 | -16.5 |
+| 19 | 58.64 | 64.94 | 0.4346 | 0.453 | -4.75 |
+| 20 | 57.58 | 62.11 | 0.7944 | 0.7494 | -8.5 |
 
-18 of 20 seeds ran through. Range over those: sndr_db 57.62 to 59.19, sfdr_nyquist_db 62.23 to 66.99, dnl_lsb 0.3061 to 0.7944, inl_lsb 0.3682 to 0.755, fit_offset_mv -8.5 to 9.75.
+20 of 20 seeds ran through. Range over those: sndr_db 57.58 to 59.18, sfdr_nyquist_db 62.11 to 66.85, dnl_lsb 0.3061 to 0.7944, inl_lsb 0.3686 to 0.7599, fit_offset_mv -16.5 to 9.75.
 
 Rows as judged in that run:
 
-- sndr_fs10: met on the schematic, 58.766 dB (at least 56) at ff_hot; 3 values from 58.766 to 59.367
-- dnl: not measured, 3 of 60 runs gave no value: at tt sample 20, the command of bench model exited with 1: model bench: characterise: ngspice failed on converter (exit 0), see /work/main/build/record/model_mc/spec/model/tt_sample_20/converter.log; see build/record/model_mc/spec/model/tt_sample_20/command.log
-- inl: not measured, 3 of 60 runs gave no value: at tt sample 20, the command of bench model exited with 1: model bench: characterise: ngspice failed on converter (exit 0), see /work/main/build/record/model_mc/spec/model/tt_sample_20/converter.log; see build/record/model_mc/spec/model/tt_sample_20/command.log
-- sfdr_nyquist: missed on the schematic, 64.931 dB (at least 66) at ff_hot; 3 values from 64.931 to 66.606, 1 outside
+- sndr_fs10: met on the schematic, 58.737 dB (at least 56) at ff_hot; 3 values from 58.737 to 59.36
+- dnl: missed on the schematic, 0.87185 LSB (at most 0.8) at ss_cold sample 20; 60 values from 0.20477 to 0.87185, 2 outside
+- inl: missed on the schematic, 0.84257 LSB (at most 0.8) at ss_cold sample 20; 60 values from 0.3447 to 0.84257, 1 outside
+- sfdr_nyquist: missed on the schematic, 64.853 dB (at least 66) at ff_hot; 3 values from 64.853 to 66.762, 1 outside

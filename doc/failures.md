@@ -320,3 +320,9 @@ The switch run took the pedestal from a deck of the two switches, the array and 
 ## Characterisation stopped at two seeds of make model
 
 The first make model on the final netlist (20 fixed seeds at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 7 --samples 20`) lost three of its 60 seeds. At tt seed 20 and ff_hot seed 12 the characterisation's transient stopped on "Timestep too small" about 0.5 ns into a comparator decision of the offset search (at 4.210 and 4.060 us, the failing node named as the input source's branch and as the switch well's isolbox diode). Both decks ran through with the whole transient at reltol 1e-4 in place of 3e-4, at a third more CPU (85 s against 64 s). Setting 1e-4 only for the search, after the first stop, did not help, so the whole transient now runs at 1e-4. At ff_hot seed 18 the comparator's threshold lay outside the search's 16 mV either side, so the search now spans 32 mV, past the offset row's 20 mV, in one more bisection with the same 0.25 mV step.
+
+## DNL over 0.8 LSB at some seeds, from the offset's common-mode slope
+
+With the comparator's offset following the top plates' common mode (the model's slope of R33 in the design review), make model's first full run on the final netlist gave DNL of 0.872 LSB at tt seed 20 and at ss_cold seed 20, against the specification's 0.8 LSB, and 0.79 to 0.80 LSB at ss_cold seed 11 and ff_hot seed 20 (`signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 8 --samples 20`). The seeds with the largest DNL were those with the largest slope, -11 to -14 mV per V. The plain groups decide at a common mode up to 73 mV below the first decision, so such a slope moves the late decisions' thresholds by up to 1 mV against the early ones, which acts like a weight error of those bits. CI's DNL row, at tt, would have failed at seed 20.
+
+The comparator's offset bench at tt was run at 0.595 and 0.51 V over seeds 1 to 10 with the mismatch of one group of devices at a time (mm_ok=0 on the others). The latch's NMOS pair (1.5/0.13 um) set most of the common-mode shift, up to 1.3 mV against at most 0.45 mV for the input pair and 0.2 mV for any other group. Their mismatch reaches the input through the pair's gain, which changes with the common mode, and at 0.13 um the length mismatch adds to their threshold mismatch. At 3/0.26 um the shift over the ten seeds fell from 0.68 to 0.37 mV rms (largest 1.40 to 0.72 mV), while 3/0.13 and 6/0.13 um left it at 0.60 and 0.62 mV. The latch's NMOS pair is now 3/0.26 um. The decision time at ss_cold for 1 mV is 1.07 ns (1.10 ns before), the noise 0.182 to 0.385 mV rms over the corners (0.170 to 0.371 before) and the largest offset over the 20 seeds at tt 11.65 mV (12.85 mV before) (`signoff sim signoff/jorsa.toml comparator comparator_noise --corner tt,ss_cold,ff_hot` and `comparator_offset --corner tt --samples 20`, schematic).
