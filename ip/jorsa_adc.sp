@@ -79,10 +79,13 @@ xcdac TOPP TOPN BP128A BP128B BP64A BP64B BP32A BP32B BP32 BP16 BP8 BP4 BP2 BP1
 
 * drivers
 * On each side a split group's a half follows its own side's decision and the b half the
-* other side's, so the lower side's b half rises while the higher side's a half falls.
-xdrvp DP8 DN8 DP7 DN7 DP6 DN6 DP5 DP4 DP3 DP2 DP1 DP0
+* other side's, so the lower side's b half rises while the higher side's a half falls. The
+* plain groups 32, 8 and 2 fall on the higher side, and 16, 4 and 1 follow the other side's
+* decision and rise on the lower side, so the common mode walks down and back by at most
+* 37 mV over a conversion instead of falling 73 mV.
+xdrvp DP8 DN8 DP7 DN7 DP6 DN6 DP5 DN4 DP3 DN2 DP1 DN0
 + BP128A BP128B BP64A BP64B BP32A BP32B BP32 BP16 BP8 BP4 BP2 BP1 VDD VREF VSS jorsa_drivers
-xdrvn DN8 DP8 DN7 DP7 DN6 DP6 DN5 DN4 DN3 DN2 DN1 DN0
+xdrvn DN8 DP8 DN7 DP7 DN6 DP6 DN5 DP4 DN3 DP2 DN1 DP0
 + BN128A BN128B BN64A BN64B BN32A BN32B BN32 BN16 BN8 BN4 BN2 BN1 VDD VREF VSS jorsa_drivers
 
 * reference decoupling

@@ -1,7 +1,8 @@
 * Jorsa bottom-plate drivers, one side
 
-* A control input high moves its plate: an a half or a plain group falls from VREF to VSS,
-* a b half rises from VSS to VREF. All inputs low park every plate at its start level.
+* A control input high moves its plate: an a half or the plain groups 32, 8 and 2 fall from
+* VREF to VSS, a b half or the plain groups 16, 4 and 1 rise from VSS to VREF. All inputs low
+* park every plate at its start level.
 * Junction areas assume 0.34 um of diffusion beyond the gate.
 
 .subckt jorsa_level_shifter D X XB VDD VREF VSS
@@ -54,28 +55,28 @@ xls32 D32 X32 XB32 VDD VREF VSS jorsa_level_shifter
 xmn32 B32 X32 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp32 B32 X32 VREF VREF sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* group 16: small groups at near-minimum size
+* group 16: small groups at near-minimum size, 16 rises from VSS
 xls16 D16 X16 XB16 VDD VREF VSS jorsa_level_shifter
-xmn16 B16 X16 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp16 B16 X16 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn16 B16 XB16 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp16 B16 XB16 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * group 8
 xls8 D8 X8 XB8 VDD VREF VSS jorsa_level_shifter
 xmn8 B8 X8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp8 B8 X8 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* group 4
+* group 4, rises from VSS
 xls4 D4 X4 XB4 VDD VREF VSS jorsa_level_shifter
-xmn4 B4 X4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp4 B4 X4 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn4 B4 XB4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp4 B4 XB4 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * group 2
 xls2 D2 X2 XB2 VDD VREF VSS jorsa_level_shifter
 xmn2 B2 X2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp2 B2 X2 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* group 1
+* group 1, rises from VSS
 xls1 D1 X1 XB1 VDD VREF VSS jorsa_level_shifter
-xmn1 B1 X1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp1 B1 X1 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn1 B1 XB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp1 B1 XB1 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends jorsa_drivers

@@ -127,15 +127,17 @@ class CharacterisationError(Exception):
 def moves(control):
     """What one logic output moves on each side: (side, group, bottom-plate step in units of VREF).
 
-    DPk lowers the P side's a half or plain group and raises the N side's b half, and DNk
-    the other way round, as the decisions do in a conversion.
+    DPk lowers the P side's a half and raises the N side's b half, and DNk the other way
+    round, as the decisions do in a conversion. Of the plain groups DP5, DP3 and DP1 lower
+    the P side's 32, 8 and 2, and DP4, DP2 and DP0 raise the N side's 16, 4 and 1.
     """
     bit = int(control[2:])
     own, other = ("p", "n") if control.startswith("dp") else ("n", "p")
     if bit >= 6:
         size = 128 >> (8 - bit)
         return [(own, f"{size}a", -1), (other, f"{size}b", 1)]
-    return [(own, str(32 >> (5 - bit)), -1)]
+    group = str(32 >> (5 - bit))
+    return [(own, group, -1)] if bit % 2 else [(other, group, 1)]
 
 
 def pwl(points, end):

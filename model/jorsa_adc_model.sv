@@ -130,13 +130,15 @@ module jorsa_adc_model (
 
   // Bottom-plate levels for the present controls
   // A split group's a half falls on the side that was higher and its b half rises on
-  // the side that was lower; the plain groups fall on the higher side only.
+  // the side that was lower. The plain groups 32, 8 and 2 fall on the higher side only,
+  // and 16, 4 and 1 (groups 7, 9 and 11) rise on the lower side only.
   function automatic real bottom_level(int side, int group);
     logic [8:0] own;
     logic [8:0] other;
     own   = side == 0 ? down_p : down_n;
     other = side == 0 ? down_n : down_p;
     if (group < 6) return group % 2 ? (other[8-group/2] ? vref : 0.0) : (own[8-group/2] ? 0.0 : vref);
+    if (group % 2) return other[11-group] ? vref : 0.0;
     return own[11-group] ? 0.0 : vref;
   endfunction
 

@@ -136,8 +136,10 @@ def test_leak_fit_recovers_a_decade_slope():
 def test_controls_move_the_groups_that_the_drivers_wire():
     assert characterise.moves("dp8") == [("p", "128a", -1), ("n", "128b", 1)]
     assert characterise.moves("dn6") == [("n", "32a", -1), ("p", "32b", 1)]
-    assert characterise.moves("dp4") == [("p", "16", -1)]
-    assert characterise.moves("dn0") == [("n", "1", -1)]
+    assert characterise.moves("dp5") == [("p", "32", -1)]
+    assert characterise.moves("dp4") == [("n", "16", 1)]
+    assert characterise.moves("dn1") == [("n", "2", -1)]
+    assert characterise.moves("dn0") == [("p", "1", 1)]
 
 
 def test_missing_garbled_or_infinite_measures_fail():
@@ -541,21 +543,22 @@ def test_ideal_model_gives_ideal_codes(model):
     assert list(codes) == [0, 1, 255, 256, 511, 512, 513, 767, 768, 1022, 1023]
 
 
-def test_one_more_unit_in_a_group_moves_the_dnl_at_its_bit(model):
+# The 8-unit group falls on the P side when P was higher, so its extra unit widens the codes
+# where its bit turns on above a zero remainder. The 16-unit group rises on the P side when
+# N was higher, so its extra unit widens the codes just below where its bit turns on.
+@pytest.mark.parametrize("group, units, worst", [(8, 9, [464, 496, 528, 560]), (7, 17, [479, 543])])
+def test_one_more_unit_in_a_group_moves_the_dnl_at_its_bit(model, group, units, worst):
     folder, binary = model
     steps = np.arange(448 * 8, 576 * 8) / 8 + 1 / 16
     volts = (steps - 512) * LSB
-    codes = run.levels(binary, ideal_parameters(folder, group=7, units=17), folder, volts)[:, 0]
+    codes = run.levels(binary, ideal_parameters(folder, group=group, units=units), folder, volts)[:, 0]
     assert np.all(np.diff(codes) >= 0)
     found = sorted(set(codes))[1:-1]
     widths = np.array([np.count_nonzero(codes == code) / 8 for code in found])
     dnl = widths - 1
 
-    # The 16-unit group moves on the decision of bit 5, so its extra unit widens the
-    # codes where bit 5 turns on above a zero remainder (480 and 544 here).
-    worst = [code for code, value in zip(found, dnl) if abs(value) > 0.5]
-    assert worst == [480, 544]
-    assert dnl[found.index(480)] == pytest.approx(1, abs=0.2)
+    assert [code for code, value in zip(found, dnl) if abs(value) > 0.5] == worst
+    assert dnl[found.index(worst[0])] == pytest.approx(1, abs=0.2)
     assert all(abs(value) < 0.2 for code, value in zip(found, dnl) if code not in worst)
 
 

@@ -44,7 +44,7 @@ cn1 TOPN N1 1f
 cndummy TOPN VSS 1f
 .ends jorsa_cdac
 
-* a halves and plain groups fall when their input rises, b halves rise
+* a halves and the plain groups 32, 8 and 2 fall when their input rises, b halves and 16, 4 and 1 rise
 .subckt jorsa_drivers D128A D128B D64A D64B D32A D32B D32 D16 D8 D4 D2 D1
 + B128A B128B B64A B64B B32A B32B B32 B16 B8 B4 B2 B1 VDD VREF VSS
 b128a B128A VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D128A) - 0.6)))
@@ -54,11 +54,11 @@ b64b B64B VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D64B) - 0.6)))
 b32a B32A VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D32A) - 0.6)))
 b32b B32B VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D32B) - 0.6)))
 b32 B32 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D32) - 0.6)))
-b16 B16 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D16) - 0.6)))
+b16 B16 VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D16) - 0.6)))
 b8 B8 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D8) - 0.6)))
-b4 B4 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D4) - 0.6)))
+b4 B4 VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D4) - 0.6)))
 b2 B2 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D2) - 0.6)))
-b1 B1 VSS v = v(VREF) * (0.5 - 0.5 * tanh(40 * (v(D1) - 0.6)))
+b1 B1 VSS v = v(VREF) * (0.5 + 0.5 * tanh(40 * (v(D1) - 0.6)))
 .ends jorsa_drivers
 
 * decides while CLK is high and holds the decision while it is low

@@ -28,7 +28,8 @@ The input is sampled on the top plates. The first decision needs no switching. E
 | Switch with its wells | `ip/jorsa_sampler.sp` | the drawn switch with the kit's isolbox junctions on its two isolated wells, at the drawn sizes, since Magic extracts no isolbox; the top level, the bootstrap bench and the model use it |
 | CDAC | `ip/jorsa_cdac.sp`, `layout/jorsa_cdac.py` | both sides, 2 x 512 unit cap_cmim, each its own instance; schematic typed out by `ip/gen_cdac.py`, drawn by a klayout.db script and simulated extracted |
 | Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
-| Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS pair of 5/0.4 um, SR latch |
+| Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS input pair of 5/0.4 um, latch NMOS of 3/0.26 um, SR latch |
+| Comparator level shifter | `ip/jorsa_comparator_shifter.sp` | brings the comparator's outputs from VDD to DVDD, where the logic's kit cells take them, because the two supplies may sit at opposite ends of their range |
 | Top level | `ip/jorsa_adc.sp` | blocks, kit cells between logic and analog, VREF and VDD decoupling, estimated wire loads outside the array |
 | Conversion control | `rtl/jorsa_sar.sv` | SAR register, split-half decisions, EN sequencing, DOUT and DONE; placed and routed on sg13g2_stdcell by `make flow` for the powerdown and power benches, run through d_cosim elsewhere (`rtl/jorsa_logic_cosim.sp`) |
 
@@ -101,7 +102,7 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Ope
 
 ```
 make setup     # Python for the scripts, the Verilated logic for d_cosim, the model's testbench
-make flow      # the routed logic, and its SPICE on kit cells for the powerdown and power benches
+make flow      # the routed logic, its SPICE on kit cells for the powerdown bench, and OpenSTA's inputs
 make test      # script tests, the Icarus logic tests (wake, around the model, routed netlist)
 ```
 
@@ -110,14 +111,14 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 | `make sim CORNER=tt` | the whole converter with the 32-level staircase and the short sine, codes printed |
 | `make layout` | draws the CDAC and the bootstrapped switch into `build/layout/` and measures the LU.b and wide-metal spacing rules on both |
 | `make pex` | `signoff run signoff/cdac.toml` and `signoff/bootstrap.toml`: DRC, LVS, C-only extraction, the weight row of the drawn array and the Ron row of the drawn switch |
-| `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, written into `doc/corners.md` |
-| `make mc SEEDS=20` | the whole-converter staircase on fixed mismatch seeds, each seed's model characterised on that seed's netlist and converting the same inputs, written into `doc/corners.md` |
+| `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, the power with the routed logic on transistors at tt and the whole-converter sine near Nyquist at ff_hot (`benches/records.toml`), written into `doc/corners.md` |
+| `make mc SEEDS=20` | the whole-converter staircase at ss_cold on fixed mismatch seeds, each seed's model characterised on that seed's netlist and converting the same inputs, and the power-down current at ff_hot and 1.32 V over the same seeds, written into `doc/corners.md` |
 | `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds at each of the three corners, written into `doc/corners.md`. A seed's characterisation and model run take about 80 s on one core at tt |
 | `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners, its route violations and the cells on the raw CLK, which must be the pin's clock gate alone. It writes the routed netlist as SPICE on the kit's cells with each net's routed capacitance (`build/flow/jorsa_logic.sp`); `make logic` runs `make logic-test` after it. The flow's own `make lvs` fails as installed and is not run |
 | `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from the records that `make corners`, `make mc` and `make model` leave in `build/record`; it stops and names the target to run for any record that is missing |
 
-`.ci/run` installs what CI uses, builds everything (`make setup`, `make layout`, `make flow`), runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints each one's wall time.
+`.ci/run` installs what CI uses, builds everything (`make setup`, `make layout`, `make flow`), runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints each one's wall time, then the core-minutes of every bench and planted fault (`benches/cost.py`, from the run folders' file times) and its own wall time.
 
 ## Sign-off
 
@@ -125,12 +126,13 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 
 ## Simulation notes
 
-- The logic is the subcircuit `jorsa_logic`, with two views. The converter benches run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown and power benches run the routed netlist on transistors (`build/flow/jorsa_logic.sp`, written by `make flow`), because a behavioural view draws no current. It holds the clock tree's buffers and dummy loads, the tie cells and each net's routed capacitance to DVSS, and its cells draw DVDD through the 0 V source `vlogic`, so a bench can read the logic's own current. The fillers hold no devices.
-- The logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`) also writes `jorsa_bench.vcd` into its build folder. It holds 16 conversions of random codes at 80 MHz with EN high, under the scope `jorsa_bench_tb.adc.sar`, and the power bench takes OpenSTA's figure for the routed logic from it. The transistor logic's own power is printed beside that figure as a check.
-- The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which runs the converter's own top level at the bench's corner and seed, with the logic's outputs driven by sources on DVDD, so that a mismatch seed draws the same devices as the staircase deck. AC and DC operating points with the top plates held by the bench give each plate's capacitance over the input range and the open switch's leakage. In the same run one transient then gives every other one of seven input levels a short track with a test current for the on-resistance and every level a track without it for the pedestal, steps each logic output once at mid-scale for the group weights at the decision instant, and ends with a bisection for the plate difference at which the comparator's first decision turns, which is the model's offset. The noise is the comparator's `.noise` estimate on the noise bench's own deck. Every bench characterises at its own corner and seed, in about 75 s of CPU at tt, and keeps nothing for another. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
+- The logic is the subcircuit `jorsa_logic`, with two views. The converter benches and the power bench run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the routed netlist on transistors (`build/flow/jorsa_logic.sp`, written by `make flow`), because a behavioural view draws no current. It holds the clock tree's buffers and dummy loads, the tie cells and each net's routed capacitance to DVSS, and its cells draw DVDD through the 0 V source `vlogic`, so a bench can read the logic's own current. The fillers hold no devices.
+- The power bench takes the logic's power from OpenSTA on the routed netlist, with the activity of the logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`, 16 conversions of random codes at 80 MHz, scope `jorsa_bench_tb.adc.sar`). The same converter with the routed logic on transistors is a record of `make corners` (`power_routed` in `benches/records.toml`), which prints the simulated logic power beside OpenSTA's figure.
+- The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which runs the converter's own top level at the bench's corner and seed, with the logic's outputs driven by sources on DVDD, so that a mismatch seed draws the same devices as the staircase deck. AC and DC operating points with the top plates held by the bench give each plate's capacitance over the input range and the open switch's leakage. In the same run one transient then gives every other one of seven input levels a short track with a test current for the on-resistance and every level a track without it for the pedestal, steps each logic output once at mid-scale for the group weights at the decision instant, and ends with two bisections for the plate difference at which the comparator's first decision turns, at the first decision's common mode and 80 mV below it. The model takes the first as its offset and the slope between the two as the offset's dependence on the common mode. The noise is the comparator's `.noise` estimate on the noise bench's own deck. Every bench characterises at its own corner and seed, in about 85 s of CPU at tt, and keeps nothing for another. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
 - The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
-- ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE 'A' device, so the decks with the logic in d_cosim (staircase, sine, CM drop, wake) set it to 2 through `xtrtol`, and abstol to 100 pA, in `benches/waves.inc`. On CI's decks of 95d42e1 (extracted CDAC and switch) the staircase at every corner and the sine at tt gave the same codes, and the CM drop and wake figures agreed; in CI's run of 947b9c9 the staircases took 19 to 21 minutes, against 27 to 39 in that of 95d42e1. trtol 3 and 7 stopped on "timestep too small" (see the design failures).
+- ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE 'A' device, so the decks with the logic in d_cosim set it to 2 through `xtrtol`, and abstol to 100 pA, in `benches/cosim.inc`. trtol 3 and 7 stopped on "timestep too small" (see the design failures). They step at most 2 ns, which takes about a quarter of the time points out of a power-down, and the staircase at tt and ss_cold gave every code as before with it and the DVDD decoupling.
+- DVDD carries 23 pF of thick-oxide decoupling like VDD. Without it the kit cells' edges rang DVDD near 16 GHz behind the bench's 1 nH, which both moved DVDD by up to 81 mV with the routed logic on transistors and set the converter decks' step.
 - The top plates float while EN is low, so the converter fixture starts them at the common mode with an initial condition, and starts the comparator's SR latch in one state.
 - ngspice devices are silent in a transient, so the comparator noise is an estimate from `.noise` at the integration-phase bias, weighted over the integration window.
 
