@@ -16,7 +16,7 @@ The plan was reviewed before any design work, from the specification and the pla
    * - R1
      - Bottom plates parked at VSS in power-down. The first conversion after EN starts from the wrong levels (1023 for an input that should read 767), and EN falling in mid-conversion pulls the floating top plates to about -0.65 V, so the sampling switch conducts back into the source and the comparator pair is overstressed.
      - high
-     - Plates parked at their start levels (a halves, plain groups and the fixed unit at VREF, b halves at VSS) with both sampling switches open, so no EN edge moves a top plate.
+     - Plates parked at their start levels (a halves, the plain groups 32, 8 and 2 and the fixed unit at VREF, b halves and the plain groups 16, 4 and 1 at VSS) with both sampling switches open, so no EN edge moves a top plate.
      - ``wakeup`` bench: EN dropped in mid-conversion and raised at two CLK phases, input near either end; prints the lowest top-plate voltage.
      - Lowest top plate 0.022 V at tt, 0.017 V at ss_cold, 0.018 V at ff_hot; first code 0 LSB from the settled code at all three (``signoff sim signoff/jorsa.toml wakeup``, schematic).
    * - R2

@@ -2,7 +2,7 @@
 
 Jorsa is a 10-bit, 5 MS/s differential SAR ADC hard macro on IHP SG13G2 at 1.2 V. It digitises the laser-bias, photodiode and temperature monitor voltages of an optical-link transceiver and powers down between bursts. Full scale is 2.4 V differential peak to peak, set by a 1.2 V bench reference.
 
-The converter uses monotonic capacitor switching (Liu et al., "A 10-bit 50-MS/s SAR ADC with a monotonic capacitor switching procedure", IEEE JSSC 45(4), 2010). Its three largest capacitors are split in halves, as in the divided-capacitor DAC of the UIS thesis on a 28 nm SAR (Design of an Analog to Digital Converter in a 28 nm CMOS Process, section 3.3.1). On every decision the higher side's a half falls while the lower side's b half rises, so only the six small groups move the comparator's common mode. It falls 72.8 mV over a conversion, and 219 mV with DN8 typed as DP8 on the P side's 128b driver, the planted fault (`signoff sim signoff/jorsa.toml cmdrop --corner tt`, schematic with the CDAC extracted, on the project and on a patched copy).
+The converter uses monotonic capacitor switching (Liu et al., "A 10-bit 50-MS/s SAR ADC with a monotonic capacitor switching procedure", IEEE JSSC 45(4), 2010). Its three largest capacitors are split in halves, as in the divided-capacitor DAC of the UIS thesis on a 28 nm SAR (Design of an Analog to Digital Converter in a 28 nm CMOS Process, section 3.3.1). On every decision the higher side's a half falls while the lower side's b half rises, so only the six small groups move the comparator's common mode. Of those, the 32, 8 and 2 fall on the higher side and the 16, 4 and 1 rise on the lower side, so the common mode walks down and back by at most 37.2 mV over a conversion, where letting all six fall took it down 72.8 mV. With DN8 typed as DP8 on the P side's 128b driver, the planted fault, it falls 183.7 mV (`signoff sim signoff/jorsa.toml cmdrop --corner tt`, CDAC and switch extracted, on the project and on a patched copy).
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ VREF --> drivers' supply and 46 pF of thick-oxide and MIM decoupling; VDD: 23 pF
 DVDD, DVSS --> the logic and every kit cell that it drives
 ```
 
-The input is sampled on the top plates. The first decision needs no switching. Each later decision moves one group: for the split groups (128, 64 and 32 units, each as halves a and b) both sides move, for the six plain groups (32, 16, 8, 4, 2, 1) only the higher side falls. While tracking, the a halves, the plain groups and the fixed unit sit at VREF and the b halves at VSS.
+The input is sampled on the top plates. The first decision needs no switching. Each later decision moves one group: for the split groups (128, 64 and 32 units, each as halves a and b) both sides move, for the six plain groups only one side moves, the higher side's 32, 8 or 2 falling and the lower side's 16, 4 or 1 rising. While tracking, the a halves, the plain groups 32, 8 and 2 and the fixed unit sit at VREF, and the b halves and the plain groups 16, 4 and 1 at VSS.
 
 | Block | File | Notes |
 |---|---|---|

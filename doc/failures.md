@@ -326,3 +326,7 @@ The first make model on the final netlist (20 fixed seeds at tt, ss_cold and ff_
 With the comparator's offset following the top plates' common mode (the model's slope of R33 in the design review), make model's first full run on the final netlist gave DNL of 0.872 LSB at tt seed 20 and at ss_cold seed 20, against the specification's 0.8 LSB, and 0.79 to 0.80 LSB at ss_cold seed 11 and ff_hot seed 20 (`signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 8 --samples 20`). The seeds with the largest DNL were those with the largest slope, -11 to -14 mV per V. The plain groups decide at a common mode up to 73 mV below the first decision, so such a slope moves the late decisions' thresholds by up to 1 mV against the early ones, which acts like a weight error of those bits. CI's DNL row, at tt, would have failed at seed 20.
 
 The comparator's offset bench at tt was run at 0.595 and 0.51 V over seeds 1 to 10 with the mismatch of one group of devices at a time (mm_ok=0 on the others). The latch's NMOS pair (1.5/0.13 um) set most of the common-mode shift, up to 1.3 mV against at most 0.45 mV for the input pair and 0.2 mV for any other group. Their mismatch reaches the input through the pair's gain, which changes with the common mode, and at 0.13 um the length mismatch adds to their threshold mismatch. At 3/0.26 um the shift over the ten seeds fell from 0.68 to 0.37 mV rms (largest 1.40 to 0.72 mV), while 3/0.13 and 6/0.13 um left it at 0.60 and 0.62 mV. The latch's NMOS pair is now 3/0.26 um. The decision time at ss_cold for 1 mV is 1.07 ns (1.10 ns before), the noise 0.182 to 0.385 mV rms over the corners (0.170 to 0.371 before) and the largest offset over the 20 seeds at tt 11.65 mV (12.85 mV before) (`signoff sim signoff/jorsa.toml comparator comparator_noise --corner tt,ss_cold,ff_hot` and `comparator_offset --corner tt --samples 20`, schematic).
+
+The longer latch pair was not enough. The next make model (`signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 8 --samples 20`) still gave 0.897 LSB at tt seed 20 and 0.820 LSB at ff_hot seed 20, with the same slope of -10.9 mV per V in the converter's own netlist at tt seed 20. With that seed's parameters and the slope set to zero the model gives 0.384 LSB, so the slope alone added half an LSB. Nominal runs of the offset bench with 5 mV put on one device's gate at a time showed why: the latch's NMOS pair moves the common-mode shift by 0.065 to 0.09 mV per mV of its threshold mismatch at every size tried (3/0.26, 4/0.5 and 6/0.5 um), the input pair by 0.16 to 0.24 mV per percent of its current-factor mismatch, and the latch's PMOS pair by 0.015 to 0.05 mV per mV. Over 20 seeds the shift stayed near 0.5 mV rms for each of those sizes, so a larger comparator would not have brought the worst seed inside the row.
+
+The cure is a smaller common-mode excursion. The plain groups 16, 4 and 1 now start at VSS and rise on the lower side, as the b halves do, while 32, 8 and 2 still fall on the higher side (ip/jorsa_drivers.sp, the wiring in ip/jorsa_adc.sp, the model's bottom levels and the characterisation's steps). Each decision still moves the difference by the same step, but the common mode walks down 37.5 mV and back instead of falling 73 mV, and the late decisions sit within about 13 mV of each other. With the parameters of the failing seeds, the model alone gave 0.615 LSB at tt seed 20 (0.897 before), 0.640 LSB at ff_hot seed 20 (0.820) and 0.539 LSB at ss_cold seed 20 (0.718). The CM drop reads 37.2 mV at every corner (72.7 mV before), and 183.7 mV with the planted split-wiring slip (`signoff sim signoff/jorsa.toml cmdrop --corner tt,ss_cold,ff_hot`, CDAC and switch extracted).
