@@ -238,7 +238,7 @@ def powerdown_mismatch(jobs, seeds):
                            at="vdd=1.32")
     names = ["vdd_current_ua", "dvdd_current_ua", "logic_current_ua", "vref_current_ua", "supply_current_ua"]
     rows, values = seeds_table(ROOT / "build/record/powerdown_mc/spec/powerdown", seeds, names, log="run.log",
-                               corner="ff_hot")
+                               corner="ff_hot_vdd_1.32")
     ran = len(values[names[0]])
     spans = ", ".join(f"{name} {min(found):.4g} to {max(found):.4g}" for name, found in values.items() if found)
     body = [f"`{shown}`", "", "Currents in uA with EN low and CLK running, the routed logic on transistors.", "",

@@ -208,9 +208,9 @@ The plan was reviewed before any design work, from the specification and the pla
    * - R33
      - The model took the comparator offset at the first decision's common mode only, while the plain groups decide up to about 80 mV lower.
      - low
-     - Five seeds measured at four common modes each in one session; the shift reached 0.67 LSB, so the model's offset now follows the top plates' common mode with a slope for each seed, from the first decision's threshold at two input common modes in the converter's own netlist.
+     - Five seeds measured at four common modes each in one session; the shift reached 0.67 LSB, so the model's offset now follows the top plates' common mode with a slope for each seed, from the first decision's threshold at two plate common modes (0.6 and 0.52 V) in the converter's own netlist. With it the model's DNL reached 0.897 LSB at tt seed 20, over the 0.8 LSB row, and a longer latch pair in the comparator did not bring it back (design failures, "DNL over 0.8 LSB at some seeds"). The plain groups 16, 4 and 1 now rise on the lower side while 32, 8 and 2 fall on the higher side, which halves the common mode's excursion over a conversion.
      - Offset bench's fixture at 0.595, 0.56, 0.52 and 0.51 V, seeds 1 to 5 at tt and ss_cold (design failures, "Comparator offset moves with the common mode"); ``test_offset_that_falls_with_the_common_mode_only_raises_codes``.
-     - Shifts from 0.595 to 0.51 V between -1.575 and +0.744 mV (-0.67 to +0.32 LSB); seeds 2 and 3 move by more than 0.25 LSB at both corners.
+     - Shifts from 0.595 to 0.51 V between -1.575 and +0.744 mV (-0.67 to +0.32 LSB); seeds 2 and 3 move by more than 0.25 LSB at both corners. With the alternating plain groups the CM drop is 37.2 mV at every corner and the model's DNL over the 20 tt seeds at most 0.615 LSB (seed 20), INL 0.551 LSB (``signoff sim signoff/jorsa.toml model --corner tt --samples 20``, CDAC and switch extracted); make model's three corners are in doc/corners.md.
    * - R36
      - Power-down at ff_hot and 1.32 V with mismatch: 1.974 uA on the nominal netlist, and over 2 uA at most seeds.
      - high

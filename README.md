@@ -124,6 +124,33 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 
 `signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC and the bootstrapped switch extracted from their layouts, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights), and `signoff run signoff/bootstrap.toml` the drawn switch alone (DRC, LVS, extraction and its Ron at ss_cold). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
+### Cost
+
+CI may take 30 minutes of wall time on 8 cores and 150 core-minutes for the benches and planted faults of every configuration together, so that a machine with 2 cores still finishes within CI's two hours. `.ci/run` prints both at its end, the core-minutes taken from each run folder's file times by `benches/cost.py`.
+
+AFTER_TABLE
+
+The figures before come from a clean-clone run of 3ef8340 with eight runs at once, timed the same way. Its benches took about 545 core-minutes and 4874 s, and its planted faults about 2390 s after them.
+
+| Bench or fault, before | Runs | Core-minutes a run | Core-minutes |
+|---|---|---|---|
+| model (characterisation and records) | 23 | 11.4 | 262 |
+| staircase | 3 | 26.5 | 80 |
+| powerdown | 6 | 10.5 | 63 |
+| power (routed logic on transistors) | 1 | 45 | 45 |
+| wakeup | 3 | 11.7 | 35 |
+| sine | 1 | 26 | 26 |
+| comparator_offset | 20 | 0.9 | 18 |
+| cmdrop | 3 | 2.3 | 7 |
+| fault: boot capacitor at a tenth (model) | 3 | 22 | 67 |
+| fault: split halves wired alike (cmdrop) | 3 | 3 | 9 |
+
+Most of the cut came from four changes. The model's characterisation runs the converter's own netlist once, with AC and DC operating points for the capacitances and leakage and one transient for the switch, the weights and the offset, where it ran a switch deck and three whole-converter decks. The power bench runs the logic in d_cosim and takes the logic's power from OpenSTA, as the specification's row says, while the routed logic on transistors moved to a record of `make corners`. The powerdown bench averages over 200 ns once its currents have settled, where it simulated 1.2 us. The boot-capacitor fault is caught by the switch's own Ron row instead of three model runs. DVDD's decoupling also took about a quarter of the time points out of every converter deck.
+
+The characterisation's decks at tt seed 15, before and after:
+
+CHAR_TABLE
+
 ## Simulation notes
 
 - The logic is the subcircuit `jorsa_logic`, with two views. The converter benches and the power bench run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the routed netlist on transistors (`build/flow/jorsa_logic.sp`, written by `make flow`), because a behavioural view draws no current. It holds the clock tree's buffers and dummy loads, the tie cells and each net's routed capacitance to DVSS, and its cells draw DVDD through the 0 V source `vlogic`, so a bench can read the logic's own current. The fillers hold no devices.
