@@ -330,3 +330,9 @@ The comparator's offset bench at tt was run at 0.595 and 0.51 V over seeds 1 to 
 The longer latch pair was not enough. The next make model (`signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 8 --samples 20`) still gave 0.897 LSB at tt seed 20 and 0.820 LSB at ff_hot seed 20, with the same slope of -10.9 mV per V in the converter's own netlist at tt seed 20. With that seed's parameters and the slope set to zero the model gives 0.384 LSB, so the slope alone added half an LSB. Nominal runs of the offset bench with 5 mV put on one device's gate at a time showed why: the latch's NMOS pair moves the common-mode shift by 0.065 to 0.09 mV per mV of its threshold mismatch at every size tried (3/0.26, 4/0.5 and 6/0.5 um), the input pair by 0.16 to 0.24 mV per percent of its current-factor mismatch, and the latch's PMOS pair by 0.015 to 0.05 mV per mV. Over 20 seeds the shift stayed near 0.5 mV rms for each of those sizes, so a larger comparator would not have brought the worst seed inside the row.
 
 The cure is a smaller common-mode excursion. The plain groups 16, 4 and 1 now start at VSS and rise on the lower side, as the b halves do, while 32, 8 and 2 still fall on the higher side (ip/jorsa_drivers.sp, the wiring in ip/jorsa_adc.sp, the model's bottom levels and the characterisation's steps). Each decision still moves the difference by the same step, but the common mode walks down 37.5 mV and back instead of falling 73 mV, and the late decisions sit within about 13 mV of each other. With the parameters of the failing seeds, the model alone gave 0.615 LSB at tt seed 20 (0.897 before), 0.640 LSB at ff_hot seed 20 (0.820) and 0.539 LSB at ss_cold seed 20 (0.718). The CM drop reads 37.2 mV at every corner (72.7 mV before), and 183.7 mV with the planted split-wiring slip (`signoff sim signoff/jorsa.toml cmdrop --corner tt,ss_cold,ff_hot`, CDAC and switch extracted).
+
+## Staircase stopped at seed 16
+
+With DVDD decoupled, make mc's staircase at ss_cold ran 19 of its 20 fixed seeds through, and each seed's model came within 1 LSB of its transistors. Seed 16 stopped at 3.325 us on "Timestep too small" at the internal gate node of the VREF decoupling device xdecvref4 (`signoff sim signoff/jorsa.toml staircase --corner ss_cold -j 8 --samples 20`, CDAC and switch extracted). It is the same stiff node behind the PSP model's gate resistance that stopped seed 2 before, now on VREF.
+
+A second attempt took every thick-oxide MOS decoupling device out and put the same capacitance in cap_cmim alone (15 units of 45 x 45 um on VREF and 8 on each of VDD and DVDD), which has no such node. The same deck at seed 16 then ran through 3.45 us, but took 169103 Newton iterations and 47077 time points where the deck with the MOS devices had taken 119661 and 29256 to its stop at 3.325 us (ngspice's rusage, one thread). The MIM has almost no series resistance, so the bench's 1 nH rings against it undamped, where the MOS devices' channel and gate resistance damp it. Bought with a third more CPU in every converter deck, and with three times the decoupling's area, it was not kept. The item stays open in signoff/pending.
