@@ -58,3 +58,10 @@ cdone DONE 0 50f
 * Noise would tip it in silicon; the initial condition starts it in one state.
 .ic v(xadc.TOPP)={vcm} v(xadc.TOPN)={vcm}
 .ic v(xadc.CMPOUT)=0 v(xadc.CMPOUTB)={vdd}
+* The isolated wells of the sampling switches have no DC path but their off transistors and
+* junctions. At ss_cold and VDD 1.08 V gmin stepping carried the switch's well 1 V below VSS,
+* where the kit's p-well to deep n-well diode overflowed (-6e75 A) and the operating point
+* came out with VDD at 0 V. In power-down xwellhold and xdischarge hold both wells at VSS,
+* so the node set starts them there; it seeds the operating point and holds nothing.
+.nodeset v(xadc.xbsp.switch_well)=0 v(xadc.xbsn.switch_well)=0
+.nodeset v(xadc.xbsp.relief)=0 v(xadc.xbsn.relief)=0

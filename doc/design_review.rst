@@ -204,7 +204,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - low
      - Every corner carries dvdd; the fixture feeds DVDD, CLK and EN from it, and the logic's bridges and the measurement read logic levels at half of it. The powerdown row sweeps vdd at each corner with DVDD at the corner's dvdd, which puts VDD at 1.08 V under DVDD at 1.32 V at ff_hot. That case showed the comparator's outputs at VDD driving a buf_1 on DVDD partly on (2.396 uA against 2 uA), and the outputs now reach DVDD through a level shifter of their own (ip/jorsa_comparator_shifter.sp).
      - Four crossings with DVDD at one end of the range and VDD at the other, both ways, at ss, -40 C and ff, 85 C (crossings/jorsa_crossings.toml), for the bootstrap and wakeup benches; the powerdown row at ff_hot.
-     - Bootstrap: relief peak at most 1.516 V, Ron at most 51.5 ohm, every row held (``signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_dvdd_high,ss_cold_dvdd_low,ff_hot_dvdd_high,ff_hot_dvdd_low``, extracted). Wakeup: first code 205.76 to 205.86 ns, at most 1 LSB from the settled code, lowest top plate 0.026 V (``signoff sim crossings/jorsa_crossings.toml wakeup`` at the same corners, extracted, before the comparator's level shifter went in). Power-down at ff_hot with the shifter: 1.891 uA at VDD 1.08 V and 1.978 uA at 1.32 V.
+     - Bootstrap: relief peak at most 1.516 V, Ron at most 51.5 ohm, every row held (``signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_dvdd_high,ss_cold_dvdd_low,ff_hot_dvdd_high,ff_hot_dvdd_low``, extracted). Wakeup: first code 205.76 to 205.86 ns, at most 1 LSB from the settled code, lowest top plate 0.030 V (``signoff sim crossings/jorsa_crossings.toml wakeup`` at the same corners, extracted, on the final netlist). Power-down at ff_hot with the shifter: 1.891 uA at VDD 1.08 V and 1.978 uA at 1.32 V.
    * - R33
      - The model took the comparator offset at the first decision's common mode only, while the plain groups decide up to about 80 mV lower.
      - low

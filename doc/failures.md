@@ -336,3 +336,7 @@ The cure is a smaller common-mode excursion. The plain groups 16, 4 and 1 now st
 With DVDD decoupled, make mc's staircase at ss_cold ran 19 of its 20 fixed seeds through, and each seed's model came within 1 LSB of its transistors. Seed 16 stopped at 3.325 us on "Timestep too small" at the internal gate node of the VREF decoupling device xdecvref4 (`signoff sim signoff/jorsa.toml staircase --corner ss_cold -j 8 --samples 20`, CDAC and switch extracted). It is the same stiff node behind the PSP model's gate resistance that stopped seed 2 before, now on VREF.
 
 A second attempt took every thick-oxide MOS decoupling device out and put the same capacitance in cap_cmim alone (15 units of 45 x 45 um on VREF and 8 on each of VDD and DVDD), which has no such node. The same deck at seed 16 then ran through 3.45 us, but took 169103 Newton iterations and 47077 time points where the deck with the MOS devices had taken 119661 and 29256 to its stop at 3.325 us (ngspice's rusage, one thread). The MIM has almost no series resistance, so the bench's 1 nH rings against it undamped, where the MOS devices' channel and gate resistance damp it. Bought with a third more CPU in every converter deck, and with three times the decoupling's area, it was not kept. The item stays open in signoff/pending.
+
+## Power-down operating point lost VDD at ss_cold and 1.08 V
+
+CI on commit 8f7ec85 stopped the powerdown row at ss_cold with VDD at 1.08 V: the transient gave up at 0.70 ns on "Timestep too small" at node vdd. Its operating point had VDD at 0 V with 1.08 A through the bench's 1 ohm, the sampling switches' isolated wells at -1.02 V, and the kit's p-well to deep n-well diode of the switch's isolbox carrying -6.3e75 A, an overflow, not a current. Gmin stepping had carried the floating well far below VSS on its way, where that diode's breakdown term (nbv 0.1 at -40 C) overflows. The wells have no DC path but off transistors and junctions while the operating point is found; in power-down xwellhold and xdischarge hold them at VSS. The fixture (benches/converter.inc) now sets both wells' nodes to 0 V as a .nodeset, which seeds the operating point and holds nothing: the same deck then found VDD at 1.080 V and read 0.0028 uA (`signoff sim signoff/jorsa.toml powerdown --corner ss_cold --at vdd=1.08`, schematic logic on transistors, CDAC and switch extracted).
