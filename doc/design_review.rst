@@ -216,7 +216,19 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - The gated logic supply of the next work cuts the logic's leakage out. Until then the miss is listed in signoff/pending.
      - powerdown bench over the 20 fixed seeds at ff_hot and 1.32 V (``make mc``).
-     - 1.993 to 2.041 uA, 18 of 20 seeds over 2 uA, worst seed 12 (``signoff sim signoff/jorsa.toml powerdown --corner ff_hot -j 3 --samples 20 --at vdd=1.32``, CDAC and switch extracted with the wells, routed logic on transistors). The nominal netlist reads 1.978 uA.
+     - 2.002 to 2.053 uA, every one of the 20 seeds over 2 uA, worst seed 12 (``make mc``: ``signoff sim signoff/jorsa.toml powerdown --corner ff_hot -j 8 --samples 20 --at vdd=1.32``, CDAC and switch extracted with the wells, routed logic on transistors, on the final netlist with the comparator's level shifter). The nominal netlist reads 1.991 uA. The item stays in signoff/pending until the gated logic supply lands.
+   * - R34
+     - Sign-off cost more than CI can hold: 5237 s of wall time on 8 cores on commit 947b9c9 and about 545 core-minutes of benches on 3ef8340, with characterisations cached and shared between benches.
+     - high
+     - Each model parameter from the converter's own netlist in one run with no cache; the power bench's logic in d_cosim with OpenSTA's figure for the logic; power-down averaged over 200 ns once settled; the comparator's offset search halved to its row's resolution; the boot-capacitor fault caught by bootstrap_ron.
+     - .ci/run prints its wall time and the core-minutes of every bench and planted fault (benches/cost.py): at most 30 minutes and 150 core-minutes.
+     - R34_RESULT
+   * - R37
+     - The staircase at ss_cold and fixed seed 2 stopped on "Timestep too small" at the internal gate node of a thick-oxide decoupling device, so make mc could not give its 20-seed record.
+     - medium
+     - DVDD decoupled, which moved the stop from seed 2 to seed 16; MIM-only decoupling ran seed 16 through at 37 % more iterations in every converter deck and was not kept (design failures, "DVDD rang at every logic edge" and "Staircase stopped at seed 16").
+     - Staircase over 20 fixed seeds at ss_cold (``make mc``), every seed finishing.
+     - 19 of 20 seeds ran through, each seed's model within 1 LSB of its transistors, code error 0.588 to 0.840 LSB (``signoff sim signoff/jorsa.toml staircase --corner ss_cold -j 8 --samples 20``, CDAC and switch extracted). Seed 16 stops at 3.325 us at xdecvref4's gate node; the item stays in signoff/pending.
    * - R35
      - The model's SFDR near Nyquist at ff_hot was never set beside the transistors'. Without the wells, 64 samples at 31/64 fs gave 66.9 dB on transistors against the model's 64.5 dB.
      - medium

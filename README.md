@@ -149,7 +149,18 @@ Most of the cut came from four changes. The model's characterisation runs the co
 
 The characterisation's decks at tt seed 15, before and after:
 
-CHAR_TABLE
+| Deck | Simulated | Time points | Newton iterations | CPU |
+|---|---|---|---|---|
+| before: switch (track, hold, Ron) | 3.5 us | 9884 | 29066 | |
+| before: group weights, whole converter | 1.69 us | 10084 | 31281 | |
+| before: offset, coarse search, whole converter | 0.5 us | 6251 | 24929 | |
+| before: offset, fine search, whole converter | 1.0 us | 12996 | 51892 | |
+| before: noise (.noise and a short transient) | 4 ns | 2018 | | |
+| before, all decks | 6.7 us | 41233 | 137168 | about 300 s wall on an idle core |
+| after: converter (operating points, switch, weights, both offset bisections) | 4.378 us | 9546 | 37837 | 86.6 s |
+| after: noise | 4 ns | 2019 | 5300 | 2.6 s |
+
+The figures after are ngspice's own counts in the run's command.log (`make model`, that is `signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot -j 8 --samples 20`, seed 15 at tt, eight runs on eight cores). The counts before come from the same seed's decks on commit 3ef8340; their CPU seconds were read on a loaded machine and are left out, and the 300 s is one whole characterisation timed on an idle core on that commit.
 
 ## Simulation notes
 
