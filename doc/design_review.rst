@@ -226,9 +226,9 @@ The plan was reviewed before any design work, from the specification and the pla
    * - R37
      - The staircase at ss_cold and fixed seed 2 stopped on "Timestep too small" at the internal gate node of a thick-oxide decoupling device, so make mc could not give its 20-seed record.
      - medium
-     - DVDD decoupled, which moved the stop from seed 2 to seed 16; MIM-only decoupling ran seed 16 through at 37 % more iterations in every converter deck and was not kept (design failures, "DVDD rang at every logic edge" and "Staircase stopped at seed 16").
+     - DVDD decoupled, which moved the stop from seed 2 to seed 16; MIM-only decoupling ran seed 16 through at 37 % more iterations in every converter deck and was not kept; the thick-oxide devices now have 20 fingers of 50 um in place of 100 of 10 um, which makes the pole of their gate resistance 25 times slower at the same capacitance (design failures, "DVDD rang at every logic edge" and "Staircase stopped at seed 16").
      - Staircase over 20 fixed seeds at ss_cold (``make mc``), every seed finishing.
-     - 19 of 20 seeds ran through, each seed's model within 1 LSB of its transistors, code error 0.588 to 0.840 LSB (``signoff sim signoff/jorsa.toml staircase --corner ss_cold -j 8 --samples 20``, CDAC and switch extracted). Seed 16 stops at 3.325 us at xdecvref4's gate node; the item stays in signoff/pending.
+     - 19 of 20 seeds ran through, each seed's model within 1 LSB of its transistors, code error 0.588 to 0.840 LSB (``signoff sim signoff/jorsa.toml staircase --corner ss_cold -j 8 --samples 20``, CDAC and switch extracted). Seed 16 stopped at 3.325 us at xdecvref4's gate node. With 20-finger devices seed 16 alone runs through all 32 levels, within 1 LSB of its model (make mc's deck of that seed, run by hand). make mc over the 20 seeds waits for the next netlist, so the item stays in signoff/pending.
    * - R35
      - The model's SFDR near Nyquist at ff_hot was never set beside the transistors'. Without the wells, 64 samples at 31/64 fs gave 66.9 dB on transistors against the model's 64.5 dB.
      - medium

@@ -89,13 +89,16 @@ xdrvn DN8 DP8 DN7 DP7 DN6 DP6 DN5 DP4 DN3 DP2 DN1 DP0
 + BN128A BN128B BN64A BN64B BN32A BN32B BN32 BN16 BN8 BN4 BN2 BN1 VDD VREF VSS jorsa_drivers
 
 * reference decoupling
-* Thick oxide only: thin-oxide gates on VREF would leak about 0.5 nA/um2. Short 2 um fingers keep
-* the channel's series resistance near 20 ohm. Gate capacitance 4.2 fF/um2 (1.2 V, typical);
+* Thick oxide only: thin-oxide gates on VREF would leak about 0.5 nA/um2. Short 2 um channels keep
+* each device's series resistance near 37 ohm (1 GHz, typical). Gate capacitance 4.2 fF/um2 (1.2 V, typical);
 * the MIM above each device adds 1.5 fF/um2, about 46 pF in all.
-xdecvref1 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdecvref2 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdecvref3 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdecvref4 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+* 20 fingers of 50 um, not 100 of 10 um: the gate's own resistance then forms a 25 times slower
+* pole with its capacitance, on which the staircase at ss_cold seed 16 stopped with 100 fingers.
+* The series resistance rises from 35.1 ohm, and the capacitance (8.67 pF a device) is unchanged.
+xdecvref1 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
+xdecvref2 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
+xdecvref3 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
+xdecvref4 VSS VREF VSS VSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
 xmimvref1 VREF VSS cap_cmim w=45u l=45u
 xmimvref2 VREF VSS cap_cmim w=45u l=45u
 xmimvref3 VREF VSS cap_cmim w=45u l=45u
@@ -105,8 +108,8 @@ xmimvref4 VREF VSS cap_cmim w=45u l=45u
 * The comparator, the bootstraps' charging devices, sample_bar and the level shifters' inputs
 * draw a few hundred fC at each clock edge. About 23 pF (half the reference's) keeps each
 * step under 20 mV; thick oxide only, as on VREF.
-xdecvdd1 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdecvdd2 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdecvdd1 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
+xdecvdd2 VSS VDD VSS VSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
 xmimvdd1 VDD VSS cap_cmim w=45u l=45u
 xmimvdd2 VDD VSS cap_cmim w=45u l=45u
 
@@ -114,8 +117,8 @@ xmimvdd2 VDD VSS cap_cmim w=45u l=45u
 * The logic's clock edges come through the bench's 1 nH, and with nothing on DVDD but the cells
 * it swung 46 mV down and 81 mV up at tt. About 23 pF, as on VDD, keeps it within 25 mV; thick
 * oxide only, because DVDD stays up in power-down.
-xdecdvdd1 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
-xdecdvdd2 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=100 as=340p ad=340p ps=2068u pd=2068u
+xdecdvdd1 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
+xdecdvdd2 DVSS DVDD DVSS DVSS sg13_hv_nmos w=1000u l=2u ng=20 as=205p ad=190p ps=1108u pd=1108u
 xmimdvdd1 DVDD DVSS cap_cmim w=45u l=45u
 xmimdvdd2 DVDD DVSS cap_cmim w=45u l=45u
 

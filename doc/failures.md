@@ -335,7 +335,9 @@ The cure is a smaller common-mode excursion. The plain groups 16, 4 and 1 now st
 
 With DVDD decoupled, make mc's staircase at ss_cold ran 19 of its 20 fixed seeds through, and each seed's model came within 1 LSB of its transistors. Seed 16 stopped at 3.325 us on "Timestep too small" at the internal gate node of the VREF decoupling device xdecvref4 (`signoff sim signoff/jorsa.toml staircase --corner ss_cold -j 8 --samples 20`, CDAC and switch extracted). It is the same stiff node behind the PSP model's gate resistance that stopped seed 2 before, now on VREF.
 
-A second attempt took every thick-oxide MOS decoupling device out and put the same capacitance in cap_cmim alone (15 units of 45 x 45 um on VREF and 8 on each of VDD and DVDD), which has no such node. The same deck at seed 16 then ran through 3.45 us, but took 169103 Newton iterations and 47077 time points where the deck with the MOS devices had taken 119661 and 29256 to its stop at 3.325 us (ngspice's rusage, one thread). The MIM has almost no series resistance, so the bench's 1 nH rings against it undamped, where the MOS devices' channel and gate resistance damp it. Bought with a third more CPU in every converter deck, and with three times the decoupling's area, it was not kept. The item stays open in signoff/pending.
+A second attempt took every thick-oxide MOS decoupling device out and put the same capacitance in cap_cmim alone (15 units of 45 x 45 um on VREF and 8 on each of VDD and DVDD), which has no such node. The same deck at seed 16 then ran through 3.45 us, but took 169103 Newton iterations and 47077 time points where the deck with the MOS devices had taken 119661 and 29256 to its stop at 3.325 us (ngspice's rusage, one thread). The MIM has almost no series resistance, so the bench's 1 nH rings against it undamped, where the MOS devices' channel and gate resistance damp it. Bought with a third more CPU in every converter deck, and with three times the decoupling's area, it was not kept.
+
+A third attempt kept the thick-oxide devices and their capacitance and cut their finger count from 100 fingers of 10 um to 20 of 50 um. The stop is at the node between the PSP model's gate resistance and its gate, whose resistance grows with the square of the finger width over the device's width, so with 20 fingers that pole is 25 times slower. Each device's series resistance at 1 GHz rises from 35.1 to 37.1 ohm and its capacitance stays 8.67 pF (`.ac` of one device at tt). Seed 16 then ran through all 32 levels, with the model within 1 LSB of the transistors at every level (code error 0.597 LSB, offset -2.79 LSB, the model -2.82 LSB; make mc's seed 16 deck run by hand with the new devices, and `benches/adc_measure.py staircase --model` on it). The decoupling devices now have 20 fingers. make mc has not been rerun over the 20 seeds on this netlist.
 
 ## Power-down operating point lost VDD at ss_cold and 1.08 V
 
