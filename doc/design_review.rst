@@ -222,7 +222,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - Each model parameter from the converter's own netlist in one run with no cache; the power bench's logic in d_cosim with OpenSTA's figure for the logic; power-down averaged over 200 ns once settled; the comparator's offset search halved to its row's resolution; the boot-capacitor fault caught by bootstrap_ron.
      - .ci/run prints its wall time and the core-minutes of every bench and planted fault (benches/cost.py): at most 30 minutes and 150 core-minutes.
-     - R34_RESULT
+     - 106.7 core-minutes for the benches and faults of signoff/jorsa.toml (35.1 for 23 characterisations at 1.53 a run, 30.5 for three staircases) and 1157 s on a clean clone of commit ecd92ad (``signoff run signoff/jorsa.toml -j 6``, no core holding two runs, ``benches/cost.py``), against about 545 core-minutes and 4874 s on 3ef8340. ``.ci/run`` on that clean clone took 1586 s beside other work; CI's own run of 8f7ec85 took 986 s. The table is in the README's section Cost. ci_wall_time left signoff/pending.
    * - R37
      - The staircase at ss_cold and fixed seed 2 stopped on "Timestep too small" at the internal gate node of a thick-oxide decoupling device, so make mc could not give its 20-seed record.
      - medium
@@ -234,4 +234,4 @@ The plan was reviewed before any design work, from the specification and the pla
      - medium
      - The same comparison on the final netlist, with the wells of R28, and a like-for-like check of the model on the transistors' own samples: the model's testbench starts its sine at a given phase, so it converts the same 64 inputs as the transistor deck.
      - benches/sine_nyquist.sp (64 conversions of a -1 dBFS sine over 31 cycles, recorded by ``make corners``) and the model at ff_hot.
-     - Transistors: SNDR 57.37 dB, SFDR 61.33 dB, the third harmonic the largest spur (``signoff sim benches/records.toml sine_nyquist --corner ff_hot``, CDAC and switch extracted with the wells, before the comparator's level shifter went in). Model at ff_hot, 8192 points: SFDR 64.93 dB. The model, started at the deck's phase (11.8 degrees in its own time) with its noise off, converts the same 64 samples within 1 LSB of the transistors at every sample, and its own 64-point SFDR reads 63.42, 64.51 and 66.10 dB at 11.7, 11.8 and 11.9 degrees, so a 64-sample record cannot decide 1 dB. A fit of the transistors' held plates at the first decision against the model's pedestal and tracking leaves a sampling instant that moves with the input (64 ps/V^2), which alone puts the third harmonic near -71 dBc. Neither view is shown wrong at that level; the stretch row keeps its pending line with the transistors' 61.3 dB beside the model's figures.
+     - Transistors: SNDR 57.37 dB, SFDR 61.33 dB, the third harmonic the largest spur (``signoff sim benches/records.toml sine_nyquist --corner ff_hot``, CDAC and switch extracted with the wells, before the comparator's level shifter went in). Model at ff_hot, 8192 points: SFDR 64.93 dB. The model, started at the deck's phase (11.8 degrees in its own time) with its noise off, converts the same 64 samples within 1 LSB of the transistors at every sample, and its own 64-point SFDR reads 63.42, 64.51 and 66.10 dB at 11.7, 11.8 and 11.9 degrees, so a 64-sample record cannot decide 1 dB. A fit of the transistors' held plates at the first decision against the model's pedestal and tracking leaves a sampling instant that moves with the input (64 ps/V^2), which alone puts the third harmonic near -71 dBc. Neither view is shown wrong at that level. On the final netlist, with the comparator's level shifter, the longer latch pair, the alternating plain groups and DVDD's decoupling, the transistors give SNDR 57.83 dB and SFDR 62.54 dB (the same command on commit b492ecd, extracted). The stretch row keeps its pending line with the transistors' figure beside the model's.

@@ -50,36 +50,45 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
+The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown bench and the power record, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
 
-`doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 947b9c9, with the 40 um stress-relief devices and the d_cosim decks at trtol 2, whose run folders hold every corner's figures. That run predates the isolated wells' junctions and the bootstrap bench's converter drive, so the bootstrap and model rows below were run again on this netlist, and the other converter benches were not.
+`doc/datasheet.md` and the sections Corners and Crossings of `doc/corners.md` still hold records made before the switch was drawn (see `signoff/pending`); the sections Model and Mismatch there were made on the final netlist. The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit ecd92ad, whose run folders hold every corner's figures. "make model" and "make mc" are the records of those targets in `doc/corners.md`, made on commit 8f7ec85, whose decoupling devices had 100 fingers where they now have 20 of the same capacitance.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.32 dB | 59.16 dB | 58.43 dB | model, `signoff sim signoff/jorsa.toml model --corner tt,ss_cold,ff_hot --samples 0` (59.35, 59.45 and 58.71 dB in CI, without the wells' junctions) |
-| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.461 LSB (seed 10) | | | model, CI (model, 20 seeds at tt), without the wells' junctions |
-| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.493 LSB (seed 10) | | | model, CI (model, 20 seeds at tt), without the wells' junctions |
-| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 66.8 dB | 65.7 dB, not met | 63.2 dB, not met | model, the same model runs; 67.2, 66.4 and 64.5 dB in CI without the wells' junctions, and 70.5, 68.1 and 67.3 dB with the 60 um relief devices |
-| SNDR and SFDR near Nyquist, 65536 points | reported | 59.85 / 70.4 dB | 59.76 / 68.4 dB | 59.26 / 67.7 dB | model, `signoff sim model/records.toml model_long --corner tt,ss_cold,ff_hot -j 2` on the merge of the drawn switch with the model repairs, before the pedestal slot's ideal precharge and with the 60 um relief devices |
+| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.24 dB | 59.32 dB | 58.68 dB | model, CI (model, nominal) |
+| SNDR near fs/10, worst of 20 fixed mismatch seeds | at least 56 dB | 58.10 dB | 58.13 dB | 57.57 dB | model, make model |
+| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.615 LSB (seed 20) | 0.539 LSB | 0.640 LSB | model, make model; CI gives the same 0.615 LSB at tt |
+| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.551 LSB (seed 20) | 0.604 LSB | 0.569 LSB | model, make model; CI gives the same 0.551 LSB at tt |
+| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 66.83 dB | 66.03 dB | 64.86 dB, not met | model, CI (model, nominal) |
+| SNDR and SFDR near Nyquist, 65536 points | reported | 59.21 / 66.80 dB | 59.37 / 66.04 dB | 58.50 / 64.88 dB | model, make model (`model_long`) |
 | Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted, CI (staircase) |
-| Staircase code error, 32 levels | at most 1.5 LSB | 0.596 LSB | 0.518 LSB | 0.596 LSB | extracted, the same staircase runs |
-| Gain error, untrimmed, transistors | reported | -1.624 % | -1.565 % | -1.624 % | the same staircase runs (-1.90, -1.80 and -1.95 % before the switch was drawn) |
-| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 62.71 dB | | | extracted, CI (sine) |
-| Comparator common-mode drop | at most 120 mV | 72.71 mV | 72.79 mV | 72.66 mV | extracted, CI (cmdrop) |
-| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0633 + 0.2211 = 0.284 mW | | | extracted and OpenSTA, CI (power) |
-| Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.032 / 0.065 uA | 0.0027 / 0.0080 uA | 1.580 / 1.974 uA | extracted CDAC and switch, routed logic on transistors, CI (powerdown) |
-| First code after EN rises | at most 400 ns | 205.8 ns | 205.8 ns | 205.8 ns | extracted, CI (wakeup) |
-| First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | the same wakeup runs |
-| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.028 V | 0.026 V | 0.043 V | the same wakeup runs |
+| The same over 20 fixed mismatch seeds at ss_cold | at most 1 LSB | | 1 LSB at 19 seeds | | make mc; seed 16 stopped there, and runs through with the 20-finger decoupling (`signoff/pending`) |
+| Staircase code error, 32 levels | at most 1.5 LSB | 0.518 LSB | 0.588 LSB | 0.488 LSB | extracted, CI (staircase); 0.588 to 0.840 LSB over the 19 seeds of make mc |
+| Gain error, untrimmed, transistors | reported | -1.565 % | -1.507 % | -1.592 % | the same staircase runs |
+| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 62.58 dB | | | extracted, CI (sine) |
+| Sine near Nyquist, 64 samples over 31 cycles, SNDR / SFDR | reported | | | 57.83 / 62.54 dB | extracted, `signoff sim benches/records.toml sine_nyquist --corner ff_hot` on commit b492ecd |
+| Comparator common-mode drop | at most 120 mV | 37.19 mV | 37.20 mV | 37.18 mV | extracted, CI (cmdrop) |
+| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0655 + 0.2211 = 0.287 mW | | | extracted and OpenSTA, CI (power) |
+| Power-down current, VDD + DVDD + VREF, VDD at 1.08 / 1.32 V, DVDD at the corner's | at most 2 uA | 0.039 / 0.054 uA | 0.0029 / 0.0052 uA | 1.904 / 1.991 uA | extracted CDAC and switch, routed logic on transistors, CI (powerdown) |
+| The same at ff_hot and 1.32 V, 20 fixed mismatch seeds | at most 2 uA | | | 2.002 to 2.053 uA, not met | make mc (`signoff/pending`) |
+| First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, CI (wakeup) |
+| First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | the same wakeup runs |
+| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.034 V | 0.030 V | 0.044 V | the same wakeup runs |
+| Comparator decision time for 1 mV | at most 2.5 ns | 0.581 ns | 1.072 ns | 0.435 ns | schematic, CI (comparator) |
+| Comparator noise, rms | at most 0.8 mV | 0.275 mV | 0.182 mV | 0.385 mV | schematic, CI (comparator_noise) |
+| Comparator offset, worst of 20 seeds | at most 20 mV | 11.65 mV | | | schematic, CI (comparator_offset) |
 | Cells on the raw CLK, routed logic | exactly 1 | 1 | | | routed layout, `make flow` |
-| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 39.6 ohm | 51.2 ohm | 38.5 ohm | extracted, both sides driven as in the converter, `signoff sim signoff/jorsa.toml bootstrap --corner tt,ss_cold,ff_hot` |
-| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.303 V | the same bootstrap runs; 1.518 V at ss, -40 C and 1.32 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high`, extracted). The whole converter reads 1.502 and 1.524 V at ss_cold and at that crossing (`signoff sim crossings/jorsa_crossings.toml converter_stress --corner ss_cold,ss_cold_high`, extracted). The 20 seeds there (1.538 to 1.545 V) were run without the wells' junctions |
-| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.431 V | the same bootstrap runs and crossing as the relief device |
+| Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 39.6 ohm | 51.2 ohm | 38.5 ohm | extracted, both sides driven as in the converter, CI (bootstrap) |
+| Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.303 V | the same bootstrap runs; 1.518 V at ss, -40 C and 1.32 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high`, extracted). The whole converter reads 1.502 and 1.524 V at ss_cold and at that crossing (`signoff sim crossings/jorsa_crossings.toml converter_stress --corner ss_cold,ss_cold_high`, extracted) |
+| Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.431 V | the same bootstrap runs |
 | Ron of the drawn switch alone | at most 60 ohm | | 51.2 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
 | Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.611 and 0.121 ns | | | routed layout, `make flow` |
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
 | Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
+
+Against the staircase codes of commit 3ef8340, no code moved by more than 1 LSB at any of the three corners (CI's staircase runs).
 
 DVDD, and with it SAMPLE, has the same range as VDD, and four crossings set the two at opposite ends both ways round, at ss, -40 C and at ff, 85 C (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_dvdd_high,ss_cold_dvdd_low,ff_hot_dvdd_high,ff_hot_dvdd_low`, extracted). Every bootstrap row holds at all four.
 
@@ -90,11 +99,9 @@ DVDD, and with it SAMPLE, has the same range as VDD, and four crossings set the 
 | ff_hot_dvdd_high | 1.08 / 1.32 | 1.287 | 1.391 | 1.391 | 51.5 |
 | ff_hot_dvdd_low | 1.32 / 1.08 | 1.300 | 1.407 | 1.407 | 38.5 |
 
-The comparator's rows (noise, offset over 20 seeds, decision time) were last recorded in doc/corners.md; the comparator is unchanged, and CI runs them again at every corner. CI gave the same noise, 0.267, 0.170 and 0.371 mV rms at tt, ss_cold and ff_hot.
+The power is 287 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors drew 132 uW in the power bench before this bench moved the logic to d_cosim; the row takes OpenSTA's figure, and the transistor view is the record `power_routed` of `make corners`. The analog part is 65.5 uW. In power-down at ff_hot and 1.32 V the macro draws 1.991 uA against the 2 uA limit: the routed logic 1.347 uA, mostly the leakage of its 37 flip-flops at about 20 nA each, the other kit cells on DVDD 0.271 uA, VREF 0.188 uA and VDD 0.185 uA, most of the last gate tunnelling in the two stress-relief devices. Over 20 mismatch seeds the macro exceeds 2 uA at every seed, which the gated logic supply of the next work is to cure.
 
-The power is 284 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 63 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
-
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). It used to be caught by the model's sndr_fs10 at ss_cold, but with the wells' junctions the characterisation stops on the faulty switch there, because its plate stays 140 uV off the input before the hold edge. The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the stretch row's SFDR near Nyquist at ss_cold and ff_hot.
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches (183.7 mV against 120 mV). The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open.
 
 ## Setup and tests
 
@@ -128,7 +135,26 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 
 CI may take 30 minutes of wall time on 8 cores and 150 core-minutes for the benches and planted faults of every configuration together, so that a machine with 2 cores still finishes within CI's two hours. `.ci/run` prints both at its end, the core-minutes taken from each run folder's file times by `benches/cost.py`.
 
-AFTER_TABLE
+| Bench or fault, after | Runs | Core-minutes a run | Core-minutes |
+|---|---|---|---|
+| model (characterisation and records) | 23 | 1.53 | 35.1 |
+| staircase | 3 | 10.17 | 30.5 |
+| wakeup | 3 | 3.28 | 9.8 |
+| sine | 1 | 8.74 | 8.7 |
+| powerdown | 6 | 1.30 | 7.8 |
+| cmdrop | 3 | 0.84 | 2.5 |
+| power (logic in d_cosim, OpenSTA for the logic) | 1 | 2.03 | 2.0 |
+| comparator_offset | 20 | 0.10 | 2.0 |
+| bootstrap | 3 | 0.42 | 1.3 |
+| flow | 1 | 1.19 | 1.2 |
+| comparator | 3 | 0.27 | 0.8 |
+| comparator_noise, logic | 4 | | 0.1 |
+| fault: split halves wired alike (cmdrop) | 3 | 1.03 | 3.1 |
+| fault: boot capacitor at a tenth (bootstrap) | 3 | 0.51 | 1.5 |
+| fault: bit order swapped (logic) | 1 | 0.05 | 0.1 |
+| signoff/jorsa.toml in all | | | 106.7 |
+
+These come from `signoff run signoff/jorsa.toml -j 6` on a clean clone of commit ecd92ad, with two runs of other work beside it, so that no core held more than one run, timed by `benches/cost.py` on its run folders. It took 1157 s. The bootstrap and CDAC configurations add about 1.5 core-minutes. `.ci/run` on the same clean clone took 1586 s and printed 181.7 core-minutes, but it ran beside three other jobs with up to 12 runs on the 8 cores, which stretches every run's file times. CI's own run of commit 8f7ec85 took 986 s in all, of which 735 s for the benches of signoff/jorsa.toml and 93 s for its faults; with at most eight runs at once that is at most 110 core-minutes.
 
 The figures before come from a clean-clone run of 3ef8340 with eight runs at once, timed the same way. Its benches took about 545 core-minutes and 4874 s, and its planted faults about 2390 s after them.
 
