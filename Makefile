@@ -89,16 +89,20 @@ ci:
 clean:
 	rm -rf build
 
-# drawn blocks: the CDAC and the bootstrapped switch, their own kit-rule measurements, and sign-off with extraction
+# drawn blocks: the CDAC, the bootstrapped switch and the comparator, their own kit-rule measurements, and sign-off with extraction
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 CDAC_GDS := build/layout/jorsa_cdac.gds
 BOOTSTRAP_GDS := build/layout/jorsa_bootstrap.gds
+COMPARATOR_GDS := build/layout/jorsa_comparator.gds
+SHIFTER_GDS := build/layout/jorsa_comparator_shifter.gds
 
-.PHONY: layout pex cdac-plot bootstrap-plot
+.PHONY: layout pex cdac-plot bootstrap-plot comparator-plot
 
-layout: $(CDAC_GDS) $(BOOTSTRAP_GDS)
+layout: $(CDAC_GDS) $(BOOTSTRAP_GDS) $(COMPARATOR_GDS) $(SHIFTER_GDS)
 	$(KLAYOUT_PYTHON) layout/kit_rules.py $(CDAC_GDS)
 	$(KLAYOUT_PYTHON) layout/kit_rules.py $(BOOTSTRAP_GDS)
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(COMPARATOR_GDS)
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(SHIFTER_GDS)
 
 $(CDAC_GDS): layout/jorsa_cdac.py
 	$(KLAYOUT_PYTHON) layout/jorsa_cdac.py $@
@@ -107,9 +111,16 @@ $(CDAC_GDS): layout/jorsa_cdac.py
 $(BOOTSTRAP_GDS): layout/jorsa_bootstrap.py
 	$(KLAYOUT_PYTHON) layout/jorsa_bootstrap.py $@
 
+$(COMPARATOR_GDS): layout/jorsa_comparator.py
+	$(KLAYOUT_PYTHON) layout/jorsa_comparator.py $@
+
+$(SHIFTER_GDS): layout/jorsa_comparator_shifter.py
+	$(KLAYOUT_PYTHON) layout/jorsa_comparator_shifter.py $@
+
 pex: layout $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/cdac.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bootstrap.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/comparator.toml
 
 # pictures for the documents, committed
 cdac-plot: $(CDAC_GDS)
@@ -117,6 +128,9 @@ cdac-plot: $(CDAC_GDS)
 
 bootstrap-plot: $(BOOTSTRAP_GDS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py bootstrap $(BOOTSTRAP_GDS) doc/plots/bootstrap_layout.png
+
+comparator-plot: $(COMPARATOR_GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py comparator $(COMPARATOR_GDS) doc/plots/comparator_layout.png
 
 # placed and routed logic on the kit's OpenROAD flow, timed at the slow and fast corners,
 # and written as a SPICE subcircuit on the kit's cells (build/flow/jorsa_logic.sp)

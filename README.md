@@ -28,8 +28,8 @@ The input is sampled on the top plates. The first decision needs no switching. E
 | Switch with its wells | `ip/jorsa_sampler.sp` | the drawn switch with the kit's isolbox junctions on its two isolated wells, at the drawn sizes, since Magic extracts no isolbox; the top level, the bootstrap bench and the model use it |
 | CDAC | `ip/jorsa_cdac.sp`, `layout/jorsa_cdac.py` | both sides, 2 x 512 unit cap_cmim, each its own instance; schematic typed out by `ip/gen_cdac.py`, drawn by a klayout.db script and simulated extracted |
 | Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
-| Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS input pair of 5/0.4 um, latch NMOS of 3/0.26 um, SR latch |
-| Comparator level shifter | `ip/jorsa_comparator_shifter.sp` | brings the comparator's outputs from VDD to DVDD, where the logic's kit cells take them, because the two supplies may sit at opposite ends of their range |
+| Comparator | `ip/jorsa_comparator.sp`, `layout/jorsa_comparator.py` | StrongARM latch, NMOS input pair of 5/0.4 um, latch NMOS of 3/0.26 um, SR latch; drawn mirrored about one axis, the pair in common centroid on two rows of 1.25 um fingers with dummies at both ends, and simulated extracted |
+| Comparator level shifter | `ip/jorsa_comparator_shifter.sp`, `layout/jorsa_comparator_shifter.py` | brings the comparator's outputs from VDD to DVDD, where the logic's kit cells take them, because the two supplies may sit at opposite ends of their range; drawn and simulated extracted |
 | Top level | `ip/jorsa_adc.sp` | blocks, kit cells between logic and analog, VREF and VDD decoupling, estimated wire loads outside the array |
 | Conversion control | `rtl/jorsa_sar.sv` | SAR register, split-half decisions, EN sequencing, DOUT and DONE; placed and routed on sg13g2_stdcell by `make flow` for the powerdown and power benches, run through d_cosim elsewhere (`rtl/jorsa_logic_cosim.sp`) |
 
@@ -50,7 +50,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
+The CDAC, the bootstrapped switch and the comparator with its level shifter are drawn, and every bench that holds them simulates their extracted layouts, with the drivers as schematics. The logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist. The converter figures in the table below were run before the comparator was drawn, with it as a schematic.
 
 `doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 947b9c9, with the 40 um stress-relief devices and the d_cosim decks at trtol 2, whose run folders hold every corner's figures. That run predates the isolated wells' junctions and the bootstrap bench's converter drive, so the bootstrap and model rows below were run again on this netlist, and the other converter benches were not.
 
@@ -90,7 +90,18 @@ DVDD, and with it SAMPLE, has the same range as VDD, and four crossings set the 
 | ff_hot_dvdd_high | 1.08 / 1.32 | 1.287 | 1.391 | 1.391 | 51.5 |
 | ff_hot_dvdd_low | 1.32 / 1.08 | 1.300 | 1.407 | 1.407 | 38.5 |
 
-The comparator's rows (noise, offset over 20 seeds, decision time) were last recorded in doc/corners.md; the comparator is unchanged, and CI runs them again at every corner. CI gave the same noise, 0.267, 0.170 and 0.371 mV rms at tt, ss_cold and ff_hot.
+The drawn comparator (`doc/plots/comparator_layout.png`) is mirrored about the axis between its two sides. Its input pair sits in two rows, each input on two fingers of one row and two of the other, across the axis, with a dummy at both ends of each row. The latch is drawn in columns, each NMOS under its own PMOS with their drains joined straight up on Metal1, and the integration MIMs sit either side of the pair. The table sets its own rows on the schematic beside the extracted layout, each pair of figures from `signoff sim signoff/jorsa.toml comparator comparator_noise --corner tt,ss_cold,ff_hot -j 2` with and without `--schematic`, and from `signoff sim signoff/jorsa.toml comparator_offset --corner tt --samples 20 -j 2` for the offset. The layout's decisions are slower mainly because the pair's 1.25 um fingers conduct about 30 % less than the schematic's single 5 um devices at ss_cold (doc/failures.md). `signoff run signoff/comparator.toml` holds the drawn comparator to the same 2.5 ns at ss_cold.
+
+| Figure | Limit | tt, schematic / extracted | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Decision time for 1 mV | at most 2.5 ns | 0.581 / 0.691 ns | 1.072 / 1.390 ns | 0.435 / 0.494 ns |
+| Input-referred noise, rms | at most 0.8 mV | 0.275 / 0.254 mV | 0.182 / 0.166 mV | 0.385 / 0.356 mV |
+| Integration window | reported | 0.243 / 0.327 ns | 0.581 / 0.888 ns | 0.135 / 0.172 ns |
+| Offset, worst of 20 fixed seeds | at most 20 mV | 11.65 / 9.95 mV | | |
+| Offset, spread of the same 20 seeds (mean and sigma) | reported | 0.91 and 5.78 / -1.06 and 3.96 mV | | |
+| Offset without mismatch | reported | -0.05 / 0.05 mV | -0.05 / 0.05 mV | 0.05 / 0.25 mV |
+
+The last row is the offset bench's deck from those runs with the kit's mismatch libraries swapped for the plain corners, run by ngspice alone, at the deck's 0.1 mV resolution. Each seed draws other devices in the two netlists, because the layout's pair has four instances a side.
 
 The power is 284 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 63 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
 
@@ -109,8 +120,8 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 | Target | What it runs |
 |---|---|
 | `make sim CORNER=tt` | the whole converter with the 32-level staircase and the short sine, codes printed |
-| `make layout` | draws the CDAC and the bootstrapped switch into `build/layout/` and measures the LU.b and wide-metal spacing rules on both |
-| `make pex` | `signoff run signoff/cdac.toml` and `signoff/bootstrap.toml`: DRC, LVS, C-only extraction, the weight row of the drawn array and the Ron row of the drawn switch |
+| `make layout` | draws the CDAC, the bootstrapped switch, the comparator and its level shifter into `build/layout/` and measures the LU.b and wide-metal spacing rules on each |
+| `make pex` | `signoff run signoff/cdac.toml`, `signoff/bootstrap.toml` and `signoff/comparator.toml`: DRC, LVS, C-only extraction, the weight row of the drawn array, the Ron row of the drawn switch and the decision-time row of the drawn comparator |
 | `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, the power with the routed logic on transistors at tt and the whole-converter sine near Nyquist at ff_hot (`benches/records.toml`), written into `doc/corners.md` |
 | `make mc SEEDS=20` | the whole-converter staircase at ss_cold on fixed mismatch seeds, each seed's model characterised on that seed's netlist and converting the same inputs, and the power-down current at ff_hot and 1.32 V over the same seeds, written into `doc/corners.md` |
 | `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds at each of the three corners, written into `doc/corners.md`. A seed's characterisation and model run take about 80 s on one core at tt |
@@ -122,7 +133,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC and the bootstrapped switch extracted from their layouts, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights), and `signoff run signoff/bootstrap.toml` the drawn switch alone (DRC, LVS, extraction and its Ron at ss_cold). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC, the bootstrapped switch and the comparator with its level shifter extracted from their layouts, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights), `signoff run signoff/bootstrap.toml` the drawn switch alone (DRC, LVS, extraction and its Ron at ss_cold), and `signoff run signoff/comparator.toml` the drawn comparator and level shifter (DRC, LVS, extraction and the decision time at ss_cold). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ### Cost
 
@@ -181,9 +192,9 @@ The figures after are ngspice's own counts in the run's command.log (`make model
 | `ip/` | one subcircuit a file, and the CDAC's generator |
 | `rtl/` | the conversion control, its d_cosim wrapper and d_cosim view |
 | `flow/` | synthesis onto sg13g2_stdcell, the OpenROAD flow of the logic, its checks of the routed netlist, the writer of its SPICE netlist, and its timing and power scripts |
-| `layout/` | the klayout.db scripts of the CDAC and the bootstrapped switch, their kit-rule measurements and the script that pictures them |
+| `layout/` | the klayout.db scripts of the CDAC, the bootstrapped switch, the comparator and its level shifter, their kit-rule measurements and the script that pictures them |
 | `benches/` | ngspice decks, the fixture they share, the measurement scripts and the record script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | pytest tests of the scripts, the Icarus logic tests, planted faults |
-| `signoff/` | `jorsa.toml`, `cdac.toml`, `bootstrap.toml`, the locked rows and corners, `pending` |
+| `signoff/` | `jorsa.toml`, `cdac.toml`, `bootstrap.toml`, `comparator.toml`, the locked rows and corners, `pending` |
 | `doc/` | design review, design failures, corners and mismatch records, plots |

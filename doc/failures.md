@@ -340,3 +340,15 @@ A second attempt took every thick-oxide MOS decoupling device out and put the sa
 ## Power-down operating point lost VDD at ss_cold and 1.08 V
 
 CI on commit 8f7ec85 stopped the powerdown row at ss_cold with VDD at 1.08 V: the transient gave up at 0.70 ns on "Timestep too small" at node vdd. Its operating point had VDD at 0 V with 1.08 A through the bench's 1 ohm, the sampling switches' isolated wells at -1.02 V, and the kit's p-well to deep n-well diode of the switch's isolbox carrying -6.3e75 A, an overflow, not a current. Gmin stepping had carried the floating well far below VSS on its way, where that diode's breakdown term (nbv 0.1 at -40 C) overflows. The wells have no DC path but off transistors and junctions while the operating point is found; in power-down xwellhold and xdischarge hold them at VSS. The fixture (benches/converter.inc) now sets both wells' nodes to 0 V as a .nodeset, which seeds the operating point and holds nothing: the same deck then found VDD at 1.080 V and read 0.0028 uA (`signoff sim signoff/jorsa.toml powerdown --corner ss_cold --at vdd=1.08`, schematic logic on transistors, CDAC and switch extracted).
+
+## Comparator drawn around a routing channel
+
+The first drawing of the comparator put the latch NMOS and the PMOS in two rows with a channel of eight Metal3 tracks between them, and every terminal reached its track on Metal2 from below or Metal4 from above. It passed DRC and LVS, but the extraction gave each latch node 10.7 fF of wiring and each integration node 7.3 fF, and the decision time for 1 mV rose from 1.07 to 1.97 ns at ss_cold and from 0.58 to 0.98 ns at tt (`signoff sim signoff/jorsa.toml comparator comparator_noise --corner tt,ss_cold,ff_hot -j 2`, with and without `--schematic`). The channel also ran CLK beside the P side's latch track only, 1.62 fF from CLK to latchp against 1.14 fF to latchn. The latch is now drawn in columns, each NMOS under its own PMOS with their drains joined straight up on Metal1 and their gates contacted in the 2.2 um between them. Only the latch's cross-coupling, CLK, the pair's drain and the SR outputs leave a column. The latch nodes now carry 3.6 fF, the integration nodes 4.8 fF, CLK couples 0.25 and 0.22 fF to the two latch nodes, and the decision time at ss_cold is 1.39 ns.
+
+## Narrow fingers of the drawn input pair
+
+For its common centroid the input pair is drawn in two rows of 1.25 um fingers. At ss_cold the kit's model gives 5 um of width in four such fingers 31 % less current than one 5 um device at the same bias (29.3 against 42.3 uA at 0.51 V gate and 0.5 V drain, ngspice on mos_ss at -40 C), and two 2.5 um fingers 18 % less. In the extracted comparator the pair current at mid-integration falls from 41.3 to 29.6 uA at ss_cold and the integration window grows from 0.58 to 0.89 ns. Putting single 5 um devices back into the extracted netlist gives a decision time of 1.18 ns at ss_cold, 2.5 um fingers give 1.30 ns, and the drawn ones 1.39 ns, against 1.07 ns for the schematic. The fingers therefore cost about 0.2 ns and the wiring about 0.1 ns. The layout keeps the 1.25 um fingers because they meet the 2.5 ns limit with margin. The schematic's single devices are optimistic by that much, and every bench that holds the comparator simulates the extracted netlist.
+
+## First comparator drawings against DRC and LVS
+
+Three faults were caught before any simulation. The poly bars of two adjacent gate contacts stood 0.14 um apart (Gat.b, 0.18 um), so the devices were moved apart. Two Metal3 input tracks ended flush with their Via2 (M3.c1), so they now run 0.15 um past it. In the channel drawing, the Metal4 bridge that takes latchn across the axis reached the innermost PMOS gate pin, which LVS reported as latchp, latchn and OUTB on one net, so the devices were moved out from the axis. The bridge went with the channel.
