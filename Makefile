@@ -89,16 +89,18 @@ ci:
 clean:
 	rm -rf build
 
-# drawn blocks: the CDAC and the bootstrapped switch, their own kit-rule measurements, and sign-off with extraction
+# drawn blocks: the CDAC, the bootstrapped switch and the drivers, their own kit-rule measurements, and sign-off with extraction
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 CDAC_GDS := build/layout/jorsa_cdac.gds
 BOOTSTRAP_GDS := build/layout/jorsa_bootstrap.gds
+DRIVERS_GDS := build/layout/jorsa_drivers.gds
 
-.PHONY: layout pex cdac-plot bootstrap-plot
+.PHONY: layout pex cdac-plot bootstrap-plot drivers-plot
 
-layout: $(CDAC_GDS) $(BOOTSTRAP_GDS)
+layout: $(CDAC_GDS) $(BOOTSTRAP_GDS) $(DRIVERS_GDS)
 	$(KLAYOUT_PYTHON) layout/kit_rules.py $(CDAC_GDS)
 	$(KLAYOUT_PYTHON) layout/kit_rules.py $(BOOTSTRAP_GDS)
+	$(KLAYOUT_PYTHON) layout/kit_rules.py $(DRIVERS_GDS)
 
 $(CDAC_GDS): layout/jorsa_cdac.py
 	$(KLAYOUT_PYTHON) layout/jorsa_cdac.py $@
@@ -107,9 +109,13 @@ $(CDAC_GDS): layout/jorsa_cdac.py
 $(BOOTSTRAP_GDS): layout/jorsa_bootstrap.py
 	$(KLAYOUT_PYTHON) layout/jorsa_bootstrap.py $@
 
+$(DRIVERS_GDS): layout/jorsa_drivers.py
+	$(KLAYOUT_PYTHON) layout/jorsa_drivers.py $@
+
 pex: layout $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/cdac.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/bootstrap.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/drivers.toml
 
 # pictures for the documents, committed
 cdac-plot: $(CDAC_GDS)
@@ -117,6 +123,9 @@ cdac-plot: $(CDAC_GDS)
 
 bootstrap-plot: $(BOOTSTRAP_GDS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py bootstrap $(BOOTSTRAP_GDS) doc/plots/bootstrap_layout.png
+
+drivers-plot: $(DRIVERS_GDS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py drivers $(DRIVERS_GDS) doc/plots/drivers_layout.png
 
 # placed and routed logic on the kit's OpenROAD flow, timed at the slow and fast corners,
 # and written as a SPICE subcircuit on the kit's cells (build/flow/jorsa_logic.sp)

@@ -11,7 +11,10 @@
 * Wire loads outside the CDAC are estimates: planned route length times 0.1 fF/um (Metal2 to
 * Metal4 over substrate, with neighbours), rounded up. Top plates run about 150 um from the
 * array to the switch and comparator, bottom-plate nets about 40 um from driver to array, and
-* logic nets about 50 um. Wiring inside the array and the switches comes from their extraction.
+* logic nets about 50 um. Wiring inside the array, the switches and the drivers comes from
+* their extraction. The drivers bring their outputs to the array's bus pitch inside the block,
+* but the runs from their pins to the array and from the logic to their inputs are not drawn,
+* so those estimates stay whole.
 
 .include jorsa_sampler.sp
 

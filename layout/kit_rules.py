@@ -1,4 +1,4 @@
-"""Measures the kit's substrate-tie reach (LU.b) and wide-metal spacing on a drawn layout."""
+"""Measures the kit's tie reach (LU.a, LU.b) and wide-metal spacing on a drawn layout."""
 
 import math
 import sys
@@ -85,6 +85,23 @@ def well_tie_reach(layout, cell):
     return wells, worst, worst is None or worst <= TIE_REACH
 
 
+def nwell_tie_reach(layout, cell):
+    """(n-wells holding P+, the farthest part of that P+ from an N+ tie in its own well or None, passed), LU.a."""
+    activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
+    pplus = activ & psd & nwell
+    ties = (activ - psd) & nwell
+    wells, worst = 0, None
+    for polygon in nwell.each():
+        well = db.Region(polygon)
+        inside = pplus & well
+        if inside.is_empty():
+            continue
+        wells += 1
+        farthest = farthest_from(inside, ties & well, layout.dbu)
+        worst = farthest if worst is None else max(worst, farthest)
+    return wells, worst, worst is None or worst <= TIE_REACH
+
+
 def wide_spacing(metal, wider, run, space, dbu):
     """(wide parts, closest space beside them over the run or None, violations) on one metal."""
     half = round(wider / 2 / dbu) + 1
@@ -126,6 +143,15 @@ def check(path, top_name=None):
         shown = "no tap in a well" if math.isinf(farthest) else f"{farthest:.2f} um"
         print(f"LU.b: N+ in {wells} isolated p-wells, farthest part from a tap in its own well {shown} "
               f"(at most {TIE_REACH:g} um){'' if ok else '  VIOLATION'}")
+    passed &= ok
+
+    wells, farthest, ok = nwell_tie_reach(layout, cell)
+    if wells:
+        shown = "no N+ tie in a well" if math.isinf(farthest) else f"{farthest:.2f} um"
+        print(f"LU.a: P+ in {wells} n-wells, farthest part from an N+ tie in its own well {shown} "
+              f"(at most {TIE_REACH:g} um){'' if ok else '  VIOLATION'}")
+    else:
+        print(f"LU.a: no P+ area in an n-well in {cell.name}, nothing to reach")
     passed &= ok
 
     for name, layer, wider, run, space in WIDE_SPACING:

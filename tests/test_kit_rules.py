@@ -178,6 +178,38 @@ def test_nplus_in_an_isolated_well_needs_a_tap_in_that_well(tmp_path):
     assert code == 1 and "no tap in a well" in text, text
 
 
+# n-well tie reach
+
+def pplus(x1, y1, x2, y2):
+    return [(ACTIV, x1, y1, x2, y2), (PSD, x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)]
+
+
+def well_tie_distance(text):
+    found = re.search(r"farthest part from an N\+ tie in its own well ([\d.]+) um", text)
+    assert found, text
+    return float(found[1])
+
+
+def test_pplus_near_its_well_tie_passes(tmp_path):
+    boxes = [(NWELL, -1, -1, 30, 2), (ACTIV, 0, 0, 1, 1)] + pplus(17, 0, 18, 1)
+    code, text = measure(tmp_path, boxes)
+    assert code == 0, text
+    assert abs(well_tie_distance(text) - 17.0) < 0.1
+
+
+def test_pplus_beyond_reach_of_its_well_tie_fails(tmp_path):
+    boxes = [(NWELL, -1, -1, 30, 2), (ACTIV, 0, 0, 1, 1)] + pplus(22, 0, 23, 1)
+    code, text = measure(tmp_path, boxes)
+    assert code == 1 and "VIOLATION" in text, text
+    assert abs(well_tie_distance(text) - 22.0) < 0.1
+
+
+def test_a_tie_in_another_well_does_not_count(tmp_path):
+    boxes = [(NWELL, -1, -1, 2, 2), (ACTIV, 0, 0, 1, 1), (NWELL, 4, -1, 12, 2)] + pplus(6, 0, 7, 1)
+    code, text = measure(tmp_path, boxes)
+    assert code == 1 and "no N+ tie in a well" in text, text
+
+
 # inputs that cannot be read
 
 def test_garbled_layout_fails(tmp_path):

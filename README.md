@@ -27,7 +27,7 @@ The input is sampled on the top plates. The first decision needs no switching. E
 | Bootstrapped switch | `ip/jorsa_bootstrap.sp`, `layout/jorsa_bootstrap.py` | one per side, 20 um switch in an isolated p-well that follows the input in track, 1.7 pF MIM boot capacitor, 40 um stress-relief device in an isolated p-well of its own; drawn by a klayout.db script and simulated extracted |
 | Switch with its wells | `ip/jorsa_sampler.sp` | the drawn switch with the kit's isolbox junctions on its two isolated wells, at the drawn sizes, since Magic extracts no isolbox; the top level, the bootstrap bench and the model use it |
 | CDAC | `ip/jorsa_cdac.sp`, `layout/jorsa_cdac.py` | both sides, 2 x 512 unit cap_cmim, each its own instance; schematic typed out by `ip/gen_cdac.py`, drawn by a klayout.db script and simulated extracted |
-| Drivers | `ip/jorsa_drivers.sp` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter |
+| Drivers | `ip/jorsa_drivers.sp`, `layout/jorsa_drivers.py` | one side: 12 inverters on VREF, each behind a VDD-to-VREF level shifter, sized for the extracted array's bottom-plate parasitics; drawn by a klayout.db script as a row of 6 um slices whose outputs leave the block's upper edge at the array's 1 um bus pitch and in its bus order, B128A outermost, so the N side takes the block mirrored; simulated extracted |
 | Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS input pair of 5/0.4 um, latch NMOS of 3/0.26 um, SR latch |
 | Comparator level shifter | `ip/jorsa_comparator_shifter.sp` | brings the comparator's outputs from VDD to DVDD, where the logic's kit cells take them, because the two supplies may sit at opposite ends of their range |
 | Top level | `ip/jorsa_adc.sp` | blocks, kit cells between logic and analog, VREF and VDD decoupling, estimated wire loads outside the array |
@@ -50,7 +50,7 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-The CDAC and the bootstrapped switch are drawn, and every converter bench simulates their extracted layouts with the comparator and drivers as schematics; the logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
+The CDAC, the bootstrapped switch and the drivers are drawn, and every converter bench simulates their extracted layouts with the comparator as a schematic. The converter figures below were taken before the drivers were drawn and widened, and are to be taken again (`signoff/pending`). The logic runs in d_cosim except in the powerdown and power benches, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist.
 
 `doc/datasheet.md` and `doc/corners.md` are written by `make datasheet` and the record targets, and still hold the records made before the switch was drawn and the power benches moved to the routed logic (see `signoff/pending`). The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit 947b9c9, with the 40 um stress-relief devices and the d_cosim decks at trtol 2, whose run folders hold every corner's figures. That run predates the isolated wells' junctions and the bootstrap bench's converter drive, so the bootstrap and model rows below were run again on this netlist, and the other converter benches were not.
 
@@ -77,6 +77,7 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 | Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.431 V | the same bootstrap runs and crossing as the relief device |
 | Ron of the drawn switch alone | at most 60 ohm | | 51.2 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
+| Drivers: a 128-unit decision settled to 0.25 LSB of the top plates | at most 4 ns | 2.228 ns | 3.194 ns | 1.980 ns | extracted, `signoff run signoff/drivers.toml` (1.482, 1.472 and 1.100 ns on the schematic, `signoff sim signoff/drivers.toml drivers --corner tt,ss_cold,ff_hot --schematic`) |
 | Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.611 and 0.121 ns | | | routed layout, `make flow` |
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
 | Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
@@ -94,7 +95,7 @@ The comparator's rows (noise, offset over 20 seeds, decision time) were last rec
 
 The power is 284 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 63 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). It used to be caught by the model's sndr_fs10 at ss_cold, but with the wells' junctions the characterisation stops on the faulty switch there, because its plate stays 140 uV off the input before the hold edge. The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the stretch row's SFDR near Nyquist at ss_cold and ff_hot.
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). It used to be caught by the model's sndr_fs10 at ss_cold, but with the wells' junctions the characterisation stops on the faulty switch there, because its plate stays 140 uV off the input before the hold edge. The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, the stretch row's SFDR near Nyquist at ss_cold and ff_hot, and the converter benches not yet run with the drawn drivers.
 
 ## Setup and tests
 
@@ -109,8 +110,8 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 | Target | What it runs |
 |---|---|
 | `make sim CORNER=tt` | the whole converter with the 32-level staircase and the short sine, codes printed |
-| `make layout` | draws the CDAC and the bootstrapped switch into `build/layout/` and measures the LU.b and wide-metal spacing rules on both |
-| `make pex` | `signoff run signoff/cdac.toml` and `signoff/bootstrap.toml`: DRC, LVS, C-only extraction, the weight row of the drawn array and the Ron row of the drawn switch |
+| `make layout` | draws the CDAC, the bootstrapped switch and the drivers into `build/layout/` and measures the LU.a, LU.b and wide-metal spacing rules on each |
+| `make pex` | `signoff run signoff/cdac.toml`, `signoff/bootstrap.toml` and `signoff/drivers.toml`: DRC, LVS, C-only extraction, the weight row of the drawn array, the Ron row of the drawn switch and the settling row of the drawn drivers |
 | `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, the power with the routed logic on transistors at tt and the whole-converter sine near Nyquist at ff_hot (`benches/records.toml`), written into `doc/corners.md` |
 | `make mc SEEDS=20` | the whole-converter staircase at ss_cold on fixed mismatch seeds, each seed's model characterised on that seed's netlist and converting the same inputs, and the power-down current at ff_hot and 1.32 V over the same seeds, written into `doc/corners.md` |
 | `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds at each of the three corners, written into `doc/corners.md`. A seed's characterisation and model run take about 80 s on one core at tt |
@@ -122,7 +123,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC and the bootstrapped switch extracted from their layouts, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights), and `signoff run signoff/bootstrap.toml` the drawn switch alone (DRC, LVS, extraction and its Ron at ss_cold). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it. `signoff run signoff/jorsa.toml` runs every bench at the corners tt, ss_cold and ff_hot, with the CDAC, the bootstrapped switch and the drivers extracted from their layouts, and holds each figure to the locked rows. `signoff run signoff/cdac.toml` checks the drawn array alone (DRC, LVS, extraction and its group weights), `signoff run signoff/bootstrap.toml` the drawn switch alone (DRC, LVS, extraction and its Ron at ss_cold), and `signoff run signoff/drivers.toml` the drawn drivers (DRC, LVS, extraction and a 128-unit decision's settling on the extracted array at every corner, about 2 core-minutes). Only a last line of SIGNOFF PASS is signed off. Whatever is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ### Cost
 
@@ -168,6 +169,7 @@ The figures after are ngspice's own counts in the run's command.log (`make model
 - The power bench takes the logic's power from OpenSTA on the routed netlist, with the activity of the logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`, 16 conversions of random codes at 80 MHz, scope `jorsa_bench_tb.adc.sar`). The same converter with the routed logic on transistors is a record of `make corners` (`power_routed` in `benches/records.toml`), which prints the simulated logic power beside OpenSTA's figure.
 - The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which runs the converter's own top level at the bench's corner and seed, with the logic's outputs driven by sources on DVDD, so that a mismatch seed draws the same devices as the staircase deck. AC and DC operating points with the top plates held by the bench give each plate's capacitance over the input range and the open switch's leakage. In the same run one transient then gives every other one of seven input levels a short track with a test current for the on-resistance and every level a track without it for the pedestal, steps each logic output once at mid-scale for the group weights at the decision instant, and ends with two bisections for the plate difference at which the comparator's first decision turns, at the first decision's common mode and 80 mV below it. The model takes the first as its offset and the slope between the two as the offset's dependence on the common mode. The noise is the comparator's `.noise` estimate on the noise bench's own deck. Every bench characterises at its own corner and seed, in about 85 s of CPU at tt, and keeps nothing for another. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
+- The drivers bench (`benches/drivers.sp`) runs both sides' drivers, wired and supplied as in the top level, on the extracted array, and reads the differential top plates after DP8 and then DN8 rises. The settled level is read 30 to 38 ns after each edge, and the deck gives no figure if the plates still move there.
 - The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
 - ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE 'A' device, so the decks with the logic in d_cosim set it to 2 through `xtrtol`, and abstol to 100 pA, in `benches/cosim.inc`. trtol 3 and 7 stopped on "timestep too small" (see the design failures). They step at most 2 ns, which takes about a quarter of the time points out of a power-down, and the staircase at tt and ss_cold gave every code as before with it and the DVDD decoupling.
 - DVDD carries 23 pF of thick-oxide decoupling like VDD. Without it the kit cells' edges rang DVDD near 16 GHz behind the bench's 1 nH, which both moved DVDD by up to 81 mV with the routed logic on transistors and set the converter decks' step.
@@ -181,9 +183,9 @@ The figures after are ngspice's own counts in the run's command.log (`make model
 | `ip/` | one subcircuit a file, and the CDAC's generator |
 | `rtl/` | the conversion control, its d_cosim wrapper and d_cosim view |
 | `flow/` | synthesis onto sg13g2_stdcell, the OpenROAD flow of the logic, its checks of the routed netlist, the writer of its SPICE netlist, and its timing and power scripts |
-| `layout/` | the klayout.db scripts of the CDAC and the bootstrapped switch, their kit-rule measurements and the script that pictures them |
+| `layout/` | the klayout.db scripts of the CDAC, the bootstrapped switch and the drivers, their kit-rule measurements and the script that pictures them |
 | `benches/` | ngspice decks, the fixture they share, the measurement scripts and the record script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | pytest tests of the scripts, the Icarus logic tests, planted faults |
-| `signoff/` | `jorsa.toml`, `cdac.toml`, `bootstrap.toml`, the locked rows and corners, `pending` |
+| `signoff/` | `jorsa.toml`, `cdac.toml`, `bootstrap.toml`, `drivers.toml`, the locked rows and corners, `pending` |
 | `doc/` | design review, design failures, corners and mismatch records, plots |

@@ -340,3 +340,13 @@ A second attempt took every thick-oxide MOS decoupling device out and put the sa
 ## Power-down operating point lost VDD at ss_cold and 1.08 V
 
 CI on commit 8f7ec85 stopped the powerdown row at ss_cold with VDD at 1.08 V: the transient gave up at 0.70 ns on "Timestep too small" at node vdd. Its operating point had VDD at 0 V with 1.08 A through the bench's 1 ohm, the sampling switches' isolated wells at -1.02 V, and the kit's p-well to deep n-well diode of the switch's isolbox carrying -6.3e75 A, an overflow, not a current. Gmin stepping had carried the floating well far below VSS on its way, where that diode's breakdown term (nbv 0.1 at -40 C) overflows. The wells have no DC path but off transistors and junctions while the operating point is found; in power-down xwellhold and xdischarge hold them at VSS. The fixture (benches/converter.inc) now sets both wells' nodes to 0 V as a .nodeset, which seeds the operating point and holds nothing: the same deck then found VDD at 1.080 V and read 0.0028 uA (`signoff sim signoff/jorsa.toml powerdown --corner ss_cold --at vdd=1.08`, schematic logic on transistors, CDAC and switch extracted).
+
+## Drivers too slow for the drawn array
+
+With the first cut's sizes the drawn drivers settled a 128-unit decision to 0.25 LSB in 3.66 ns at tt and 4.31 ns at ss_cold, against the 4 ns row, where the schematic had given 1.47 and 1.88 ns (`signoff sim signoff/drivers.toml drivers --corner tt,ss_cold,ff_hot`, drivers and array extracted, and the same with `--schematic`). The extracted array puts about 900 fF of parasitic on each 128-unit bottom plate beside its 806 fF of MIM. Of that, 388 fF goes to the other half and 238 fF to VSS, because the unit plates reach to 0.255 um of their neighbours. A step on one plate therefore kicks its neighbours by up to 100 mV, and each recovers through its own driver, whose load per micron is about the same from the 128 groups down to the 16.
+
+A copy of the ss_cold deck with the drivers' schematic beside the extracted array gave 4.41 ns. In that copy, widening only the 128 inverters made the settling slower (4.88 ns at 1.5 times, 4.70 ns at twice), and a 1 um level shifter pair beside them slower still (4.97 ns), while widening every inverter from 128 to 16 together gave 3.03 ns at 1.5 times and 2.31 ns at twice. Wider inverters leak more in power-down, and at ff_hot the level shifters already drew about 100 of the drivers' 188 nA from VREF, so the level shifter's pair and pull-downs were halved at the same ratio. The inverters from 128 to 16 are now about 1.75 times the first cut. Drawn and extracted they settle in 2.23, 3.19 and 1.98 ns at tt, ss_cold and ff_hot, and at ff_hot and 1.32 V both sides' drivers draw 196 nA from VREF and 17 nA from VDD in power-down, against 189 and 21 nA before (a copy of the deck held in power-down, decoupling left out).
+
+## Drawn drivers: pSD between slices
+
+With the 7 um pull-up of a 128 group, the PCells' own pSD left 0.30 um to the next slice's pair, where pSD.b asks for 0.31 um. One pSD now covers the whole VREF row.
