@@ -12,7 +12,10 @@
 * Metal4 over substrate, with neighbours), rounded up. Top plates run about 150 um from the
 * array to the switch and comparator, bottom-plate nets about 40 um from driver to array, and
 * logic nets about 50 um. Wiring inside the array, the switches, the comparator and its level
-* shifter comes from their extraction, and the estimates here stop at those blocks' edges.
+* shifter and the drivers comes from their extraction, and the estimates here stop at those
+* blocks' edges. The drivers bring their outputs to the array's bus pitch inside the block,
+* but the runs from their pins to the array and from the logic to their inputs are not drawn,
+* so those estimates stay whole.
 
 .include jorsa_sampler.sp
 

@@ -354,3 +354,13 @@ For its common centroid the input pair is drawn in two rows of 1.25 um fingers. 
 ## First comparator drawings against DRC and LVS
 
 Three faults were caught before any simulation. The poly bars of two adjacent gate contacts stood 0.14 um apart (Gat.b, 0.18 um), so the devices were moved apart. Two Metal3 input tracks ended flush with their Via2 (M3.c1), so they now run 0.15 um past it. In the channel drawing, the Metal4 bridge that takes latchn across the axis reached the innermost PMOS gate pin, which LVS reported as latchp, latchn and OUTB on one net, so the devices were moved out from the axis. The bridge went with the channel.
+
+## Drivers too slow for the drawn array
+
+With the first cut's sizes the drawn drivers settled a 128-unit decision to 0.25 LSB in 3.66 ns at tt and 4.31 ns at ss_cold, against the 4 ns row, where the schematic had given 1.47 and 1.88 ns (`signoff sim signoff/drivers.toml drivers --corner tt,ss_cold,ff_hot`, drivers and array extracted, and the same with `--schematic`). The extracted array puts about 900 fF of parasitic on each 128-unit bottom plate beside its 806 fF of MIM. Of that, 388 fF goes to the other half and 238 fF to VSS, because the unit plates reach to 0.255 um of their neighbours. A step on one plate therefore kicks its neighbours by up to 100 mV, and each recovers through its own driver, whose load per micron is about the same from the 128 groups down to the 16.
+
+A copy of the ss_cold deck with the drivers' schematic beside the extracted array gave 4.41 ns. In that copy, widening only the 128 inverters made the settling slower (4.88 ns at 1.5 times, 4.70 ns at twice), and a 1 um level shifter pair beside them slower still (4.97 ns), while widening every inverter from 128 to 16 together gave 3.03 ns at 1.5 times and 2.31 ns at twice. Wider inverters leak more in power-down, and at ff_hot the level shifters already drew about 100 of the drivers' 188 nA from VREF, so the level shifter's pair and pull-downs were halved at the same ratio. The inverters from 128 to 16 are now about 1.75 times the first cut. Drawn and extracted they settle in 2.23, 3.19 and 1.98 ns at tt, ss_cold and ff_hot, and at ff_hot and 1.32 V both sides' drivers draw 196 nA from VREF and 17 nA from VDD in power-down, against 189 and 21 nA before (a copy of the deck held in power-down, decoupling left out).
+
+## Drawn drivers: pSD between slices
+
+With the 7 um pull-up of a 128 group, the PCells' own pSD left 0.30 um to the next slice's pair, where pSD.b asks for 0.31 um. One pSD now covers the whole VREF row.
