@@ -66,7 +66,7 @@ SOURCES = {
 
 # Power budget at 5 MS/s and typical, in uW
 ANALOG_BUDGET = [("the CDAC's reference charge", 20), ("the drivers, level shifters and comparator", 20), ("the bootstraps", 10)]
-LOGIC_BUDGET = 140
+LOGIC_BUDGET = 100
 
 PLOT_SIZE = (6.0, 4.0)
 PLOT_DPI = 100
@@ -96,6 +96,13 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def walden_fj(total_mw, enob):
+    """Walden figure of merit in fJ per conversion step: P / (2^ENOB fs)."""
+    if not (math.isfinite(total_mw) and math.isfinite(enob)) or total_mw <= 0 or enob <= 0:
+        raise DatasheetError(f"no figure of merit from {total_mw:g} mW and {enob:g} effective bits")
+    return total_mw * 1e-3 / (2 ** enob * SAMPLE_RATE) * 1e15
 
 
 # input absolute maximum, each side; the bootstrap bench sweeps the input out to both ends
@@ -588,7 +595,7 @@ INP and INN each have an absolute maximum of {ABSOLUTE_MINIMUM:g} to {ABSOLUTE_M
         slowest = worst({"max": 0}, wake)
         return f"""## Timing
 
-One conversion takes {CYCLES_PER_CONVERSION} cycles of CLK, which gives {SAMPLE_RATE / 1e6:g} MS/s at {CLOCK / 1e6:g} MHz. The comparator evaluates while CLK is low, the SAR register captures its decision on the rising edge, and the CDAC settles while CLK is high.
+One conversion takes {CYCLES_PER_CONVERSION} cycles of CLK, which gives {SAMPLE_RATE / 1e6:g} MS/s at {CLOCK / 1e6:g} MHz. The comparator evaluates while CLK is low, the decision latch of that bit is open only in that low phase and closes on the rising edge, and the CDAC settles while CLK is high.
 
 | Cycle | Action |
 |---|---|
@@ -606,17 +613,20 @@ EN is asynchronous. CLK is ANDed with EN at the pin, and a two-flop synchroniser
 
     def power(self):
         corners = self.records["corners"]
-        names = ["vdd_mw", "vref_mw", "dvdd_mw", "logic_internal_mw", "logic_switching_mw", "logic_leakage_mw",
-                 "analog_mw", "logic_mw", "total_mw"]
+        names = ["vdd_mw", "vref_mw", "dvdd_mw", "logic_clock_mw", "logic_sequential_mw", "logic_combinational_mw",
+                 "logic_leakage_mw", "logic_conditional_mw", "analog_mw", "logic_mw", "total_mw"]
         figures = corners.figures("power", "tt", names)
         micro = {name: figures[name] * 1e3 for name in names}
+        enob = self.records["model"].figures("model_long", "tt", ["enob"])["enob"]
+        merit = walden_fj(figures["total_mw"], enob)
+        opensta = "routed layout (OpenSTA, gate-level activity)"
         parts = [
             ("VDD: comparator, bootstraps and level-shifter inputs", "vdd_mw", "extracted"),
             ("VREF: CDAC charge, drivers and level-shifter latches", "vref_mw", "extracted"),
             ("DVDD: kit cells between the logic and the analog blocks", "dvdd_mw", "extracted"),
-            ("Logic, internal", "logic_internal_mw", "routed layout (OpenSTA)"),
-            ("Logic, switching", "logic_switching_mw", "routed layout (OpenSTA)"),
-            ("Logic, leakage", "logic_leakage_mw", "routed layout (OpenSTA)"),
+            ("Logic, clock tree and clock gates", "logic_clock_mw", opensta),
+            ("Logic, flops and latches", "logic_sequential_mw", opensta),
+            ("Logic, gates", "logic_combinational_mw", opensta),
         ]
         split = table(["Part", "Power at tt (uW)", "Source"],
                       [[label, number(micro[name]), source] for label, name, source in parts]
@@ -629,26 +639,25 @@ EN is asynchronous. CLK is ANDed with EN at the pin, and a two-flop synchroniser
             [f"Logic at {CLOCK / 1e6:g} MHz with its clock tree", str(LOGIC_BUDGET), number(micro["logic_mw"])],
             ["Total", str(analog_budget + LOGIC_BUDGET), number(micro["total_mw"])],
         ])
-        largest = max(parts, key=lambda part: micro[part[1]])
-        if largest[1] == "logic_internal_mw":
-            dominant = (f"The logic's internal power is the largest part, {number(micro['logic_internal_mw'])} uW of "
-                        f"{number(micro['total_mw'])} uW. Most of it is drawn by the flip-flops' clock pins, which toggle "
-                        f"at {CLOCK / 1e6:g} MHz in every cycle whatever the data, so the clock rate is where power "
-                        f"would be saved.")
-        else:
-            dominant = (f"The largest part is {largest[0].split(':')[0]}, {number(micro[largest[1]])} uW of "
-                        f"{number(micro['total_mw'])} uW.")
+        short = {"vdd_mw": "VDD", "vref_mw": "VREF", "dvdd_mw": "DVDD's kit cells",
+                 "logic_clock_mw": "the logic's clock tree", "logic_sequential_mw": "the logic's flops and latches",
+                 "logic_combinational_mw": "the logic's other gates"}
+        largest = max(short, key=lambda name: micro[name])
         return f"""## Power
 
-The power bench runs the whole converter on transistors at tt over six conversions of a -1 dBFS sine near fs/10 and averages each supply. The routed logic runs on transistors there, and its own DVDD current is read apart from the kit cells that it drives. The logic's figure comes from OpenSTA on the routed layout, switched by the conversions of the logic test around the model, and the bench prints the simulated figure beside it. The plan's budget is set beside the measured groups.
+The power bench runs the whole converter at tt over six conversions of a -1 dBFS sine near fs/10 and averages each supply, with the CDAC extracted and the logic in d_cosim, where it draws nothing. The logic's figure comes from OpenSTA on the routed layout, with the switching activity of a gate-level simulation of that layout converting the same sine around the ideal model. OpenSTA splits it into its clock tree with the clock gates, its flops and latches with their clock pins, and its other gates. The leakage of the logic, {number(micro['logic_leakage_mw'])} uW, is in those parts.
 
 {split}
 
 {budget}
 
-The plan's analog budget is made of {analog_plan}. The specification's limit on the total is {self.limit('power').removeprefix('at most ')}. {dominant}
+The plan's analog budget is made of {analog_plan}. The specification's limit on the total is {self.limit('power').removeprefix('at most ')}. The largest part is {short[largest]}, {number(micro[largest])} uW.
 
-{run_line(self.records, "corners")}
+OpenSTA adds each input pin's internal-power group without a `when` condition on top of the pin's conditional groups, where the Liberty means it as the default for states that no condition covers. The kit's flops and latches have both for most pins, so OpenSTA counts their clock-pin energy about twice. The figures above keep OpenSTA's own count. With those default groups left out, the logic takes {number(micro['logic_conditional_mw'])} uW, which is the figure to compare with the routed logic on transistors.
+
+The Walden figure of merit, P / (2^ENOB fs), is {number(merit)} fJ per conversion step. It takes the total power above and the model's effective bits at tt ({number(enob)} bits, from the long record near fs/10 in the model section), since no transistor run is long enough to give the effective bits.
+
+{run_line(self.records, "corners", "model")}
 
 With EN low and CLK running the macro draws the currents below (powerdown bench, the routed logic on transistors, clock tree and tie cells included, extracted CDAC). The specification holds their sum to {self.limit('powerdown_current').removeprefix('at most ')}.
 

@@ -12,10 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "build" / "flow"
 ROUTED = FLOW / "results" / "ihp-sg13g2" / "jorsa_sar" / "base" / "6_final.odb"
-SCOPE = "jorsa_bench_tb.adc.sar"
 SUPPLIES = ("vdd_mw", "vref_mw", "dvdd_mw")
 ROUTED_SUPPLIES = SUPPLIES + ("dvdd_logic_mw",)
-LOGIC = ("logic_internal_mw", "logic_switching_mw", "logic_leakage_mw", "logic_mw")
+LOGIC = ("logic_clock_mw", "logic_sequential_mw", "logic_combinational_mw", "logic_internal_mw",
+         "logic_switching_mw", "logic_leakage_mw", "logic_conditional_mw", "logic_mw")
 
 
 class PowerError(Exception):
@@ -70,17 +70,11 @@ def run(command, log, what):
 
 
 def logic_power(folder):
-    """OpenSTA's power of the routed logic, switched by the logic bench's conversions."""
+    """OpenSTA's power of the routed logic, switched by a gate-level run of that same netlist."""
     if not ROUTED.is_file():
         raise PowerError(f"no routed logic at {ROUTED}: run make flow first")
-    bench = folder / "logic"
-    bench.mkdir(parents=True, exist_ok=True)
-    run(["tests/logic/run.sh", str(bench)], folder / "logic.log", "the logic bench")
-    vcd = bench / "jorsa_bench.vcd"
-    if not vcd.is_file() or vcd.stat().st_size == 0:
-        raise PowerError(f"the logic bench wrote no VCD at {vcd}")
     log = folder / "logic_power.log"
-    text = run(["flow/logic_power.sh", str(FLOW), str(vcd), SCOPE], log, "OpenSTA's power run")
+    text = run(["flow/logic_power.sh", str(FLOW), str(folder / "logic")], log, "OpenSTA's power run")
     return read_figures(text, LOGIC, log)
 
 
@@ -100,7 +94,7 @@ def main(argv=None):
             raise PowerError(f"{log} is missing")
         supplies = read_figures(log.read_text(errors="replace"), ROUTED_SUPPLIES if args.routed else SUPPLIES, log)
         logic = logic_power(folder)
-        figures = {name: logic[name] for name in LOGIC[:3]}
+        figures = {name: logic[name] for name in LOGIC[:-1]}
         figures.update(routed(supplies, logic) if args.routed else totals(supplies, logic))
     except PowerError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -5,6 +5,10 @@ Jorsa whole converter: supply power at 5 MS/s with the routed logic on transisto
 .include converter.inc
 .include ../build/flow/jorsa_logic.sp
 
+* At the default reltol the switch well's isolbox diode stopped this deck on "Timestep too
+* small" at 1.007 us, as it had stopped two of the characterisation's runs.
+.options reltol=1e-4
+
 * the sine bench's input, so the CDAC switches over a spread of codes
 .param amplitude={vref*10**(-1/20)}
 vinp sinp 0 sin({vcm} {amplitude/2} 468.75k 0 0 17)

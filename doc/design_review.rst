@@ -88,9 +88,9 @@ The plan was reviewed before any design work, from the specification and the pla
    * - R12
      - down_p and down_n were captured in two flip-flops from cmp and its complement, so a comparator that has not resolved at the capture edge could set both or neither.
      - medium
-     - One flip-flop holds each decision, and both sides are decoded from it with a decided mask (down_p = decided & decision, down_n = decided & ~decision). The mask falls alone at the return edge and the decisions clear a cycle later, and the mapping puts the mask on a NOR2B's inverted input one gate behind the decision, so neither side gets a runt; flow/write_spice.py fails if the mapping differs.
-     - Gate-level Icarus test of the mapped netlist (``make logic-test``) with a flip-flop model that resolves an unknown or moving D to a seeded random level, separately in each flip-flop, and the comparator held unknown or switched 10 ps either side of the capture edge.
-     - split_decision_failures 0 on seeds 1 to 12; the same test on the two-flop logic gives 79 to 98 and fails. On transistors at tt (a check deck of the mapped logic, not committed) the side that must stay low peaks below 17 mV.
+     - One latch holds each decision, and both sides are decoded from it with a decided mask (down_p = decided & decision, down_n = decided & ~decision). Since R26 the latch is open only for its decision's low phase and is closed and still when the mask rises after it, and the mask is a read-once function of the Gray counter, so neither side gets a runt. flow/check_decode.py checks on the routed netlist that both sides of each bit come from one latch on cmp and that every net behind them moves in one sense only; flow/write_spice.py fails with it.
+     - Gate-level Icarus test of the routed netlist (``make logic-test``) with flip-flop and latch models that resolve an unknown or moving D to a seeded random level, separately in each cell, and the comparator held unknown or switched 10 ps either side of the edge that closes the latch.
+     - split_decision_failures 0 on seeds 1 to 12 with the latches (236 to 259 unresolved decisions a run); the same test on a mapping with a second latch on ~cmp for down_n gives 80 to 92 on seeds 1 to 3 and fails. The two-flop logic before gave 79 to 98. On transistors at tt (a check deck of the mapped flip-flop logic, not committed) the side that must stay low peaked below 17 mV.
    * - R13
      - The stress-relief device saw 1.70 to 1.72 V for about 100 ps at the hold edge, and the pedestal spread 5.3 mV over the input.
      - medium
@@ -174,7 +174,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - medium
      - Fewer clocked sinks: the mask decoded from the counter, decisions in latches, DOUT behind one gate.
      - Power bench with gate-level activity.
-     - Not run yet: the logic is unchanged.
+     - Logic 68.6 uW at tt, of which 19.6 uW clock tree and gates, 39.7 uW flip-flops and latches and 9.2 uW other gates, against 243.4 uW (39.4, 183.8 and 20.2 uW) for the 37 flip-flops before, both with the activity of the same gate-level run (64 conversions of the power deck's sine, ``flow/logic_power.sh``). Total 134.1 uW with the analog part's 65.5 uW (``signoff sim signoff/jorsa.toml power --corner tt -j 1``, CDAC and switch extracted). Slack 0.43 ns setup and 0.12 ns hold, the latches 2.22 ns of borrow to spare (``make flow``).
    * - R27
      - Drawing the switch and comparator would drop the inter-block wire estimates with them, which moves the gain by about 2 LSB near code 970 and the model with it.
      - medium
@@ -187,6 +187,12 @@ The plan was reviewed before any design work, from the specification and the pla
      - jorsa_bootstrap brings both wells out as ports (SWITCH_WELL, RELIEF), labelled on metal, and the wrapper jorsa_sampler (ip/jorsa_sampler.sp) hangs the kit's isolbox on each at the drawn sizes (13.3 x 8.5 um and 11 x 11.5 um). The top level, the bootstrap bench and the model's characterisation use the wrapper. Magic still extracts no isolbox, which is why the junctions sit one level above the drawn cell.
      - Bootstrap bench and model bench at tt, ss_cold and ff_hot before and after (design failures, "Isolated wells without their junctions").
      - Pedestal spread 10.98 to 12.29 mV at tt, 9.97 to 11.20 mV at ss_cold and 12.50 to 14.03 mV at ff_hot; relief peak 1.445 to 1.410, 1.525 to 1.506 and 1.354 to 1.304 V; Ron 38.4 to 39.6, 49.3 to 51.2 and 37.5 to 38.5 ohm; model SFDR near Nyquist 67.18 to 66.78, 66.40 to 65.67 and 64.53 to 63.17 dB, SNDR near fs/10 59.35 to 59.32, 59.45 to 59.16 and 58.71 to 58.43 dB (extracted CDAC and switch, the bench with one switch on a buf_2 as it then stood). The open row isolated_well_junction left signoff/pending.
+   * - R29
+     - OpenSTA's logic power (221 uW) took its activity from the ports only, where the same routed logic on transistors drew 132 uW.
+     - medium
+     - Activity from a gate-level simulation of the routed netlist (tests/logic/jorsa_power_tb.sv, every cell pin annotated), and the two figures reconciled.
+     - ``flow/logic_power.sh`` and ``signoff sim benches/records.toml power_routed --corner tt -j 1``.
+     - At tt, the routed logic on transistors draws 45.2 uW in the whole converter (``power_routed``, at reltol 1e-4, see the design failures), OpenSTA gives 68.6 uW with the gate-level activity and 49.3 uW without the default internal-power groups that it counts on top of the conditional ones. The logic before gives 132.6 uW on transistors (the same deck on its netlist), 243.4 uW and 148.8 uW. OpenSTA's own figure is 52 % and 84 % high, nearly all of it the double count of the flip-flops' clock-pin energy, and without it the two agree within 9 % and 12 %. The row keeps OpenSTA's own figure, which errs high.
    * - R30
      - layout/kit_rules.py counted the p+ taps inside the isolated wells as substrate ties for LU.b.
      - low

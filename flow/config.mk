@@ -47,13 +47,15 @@ export PRE_FLOORPLAN_TCL = $(JORSA_FLOW)/keep_clock_gate.tcl
 
 # Clock tree
 # The kit's Liberty limits fanout to 8 on clock nets too, so leaf clusters
-# stay at 8 and the root gets a buffer every 100 um. Timing repair runs in
-# post_cts.tcl instead of the stock step.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-# The tree is idle and low in power-down, where a buf_4 leaks 21 nA against
-# 6 nA for a buf_1, and the leaves drive at most 8 flops over a short span.
-export CTS_BUF_LIST = sg13g2_buf_1
+# stay at 8 and the root gets a buffer every 100 um. The tree is idle and low
+# in power-down, where a buf_4 leaks 21 nA against 6 nA for a buf_1, and the
+# leaves drive at most 8 sinks over a short span. CTS would also balance the
+# registers' latency against the clock gates' with chains of delay buffers and
+# add dummy loads, all of which toggle in every cycle. We leave both out and let
+# the timing repair see the skew. Timing repair runs in post_cts.tcl instead of
+# the stock step.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -buf_list sg13g2_buf_1 -no_insertion_delay -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(JORSA_FLOW)/post_cts.tcl
 

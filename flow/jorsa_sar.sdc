@@ -15,12 +15,18 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Comparator output
-# cmp is captured on the rising edge, and the comparator resolves while CLK is
-# low. We allow 4 ns after the falling edge: up to 2.5 ns of decision time plus
-# the way out through cmpclk and back. The comparator's output latch holds the
-# decision through its reset, so cmp moves no earlier than the next evaluation.
+# The comparator resolves while CLK is low, into a decision latch that is open
+# for that low phase and closes on the rising edge. We allow 4 ns after the
+# falling edge: up to 2.5 ns of decision time plus the way out through cmpclk
+# and back. The comparator's output latch holds the decision through its
+# reset, so cmp moves no earlier than the next evaluation.
 set_input_delay -clock clk -clock_fall -max 4.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports cmp]
+
+# A decision latch moves only while its own mask holds DP and DN low, so its
+# paths to them, open or through a borrowed cmp, are false. The mask's rise
+# behind the closed latch is timed as usual.
+set_false_path -from [all_registers -level_sensitive] -to [get_ports {down_p[*] down_n[*]}]
 
 # EN is asynchronous to CLK. The two-flop synchroniser releases the reset a
 # cycle after it, and keeps the runt first pulse of the gate away from the

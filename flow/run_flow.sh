@@ -83,7 +83,7 @@ for corner in slow fast; do
     JORSA_SDC=$root/flow/jorsa_sar.sdc JORSA_REPORT=$out/timing_$corner.rpt \
     openroad -no_init -no_splash -exit -threads 2 "$root/flow/time_corner.tcl" > "$log" 2>&1 \
     || { cat "$log" >&2; fail "timing at the $corner corner failed"; }
-  for name in setup_slack_ns hold_slack_ns; do
+  for name in setup_slack_ns latch_setup_slack_ns hold_slack_ns; do
     value=$(figure "$name" "$log")
     test -n "$value" || fail "no $name in $log"
     printf -v "${name%_ns}_$corner" '%s' "$value"
@@ -99,6 +99,8 @@ worst() {
 }
 echo "setup_slack_slow_ns = $setup_slack_slow"
 echo "setup_slack_fast_ns = $setup_slack_fast"
+echo "latch_setup_slack_slow_ns = $latch_setup_slack_slow"
+echo "latch_setup_slack_fast_ns = $latch_setup_slack_fast"
 echo "hold_slack_slow_ns = $hold_slack_slow"
 echo "hold_slack_fast_ns = $hold_slack_fast"
 echo "route_drc_violations = $drc"

@@ -13,7 +13,7 @@ mkdir -p "$out"
 # No clock-gating latches (the EN gate must stay a plain AND), no fillers,
 # decaps, delay lines, tristates or scan flops.
 dont_use=""
-for cell in '*lgcp*' 'sg13g2_sdf*' 'sg13g2_dl*' 'sg13g2_decap*' 'sg13g2_fill*' 'sg13g2_ebufn*' \
+for cell in '*lgcp*' 'sg13g2_sdf*' 'sg13g2_dlygate*' 'sg13g2_decap*' 'sg13g2_fill*' 'sg13g2_ebufn*' \
     'sg13g2_einvn*' sg13g2_sighold sg13g2_antennanp; do
   dont_use="$dont_use -dont_use $cell"
 done

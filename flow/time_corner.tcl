@@ -40,7 +40,41 @@ if {$problems ne ""} {
 }
 
 # Slack
-set setup [worst_slack -max]
+# cmp reaches a decision latch after the latch opens, so the latch borrows
+# time and OpenSTA gives its D a slack of zero. Its true margin is the borrow
+# left before it closes, which stands in the setup slack instead. The borrowed
+# time itself is carried on to DOUT's flops and timed there.
+set setup 1e30
+set latch_pins {}
+foreach path_end [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1] {
+  if {[$path_end is_latch_check]} {
+    lappend latch_pins [get_full_name [[$path_end vertex] pin]]
+  } else {
+    set setup [expr {min($setup, [sta::time_sta_ui [$path_end slack]])}]
+  }
+}
+
+# A new report frees the paths found above, so each latch is reported after.
+set latch_setup 1e30
+foreach name $latch_pins {
+  sta::redirect_string_begin
+  report_checks -to [get_pins $name] -path_delay max -format full
+  set text [sta::redirect_string_end]
+  if {![regexp {slack \((MET|VIOLATED)\)} $text]} {
+    error "time_corner: no setup check at $name"
+  }
+  regexp {(-?[0-9.]+)\s+slack \(} $text -> slack
+  if {$slack >= 0 && [regexp {max time borrow\s+(-?[0-9.]+)} $text -> allowed]
+      && [regexp {actual time borrow\s+(-?[0-9.]+)} $text -> borrowed]} {
+    set slack [expr {$allowed - $borrowed}]
+  }
+  set latch_setup [expr {min($latch_setup, $slack)}]
+}
+set latches [llength $latch_pins]
+set setup [expr {min($setup, $latch_setup)}]
+if {$latches != 9} {
+  error "time_corner: $latches decision latches timed, not 9"
+}
 set hold [worst_slack -min]
 foreach value [list $setup $hold] {
   if {![string is double -strict $value] || abs($value) > 1e6} {
@@ -57,6 +91,7 @@ report_checks -path_delay min -group_path_count 3 -format full_clock_expanded \
 report_clock_skew >> $report
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
 
+puts [format "latch_setup_slack_ns = %.4f" $latch_setup]
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts "slew_violations = [sta::max_slew_violation_count]"

@@ -107,3 +107,16 @@ def test_the_command_falls_back_to_the_corners_document(tmp_path):
     document.write_text("# Corners\n\n## Corners\n\n`signoff sim signoff/jorsa.toml sine --corner tt -j 8`\n")
     with pytest.raises(datasheet.DatasheetError, match="make mc"):
         datasheet.load(tmp_path, ["mc"], document)
+
+
+def test_walden_figure_of_merit_known_answer():
+    # 0.16 mW at 5 MS/s and 9.63 effective bits: 0.16e-3 / (2**9.63 * 5e6) J per step
+    assert datasheet.walden_fj(0.16, 9.63) == pytest.approx(40.39, rel=1e-3)
+    assert datasheet.walden_fj(0.32, 9.63) == pytest.approx(80.78, rel=1e-3)
+    assert datasheet.walden_fj(0.16, 10.63) == pytest.approx(20.19, rel=1e-3)
+
+
+@pytest.mark.parametrize("total_mw, enob", [(0.0, 9.6), (-0.16, 9.6), (0.16, 0.0), (float("nan"), 9.6)])
+def test_walden_figure_of_merit_needs_power_and_bits(total_mw, enob):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.walden_fj(total_mw, enob)

@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("write_spice", ROOT / "flow" / "write_spice.py")
 write_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(write_spice)
+sys.path.insert(0, str(ROOT / "flow"))
+import check_decode  # noqa: E402
 
 KIT = """\
 * cut-down cell SPICE in the kit's style
@@ -21,6 +24,8 @@ XN0 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
 .subckt sg13g2_dfrbpq_1 Q CLK D
 + RESET_B VDD VSS
 .ends
+.subckt sg13g2_dlhq_1 Q D GATE VDD VSS
+.ends
 .SUBCKT sg13g2_buf_1 X A VDD VSS
 .ENDS
 """
@@ -31,6 +36,7 @@ PORTS = {"clk": [2], "en": [3], "cmp": [4], "sample": [5], "cmpclk": [6],
          "dout": list(range(25, 35)), "done": [35]}
 DECIDED = list(range(40, 49))
 DECISION = list(range(50, 59))
+STEP3, READY, WINDOW = 62, 63, 64
 
 
 def cell(kind, **pins):
@@ -41,14 +47,18 @@ def cell(kind, **pins):
 
 
 def design():
+    """Each mask an AND of ready and a counter bit, each decision in a latch on cmp."""
     cells = {}
     for k in range(9):
-        cells[f"decided{k}"] = cell("sg13g2_dfrbpq_1", Q=DECIDED[k], CLK=2, D=60, RESET_B=3)
-        cells[f"decision{k}"] = cell("sg13g2_dfrbpq_1", Q=DECISION[k], CLK=2, D=4, RESET_B=3)
+        cells[f"decided{k}"] = cell("sg13g2_and2_1", X=DECIDED[k], A=READY, B=STEP3)
+        cells[f"decision{k}"] = cell("sg13g2_dlhq_1", Q=DECISION[k], D=4, GATE=WINDOW)
         cells[f"p{k}"] = cell("sg13g2_and2_1", X=PORTS["down_p"][k], A=DECISION[k], B=DECIDED[k])
         cells[f"n{k}"] = cell("sg13g2_nor2b_1", Y=PORTS["down_n"][k], A=DECISION[k], B_N=DECIDED[k])
     for bit in [5, 6, *PORTS["dout"], 35]:
         cells[f"b{bit}"] = cell("sg13g2_buf_1", X=bit, A=61)
+    cells["step"] = cell("sg13g2_dfrbpq_1", Q=STEP3, CLK=2, D=60, RESET_B=READY)
+    cells["ready"] = cell("sg13g2_dfrbpq_1", Q=READY, CLK=2, D=61, RESET_B=3)
+    cells["window"] = cell("sg13g2_nor2b_1", Y=WINDOW, A=2, B_N=61)
 
     ports = {name: {"direction": "input" if name in ("clk", "en", "cmp") else "output",
                     "bits": list(bits)} for name, bits in PORTS.items()}
@@ -56,6 +66,8 @@ def design():
     netnames["decided"] = {"hide_name": 0, "bits": DECIDED}
     netnames["decision"] = {"hide_name": 0, "bits": DECISION}
     netnames["$auto$hidden"] = {"hide_name": 1, "bits": [60]}
+    netnames["step[3]"] = {"hide_name": 0, "bits": [STEP3]}
+    netnames["ready"] = {"hide_name": 0, "bits": [READY]}
     return {"modules": {"jorsa_sar": {"ports": ports, "cells": cells, "netnames": netnames}}}
 
 
@@ -82,8 +94,9 @@ def test_pin_order_and_cells(tmp_path):
     assert header.split()[-3:] == ["DONE", "DVDD", "DVSS"]
 
     instances = [line.split() for line in lines if line.startswith("x")]
-    assert len(instances) == 9 * 4 + 13
-    assert instances[0] == ["x1", "decided_0", "CLK", "n60", "EN", "logic_vdd", "DVSS", "sg13g2_dfrbpq_1"]
+    assert len(instances) == 9 * 4 + 13 + 3
+    assert instances[0] == ["x1", "decided_0", "ready", "step_3_", "logic_vdd", "DVSS", "sg13g2_and2_1"]
+    assert ["x2", "decision_0", "CMP", "n64", "logic_vdd", "DVSS", "sg13g2_dlhq_1"] in instances
     assert ["x3", "DP0", "decision_0", "decided_0", "logic_vdd", "DVSS", "sg13g2_and2_1"] in instances
     assert ["x4", "DN0", "decision_0", "decided_0", "logic_vdd", "DVSS", "sg13g2_nor2b_1"] in instances
     assert ["x36", "DN8", "decision_8", "decided_8", "logic_vdd", "DVSS", "sg13g2_nor2b_1"] in instances
@@ -114,13 +127,13 @@ def test_pin_missing_from_kit_fails(tmp_path):
 
 def test_unconnected_cell_pin_fails(tmp_path):
     data = design()
-    del data["modules"]["jorsa_sar"]["cells"]["decided0"]["connections"]["RESET_B"]
+    del data["modules"]["jorsa_sar"]["cells"]["step"]["connections"]["RESET_B"]
     assert run(tmp_path, data)[0] == 1
 
 
 def test_constant_on_cell_pin_fails(tmp_path):
     data = design()
-    data["modules"]["jorsa_sar"]["cells"]["decision0"]["connections"]["RESET_B"] = ["1"]
+    data["modules"]["jorsa_sar"]["cells"]["decision0"]["connections"]["GATE"] = ["1"]
     assert run(tmp_path, data)[0] == 1
 
 
@@ -155,10 +168,9 @@ def test_swapped_down_n_inputs_fail(tmp_path):
     assert run(tmp_path, data)[0] == 1
 
 
-def test_down_p_not_from_flops_fails(tmp_path):
+def test_down_p_without_a_latch_fails(tmp_path):
     data = design()
-    data["modules"]["jorsa_sar"]["cells"]["decided2"]["type"] = "sg13g2_buf_1"
-    data["modules"]["jorsa_sar"]["cells"]["decided2"]["connections"] = {"X": [DECIDED[2]], "A": [61]}
+    data["modules"]["jorsa_sar"]["cells"]["decision2"] = cell("sg13g2_buf_1", X=DECISION[2], A=61)
     assert run(tmp_path, data)[0] == 1
 
 
@@ -199,9 +211,10 @@ def spef(unit="1 PF", clk="0.0050", extra=""):
              "*3 down_p[8]", "*4 decision[0]", ""]
     lines += [f"*D_NET *1 {clk}", "*END", "", "*D_NET *2 0.0012", "*END", "", "*D_NET *3 0.0004", "*END", "",
               "*D_NET *4 0.00025", "*END", ""]
-    for bit in [3, 4, 60, 61, *DECIDED, *DECISION]:
+    for bit in [3, 4, 60, 61, WINDOW, *DECIDED, *DECISION]:
         if bit not in (DECIDED[3], DECISION[0]):
             lines += [f"*D_NET n{bit}_unused 0.0001", "*END", ""]
+    lines += ["*D_NET step[3] 0.0001", "*END", "", "*D_NET ready 0.0001", "*END", ""]
     return "\n".join(lines) + extra
 
 
@@ -209,7 +222,7 @@ def spef_design():
     """The design with its loaded nets named as the SPEF names them."""
     data = design()
     netnames = data["modules"]["jorsa_sar"]["netnames"]
-    for bit in [3, 4, 60, 61]:
+    for bit in [3, 4, 60, 61, WINDOW]:
         netnames[f"n{bit}_unused"] = {"hide_name": 0, "bits": [bit]}
     for k in range(9):
         if k != 3:
@@ -273,3 +286,83 @@ def test_routed_decode_through_output_buffer(tmp_path):
     assert run(tmp_path, data)[0] == 0
     cells["p5"]["type"] = "sg13g2_nor2b_1"
     assert run(tmp_path, data)[0] == 1
+
+
+# check_decode on the same design: each control may move once an edge, from one latch
+
+def check(data):
+    try:
+        check_decode.check(data["modules"]["jorsa_sar"])
+    except check_decode.DecodeError as error:
+        return str(error)
+    return None
+
+
+def test_the_plain_decode_passes():
+    assert check(design()) is None
+
+
+def test_ready_twice_in_one_sense_passes():
+    # as the mapping gives it: ready ANDed in at two places of one mask
+    data = design()
+    cells = data["modules"]["jorsa_sar"]["cells"]
+    cells["inner3"] = cell("sg13g2_and2_1", X=70, A=READY, B=STEP3)
+    cells["decided3"] = cell("sg13g2_and2_1", X=DECIDED[3], A=READY, B=70)
+    assert check(data) is None
+
+
+def test_a_counter_bit_in_both_senses_fails():
+    data = design()
+    cells = data["modules"]["jorsa_sar"]["cells"]
+    cells["inverse3"] = cell("sg13g2_inv_1", Y=70, A=STEP3)
+    cells["inner3"] = cell("sg13g2_or2_1", X=71, A=STEP3, B=70)
+    cells["decided3"] = cell("sg13g2_and2_1", X=DECIDED[3], A=READY, B=71)
+    assert "in both senses" in check(data)
+
+
+def test_an_xor_on_the_decode_fails():
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["decided4"]["type"] = "sg13g2_xor2_1"
+    assert "sg13g2_xor2_1" in check(data)
+
+
+def test_a_mask_that_ready_does_not_hold_low_fails():
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["decided5"]["type"] = "sg13g2_or2_1"
+    assert "held low by ready" in check(data)
+
+
+def test_a_mask_without_ready_fails():
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["decided6"] = cell("sg13g2_buf_1", X=DECIDED[6], A=STEP3)
+    assert "does not take ready" in check(data)
+
+
+def test_a_mask_from_another_register_fails():
+    data = design()
+    cells = data["modules"]["jorsa_sar"]["cells"]
+    cells["other"] = cell("sg13g2_dfrbpq_1", Q=72, CLK=2, D=60, RESET_B=3)
+    cells["decided7"] = cell("sg13g2_and2_1", X=DECIDED[7], A=READY, B=72)
+    assert "neither the counter nor ready" in check(data)
+
+
+def test_a_latch_that_does_not_take_cmp_fails():
+    data = design()
+    data["modules"]["jorsa_sar"]["cells"]["decision4"]["connections"]["D"] = [61]
+    assert "does not take cmp" in check(data)
+
+
+def test_two_bits_on_one_latch_fail():
+    data = design()
+    cells = data["modules"]["jorsa_sar"]["cells"]
+    cells["p2"]["connections"]["A"] = [DECISION[1]]
+    cells["n2"]["connections"]["A"] = [DECISION[1]]
+    assert "share a decision latch" in check(data)
+
+
+def test_swapped_sides_fail():
+    data = design()
+    cells = data["modules"]["jorsa_sar"]["cells"]
+    cells["p0"], cells["n0"] = cell("sg13g2_nor2b_1", Y=PORTS["down_p"][0], A=DECISION[0], B_N=DECIDED[0]), \
+        cell("sg13g2_and2_1", X=PORTS["down_n"][0], A=DECISION[0], B=DECIDED[0])
+    assert "wrong sense" in check(data)

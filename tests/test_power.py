@@ -16,11 +16,16 @@ dvdd_mw = 0.0075
 
 ROUTED_LOG = RUN_LOG.replace("dvdd_mw = 0.0075", "dvdd_mw = 0.2575") + "dvdd_logic_mw = 0.2500\n"
 
-LOGIC_LOG = """vcd_annotated_pins = 34
+LOGIC_LOG = """power_conversions = 64
+vcd_annotated_pins = 409
+logic_clock_mw = 0.060000
+logic_sequential_mw = 0.150000
+logic_combinational_mw = 0.040000
 logic_internal_mw = 0.200000
 logic_switching_mw = 0.049000
 logic_leakage_mw = 0.001000
 logic_mw = 0.250000
+logic_conditional_mw = 0.170000
 """
 
 
@@ -78,9 +83,10 @@ def test_negative_power_fails():
         power.read_figures(text, power.SUPPLIES, "run.log")
 
 
-def test_missing_logic_figure_fails():
-    text = LOGIC_LOG.replace("logic_mw = 0.250000\n", "")
-    with pytest.raises(power.PowerError, match="no logic_mw"):
+@pytest.mark.parametrize("name", ["logic_mw", "logic_clock_mw", "logic_conditional_mw"])
+def test_missing_logic_figure_fails(name):
+    text = "\n".join(line for line in LOGIC_LOG.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(power.PowerError, match=f"no {name}"):
         power.read_figures(text, power.LOGIC, "logic_power.log")
 
 
@@ -113,7 +119,10 @@ def test_post_prints_the_total_with_openstas_logic(tmp_path, monkeypatch, capsys
                         lambda folder: power.read_figures(LOGIC_LOG.replace("0.250000", "0.180000"),
                                                           power.LOGIC, "logic_power.log"))
     assert power.main([]) == 0
-    names = ["total_mw", "logic_mw", "analog_mw", "logic_internal_mw"]
+    names = ["total_mw", "logic_mw", "analog_mw", "logic_internal_mw", "logic_clock_mw", "logic_sequential_mw",
+             "logic_combinational_mw", "logic_conditional_mw"]
     printed = power.read_figures(capsys.readouterr().out, names, "post")
     assert printed == {"total_mw": pytest.approx(0.23), "logic_mw": pytest.approx(0.18),
-                       "analog_mw": pytest.approx(0.05), "logic_internal_mw": pytest.approx(0.2)}
+                       "analog_mw": pytest.approx(0.05), "logic_internal_mw": pytest.approx(0.2),
+                       "logic_clock_mw": pytest.approx(0.06), "logic_sequential_mw": pytest.approx(0.15),
+                       "logic_combinational_mw": pytest.approx(0.04), "logic_conditional_mw": pytest.approx(0.17)}

@@ -8,7 +8,6 @@ module jorsa_bench_tb;
   localparam real LSB = 2.4 / 1024;
   localparam real RANDOM_SPAN = 1.21;
   localparam int RANDOM_CONVERSIONS = 400;
-  localparam int DUMP_CONVERSIONS = 16;
   localparam int TRIALS = 40;
 
   logic       clk = 1'b0;
@@ -81,8 +80,6 @@ module jorsa_bench_tb;
   bit         done_last;
   bit         overdue;
   logic [9:0] dout_last;
-  bit         dumping = 1'b0;
-  string      vcd_path;
   real        levels[$];
 
   task automatic check(input bit ok, input string what);
@@ -239,11 +236,8 @@ module jorsa_bench_tb;
 
   initial begin
     int boundaries[4];
-    int dump_first;
     int last_code;
     bit listed[1024];
-
-    dumping = $value$plusargs("vcd=%s", vcd_path);
 
     // First reset
     #1 en = 1'b0;
@@ -275,7 +269,6 @@ module jorsa_bench_tb;
       levels.push_back(level_at(main_boundaries[k] + 0.02));
     end
 
-    dump_first = levels.size();
     for (int k = 0; k < RANDOM_CONVERSIONS; k++) levels.push_back(random_level());
 
     // One stream of conversions, the next level applied 1 ns after each DONE
@@ -283,13 +276,7 @@ module jorsa_bench_tb;
     raise(3.1);
     foreach (levels[k]) begin
       wait_done(k == 0 ? 21 : 17);
-      #0.001;
-      if (dumping && k == dump_first) begin
-        $dumpfile(vcd_path);
-        $dumpvars(0, jorsa_bench_tb.adc.sar);
-      end
-      if (dumping && k == dump_first + DUMP_CONVERSIONS) $dumpoff;
-      #0.999;
+      #1;
       if (k + 1 < levels.size()) drive(levels[k+1]);
     end
     last_code = code_for(levels[$]);

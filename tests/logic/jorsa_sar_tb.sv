@@ -49,6 +49,9 @@ module jorsa_sar_tb;
   logic [9:0] dout_last;
   bit  parked;
   real pulse_start;
+  logic [3:0] step_last;
+  logic [3:0] moved;
+  bit  counting;
 
   task automatic check(input bit ok, input string what);
     if (ok) begin
@@ -103,6 +106,14 @@ module jorsa_sar_tb;
       edges++;
       check(!$isunknown({sample, cmpclk, down_p, down_n, dout, done}), "output X or Z");
       check((down_p & down_n) === '0, "both halves of a bit stepped down");
+
+      // The masks are decoded glitch-free only if one counter bit moves an edge.
+      moved = dut.step ^ step_last;
+      if (counting)
+        check(moved != 0 && (moved & (moved - 1)) == 0,
+              $sformatf("counter moved from %b to %b", step_last, dut.step));
+      counting  = dut.ready;
+      step_last = dut.step;
 
       if (done && !done_last) begin
         check(dout === 10'(expected),
@@ -163,6 +174,7 @@ module jorsa_sar_tb;
       done_last = 1'b0;
       sample_last = 1'b0;
       dout_last = '0;
+      counting = 1'b0;
       enabled_at = $realtime;
       en = 1'b1;
 

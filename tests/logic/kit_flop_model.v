@@ -68,3 +68,53 @@ module sg13g2_dfrbp_2 (output Q, output Q_N, input CLK, input D, input RESET_B);
   jorsa_tb_flop core (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
   assign Q_N = ~Q;
 endmodule
+
+// A latch resolves the same way when D is unknown or moves inside the setup
+// or hold window around its closing edge. While open it passes D, unknowns
+// included, because only its closed level reaches a bottom-plate control.
+module jorsa_tb_latch (
+    output reg Q,
+    input      GATE,
+    input      D
+);
+
+  localparam real SETUP = 0.05;
+  localparam real HOLD = 0.03;
+  localparam real GATE_TO_Q = 0.1;
+
+  integer   seed;
+  realtime  d_moved = -1.0e9;
+  realtime  gate_fell = -1.0e9;
+
+  initial begin
+    string path;
+    integer base;
+    if (!$value$plusargs("seed=%d", base)) base = 1;
+    path = $sformatf("%m");
+    seed = base;
+    for (int i = 0; i < path.len(); i++) seed = seed * 31 + path[i];
+    void'($random(seed));
+  end
+
+  function automatic logic draw();
+    return $random(seed) & 1;
+  endfunction
+
+  always @(D) begin
+    d_moved = $realtime;
+    if (GATE === 1'b1) Q <= #(GATE_TO_Q) D;
+    else if ($realtime - gate_fell < HOLD) Q <= #(GATE_TO_Q) draw();
+  end
+
+  always @(posedge GATE) Q <= #(GATE_TO_Q) D;
+
+  always @(negedge GATE) begin
+    gate_fell = $realtime;
+    if ((D !== 1'b0 && D !== 1'b1) || $realtime - d_moved < SETUP) Q <= #(GATE_TO_Q) draw();
+  end
+
+endmodule
+
+module sg13g2_dlhq_1 (output Q, input D, input GATE);
+  jorsa_tb_latch core (.Q(Q), .GATE(GATE), .D(D));
+endmodule

@@ -19,27 +19,19 @@ iverilog -g2012 -Wall -Wno-timescale -o "$build/jorsa_sar_tb.vvp" "$root/rtl/jor
 vvp -n "$build/jorsa_sar_tb.vvp" | tee "$build/jorsa_sar_tb.log"
 expect_figures "$build/jorsa_sar_tb.log" reset_unknown_outputs en_fall_failures wake_test_failures
 
-# Logic around the ideal model, with a VCD of normal conversions for the power bench
+# Logic around the ideal model
 iverilog -g2012 -Wall -Wno-timescale -o "$build/jorsa_bench_tb.vvp" "$root/rtl/jorsa_sar.sv" \
   "$root/model/jorsa_adc_model.sv" "$root/tests/logic/jorsa_bench_tb.sv"
-vvp -n "$build/jorsa_bench_tb.vvp" +vcd="$build/jorsa_bench.vcd" | tee "$build/jorsa_bench_tb.log"
+vvp -n "$build/jorsa_bench_tb.vvp" | tee "$build/jorsa_bench_tb.log"
 expect_figures "$build/jorsa_bench_tb.log" bench_failures
-test -s "$build/jorsa_bench.vcd" || { echo "run.sh: no VCD at $build/jorsa_bench.vcd" >&2; exit 1; }
 
 # Routed netlist with unresolved decisions
-# The kit's flop models are swapped for our resolving ones, and its specify
-# blocks are stripped because Icarus rejects their edge-sensitive paths.
+# The kit's sequential cells are swapped for our resolving models.
 : "${PDK_ROOT:?}"
 routed=${JORSA_ROUTED:-$root/build/flow/results/ihp-sg13g2/jorsa_sar/base/6_final.v}
 test -s "$routed" || { echo "run.sh: no routed netlist at $routed, run make flow first" >&2; exit 1; }
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-awk '
-  /^module / { name = $2; sub(/[ (].*/, "", name); drop = name ~ /^sg13g2_(dfrbp|dlh|dll|sdf|lgcp|slgcp|sighold)/ }
-  /^[ \t]*specify/ { spec = 1 }
-  !drop && !spec { print }
-  /^[ \t]*endspecify/ { spec = 0 }
-  /^endmodule/ { drop = 0 }
-' "$kit/sg13g2_stdcell.v" > "$build/kit_gates.v"
+"$root/tests/logic/kit_gates.sh" "$build/kit_gates.v"
 iverilog -g2012 -Wall -Wno-timescale -o "$build/jorsa_gate_tb.vvp" "$root/tests/logic/jorsa_gate_tb.sv" \
   "$root/tests/logic/kit_flop_model.v" "$routed" "$build/kit_gates.v" "$kit/sg13g2_udp.v"
 vvp -n "$build/jorsa_gate_tb.vvp" +seed=1 | tee "$build/jorsa_gate_tb.log"

@@ -31,7 +31,23 @@ The input is sampled on the top plates. The first decision needs no switching. E
 | Comparator | `ip/jorsa_comparator.sp` | StrongARM latch, NMOS input pair of 5/0.4 um, latch NMOS of 3/0.26 um, SR latch |
 | Comparator level shifter | `ip/jorsa_comparator_shifter.sp` | brings the comparator's outputs from VDD to DVDD, where the logic's kit cells take them, because the two supplies may sit at opposite ends of their range |
 | Top level | `ip/jorsa_adc.sp` | blocks, kit cells between logic and analog, VREF and VDD decoupling, estimated wire loads outside the array |
-| Conversion control | `rtl/jorsa_sar.sv` | SAR register, split-half decisions, EN sequencing, DOUT and DONE; placed and routed on sg13g2_stdcell by `make flow` for the powerdown and power benches, run through d_cosim elsewhere (`rtl/jorsa_logic_cosim.sp`) |
+| Conversion control | `rtl/jorsa_sar.sv` | Gray-code cycle counter, a latch for each decision, split-half decode, EN sequencing, DOUT and DONE; placed and routed on sg13g2_stdcell by `make flow` for the powerdown and power benches, run through d_cosim elsewhere (`rtl/jorsa_logic_cosim.sp`) |
+
+## Conversion control
+
+The logic spends most of its power in clock pins, so it is built to clock as few of them as it can. At 80 MHz a flip-flop's clock pin costs about 2 uW whether its data moves or not, and each SAR decision is written only once a conversion. Only the 4-bit cycle counter, SAMPLE and DONE are clocked in every cycle. Everything else is either decoded from the counter or clocked behind a kit gate that passes one edge a conversion.
+
+| Clock sinks | Before | Now | Toggling in every cycle |
+|---|---|---|---|
+| Counter, SAMPLE, DONE, comparator phase | 7 flip-flops | 6 flip-flops | yes |
+| Reset synchroniser | 2 flip-flops | 2 flip-flops behind an OR with ready | no, held high once ready |
+| Decided mask | 9 flip-flops | none, decoded from the counter | |
+| Decisions | 9 flip-flops | 9 latches, each open for one low phase a conversion | no |
+| DOUT | 10 flip-flops | 10 flip-flops behind an OR gate | no, one edge a conversion |
+
+The counter runs in Gray code, holding the code of cycle + 1, so exactly one bit moves at each edge and the reset state (cycle 15) is zero. The mask of decided bits is then a read-once function of the counter bits and ready (for example, bit 0's mask is `ready & step[3] & ~step[2] & ~step[1]`, high in cycles 13 and 14). A single moving input reaches such a function by one path, so a mask moves at most once an edge and leaves no runt on a bottom-plate control. `flow/check_decode.py` checks this on the routed netlist: every net behind a DP or DN port must be reached from each register in one sense only, both sides of a bit must come from one latch that takes cmp, and ready low (or the counter at zero) must hold every control low whatever the other inputs do.
+
+Decision k is made while CLK is low in cycle 12 - k. Its latch is open for exactly that low phase (a NOR2B of the gated clock and the counter's decode), so it closes on the same rising edge that used to capture the decision in a flip-flop, and its mask rises after that edge with the latch already still. DOUT's flip-flops sit behind an OR of the gated clock and a hold signal, which the counter lowers during cycle 13, so they see the one rising edge that ends the LSB's decision. The ORs hold their clock high while their enable moves, which only happens after a rising edge, and OpenSTA times both kinds of gate with its clock-gating checks. The pin's AND of CLK and EN stays the only load on CLK, and the reset structure is unchanged: EN clears the synchroniser, whose output holds every other register in reset.
 
 ## Ports
 
@@ -66,7 +82,7 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 | Gain error, untrimmed, transistors | reported | -1.624 % | -1.565 % | -1.624 % | the same staircase runs (-1.90, -1.80 and -1.95 % before the switch was drawn) |
 | Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 62.71 dB | | | extracted, CI (sine) |
 | Comparator common-mode drop | at most 120 mV | 72.71 mV | 72.79 mV | 72.66 mV | extracted, CI (cmdrop) |
-| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0633 + 0.2211 = 0.284 mW | | | extracted and OpenSTA, CI (power) |
+| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0655 + 0.0686 = 0.134 mW | | | extracted and OpenSTA with gate-level activity, `signoff sim signoff/jorsa.toml power --corner tt -j 1` |
 | Power-down current, VDD + DVDD + VREF, supplies at 1.08 / 1.32 V | at most 2 uA | 0.032 / 0.065 uA | 0.0027 / 0.0080 uA | 1.580 / 1.974 uA | extracted CDAC and switch, routed logic on transistors, CI (powerdown) |
 | First code after EN rises | at most 400 ns | 205.8 ns | 205.8 ns | 205.8 ns | extracted, CI (wakeup) |
 | First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | the same wakeup runs |
@@ -77,7 +93,7 @@ The CDAC and the bootstrapped switch are drawn, and every converter bench simula
 | Largest terminal pair, boosted-gate gate to bulk waived, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.431 V | the same bootstrap runs and crossing as the relief device |
 | Ron of the drawn switch alone | at most 60 ohm | | 51.2 ohm | | extracted, `signoff run signoff/bootstrap.toml` |
 | CDAC worst group weight error | at most 0.1 LSB | 0.054 LSB | 0.049 LSB | 0.059 LSB | extracted, `signoff run signoff/cdac.toml` |
-| Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.611 and 0.121 ns | | | routed layout, `make flow` |
+| Routed logic: setup and hold slack, worst of the slow and fast Liberty corners, 5 % derate, the decision latches by the borrow they have left | at least 0 ns | 0.429 and 0.117 ns (latches 2.22 ns) | | | routed layout, `make flow` |
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
 | Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
 
@@ -92,9 +108,11 @@ DVDD, and with it SAMPLE, has the same range as VDD, and four crossings set the 
 
 The comparator's rows (noise, offset over 20 seeds, decision time) were last recorded in doc/corners.md; the comparator is unchanged, and CI runs them again at every corner. CI gave the same noise, 0.267, 0.170 and 0.371 mV rms at tt, ss_cold and ff_hot.
 
-The power is 284 uW against the specification's 400 uW. OpenSTA gives the routed logic 221 uW (typical Liberty, activity from the logic test's 16 conversions), while the same logic simulated on transistors in the power bench draws 132 uW. The row takes OpenSTA's figure. The analog part is 63 uW. In power-down at ff_hot and 1.32 V the macro draws 1.974 uA against the 2 uA limit. The routed logic takes 1.345 uA of it, mostly the leakage of the 37 flip-flops at about 20 nA each, VREF 0.175 uA and VDD 0.185 uA, most of it gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md).
+The power is 134 uW against the specification's 400 uW, 65.5 uW of it analog and 68.6 uW the routed logic by OpenSTA. The logic's figure now takes its activity from a gate-level run of the routed netlist, and splits into 19.6 uW for the clock tree and its gates, 39.7 uW for the flip-flops and latches and 9.2 uW for the other gates. The same method gives the 37 flip-flops of the logic before 243.4 uW (39.4, 183.8 and 20.2 uW). OpenSTA counts a flop's clock-pin energy about twice on this kit (see the datasheet's power section), and without that the logic takes 49.3 uW, against 148.8 uW before. On transistors, the routed logic in the whole converter draws 45.2 uW, and 132.6 uW before (`signoff sim benches/records.toml power_routed --corner tt -j 1`, and the same deck on the netlist before), so OpenSTA without the double count is 9 % and 12 % above the transistors. The Walden figure of merit is 32 fJ per conversion step with the model's 9.709 effective bits at tt (doc/corners.md).
 
-Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). It used to be caught by the model's sndr_fs10 at ss_cold, but with the wells' junctions the characterisation stops on the faulty switch there, because its plate stays 140 uV off the input before the hold edge. The third is two SAR bits' drivers exchanged, which logic_bench catches with 234 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the stretch row's SFDR near Nyquist at ss_cold and ff_hot.
+On the logic before, the macro drew 1.974 uA in power-down at ff_hot and 1.32 V against the 2 uA limit. The routed logic's leakage took 1.345 uA of it, VREF 0.175 uA and VDD 0.185 uA, most of that gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md). The routed logic alone, on transistors with EN low and CLK running at ff_hot and 1.32 V, now draws 0.870 uA against 1.350 uA before (a deck of the logic alone, not committed). The powerdown bench has not been run on it again.
+
+Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches. The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). It used to be caught by the model's sndr_fs10 at ss_cold, but with the wells' junctions the characterisation stops on the faulty switch there, because its plate stays 140 uV off the input before the hold edge. The third is two SAR bits' drivers exchanged, which logic_bench catches with 223 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open: CI's wall time against its 40-minute target, the records not yet rerun on the final netlist, the model's seeds at ss_cold and ff_hot, the 20-seed comparison of each seed's model with its transistors, the powerdown crossings on the routed logic, a mismatch-draw limit of the model's switch run, and the stretch row's SFDR near Nyquist at ss_cold and ff_hot.
 
 ## Setup and tests
 
@@ -114,7 +132,7 @@ make test      # script tests, the Icarus logic tests (wake, around the model, r
 | `make corners` | every converter bench, the power, bootstrap and comparator benches, the flow and the logic tests at tt, ss_cold and ff_hot, the power with the routed logic on transistors at tt and the whole-converter sine near Nyquist at ff_hot (`benches/records.toml`), written into `doc/corners.md` |
 | `make mc SEEDS=20` | the whole-converter staircase at ss_cold on fixed mismatch seeds, each seed's model characterised on that seed's netlist and converting the same inputs, and the power-down current at ff_hot and 1.32 V over the same seeds, written into `doc/corners.md` |
 | `make model` | the model's long records at tt, ss_cold and ff_hot (65536-point FFTs, a 524288-sample histogram, `model/records.toml`) and the sign-off model bench on 20 fixed seeds at each of the three corners, written into `doc/corners.md`. A seed's characterisation and model run take about 80 s on one core at tt |
-| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners, its route violations and the cells on the raw CLK, which must be the pin's clock gate alone. It writes the routed netlist as SPICE on the kit's cells with each net's routed capacitance (`build/flow/jorsa_logic.sp`); `make logic` runs `make logic-test` after it. The flow's own `make lvs` fails as installed and is not run |
+| `make flow` | the logic through the kit's OpenROAD flow into `build/flow`, then its slack at the slow and fast corners, its route violations and the cells on the raw CLK, which must be the pin's clock gate alone. A decision latch's setup slack is the borrow it has left before it closes, because OpenSTA reports a borrowing latch at zero. It writes the routed netlist as SPICE on the kit's cells with each net's routed capacitance (`build/flow/jorsa_logic.sp`); `make logic` runs `make logic-test` after it. The flow's own `make lvs` fails as installed and is not run |
 | `make crossings` | the blocks' shortest benches at the crossings of the supply, temperature and process ranges (`crossings/jorsa_crossings.toml`), written into `doc/corners.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/`, from the records that `make corners`, `make mc` and `make model` leave in `build/record`; it stops and names the target to run for any record that is missing |
 
@@ -164,11 +182,11 @@ The figures after are ngspice's own counts in the run's command.log (`make model
 
 ## Simulation notes
 
-- The logic is the subcircuit `jorsa_logic`, with two views. The converter benches and the power bench run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the routed netlist on transistors (`build/flow/jorsa_logic.sp`, written by `make flow`), because a behavioural view draws no current. It holds the clock tree's buffers and dummy loads, the tie cells and each net's routed capacitance to DVSS, and its cells draw DVDD through the 0 V source `vlogic`, so a bench can read the logic's own current. The fillers hold no devices.
-- The power bench takes the logic's power from OpenSTA on the routed netlist, with the activity of the logic test around the ideal model (`tests/logic/jorsa_bench_tb.sv`, 16 conversions of random codes at 80 MHz, scope `jorsa_bench_tb.adc.sar`). The same converter with the routed logic on transistors is a record of `make corners` (`power_routed` in `benches/records.toml`), which prints the simulated logic power beside OpenSTA's figure.
+- The logic is the subcircuit `jorsa_logic`, with two views. The converter benches and the power bench run it through ngspice's d_cosim with Verilator (`rtl/jorsa_logic_cosim.sp`); the Verilator shim reads each port bit with a plain `int` shift, so the logic has one 3-bit input vector and one 31-bit output vector. The powerdown bench runs the routed netlist on transistors (`build/flow/jorsa_logic.sp`, written by `make flow`), because a behavioural view draws no current. It holds the clock tree's buffers, the tie cells and each net's routed capacitance to DVSS, and its cells draw DVDD through the 0 V source `vlogic`, so a bench can read the logic's own current. The fillers hold no devices.
+- The power bench takes the logic's power from OpenSTA on the routed netlist (`flow/logic_power.sh`). The activity comes from Icarus running that same netlist on the kit's gate models, with our flip-flop and latch models, around the ideal model (`tests/logic/jorsa_power_tb.sv`, 64 conversions of the power deck's sine, every cell pin dumped). The bench fails if the routed logic gets a code wrong there or a pin has no activity. OpenSTA runs twice, on the typical Liberty and on a copy without the default internal-power groups that it counts on top of the conditional ones (`flow/conditional_power.py`). The first gives the row's `logic_mw` and the second `logic_conditional_mw`. The same converter with the routed logic on transistors is a record of `make corners` (`power_routed` in `benches/records.toml`), which prints the simulated logic power beside both.
 - The model (`model/jorsa_adc_model.sv`) is a timed real-number SystemVerilog converter around the same `rtl/jorsa_sar.sv`. Its parameters come from `model/characterise.py`, which runs the converter's own top level at the bench's corner and seed, with the logic's outputs driven by sources on DVDD, so that a mismatch seed draws the same devices as the staircase deck. AC and DC operating points with the top plates held by the bench give each plate's capacitance over the input range and the open switch's leakage. In the same run one transient then gives every other one of seven input levels a short track with a test current for the on-resistance and every level a track without it for the pedestal, steps each logic output once at mid-scale for the group weights at the decision instant, and ends with two bisections for the plate difference at which the comparator's first decision turns, at the first decision's common mode and 80 mV below it. The model takes the first as its offset and the slope between the two as the offset's dependence on the common mode. The noise is the comparator's `.noise` estimate on the noise bench's own deck. Every bench characterises at its own corner and seed, in about 85 s of CPU at tt, and keeps nothing for another. The model runs in Verilator for its records (0.25 s for 8192 conversions) and in Icarus inside the self-checking logic bench.
 - Whole-converter decks use trapezoidal integration and the KLU solver. Gear integration with a loosened charge tolerance stopped on "timestep too small" in the middle of a comparator decision, and the default sparse solver timed out on the powerdown deck at ss_cold (see the design failures).
-- The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review).
+- The decks run at ngspice's default reltol. A tt staircase and sine at reltol 1e-4 gave exactly the same codes as at the default, and took twice as long (R8 in the design review). The record of the power with the routed logic on transistors runs at 1e-4, because at the default it stopped on a switch well's diode (see the design failures).
 - ngspice cuts its truncation-error factor trtol from 7 to 1 in any deck with an XSPICE 'A' device, so the decks with the logic in d_cosim set it to 2 through `xtrtol`, and abstol to 100 pA, in `benches/cosim.inc`. trtol 3 and 7 stopped on "timestep too small" (see the design failures). They step at most 2 ns, which takes about a quarter of the time points out of a power-down, and the staircase at tt and ss_cold gave every code as before with it and the DVDD decoupling.
 - DVDD carries 23 pF of thick-oxide decoupling like VDD. Without it the kit cells' edges rang DVDD near 16 GHz behind the bench's 1 nH, which both moved DVDD by up to 81 mV with the routed logic on transistors and set the converter decks' step.
 - The top plates float while EN is low, so the converter fixture starts them at the common mode with an initial condition, and starts the comparator's SR latch in one state.

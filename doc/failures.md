@@ -340,3 +340,35 @@ A second attempt took every thick-oxide MOS decoupling device out and put the sa
 ## Power-down operating point lost VDD at ss_cold and 1.08 V
 
 CI on commit 8f7ec85 stopped the powerdown row at ss_cold with VDD at 1.08 V: the transient gave up at 0.70 ns on "Timestep too small" at node vdd. Its operating point had VDD at 0 V with 1.08 A through the bench's 1 ohm, the sampling switches' isolated wells at -1.02 V, and the kit's p-well to deep n-well diode of the switch's isolbox carrying -6.3e75 A, an overflow, not a current. Gmin stepping had carried the floating well far below VSS on its way, where that diode's breakdown term (nbv 0.1 at -40 C) overflows. The wells have no DC path but off transistors and junctions while the operating point is found; in power-down xwellhold and xdischarge hold them at VSS. The fixture (benches/converter.inc) now sets both wells' nodes to 0 V as a .nodeset, which seeds the operating point and holds nothing: the same deck then found VDD at 1.080 V and read 0.0028 uA (`signoff sim signoff/jorsa.toml powerdown --corner ss_cold --at vdd=1.08`, schematic logic on transistors, CDAC and switch extracted).
+
+## Decision latches left out of the mapping
+
+The first synthesis of the latch-based logic stopped with "D latches are not supported". The list of cells kept out of the mapping held the pattern `sg13g2_dl*`, meant for the kit's delay cells, which also matched every latch. The pattern is now `sg13g2_dlygate*` (flow/synth_logic.sh).
+
+## Verilator refused the decision latches
+
+`make setup` stopped in vlnggen with Verilator's COMBDLY warning, which it treats as an error, on the non-blocking assignment inside `always_latch`. The latches now use a blocking assignment, which Icarus and Yosys read the same way.
+
+## Setup missed through an open decision latch
+
+The first routed netlist with decision latches missed setup by 0.61 ns at the slow corner and 0.11 ns at the fast one (`make flow`). cmp reaches its latch 4 ns after CLK falls, while the latch is already open, so OpenSTA let it borrow 3.35 ns and carried it on through the latch to DP and DN, where the 2 ns output delay ran out. That path cannot happen: a latch is open only while its own mask holds DP and DN low. The SDC now makes every path from a latch to DP and DN false. The mask's rise behind the closed latch is still timed from the counter, and the borrowed time is still timed into DOUT's flip-flops, with 2.16 ns to spare at the slow corner.
+
+## Latch slack read as zero
+
+With the latches in, `make flow` printed a setup slack of exactly 0.0000 ns at both corners. OpenSTA gives the D pin of a latch that borrows time a slack of zero, whatever the borrow it has left. flow/time_corner.tcl now takes each latch's margin as its allowed borrow less the borrow it used (2.22 ns at the slow corner, 2.24 ns at the fast one) and the worst slack of every other endpoint apart, and reports the smaller as the setup slack (0.43 ns at slow, set by cmpclk's 1 ns bound, and 0.76 ns at fast).
+
+## Delay buffers and dummy loads in the clock tree
+
+The same first routed netlist held 15 delay buffers and 2 dummy loads, all toggling in every cycle. The flow's CTS balanced the registers' latency against the clock gates' branches, which it treats as macros with their own insertion delay. The flow now runs CTS with `-no_insertion_delay -dont_use_dummy_load` (flow/config.mk), and the routed logic fell from 148 to 118 cells with the slack above.
+
+## Gate-level power bench started without a reset
+
+The first gate-level run of the power bench gave its first DONE one cycle after EN rose. EN was set low in its declaration, which makes no event at time zero, so the flip-flop models never saw their reset, the synchroniser came up unknown, and its model resolved it to 1. EN now starts unknown and falls at 1 ns, as in the other gate-level bench.
+
+## Power with the routed logic stopped at 1.007 us
+
+The record of the power with the new routed logic on transistors (`signoff sim benches/records.toml power_routed --corner tt -j 1`) stopped at 1.007 us on "Timestep too small" at the p-well to deep n-well diode of the P switch's well, before its window of six conversions closed. The same deck on the logic before ran through. That diode had stopped two of the characterisation's runs in the same way, and reltol 1e-4 had run them through. power_routed.sp now sets reltol 1e-4, and it ran through in about 32 minutes.
+
+## OpenSTA counted the clock pins twice
+
+With the activity of the gate-level run, OpenSTA gave the logic before 243.4 uW, while the same routed logic on transistors in the whole converter drew 132.6 uW. A flop with its data still drew 5.0 uW in OpenSTA's report, against 2.6 uW from its Liberty clock-pin energies (11 and 21 fJ a cycle). The kit's Liberty gives a flip-flop's CLK pin one internal-power group for each state under `when`, and one more without `when`, which the Liberty means as the default for states that no condition covers. OpenSTA weights each conditional group by the probability of its condition and adds the default group at a duty of one on top (Power::findInputInternalPower). A copy of the Liberty without those 57 default groups (flow/conditional_power.py) gives 148.8 uW before and 49.3 uW now, against 132.6 and 45.2 uW on transistors. The power bench prints both, and the row keeps OpenSTA's own figure, which errs high.
