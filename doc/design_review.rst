@@ -180,7 +180,7 @@ The plan was reviewed before any design work, from the specification and the pla
      - medium
      - The inter-block estimates stay until a top level is drawn; only the share inside a drawn block leaves.
      - gain_error_pct and the fitted top-plate capacitance recorded before and after each block lands.
-     - The estimates stay in ip/jorsa_adc.sp; the comparator and drivers are not drawn yet.
+     - The estimates stay in ip/jorsa_adc.sp; neither drawn block held any of them. At tt the staircase's gain error went from -1.565 % (switch and CDAC extracted, CI on ecd92ad) to -1.608 % with the comparator and its level shifter extracted, and stayed -1.608 % with the drivers extracted as well; the model's fitted top-plate capacitance went from 3548 to 3551 fF and stayed there (``signoff sim signoff/jorsa.toml staircase model --corner tt --samples 0``, and the same with a copy of the configuration without the drivers' layout key). At ss_cold the gain error went from -1.507 % to -1.553 % and the capacitance from 3854 to 3858 fF with both blocks. No staircase code moved by more than 1 LSB from commit 3ef8340's.
    * - R28
      - The isolated p-wells of the sampling switch and the relief device have no junctions in any simulated netlist, although the kit's isolbox is in every header's diode library. About 60 to 97 fF of p-well junction is missing from each well.
      - medium
