@@ -168,13 +168,13 @@ The plan was reviewed before any design work, from the specification and the pla
      - high
      - Isolation enable and the core's reset clear from EN and a delayed EN on the always-on DVDD, the delay longer than the header's turn-on at ss_cold.
      - Wake bench with the header, the gated rail and the mapped core on transistors.
-     - Not run yet: the gated logic supply is not built.
+     - Not run yet: the gated logic supply has not landed (signoff/pending, gated_logic_supply).
    * - R26
      - Clock gates per group cost about as much as the flip-flops' clocks that they save, which leaves the logic near 150 to 200 uW.
      - medium
      - Fewer clocked sinks: the mask decoded from the counter, decisions in latches, DOUT behind one gate.
      - Power bench with gate-level activity.
-     - Logic 68.6 uW at tt, of which 19.6 uW clock tree and gates, 39.7 uW flip-flops and latches and 9.2 uW other gates, against 243.4 uW (39.4, 183.8 and 20.2 uW) for the 37 flip-flops before, both with the activity of the same gate-level run (64 conversions of the power deck's sine, ``flow/logic_power.sh``). Total 134.1 uW with the analog part's 65.5 uW (``signoff sim signoff/jorsa.toml power --corner tt -j 1``, CDAC and switch extracted). Slack 0.43 ns setup and 0.12 ns hold, the latches 2.22 ns of borrow to spare (``make flow``).
+     - Logic 68.6 uW at tt, of which 19.6 uW clock tree and gates, 39.7 uW flip-flops and latches and 9.2 uW other gates, against 243.4 uW (39.4, 183.8 and 20.2 uW) for the 37 flip-flops before, both with the activity of the same gate-level run (64 conversions of the power deck's sine, ``flow/logic_power.sh``). Total 134.1 uW with the analog part's 65.5 uW (``signoff sim signoff/jorsa.toml power --corner tt -j 1``, CDAC and switch extracted). Slack 0.43 ns setup and 0.12 ns hold, the latches 2.22 ns of borrow to spare (``make flow``). With the comparator and the widened drivers drawn and extracted, CI on d698772 gives 69.5 uW analog and 138.1 uW in all.
    * - R27
      - Drawing the switch and comparator would drop the inter-block wire estimates with them, which moves the gain by about 2 LSB near code 970 and the model with it.
      - medium

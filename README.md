@@ -66,34 +66,34 @@ DOUT clears as soon as EN falls, because every register is held in reset in powe
 
 ## Results
 
-The CDAC, the bootstrapped switch, the comparator with its level shifter and the drivers are drawn, and every bench that holds them simulates their extracted layouts. The logic runs in d_cosim except in the powerdown bench and the power record, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist. The converter figures in the table below were run before the comparator and the drivers were drawn, with both as schematics.
+The CDAC, the bootstrapped switch, the comparator with its level shifter and the drivers are drawn, and every bench that holds them simulates their extracted layouts. The logic runs in d_cosim except in the powerdown bench and the power record, which run its routed netlist on transistors. The model is characterised at each corner and seed on that same netlist. 
 
-`doc/datasheet.md` and the sections Corners and Crossings of `doc/corners.md` still hold records made before the switch was drawn (see `signoff/pending`); the sections Model and Mismatch there were made on the final netlist. The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit ecd92ad, whose run folders hold every corner's figures. "make model" and "make mc" are the records of those targets in `doc/corners.md`, made on commit 8f7ec85, whose decoupling devices had 100 fingers where they now have 20 of the same capacitance.
+`doc/datasheet.md` and the sections Corners and Crossings of `doc/corners.md` still hold records made before the switch was drawn (see `signoff/pending`); the sections Model and Mismatch there were made on the final netlist. The table below gives the figures on the final netlist and names the run behind each. "CI" is `signoff run signoff/jorsa.toml` as `.ci/run` ran it on a clean clone of commit d698772, with the comparator, its level shifter and the drivers drawn and extracted and the logic of 6 flip-flops, whose run folders hold every corner's figures. "make model" and "make mc" are the records of those targets in `doc/corners.md`, made on commit 8f7ec85, whose decoupling devices had 100 fingers where they now have 20 of the same capacitance.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|---|
-| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.24 dB | 59.32 dB | 58.68 dB | model, CI (model, nominal) |
-| SNDR near fs/10, worst of 20 fixed mismatch seeds | at least 56 dB | 58.10 dB | 58.13 dB | 57.57 dB | model, make model |
-| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.615 LSB (seed 20) | 0.539 LSB | 0.640 LSB | model, make model; CI gives the same 0.615 LSB at tt |
-| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.551 LSB (seed 20) | 0.604 LSB | 0.569 LSB | model, make model; CI gives the same 0.551 LSB at tt |
-| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 66.83 dB | 66.03 dB | 64.86 dB, not met | model, CI (model, nominal) |
-| SNDR and SFDR near Nyquist, 65536 points | reported | 59.21 / 66.80 dB | 59.37 / 66.04 dB | 58.50 / 64.88 dB | model, make model (`model_long`) |
+| SNDR near fs/10, -1 dBFS, 8192 points | at least 56 dB | 59.51 dB | 59.64 dB | 58.59 dB | model, CI (model, nominal) |
+| SNDR near fs/10, worst of 20 fixed mismatch seeds | at least 56 dB | 58.10 dB | 58.13 dB | 57.57 dB | model, make model, before the comparator and drivers were drawn |
+| DNL, worst of 20 fixed mismatch seeds | at most 0.8 LSB | 0.641 LSB (seed 2) | 0.539 LSB | 0.640 LSB | model; tt from CI, ss_cold and ff_hot from make model before the comparator and drivers were drawn |
+| INL, worst of 20 seeds (stretch) | at most 0.8 LSB | 0.537 LSB (seed 7) | 0.604 LSB | 0.569 LSB | model; tt from CI, ss_cold and ff_hot from make model before the comparator and drivers were drawn |
+| SFDR near Nyquist, 8192 points (stretch) | at least 66 dB | 67.88 dB | 66.93 dB | 64.15 dB, not met | model, CI (model, nominal) |
+| SNDR and SFDR near Nyquist, 65536 points | reported | 59.21 / 66.80 dB | 59.37 / 66.04 dB | 58.50 / 64.88 dB | model, make model (`model_long`), before the comparator and drivers were drawn |
 | Model against transistors, largest code difference over the staircase | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted, CI (staircase) |
 | The same over 20 fixed mismatch seeds at ss_cold | at most 1 LSB | | 1 LSB at 19 seeds | | make mc; seed 16 stopped there, and runs through with the 20-finger decoupling (`signoff/pending`) |
-| Staircase code error, 32 levels | at most 1.5 LSB | 0.518 LSB | 0.588 LSB | 0.488 LSB | extracted, CI (staircase); 0.588 to 0.840 LSB over the 19 seeds of make mc |
-| Gain error, untrimmed, transistors | reported | -1.565 % | -1.507 % | -1.592 % | the same staircase runs |
-| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 62.58 dB | | | extracted, CI (sine) |
+| Staircase code error, 32 levels | at most 1.5 LSB | 0.550 LSB | 0.519 LSB | 0.971 LSB | extracted, CI (staircase); 0.588 to 0.840 LSB over the 19 seeds of make mc before the comparator and drivers were drawn |
+| Gain error, untrimmed, transistors | reported | -1.608 % | -1.553 % | -1.664 % | the same staircase runs (-1.565, -1.507 and -1.592 % before the comparator and drivers were drawn) |
+| Sine SNDR, 32 samples over 3 cycles, -1 dBFS | at least 56 dB, judged at tt | 59.34 dB | | | extracted, CI (sine) |
 | Sine near Nyquist, 64 samples over 31 cycles, SNDR / SFDR | reported | | | 57.83 / 62.54 dB | extracted, `signoff sim benches/records.toml sine_nyquist --corner ff_hot` on commit b492ecd |
-| Comparator common-mode drop | at most 120 mV | 37.19 mV | 37.20 mV | 37.18 mV | extracted, CI (cmdrop) |
-| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0655 + 0.0686 = 0.134 mW | | | extracted and OpenSTA with gate-level activity, `signoff sim signoff/jorsa.toml power --corner tt -j 1` |
-| Power-down current, VDD + DVDD + VREF, VDD at 1.08 / 1.32 V, DVDD at the corner's | at most 2 uA | 0.039 / 0.054 uA | 0.0029 / 0.0052 uA | 1.904 / 1.991 uA | extracted CDAC and switch, routed logic on transistors, CI (powerdown) |
-| The same at ff_hot and 1.32 V, 20 fixed mismatch seeds | at most 2 uA | | | 2.002 to 2.053 uA, not met | make mc (`signoff/pending`) |
+| Comparator common-mode drop | at most 120 mV | 37.16 mV | 37.18 mV | 37.16 mV | extracted, CI (cmdrop) |
+| Power at 5 MS/s: analog (VDD, VREF, DVDD kit cells) + routed logic | at most 0.4 mW, judged at tt | 0.0695 + 0.0686 = 0.138 mW | | | extracted, and OpenSTA with gate-level activity, CI (power) |
+| Power-down current, VDD + DVDD + VREF, VDD at 1.08 / 1.32 V, DVDD at the corner's | at most 2 uA | 0.030 / 0.044 uA | 0.0023 / 0.0045 uA | 1.430 / 1.513 uA | extracted, routed logic on transistors, CI (powerdown) |
+| The same at ff_hot and 1.32 V, 20 fixed mismatch seeds | at most 2 uA | | | 2.002 to 2.053 uA on the logic with 37 flip-flops, not met | make mc (`signoff/pending`) |
 | First code after EN rises | at most 400 ns | 205.8 ns | 205.9 ns | 205.8 ns | extracted, CI (wakeup) |
-| First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | the same wakeup runs |
-| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.034 V | 0.030 V | 0.044 V | the same wakeup runs |
-| Comparator decision time for 1 mV | at most 2.5 ns | 0.581 ns | 1.072 ns | 0.435 ns | schematic, CI (comparator) |
-| Comparator noise, rms | at most 0.8 mV | 0.275 mV | 0.182 mV | 0.385 mV | schematic, CI (comparator_noise) |
-| Comparator offset, worst of 20 seeds | at most 20 mV | 11.65 mV | | | schematic, CI (comparator_offset) |
+| First code against the settled code | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | the same wakeup runs |
+| Lowest top-plate voltage, EN dropped mid-conversion | at least -0.1 V | 0.032 V | 0.027 V | 0.045 V | the same wakeup runs |
+| Comparator decision time for 1 mV | at most 2.5 ns | 0.691 ns | 1.390 ns | 0.494 ns | extracted, CI (comparator) |
+| Comparator noise, rms | at most 0.8 mV | 0.254 mV | 0.166 mV | 0.357 mV | extracted, CI (comparator_noise) |
+| Comparator offset, worst of 20 seeds | at most 20 mV | 9.95 mV | | | extracted, CI (comparator_offset) |
 | Cells on the raw CLK, routed logic | exactly 1 | 1 | | | routed layout, `make flow` |
 | Sampling switch Ron, 0 to 1.2 V | at most 60 ohm | 39.6 ohm | 51.2 ohm | 38.5 ohm | extracted, both sides driven as in the converter, CI (bootstrap) |
 | Stress-relief device drain-source peak, input -0.05 to 1.25 V | at most 1.55 V | 1.410 V | 1.506 V | 1.303 V | the same bootstrap runs; 1.518 V at ss, -40 C and 1.32 V (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_high`, extracted). The whole converter reads 1.502 and 1.524 V at ss_cold and at that crossing (`signoff sim crossings/jorsa_crossings.toml converter_stress --corner ss_cold,ss_cold_high`, extracted) |
@@ -105,7 +105,7 @@ The CDAC, the bootstrapped switch, the comparator with its level shifter and the
 | Routed logic: router DRC and antenna violations | 0 | 0 | | | routed layout, `make flow` |
 | Logic bench around the model, reset test, wake and EN-fall tests, routed-logic tests | 0 failures | 0 | | | RTL and gate level, `make logic-test` |
 
-Against the staircase codes of commit 3ef8340, no code moved by more than 1 LSB at any of the three corners (CI's staircase runs).
+Against the staircase codes of commit 3ef8340, no code moved by more than 1 LSB at any of the three corners (CI's staircase runs). With the comparator drawn, seven of the lower levels at ff_hot moved down by 1 LSB, which doubled the code error there (0.488 to 0.971 LSB), and the model, characterised on the same extracted netlist, follows within 1 LSB (its own code error 0.725 LSB). The extracted comparator reads 0.25 mV of offset at ff_hot without mismatch, and the two top plates' fitted voltage coefficients differ more than before. Eight of the 32 codes of the short sine at tt moved by 1 LSB, all outward, as the gain moved, and its SNDR went from 62.58 to 59.34 dB.
 
 DVDD, and with it SAMPLE, has the same range as VDD, and four crossings set the two at opposite ends both ways round, at ss, -40 C and at ff, 85 C (`signoff sim crossings/jorsa_crossings.toml bootstrap --corner ss_cold_dvdd_high,ss_cold_dvdd_low,ff_hot_dvdd_high,ff_hot_dvdd_low`, extracted). Every bootstrap row holds at all four.
 
@@ -131,7 +131,7 @@ The last row is the offset bench's deck from those runs with the kit's mismatch 
 
 The power is 134 uW against the specification's 400 uW, 65.5 uW of it analog and 68.6 uW the routed logic by OpenSTA. The logic's figure now takes its activity from a gate-level run of the routed netlist, and splits into 19.6 uW for the clock tree and its gates, 39.7 uW for the flip-flops and latches and 9.2 uW for the other gates. The same method gives the 37 flip-flops of the logic before 243.4 uW (39.4, 183.8 and 20.2 uW). OpenSTA counts a flop's clock-pin energy about twice on this kit (see the datasheet's power section), and without that the logic takes 49.3 uW, against 148.8 uW before. On transistors, the routed logic in the whole converter draws 45.2 uW, and 132.6 uW before (`signoff sim benches/records.toml power_routed --corner tt -j 1`, and the same deck on the netlist before), so OpenSTA without the double count is 9 % and 12 % above the transistors. The Walden figure of merit is 32 fJ per conversion step with the model's 9.709 effective bits at tt (doc/corners.md).
 
-On the logic before, the macro drew 1.974 uA in power-down at ff_hot and 1.32 V against the 2 uA limit. The routed logic's leakage took 1.345 uA of it, VREF 0.175 uA and VDD 0.185 uA, most of that gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md). The routed logic alone, on transistors with EN low and CLK running at ff_hot and 1.32 V, now draws 0.870 uA against 1.350 uA before (a deck of the logic alone, not committed). The powerdown bench has not been run on it again.
+On the logic before, the macro drew 1.974 uA in power-down at ff_hot and 1.32 V against the 2 uA limit. The routed logic's leakage took 1.345 uA of it, VREF 0.175 uA and VDD 0.185 uA, most of that gate tunnelling in the two stress-relief devices. With those devices at 60 um the macro drew 2.020 uA, and three recorded attempts led to the 40 um ones (doc/failures.md). The routed logic alone, on transistors with EN low and CLK running at ff_hot and 1.32 V, now draws 0.870 uA against 1.350 uA before (a deck of the logic alone, not committed), and the whole macro 1.513 uA against 1.991 uA before (CI's powerdown at ff_hot, VDD 1.32 V): the routed logic 0.869 uA, the other kit cells on DVDD 0.270 uA, VREF 0.196 uA and VDD 0.178 uA.
 
 Four planted faults are `[[fault]]` entries, each of which `signoff run` must see caught. The first is DN8 typed as DP8 on one side's 128b driver, which cm_drop catches (183.7 mV against 120 mV). The second is a boot capacitor drawn at a tenth of its size in both the schematic and the layout, which bootstrap_ron catches at every corner (659, 3385 and 197 ohm at tt, ss_cold and ff_hot, `signoff sim signoff/jorsa.toml bootstrap` on the patched copy, extracted). The third is two SAR bits' drivers exchanged, which logic_bench catches with 223 failed checks. The fourth is a unit left open in the layout, which the CDAC's LVS catches. `signoff/pending` lists what is still open.
 
@@ -186,7 +186,7 @@ CI may take 30 minutes of wall time on 8 cores and 150 core-minutes for the benc
 | fault: bit order swapped (logic) | 1 | 0.05 | 0.1 |
 | signoff/jorsa.toml in all | | | 106.7 |
 
-These come from `signoff run signoff/jorsa.toml -j 6` on a clean clone of commit ecd92ad, with two runs of other work beside it, so that no core held more than one run, timed by `benches/cost.py` on its run folders. It took 1157 s. The bootstrap and CDAC configurations add about 1.5 core-minutes. `.ci/run` on the same clean clone took 1586 s and printed 181.7 core-minutes, but it ran beside three other jobs with up to 12 runs on the 8 cores, which stretches every run's file times. CI's own run of commit 8f7ec85 took 986 s in all, of which 735 s for the benches of signoff/jorsa.toml and 93 s for its faults; with at most eight runs at once that is at most 110 core-minutes.
+These come from `signoff run signoff/jorsa.toml -j 6` on a clean clone of commit ecd92ad, with two runs of other work beside it, so that no core held more than one run, timed by `benches/cost.py` on its run folders. It took 1157 s. The bootstrap and CDAC configurations add about 1.5 core-minutes. `.ci/run` on the same clean clone took 1586 s and printed 181.7 core-minutes, but it ran beside three other jobs with up to 12 runs on the 8 cores, which stretches every run's file times. CI's own run of commit 8f7ec85 took 986 s in all, of which 735 s for the benches of signoff/jorsa.toml and 93 s for its faults; with at most eight runs at once that is at most 110 core-minutes. With the comparator, its level shifter and the drivers drawn and extracted in every converter bench, `.ci/run` on a clean clone of commit d698772 took 1358 s and printed 142.5 core-minutes (model 48.7 at 2.12 a run, staircase 41.8 at 13.93, wakeup 13.4, sine 11.7), with one or two runs of other work beside it.
 
 The figures before come from a clean-clone run of 3ef8340 with eight runs at once, timed the same way. Its benches took about 545 core-minutes and 4874 s, and its planted faults about 2390 s after them.
 
