@@ -110,16 +110,16 @@ $(CDAC_GDS): layout/jorsa_cdac.py
 	$(KLAYOUT_PYTHON) layout/jorsa_cdac.py $@
 
 # The kit's PCells draw the transistors, the capacitors and the isolated wells.
-$(BOOTSTRAP_GDS): layout/jorsa_bootstrap.py
+$(BOOTSTRAP_GDS): layout/jorsa_bootstrap.py layout/kit_drawing.py
 	$(KLAYOUT_PYTHON) layout/jorsa_bootstrap.py $@
 
-$(COMPARATOR_GDS): layout/jorsa_comparator.py
+$(COMPARATOR_GDS): layout/jorsa_comparator.py layout/kit_drawing.py
 	$(KLAYOUT_PYTHON) layout/jorsa_comparator.py $@
 
-$(SHIFTER_GDS): layout/jorsa_comparator_shifter.py
+$(SHIFTER_GDS): layout/jorsa_comparator_shifter.py layout/kit_drawing.py
 	$(KLAYOUT_PYTHON) layout/jorsa_comparator_shifter.py $@
 
-$(DRIVERS_GDS): layout/jorsa_drivers.py
+$(DRIVERS_GDS): layout/jorsa_drivers.py layout/kit_drawing.py
 	$(KLAYOUT_PYTHON) layout/jorsa_drivers.py $@
 
 pex: layout $(VENV)/done

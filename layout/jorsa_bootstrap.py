@@ -1,18 +1,14 @@
 """Jorsa bootstrapped switch, one side, drawn with klayout.db into build/layout/jorsa_bootstrap.gds."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-TEXT = 25
+import kit_drawing
+from kit_drawing import LAYERS, kit_library
+
 
 # channel buses on Metal3, bottom to top
 NETS = ["VSS", "IN", "SWITCH_WELL", "OUT", "boost_bottom", "boost_top", "pass_gate", "SAMPLE",
@@ -54,45 +50,11 @@ BOOT = 34.0
 LATE_CAP = 5.0
 
 
-def kit_library():
-    """The kit's PCells, which register themselves with KLayout on import."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401
 
-
-class Drawing:
+class Drawing(kit_drawing.Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("jorsa_bootstrap")
+        super().__init__("jorsa_bootstrap")
         self.labels = []
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        number = LAYERS[layer][0]
-        self.top.shapes(self.layout.layer(number, TEXT)).insert(db.DText(text, x, y))
-
-    def pcell(self, name, params, transform):
-        """One kit PCell, placed; returns its shapes by layer in the top cell's frame."""
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"the kit has no PCell {name}")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
-        shapes = {}
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            boxes = [item.shape().dbox.transformed(item.dtrans()).transformed(transform)
-                     for item in cell.begin_shapes_rec(index).each() if item.shape().is_box()]
-            if boxes:
-                shapes[(info.layer, info.datatype)] = boxes
-        return shapes
 
 
 class Router:
@@ -289,15 +251,9 @@ def draw():
     return drawing, {"SWITCH_WELL": switch_well, "RELIEF": relief_well}
 
 
-def write(drawing, path):
-    drawing.top.flatten(True)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(path))
-
-
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/jorsa_bootstrap.gds")
     made, wells = draw()
-    write(made, target)
+    made.write(target)
     for net, (length, width) in wells.items():
         print(f"jorsa_bootstrap: isolbox on {net} l={length:g}u w={width:g}u")

@@ -1,16 +1,13 @@
 """Jorsa comparator output level shifter, drawn with klayout.db into build/layout/jorsa_comparator_shifter.gds."""
 
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "NWell": (31, 0),
-}
-TEXT = 25
+import kit_drawing
+from kit_drawing import LAYERS, kit_library
+
 
 # D side left of the axis, DB side its mirror, each a pull-down under its pull-up, at the
 # schematic's sizes; heights above the DVSS rail's lower edge (um)
@@ -23,36 +20,15 @@ UP_BASE = 6.03
 HALF = 2.0
 
 
-def kit_library():
-    """The kit's PCells, which register themselves with KLayout on import."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401
 
-
-class Drawing:
+class Drawing(kit_drawing.Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("jorsa_comparator_shifter")
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(LAYERS[layer][0], TEXT)).insert(db.DText(text, x, y))
+        super().__init__("jorsa_comparator_shifter")
 
     def mos(self, kind, size, x, y, flipped):
         """A single-finger MOS PCell with its lower left active corner at (x, y)."""
         params = {"w": f"{size['w']:g}u", "l": f"{size['l']:g}u", "ng": 1}
-        cell = self.layout.create_cell(kind, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"the kit has no PCell {kind}")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, flipped, x, y)))
+        self.place(kind, params, db.DCplxTrans(1, 0, flipped, x, y))
 
 
 def tie_rail(drawing, y, kind):
@@ -118,12 +94,6 @@ def draw():
     return drawing
 
 
-def write(drawing, path):
-    drawing.top.flatten(True)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(path))
-
-
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/jorsa_comparator_shifter.gds")
-    write(draw(), target)
+    draw().write(target)

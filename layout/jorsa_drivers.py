@@ -1,17 +1,14 @@
 """Jorsa bottom-plate drivers, one side, drawn with klayout.db into build/layout/jorsa_drivers.gds."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0),
-}
-TEXT = 25
+import kit_drawing
+from kit_drawing import LAYERS, kit_library
+
 
 # group, inverter input, NMOS w, PMOS w, PMOS fingers, sized as in ip/jorsa_drivers.sp
 # The a halves and the plain groups 32, 8 and 2 start at VREF and take X, the others
@@ -53,36 +50,14 @@ FAN_START = VREF_RAIL[1] + 0.4
 FAN_PITCH = 0.6
 
 
-def kit_library():
-    """The kit's PCells, which register themselves with KLayout on import."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401
 
-
-class Drawing:
+class Drawing(kit_drawing.Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("jorsa_drivers")
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        number = LAYERS[layer][0]
-        self.top.shapes(self.layout.layer(number, TEXT)).insert(db.DText(text, x, y))
+        super().__init__("jorsa_drivers")
 
     def pcell(self, name, params, transform):
         """One kit PCell, placed; returns the x centres of its Metal1 strips and its poly fingers."""
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"the kit has no PCell {name}")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        cell = self.place(name, params, transform)
 
         def boxes(layer):
             index = self.layout.find_layer(*LAYERS[layer])
@@ -260,12 +235,6 @@ def draw():
     return drawing
 
 
-def write(drawing, path):
-    drawing.top.flatten(True)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(path))
-
-
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/layout/jorsa_drivers.gds")
-    write(draw(), target)
+    draw().write(target)

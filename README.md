@@ -240,7 +240,7 @@ The figures after are ngspice's own counts in the run's command.log (`make model
 | `ip/` | one subcircuit a file, and the CDAC's generator |
 | `rtl/` | the conversion control, its d_cosim wrapper and d_cosim view |
 | `flow/` | synthesis onto sg13g2_stdcell, the OpenROAD flow of the logic, its checks of the routed netlist, the writer of its SPICE netlist, and its timing and power scripts |
-| `layout/` | the klayout.db scripts of the CDAC, the bootstrapped switch, the comparator and its level shifter, the drivers, their kit-rule measurements and the script that pictures them |
+| `layout/` | the klayout.db scripts of the CDAC, the bootstrapped switch, the comparator and its level shifter and the drivers, the layers, PCell placement and plain shapes that the last four share (`kit_drawing.py`), their kit-rule measurements and the script that pictures them |
 | `benches/` | ngspice decks, the fixture they share, the measurement scripts and the record script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | pytest tests of the scripts, the Icarus logic tests, planted faults |
