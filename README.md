@@ -186,7 +186,7 @@ CI may take 30 minutes of wall time on 8 cores and 150 core-minutes for the benc
 | fault: bit order swapped (logic) | 1 | 0.05 | 0.1 |
 | signoff/jorsa.toml in all | | | 106.7 |
 
-These come from `signoff run signoff/jorsa.toml -j 6` on a clean clone of commit ecd92ad, with two runs of other work beside it, so that no core held more than one run, timed by `benches/cost.py` on its run folders. It took 1157 s. The bootstrap and CDAC configurations add about 1.5 core-minutes. `.ci/run` on the same clean clone took 1586 s and printed 181.7 core-minutes, but it ran beside three other jobs with up to 12 runs on the 8 cores, which stretches every run's file times. CI's own run of commit 8f7ec85 took 986 s in all, of which 735 s for the benches of signoff/jorsa.toml and 93 s for its faults; with at most eight runs at once that is at most 110 core-minutes. With the comparator, its level shifter and the drivers drawn and extracted in every converter bench, `.ci/run` on a clean clone of commit d698772 took 1358 s and printed 142.5 core-minutes (model 48.7 at 2.12 a run, staircase 41.8 at 13.93, wakeup 13.4, sine 11.7), with one or two runs of other work beside it.
+These come from `signoff run signoff/jorsa.toml -j 6` on a clean clone of commit ecd92ad, with two runs of other work beside it, so that no core held more than one run, timed by `benches/cost.py` on its run folders. It took 1157 s. The bootstrap and CDAC configurations add about 1.5 core-minutes. `.ci/run` on the same clean clone took 1586 s and printed 181.7 core-minutes, but it ran beside three other jobs with up to 12 runs on the 8 cores, which stretches every run's file times. CI's own run of commit 8f7ec85 took 986 s in all, of which 735 s for the benches of signoff/jorsa.toml and 93 s for its faults; with at most eight runs at once that is at most 110 core-minutes. With the comparator, its level shifter and the drivers drawn and extracted in every converter bench and the logic of 6 flip-flops, `.ci/run` on a clean clone of commit 591aa0d, with nothing else running, took 1092 s and printed 106.1 core-minutes for the benches and faults of all five configurations; on d698772, with one or two runs of other work beside it, it had taken 1358 s and printed 142.5.
 
 The figures before come from a clean-clone run of 3ef8340 with eight runs at once, timed the same way. Its benches took about 545 core-minutes and 4874 s, and its planted faults about 2390 s after them.
 
