@@ -68,38 +68,30 @@ def tie_reach(layout, cell):
     return nplus.count(), farthest, farthest <= TIE_REACH
 
 
+def reach_in_wells(wells, devices, ties, dbu):
+    """(wells holding devices, the farthest part of them from a tie in their own well or None, passed)."""
+    count, worst = 0, None
+    for polygon in wells.each():
+        well = db.Region(polygon)
+        inside = devices & well
+        if inside.is_empty():
+            continue
+        count += 1
+        farthest = farthest_from(inside, ties & well, dbu)
+        worst = farthest if worst is None else max(worst, farthest)
+    return count, worst, worst is None or worst <= TIE_REACH
+
+
 def well_tie_reach(layout, cell):
     """(isolated p-wells holding N+, the farthest part of that N+ from a tap in its own well or None, passed)."""
     activ, psd, nwell, buried = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL, NBULAY))
-    nplus = (activ - psd) - nwell
-    taps = (activ & psd) - nwell
-    wells, worst = 0, None
-    for polygon in buried.each():
-        well = db.Region(polygon)
-        inside = nplus & well
-        if inside.is_empty():
-            continue
-        wells += 1
-        farthest = farthest_from(inside, taps & well, layout.dbu)
-        worst = farthest if worst is None else max(worst, farthest)
-    return wells, worst, worst is None or worst <= TIE_REACH
+    return reach_in_wells(buried, (activ - psd) - nwell, (activ & psd) - nwell, layout.dbu)
 
 
 def nwell_tie_reach(layout, cell):
     """(n-wells holding P+, the farthest part of that P+ from an N+ tie in its own well or None, passed), LU.a."""
     activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
-    pplus = activ & psd & nwell
-    ties = (activ - psd) & nwell
-    wells, worst = 0, None
-    for polygon in nwell.each():
-        well = db.Region(polygon)
-        inside = pplus & well
-        if inside.is_empty():
-            continue
-        wells += 1
-        farthest = farthest_from(inside, ties & well, layout.dbu)
-        worst = farthest if worst is None else max(worst, farthest)
-    return wells, worst, worst is None or worst <= TIE_REACH
+    return reach_in_wells(nwell, activ & psd & nwell, (activ - psd) & nwell, layout.dbu)
 
 
 def wide_spacing(metal, wider, run, space, dbu):
